@@ -1,0 +1,103 @@
+"""Build netlists and layouts"""
+
+import argparse
+import sys
+import tomllib
+from dataclasses import fields
+from pathlib import Path
+
+from . import kit
+from .layout import guard_ring, pair
+from .layout.tcl import run_magic
+from .netlist import render
+
+GENERATORS = {
+    "pair": (pair.PairParams, pair.draw, render.pair),
+    "guard_ring": (guard_ring.GuardRingParams, guard_ring.draw, render.guard_ring),
+}
+
+
+class DesignError(ValueError):
+    """A design file that can't be read."""
+
+
+def load_design(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"design file {path} not found")
+    try:
+        design = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"design file {path} is not valid TOML: {error}") from None
+    if "kit" not in design:
+        raise DesignError(f"design file {path} names no kit")
+    kit.check_kit(design["kit"])
+    if not isinstance(design.get("cell"), dict) or not design["cell"]:
+        raise DesignError(f"design file {path} has no [cell.NAME] tables")
+    return design
+
+
+def params_for(design, name):
+    cells = design["cell"]
+    if name not in cells:
+        raise DesignError(f"cell {name!r} is not in the design file")
+    entry = dict(cells[name])
+    generator = entry.pop("generator", None)
+    if generator not in GENERATORS:
+        raise DesignError(f"cell {name}: unknown generator {generator!r}")
+    kind, draw, netlist = GENERATORS[generator]
+    known = {f.name for f in fields(kind)}
+    unknown = set(entry) - known
+    if unknown:
+        raise DesignError(f"cell {name}: unknown keys {sorted(unknown)}")
+    required = known - {"name", "kit"}
+    missing = required - set(entry)
+    if missing:
+        raise DesignError(f"cell {name}: missing keys {sorted(missing)}")
+    for f in fields(kind):
+        if f.name in entry:
+            expected = float if f.type is float else f.type
+            value = entry[f.name]
+            if expected is float and isinstance(value, int) and not isinstance(value, bool):
+                value = float(value)
+            if not isinstance(value, expected) or isinstance(value, bool):
+                raise DesignError(f"cell {name}: {f.name} = {value!r} is not a {expected.__name__}")
+            entry[f.name] = value
+    entry.setdefault("kit", design["kit"])
+    return kind(name=name, **entry), draw, netlist
+
+
+def build(design_path, name, out):
+    design = load_design(design_path)
+    params, draw, netlist = params_for(design, name)
+
+    # Draw and render in memory first, so that a bad parameter writes nothing
+    cell, record = draw(params)
+    text = netlist(params, record)
+
+    out = Path(out)
+    (out / "netlist").mkdir(parents=True, exist_ok=True)
+    spice = out / "netlist" / f"{name}.spice"
+    spice.write_text(text)
+    print(f"wrote {spice}", flush=True)
+    gds = run_magic(cell, out / "layout", extra=record)
+    print(f"wrote {gds}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build a cell's netlist and layout")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--design", default="designs/opamp.toml")
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    try:
+        for name in args.cells:
+            build(args.design, name, args.out)
+    except (kit.KitError, DesignError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

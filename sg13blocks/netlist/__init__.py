@@ -1,0 +1,1 @@
+"""Netlists rendered from Jinja2 templates."""
