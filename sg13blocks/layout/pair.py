@@ -47,7 +47,8 @@ def validate(params):
 
 def pattern(fingers):
     """Device of each two-finger unit, left to right."""
-    return ["ABBA"[k % 4] for k in range(fingers // 2)]
+    units = 2 * (fingers // 2)
+    return ["ABBA"[k % 4] for k in range(units)]
 
 
 def draw(params):

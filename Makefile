@@ -1,0 +1,31 @@
+# sg13blocks build and test
+
+PYTHON ?= python3
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+DESIGN := designs/opamp.toml
+CELLS := pair_input guard_ring
+SOURCES := $(shell find sg13blocks -name '*.py' -o -name '*.j2')
+
+LAYOUTS := $(CELLS:%=build/layout/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all test pytest signoff clean
+
+all: $(LAYOUTS) $(NETLISTS)
+
+# Draw one cell: netlist, Magic Tcl, .mag and GDS
+build/layout/%.gds build/netlist/%.spice: $(DESIGN) $(SOURCES)
+	$(PYTHON) -m sg13blocks.build --design $(DESIGN) --out build $*
+
+test: pytest signoff
+
+pytest: all
+	$(PYTHON) -m pytest -v tests
+
+signoff: all
+	signoff run signoff/opamp.toml
+
+clean:
+	rm -rf build

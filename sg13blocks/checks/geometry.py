@@ -1,0 +1,161 @@
+"""Pair and ring geometry check"""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# Largest distance between the centroids of A and B, in nm
+CENTROID_TOLERANCE = 1.0
+
+
+class CheckError(ValueError):
+    """An input that the check can't read."""
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"geometry record {path} not found")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CheckError(f"geometry record {path} is not valid JSON: {error}") from None
+    if not isinstance(record, dict) or not isinstance(record.get("shapes"), list):
+        raise CheckError(f"geometry record {path} has no list of shapes")
+    for shape in record["shapes"]:
+        rect = shape.get("rect") if isinstance(shape, dict) else None
+        if not (isinstance(rect, list) and len(rect) == 4
+                and all(isinstance(v, int) for v in rect)
+                and rect[0] < rect[2] and rect[1] < rect[3]):
+            raise CheckError(f"geometry record {path} holds a garbled shape: {shape!r}")
+        if not isinstance(shape.get("role"), dict):
+            raise CheckError(f"geometry record {path} holds a shape without a role: {shape!r}")
+    return record
+
+
+def gates(record):
+    found = [s for s in record["shapes"] if s["layer"] == "gate"]
+    if not found:
+        raise CheckError("the record holds no gate")
+    return sorted(found, key=lambda s: s["rect"][0])
+
+
+def centroid(shapes):
+    area = sx = sy = 0.0
+    for shape in shapes:
+        x1, y1, x2, y2 = shape["rect"]
+        a = (x2 - x1) * (y2 - y1)
+        area += a
+        sx += a * (x1 + x2) / 2
+        sy += a * (y1 + y2) / 2
+    return sx / area, sy / area
+
+
+def check_centroid(record):
+    """Return the distance in nm between the centroids of A and B; raise if past the limit."""
+    row = gates(record)
+    a = [g for g in row if g["role"]["device"] == "A"]
+    b = [g for g in row if g["role"]["device"] == "B"]
+    if not a or not b:
+        raise CheckError("the record lacks the gates of A or of B")
+    ax, ay = centroid(a)
+    bx, by = centroid(b)
+    distance = ((ax - bx) ** 2 + (ay - by) ** 2) ** 0.5
+    gate_area_a = sum((g["rect"][2] - g["rect"][0]) * (g["rect"][3] - g["rect"][1]) for g in a)
+    gate_area_b = sum((g["rect"][2] - g["rect"][0]) * (g["rect"][3] - g["rect"][1]) for g in b)
+    if gate_area_a != gate_area_b:
+        raise AssertionError(f"gate area of A ({gate_area_a} nm2) differs from B ({gate_area_b} nm2)")
+    if distance > CENTROID_TOLERANCE:
+        raise AssertionError(
+            f"centroids of A ({ax:.1f}, {ay:.1f}) and B ({bx:.1f}, {by:.1f}) are "
+            f"{distance:.1f} nm apart, limit {CENTROID_TOLERANCE} nm")
+    return distance
+
+
+def check_dummies(record):
+    """Return the dummy count; raise unless each row end has the drawn number of dummies."""
+    if not isinstance(record.get("dummies_per_end"), int):
+        raise CheckError("the record does not give dummies_per_end")
+    per_end = record["dummies_per_end"]
+    row = gates(record)
+    kinds = [g["role"]["device"] for g in row]
+    dummies = kinds.count("dummy")
+    left = len(kinds) - len("".join("x" if k == "dummy" else "." for k in kinds).lstrip("x"))
+    right = len(kinds) - len("".join("x" if k == "dummy" else "." for k in kinds).rstrip("x"))
+    if dummies != 2 * per_end or left != per_end or right != per_end:
+        raise AssertionError(
+            f"{dummies} dummies, {left} at the left end and {right} at the right end; "
+            f"expected {per_end} at each end and none inside")
+    return dummies
+
+
+def ring_region(record, name):
+    region = db.Region()
+    for shape in record["shapes"]:
+        role = shape["role"]
+        if role.get("ring") == name and role.get("kind") == "diff":
+            region.insert(db.Box(*shape["rect"]))
+    return region.merged()
+
+
+def check_rings(record):
+    """Return the ring names; raise unless each is one closed loop around the box."""
+    names = record.get("rings")
+    if not isinstance(names, list) or not names:
+        raise CheckError("the record lists no rings")
+    box = record.get("box")
+    if not (isinstance(box, list) and len(box) == 4):
+        raise CheckError("the record gives no box for the rings")
+    inside = db.Box(*box)
+    for name in names:
+        region = ring_region(record, name)
+        if region.is_empty():
+            raise AssertionError(f"ring {name} is missing")
+        polygons = list(region.each())
+        if len(polygons) != 1:
+            raise AssertionError(f"ring {name} is in {len(polygons)} pieces")
+        polygon = polygons[0]
+        if polygon.holes() != 1:
+            raise AssertionError(f"ring {name} is open: its diffusion encloses no area")
+        hole = db.Polygon(list(polygon.each_point_hole(0)))
+        if not (db.Region(inside) - db.Region(hole)).is_empty():
+            raise AssertionError(f"ring {name} does not enclose the box")
+    return names
+
+
+def run(path):
+    record = load(path)
+    results = []
+    if "pattern" in record:
+        distance = check_centroid(record)
+        results.append(f"centroid: A and B {distance:.1f} nm apart")
+        dummies = check_dummies(record)
+        results.append(f"dummies: {dummies}, one set at each row end")
+    if "rings" in record:
+        names = check_rings(record)
+        results.append(f"rings: {', '.join(names)} closed")
+    if not results:
+        raise CheckError(f"{path} holds neither a pair nor rings")
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check the geometry record of a pair or ring")
+    parser.add_argument("records", nargs="+")
+    args = parser.parse_args(argv)
+    status = 0
+    for path in args.records:
+        try:
+            for line in run(path):
+                print(f"{path}: pass {line}")
+        except (CheckError, AssertionError) as error:
+            print(f"{path}: FAIL {error}")
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
