@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan of the buffered op amp was reviewed before any circuit was drawn, and a second review of the plan added two cases. Every finding below is a failure that the plan would have shipped. Each row gives the failing case, what it would block, the fix that the design carries, and the test or run that closes it. A test that is not built yet is named here and stays listed in signoff/pending under the key in the last column until its part lands.
+
+Only one part of the op amp is built so far: the PMOS input pair ``pair_input`` inside its guard rings, signed off for DRC, LVS and extraction by ``signoff run signoff/opamp.toml``. The remaining rows are open.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its pending row
+   * - 1
+     - Buffer output resistance. Each output device mirrors an error-amplifier diode at a ratio k, so the loop transconductance is A G = I_out (gm/Id)_A. At 800 uA and gm/Id of 18 to 25, Rout comes to 47 to 65 Ohm at tt and about 52 Ohm at ss_hot, not 30 Ohm.
+     - Blocks the rout row at ss_hot
+     - I_out is 1.0 mA, the error tail 200 uA and the error pair about 585/0.13 um, so Rout is budgeted at 37 Ohm (tt) and 41 Ohm (ss_hot). The bleed beside each diode is the second lever.
+     - The sizing test of A G and Rout against a small ngspice deck (``release1:analysis:sizing``, ``release1:analysis:versus_ngspice``), then the rout row at every corner (``opamp:spec:rout*``).
+   * - 2
+     - UGF at ss_hot. gm1 falls to 0.79 mS at ss and 85 C, Cc is 10 percent high at wcs and the buffer's loaded gain is 0.92, so the UGF is about 66 MHz. A pair of 20 um2 would give 53 MHz.
+     - Blocks the ugf row at ss_hot
+     - The first-stage tail is 125 uA and the input pair about 100/0.5 um per device. The UGF is budgeted at ss_hot with Cc at wcs and the buffer's gain.
+     - ``pair_input`` is drawn at 20 fingers of 5/0.5 um per device, and pytest checks that A totals 100 um. The sizing prediction at ss_hot against ngspice (``release1:analysis:sizing``) and the ugf row (``opamp:spec:ugf*``) are not built yet.
+   * - 3
+     - Buffer gate poles. The error pair's drain junction (about 80 fF) loads each diode node, so the poles sit at 1.4 GHz to 1.8 GHz rather than fT/(k+1). Unshaped, the local loop crosses near 1.4 GHz with 43 to 49 degrees. Deep shaping (a lag of 3 from 5 MHz to 10 MHz) drops the op amp UGF at ss_hot to 58 MHz.
+     - Blocks the pm row, or the ugf row if over-shaped
+     - The buffer loop is shaped from the start with a lag of about 2 above 1 MHz, and the buffer is studied alone before it joins the op amp.
+     - A buffer-alone loop bench at every corner with a local margin of at least 50 degrees, built with the op amp (``release1:cell:opamp``).
+   * - 4
+     - Output window. A single PMOS error pair works only for OUT between about 0.25 V and 0.75 V. The THD swing of 0.2 V to 0.8 V clips near 0.75 V, and at ss and -40 C the tail keeps 0.09 V even at 0.5 V.
+     - Degrades thd and slew, and risks rout at the ss, -40 C crossing
+     - The binding rows are measured at the 0.5 V quiescent point. A follower DC sweep from 0.2 V to 0.8 V runs at ss_hot, ff_cold and ss at -40 C. A complementary error amplifier is the designated fix for the swing.
+     - The buffer DC sweep (``release1:cell:opamp``), the THD bench (``release1:bench:thd``) and the crossings at ss and -40 C (``release1:study:crossings``).
+   * - 5
+     - Slew bench. At a gain of -1 the feedback factor is 1/2, so a 0.4 V step is mostly linear settling. The 10 to 90 percent slope is 32 V/us at tt and 26 V/us at ss_hot, and at most 41 V/us with unlimited slew current.
+     - Degrades slew_rise and slew_fall
+     - The slew bench is a unity-gain follower stepping between 0.2 V and 0.6 V, and the sizing module predicts that bench's own figure.
+     - The slew bench on both edges against the hand model (``release1:bench:slew``, ``release1:analysis:sizing``).
+   * - 6
+     - Halve-W fault. Halving one output transistor lets the loop rebalance the mirrors, so Rout rises only 1.4 to 1.5 times and passes at tt.
+     - The named fault is caught only by chance
+     - The patch halves both transistors of the push-pull pair, which halves I_out and doubles Rout.
+     - The fault ``halve_output_w``, which must fail the rout row (``release1:fault:halve_output_w``).
+   * - 7
+     - Delete-Cc fault. Without Cc the loop crosses near 3 GHz with more than 200 degrees of lag. A sweep that ends at 1 GHz finds no crossing and voids the run, and a wrapped phase reads about 330 degrees, which meets the row.
+     - The named fault is missed silently
+     - The loop bench sweeps to 30 GHz with unwrapped phase and prints a negative margin when the loop is unstable. The patched schematic is tried with ``signoff sim`` before the fault entry is added.
+     - The fault ``delete_cc``, which must fail the pm row (``release1:fault:delete_cc``).
+   * - 8
+     - Supply current. With the load returned to ground, the output sources 250 uA at 0.5 V, so idd depends on the bench rather than the block.
+     - Makes the idd row ambiguous
+     - Every bench returns the load to VCM.
+     - The supply bench (``opamp:spec:idd*``).
+
+Cases of the second review
+--------------------------
+
+Both cases held when read against the plan. Neither could be simulated yet, because the op amp is not built, so each rule is written into the reason of its pending row and will be built with that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its pending row
+   * - 9
+     - An unstable buffer loop passes every binding row. The loop bench opens only the outer feedback, so the buffer's own loop stays closed. A pole pair at 1 GHz with negative damping adds about 1 degree at the outer crossing near 80 MHz and makes no second crossing, and gain, rout, idd and offset are AC or operating-point figures. The only transient benches (slew, thd) are stretch rows.
+     - SIGNOFF PASS can ship an oscillator
+     - A ring-down bench is added to the op amp's sign-off. It runs the extracted netlist at every corner with the specified load, applies a small current step at the output with a time step fine enough for several GHz, and requires the ringing to decay.
+     - The ring-down bench, gated, built with the op amp (``release1:cell:opamp``).
+   * - 10
+     - The crossings study runs only the supply bench, whose one limit is idd of at most 2 mA. At ss, -40 C and 1.14 V with VCM at 0.5 V, the input pair and its tail have 0.64 V against a need of about 0.6 V at ss plus a colder threshold. The tail leaves saturation and gain and UGF can miss, but idd falls and the crossing is recorded as a pass. Phase margin at ff or with opposite passives is not seen at all.
+     - The study cannot find the failures it exists to find
+     - Each crossing runs the loop, rout and supply benches against all their binding limits. Ss at -40 C and 1.14 V is one combined case, and 1.26 V is added.
+     - The crossings study (``release1:study:crossings``).

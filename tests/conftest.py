@@ -1,0 +1,27 @@
+"""Shared test fixtures"""
+
+from pathlib import Path
+
+import pytest
+
+from sg13blocks import build
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+# Cells built once per session: design file, cell name
+CELLS = [
+    (ROOT / "designs" / "opamp.toml", "pair_input"),
+    (ROOT / "designs" / "opamp.toml", "guard_ring"),
+    (CASES / "designs" / "nmos_small.toml", "pair_nmos"),
+    (CASES / "designs" / "nmos_small.toml", "ring_ptap"),
+]
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    for design, name in CELLS:
+        print(f"building {name} from {design.name}")
+        build.build(design, name, out)
+    return out

@@ -1,0 +1,70 @@
+# sg13blocks
+
+sg13blocks is a Python library of layout primitives for the IHP SG13G2 process and of the analog blocks built from them. Every cell is a SPICE netlist rendered from a Jinja2 template and a layout drawn by Python that writes Magic Tcl. Magic runs that Tcl in batch with the kit's magicrc and writes the .mag and GDS. The first release is a buffered op amp that drives 2 kOhm || 2 pF from 1.2 V, and the second adds a 10 MHz gm-C biquad in front of it.
+
+Sign-off is the machine's `signoff` command, configured in signoff/opamp.toml. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, and no release is cut while that list holds a row.
+
+## Usage
+
+You need only two commands on a fresh machine:
+
+| Command | Does |
+|---|---|
+| `make` | builds every netlist and layout from source into build/ |
+| `make test` | builds, runs pytest, then runs `signoff run signoff/opamp.toml` whole, and fails when either fails |
+
+Each step prints the command that it runs. CI runs `.ci/run`, which installs the Python packages, calls `make test`, prints the time of each stage and ends by printing signoff/pending.
+
+To build one cell, give its name from designs/opamp.toml:
+
+```
+python3 -m sg13blocks.build --design designs/opamp.toml --out build pair_input
+```
+
+A design file with an unknown device, a finger count that ABBA can't split, a width or length under the kit's minimum or an unknown kit stops the build with `error:` and exit status 2, and nothing is written.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | DRC, LVS, extraction, benches and the lock of the specification |
+| Magic 8.3 | runs the generated Tcl and writes .mag and GDS |
+| Netgen, KLayout, ngspice | called by `signoff` |
+| Python 3.11 as `python3` | the library, with jinja2, numpy, scipy, sympy and pytest |
+| klayout (Python module) | the geometry checks in sg13blocks/checks, through `klayout.db` |
+
+The kit is ihp-sg13g2 under $PDK_ROOT (default /opt/pdk). The Makefile sets PDK=ihp-sg13g2. Every Python package that the plan names is served by PyPI, so none is replaced. The `klayout` package is installed in addition, because the checks import `klayout.db`.
+
+## Cells
+
+| Cell | Generator | Signed-off instance |
+|---|---|---|
+| `pair` | ABBA common-centroid differential pair, one dummy finger at each row end, shared source, inside a guard ring pair | `pair_input`: sg13_lv_pmos, 20 fingers of 5/0.5 um per device (100/0.5 um), n-well tied to S |
+| `guard_ring` | a closed N+ n-well ring and a closed P+ substrate ring around a box | signed off inside `pair_input` |
+
+The standalone `guard_ring` cell is built and tested by pytest, but it is not listed for `signoff`. Its schematic holds no device, and `signoff` LVS refuses a schematic without one. The rings are therefore signed off through `pair_input`, whose layout contains both.
+
+### Ports of `pair_input`
+
+| Port | Net |
+|---|---|
+| GA, GB | gates of A and B |
+| DA, DB | drains of A and B |
+| S | shared source, n-well and inner N+ ring |
+| VSS | outer P+ substrate ring |
+
+An NMOS pair puts a P+ ring (VSS) inside and an N+ ring (VDD) outside, so it has the port VDD in addition.
+
+## Layout
+
+| Folder | Holds |
+|---|---|
+| sg13blocks/layout | rule values, the Tcl writer and one generator per cell |
+| sg13blocks/netlist | Jinja2 templates and the renderer |
+| sg13blocks/checks | geometry checks on what a generator drew |
+| designs | design inputs, one TOML file per block |
+| signoff | opamp.toml, the copy of the locked limits, pending |
+| doc | design review table |
+| tests | pytest, with cases/ for the inputs that the project writes |
+
+The geometry check reads the record that the generator writes beside the GDS (build/layout/CELL.json). It fails when the gate centroids of A and B are more than 1 nm apart or their gate areas differ, when a row end lacks its dummy, and when a ring is open, missing or does not enclose the pair. Run it by hand with `python3 -m sg13blocks.checks.geometry build/layout/pair_input.json`.
