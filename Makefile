@@ -11,7 +11,7 @@ SOURCES := $(shell find sg13blocks -name '*.py' -o -name '*.j2')
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all test pytest signoff clean
+.PHONY: all test pytest signoff analysis process clean
 
 all: $(LAYOUTS) $(NETLISTS)
 
@@ -26,6 +26,16 @@ pytest: all
 
 signoff: all
 	signoff run signoff/opamp.toml
+
+# Print the hand analysis and its comparison with ngspice
+analysis:
+	$(PYTHON) -m sg13blocks.analysis.examples
+	$(PYTHON) -m sg13blocks.analysis.sizing --design $(DESIGN)
+	$(PYTHON) -m sg13blocks.analysis.versus --design $(DESIGN) --work build/versus
+
+# Refit the square law and resweep gm/Id for the geometries in the design
+process:
+	$(PYTHON) -m sg13blocks.analysis.process_fit --design $(DESIGN) --work build/process_fit
 
 clean:
 	rm -rf build

@@ -20,18 +20,18 @@ Findings of the first review
    * - 1
      - Buffer output resistance. Each output device mirrors an error-amplifier diode at a ratio k, so the loop transconductance is A G = I_out (gm/Id)_A. At 800 uA and gm/Id of 18 to 25, Rout comes to 47 to 65 Ohm at tt and about 52 Ohm at ss_hot, not 30 Ohm.
      - Blocks the rout row at ss_hot
-     - I_out is 1.0 mA, the error tail 200 uA and the error pair about 585/0.13 um, so Rout is budgeted at 37 Ohm (tt) and 41 Ohm (ss_hot). The bleed beside each diode is the second lever.
-     - The sizing test of A G and Rout against a small ngspice deck (``release1:analysis:sizing``, ``release1:analysis:versus_ngspice``), then the rout row at every corner (``opamp:spec:rout*``).
+     - The error tail is 200 uA. The sizing found that the error pair reaches a gm/Id of only 20.8 at ss_hot and that its gds loads the diode nodes, so 1.0 mA would give 55.5 Ohm there. I_out is therefore 1.25 mA, and the sizing predicts 39.8 Ohm (tt) and 44.4 Ohm (ss_hot). The bleed beside each diode is the second lever.
+     - ``tests/test_versus.py`` compares A G and Rout with a small ngspice deck of the error pair, its diodes and both output paths at every corner, within a factor of 1.5. The rout row at every corner on the extracted op amp is not built yet (``opamp:spec:rout*``).
    * - 2
      - UGF at ss_hot. gm1 falls to 0.79 mS at ss and 85 C, Cc is 10 percent high at wcs and the buffer's loaded gain is 0.92, so the UGF is about 66 MHz. A pair of 20 um2 would give 53 MHz.
      - Blocks the ugf row at ss_hot
      - The first-stage tail is 125 uA and the input pair about 100/0.5 um per device. The UGF is budgeted at ss_hot with Cc at wcs and the buffer's gain.
-     - ``pair_input`` is drawn at 20 fingers of 5/0.5 um per device, and pytest checks that A totals 100 um. The sizing prediction at ss_hot against ngspice (``release1:analysis:sizing``) and the ugf row (``opamp:spec:ugf*``) are not built yet.
+     - ``pair_input`` takes its size from the sizing (24 fingers of 5/0.5 um per device for a gm/Id of 18 at tt), and pytest checks that A totals the sized width. The sizing predicts 81.5 MHz at ss_hot, and ``tests/test_sizing.py`` fails below 60 MHz. The stage-level comparison with ngspice (``release1:analysis:versus_ngspice``) and the ugf row (``opamp:spec:ugf*``) are not built yet.
    * - 3
      - Buffer gate poles. The error pair's drain junction (about 80 fF) loads each diode node, so the poles sit at 1.4 GHz to 1.8 GHz rather than fT/(k+1). Unshaped, the local loop crosses near 1.4 GHz with 43 to 49 degrees. Deep shaping (a lag of 3 from 5 MHz to 10 MHz) drops the op amp UGF at ss_hot to 58 MHz.
      - Blocks the pm row, or the ugf row if over-shaped
      - The buffer loop is shaped from the start with a lag of about 2 above 1 MHz, and the buffer is studied alone before it joins the op amp.
-     - A buffer-alone loop bench at every corner with a local margin of at least 50 degrees, built with the op amp (``release1:cell:opamp``).
+     - The sizing's nodal model predicts a local margin of 52.9 to 59.1 degrees with a lag of 2.5 from 100 MHz, and ``tests/test_sizing.py`` fails below 50 degrees. A buffer-alone loop bench at every corner is built with the op amp (``release1:cell:opamp``).
    * - 4
      - Output window. A single PMOS error pair works only for OUT between about 0.25 V and 0.75 V. The THD swing of 0.2 V to 0.8 V clips near 0.75 V, and at ss and -40 C the tail keeps 0.09 V even at 0.5 V.
      - Degrades thd and slew, and risks rout at the ss, -40 C crossing
@@ -41,7 +41,7 @@ Findings of the first review
      - Slew bench. At a gain of -1 the feedback factor is 1/2, so a 0.4 V step is mostly linear settling. The 10 to 90 percent slope is 32 V/us at tt and 26 V/us at ss_hot, and at most 41 V/us with unlimited slew current.
      - Degrades slew_rise and slew_fall
      - The slew bench is a unity-gain follower stepping between 0.2 V and 0.6 V, and the sizing module predicts that bench's own figure.
-     - The slew bench on both edges against the hand model (``release1:bench:slew``, ``release1:analysis:sizing``).
+     - The sizing predicts the bench's figure (57.8 V/us at ss_hot). The slew bench on both edges against that prediction is not built yet (``release1:bench:slew``, ``release1:analysis:versus_ngspice``).
    * - 6
      - Halve-W fault. Halving one output transistor lets the loop rebalance the mirrors, so Rout rises only 1.4 to 1.5 times and passes at tt.
      - The named fault is caught only by chance

@@ -2,11 +2,12 @@
 
 import argparse
 import sys
-import tomllib
 from dataclasses import fields
 from pathlib import Path
 
 from . import kit
+from .analysis import sizing
+from .design import DesignError, read
 from .layout import guard_ring, pair
 from .layout.tcl import run_magic
 from .netlist import render
@@ -17,32 +18,30 @@ GENERATORS = {
 }
 
 
-class DesignError(ValueError):
-    """A design file that can't be read."""
-
-
 def load_design(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"design file {path} not found")
-    try:
-        design = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"design file {path} is not valid TOML: {error}") from None
-    if "kit" not in design:
-        raise DesignError(f"design file {path} names no kit")
-    kit.check_kit(design["kit"])
+    design = read(path)
     if not isinstance(design.get("cell"), dict) or not design["cell"]:
         raise DesignError(f"design file {path} has no [cell.NAME] tables")
     return design
 
 
-def params_for(design, name):
+def params_for(design, name, path="design"):
     cells = design["cell"]
     if name not in cells:
         raise DesignError(f"cell {name!r} is not in the design file")
     entry = dict(cells[name])
     generator = entry.pop("generator", None)
+
+    # Take the device's geometry from the sizing
+    if "size" in entry:
+        sized_name = entry.pop("size")
+        values = sizing.cell_size(design, path, sized_name)
+        clash = set(values) & set(entry)
+        if clash:
+            raise DesignError(f"cell {name}: {sorted(clash)} come from the sizing of "
+                              f"{sized_name} and can't be given too")
+        entry.update(values)
+
     if generator not in GENERATORS:
         raise DesignError(f"cell {name}: unknown generator {generator!r}")
     kind, draw, netlist = GENERATORS[generator]
@@ -69,7 +68,7 @@ def params_for(design, name):
 
 def build(design_path, name, out):
     design = load_design(design_path)
-    params, draw, netlist = params_for(design, name)
+    params, draw, netlist = params_for(design, name, design_path)
 
     # Draw and render in memory first, so that a bad parameter writes nothing
     cell, record = draw(params)
@@ -93,7 +92,7 @@ def main(argv=None):
     try:
         for name in args.cells:
             build(args.design, name, args.out)
-    except (kit.KitError, DesignError) as error:
+    except (kit.KitError, DesignError, sizing.process.ProcessError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     return 0

@@ -28,6 +28,7 @@ A design file with an unknown device, a finger count that ABBA can't split, a wi
 | Tool | Used for |
 |---|---|
 | `signoff` | DRC, LVS, extraction, benches and the lock of the specification |
+| ngspice 45 | the process fit, the comparison of hand figures with simulation, and the tests that run them |
 | Magic 8.3 | runs the generated Tcl and writes .mag and GDS |
 | Netgen, KLayout, ngspice | called by `signoff` |
 | Python 3.11 as `python3` | the library, with jinja2, numpy, scipy, sympy and pytest |
@@ -39,7 +40,7 @@ The kit is ihp-sg13g2 under $PDK_ROOT (default /opt/pdk). The Makefile sets PDK=
 
 | Cell | Generator | Signed-off instance |
 |---|---|---|
-| `pair` | ABBA common-centroid differential pair, one dummy finger at each row end, shared source, inside a guard ring pair | `pair_input`: sg13_lv_pmos, 20 fingers of 5/0.5 um per device (100/0.5 um), n-well tied to S |
+| `pair` | ABBA common-centroid differential pair, one dummy finger at each row end, shared source, inside a guard ring pair | `pair_input`: sg13_lv_pmos, 24 fingers of 5/0.5 um per device (120/0.5 um, from the sizing of M1), n-well tied to S |
 | `guard_ring` | a closed N+ n-well ring and a closed P+ substrate ring around a box | signed off inside `pair_input` |
 
 The standalone `guard_ring` cell is built and tested by pytest, but it is not listed for `signoff`. Its schematic holds no device, and `signoff` LVS refuses a schematic without one. The rings are therefore signed off through `pair_input`, whose layout contains both.
@@ -59,12 +60,22 @@ An NMOS pair puts a P+ ring (VSS) inside and an N+ ring (VDD) outside, so it has
 
 | Folder | Holds |
 |---|---|
+| sg13blocks/analysis | lecture examples, process fit and its tables, sizing, comparison with ngspice |
 | sg13blocks/layout | rule values, the Tcl writer and one generator per cell |
 | sg13blocks/netlist | Jinja2 templates and the renderer |
 | sg13blocks/checks | geometry checks on what a generator drew |
 | designs | design inputs, one TOML file per block |
 | signoff | opamp.toml, the copy of the locked limits, pending |
-| doc | design review table |
+| doc | design review table, hand analysis |
 | tests | pytest, with cases/ for the inputs that the project writes |
 
 The geometry check reads the record that the generator writes beside the GDS (build/layout/CELL.json). It fails when the gate centroids of A and B are more than 1 nm apart or their gate areas differ, when a row end lacks its dummy, and when a ring is open, missing or does not enclose the pair. Run it by hand with `python3 -m sg13blocks.checks.geometry build/layout/pair_input.json`.
+
+## Hand analysis
+
+Every size comes from the sizing inputs in designs/opamp.toml, through `sg13blocks.analysis.sizing`. The cell `pair_input` names its device (`size = "M1"`) instead of giving fingers, so you can retune the pair only by changing those inputs. doc/hand_analysis.rst shows the reports and explains the numbers.
+
+| Command | Prints or writes |
+|---|---|
+| `make analysis` | the lecture examples, the sizing report and the comparison with ngspice |
+| `make process` | regenerates the process fit tables under sg13blocks/analysis/data (runs ngspice) |
