@@ -1,6 +1,7 @@
 """Build netlists and layouts"""
 
 import argparse
+import importlib
 import sys
 from dataclasses import fields
 from pathlib import Path
@@ -8,14 +9,10 @@ from pathlib import Path
 from . import kit
 from .analysis import sizing
 from .design import DesignError, read
-from .layout import guard_ring, pair
 from .layout.tcl import run_magic
-from .netlist import render
 
-GENERATORS = {
-    "pair": (pair.PairParams, pair.draw, render.pair),
-    "guard_ring": (guard_ring.GuardRingParams, guard_ring.draw, render.guard_ring),
-}
+# Generator modules under sg13blocks.layout: each has Params, draw, netlist and maybe finish
+GENERATORS = ("pair", "guard_ring", "mirror", "capacitor", "resistor")
 
 
 def load_design(path):
@@ -44,7 +41,8 @@ def params_for(design, name, path="design"):
 
     if generator not in GENERATORS:
         raise DesignError(f"cell {name}: unknown generator {generator!r}")
-    kind, draw, netlist = GENERATORS[generator]
+    module = importlib.import_module(f".layout.{generator}", __package__)
+    kind = module.Params
     known = {f.name for f in fields(kind)}
     unknown = set(entry) - known
     if unknown:
@@ -63,16 +61,16 @@ def params_for(design, name, path="design"):
                 raise DesignError(f"cell {name}: {f.name} = {value!r} is not a {expected.__name__}")
             entry[f.name] = value
     entry.setdefault("kit", design["kit"])
-    return kind(name=name, **entry), draw, netlist
+    return kind(name=name, **entry), module
 
 
 def build(design_path, name, out):
     design = load_design(design_path)
-    params, draw, netlist = params_for(design, name, design_path)
+    params, module = params_for(design, name, design_path)
 
     # Draw and render in memory first, so that a bad parameter writes nothing
-    cell, record = draw(params)
-    text = netlist(params, record)
+    cell, record = module.draw(params)
+    text = module.netlist(params, record)
 
     out = Path(out)
     (out / "netlist").mkdir(parents=True, exist_ok=True)
@@ -80,6 +78,8 @@ def build(design_path, name, out):
     spice.write_text(text)
     print(f"wrote {spice}", flush=True)
     gds = run_magic(cell, out / "layout", extra=record)
+    if hasattr(module, "finish"):
+        module.finish(params, record, gds)
     print(f"wrote {gds}", flush=True)
 
 

@@ -130,7 +130,7 @@ def test_bad_sizing_input_stops(name, capsys):
 
 def test_pair_takes_its_size_from_the_sizing():
     design = build.load_design(DESIGN)
-    params, _, _ = build.params_for(design, "pair_input", DESIGN)
+    params, _ = build.params_for(design, "pair_input", DESIGN)
     device = sizing.sized(DESIGN).devices["M1"]
     print(f"pair_input: {params.fingers} fingers of {params.finger_width}/{params.length} um")
     assert (params.device, params.fingers, params.finger_width, params.length) == \

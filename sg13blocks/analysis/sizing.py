@@ -440,8 +440,18 @@ def sized(path="designs/opamp.toml"):
 
 
 def cell_size(design, path, name):
-    """Device type, finger width, length and fingers of one sized device."""
+    """Parameters of a cell drawn from the sizing: a device, a mirror group, Cc or Rz."""
     sizing = size(parse(design, path))
+    if name == "Cc":
+        return {"capacitance": sizing.inputs.cc}
+    if name == "Rz":
+        return {"resistance": sizing.rz}
+    if name in GROUPS:
+        group = sizing.inputs.groups[name]
+        members = GROUPS[name][1]
+        return {"device": group.device, "length": group.length,
+                "finger_width": group.finger_width,
+                "branches": {member: sizing.inputs.units[member] for member in members}}
     if name not in sizing.devices:
         raise DesignError(f"{path}: the sizing has no device {name!r}")
     device = sizing.devices[name]

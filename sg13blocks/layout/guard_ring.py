@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from .. import kit
 from . import rules as R
+from ..netlist import render
 from .tcl import Cell, Rect
 
 RING_WIDTH = 400
@@ -120,3 +121,7 @@ def draw(params):
     label_ring(cell, outer)
     record = {"box": box.as_list(), "ports": ["WELL", "SUB"], "rings": ["inner", "outer"]}
     return cell, record
+
+
+Params = GuardRingParams
+netlist = render.guard_ring

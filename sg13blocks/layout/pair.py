@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from .. import kit
 from . import rules as R
+from ..netlist import render
 from .guard_ring import draw_rings, grow, label_ring
 from .tcl import Cell, Rect
 
@@ -192,3 +193,7 @@ def draw(params):
         "rings": ["inner", "outer"],
     }
     return cell, record
+
+
+Params = PairParams
+netlist = render.pair

@@ -44,6 +44,10 @@ class Cell:
         if role is not None:
             self.shapes.append({"layer": layer, "role": role, "rect": rect.as_list()})
 
+    def command(self, line):
+        """A raw Tcl line, such as a call of one of the kit's device generators."""
+        self.lines.append(line)
+
     def label(self, text, layer, rect):
         # Pin the label to a layer so that it lands on metal, not on a contact
         self.lines.append(f"box {um(rect.x1)} {um(rect.y1)} {um(rect.x2)} {um(rect.y2)}")
