@@ -12,6 +12,8 @@ CASES = ROOT / "tests" / "cases"
 # Cells built once per session: design file, cell name
 CELLS = [
     (ROOT / "designs" / "opamp.toml", "pair_input"),
+    (ROOT / "designs" / "opamp.toml", "mirror_bias"),
+    (ROOT / "designs" / "opamp.toml", "mirror_load"),
     (ROOT / "designs" / "opamp.toml", "guard_ring"),
     (CASES / "designs" / "nmos_small.toml", "pair_nmos"),
     (CASES / "designs" / "nmos_small.toml", "ring_ptap"),

@@ -13,6 +13,10 @@ FAILING = {
     "pair_b_one_grid_right": "centroids",
     "pair_no_left_dummy": "dummies",
     "pair_no_right_dummy": "dummies",
+    "mirror_ref_one_short": "REF has 1 of 2",
+    "mirror_out_one_short": "OUT has 5 of 6",
+    "mirror_no_left_dummy": "dummies",
+    "mirror_no_right_dummy": "dummies",
     "ring_inner_gap": "ring inner is open",
     "ring_outer_gap": "ring outer is open",
     "ring_outer_missing": "ring outer is missing",
@@ -26,7 +30,7 @@ UNREADABLE = {
 }
 
 
-@pytest.mark.parametrize("name", ["pair_good", "ring_good"])
+@pytest.mark.parametrize("name", ["pair_good", "mirror_good", "ring_good"])
 def test_good_case_passes(name):
     results = geometry.run(CASES / f"{name}.json")
     print("\n".join(results))
@@ -71,7 +75,7 @@ def test_command_line_fails_in_either_order(capsys):
 def test_built_cell_passes(built, name):
     results = geometry.run(built / "layout" / f"{name}.json")
     print("\n".join(results))
-    expected = 3 if name.startswith("pair") else 1
+    expected = 3 if name.startswith(("pair", "mirror")) else 1
     assert len(results) == expected
 
 

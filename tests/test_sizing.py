@@ -106,8 +106,8 @@ def test_slew_model_limits():
 
 BAD = {
     "missing_cc": r"missing entry 'cc'",
-    "garbled_units": r"M6 = 'sixteen' is not a whole number",
-    "unbalanced": r"M6 carries 187.5 uA and M7 200.0 uA",
+    "garbled_units": r"M6 = 'forty' is not a whole number",
+    "unbalanced": r"M6 carries 195.0 uA and M7 200.0 uA",
     "unequal_loads": r"MA3 and MA4 must have equal unit counts",
     "missing_group": r"missing table \[nload\]",
     "negative_ibias": r"ibias = -2e-05 is not in",

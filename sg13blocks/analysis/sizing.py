@@ -18,6 +18,12 @@ FREQUENCIES = np.logspace(2, np.log10(30e9), 4000)
 ROUT_FREQUENCY = 1e6
 NOISE_FREQUENCY = 1e6
 
+# Mirror arrays drawn as one cell: group, branches and the diode branch
+MIRRORS = {
+    "bias": ("pbias", ("MB3", "M5", "M7", "MAT"), "MB3"),
+    "load": ("nload", ("M3", "M4"), "M3"),
+}
+
 # Drains of a multi-finger device are shared by two fingers
 SHARED_DRAIN = 0.5
 
@@ -440,17 +446,17 @@ def sized(path="designs/opamp.toml"):
 
 
 def cell_size(design, path, name):
-    """Parameters of a cell drawn from the sizing: a device, a mirror group, Cc or Rz."""
+    """Parameters of a cell drawn from the sizing: a device, a mirror, Cc or Rz."""
     sizing = size(parse(design, path))
     if name == "Cc":
         return {"capacitance": sizing.inputs.cc}
     if name == "Rz":
         return {"resistance": sizing.rz}
-    if name in GROUPS:
-        group = sizing.inputs.groups[name]
-        members = GROUPS[name][1]
+    if name in MIRRORS:
+        group_name, members, diode = MIRRORS[name]
+        group = sizing.inputs.groups[group_name]
         return {"device": group.device, "length": group.length,
-                "finger_width": group.finger_width,
+                "finger_width": group.finger_width, "diode": diode,
                 "branches": {member: sizing.inputs.units[member] for member in members}}
     if name not in sizing.devices:
         raise DesignError(f"{path}: the sizing has no device {name!r}")

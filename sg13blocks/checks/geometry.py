@@ -92,6 +92,23 @@ def check_dummies(record):
     return dummies
 
 
+def check_branches(record):
+    """Return the fingers per branch; raise unless each branch has the count it was drawn with."""
+    expected = record.get("branches")
+    if not isinstance(expected, dict) or not expected:
+        raise CheckError("the record gives no branches")
+    kinds = [g["role"]["device"] for g in gates(record)]
+    found = {branch: kinds.count(branch) for branch in expected}
+    stray = sorted(set(kinds) - set(expected) - {"dummy"})
+    if stray:
+        raise AssertionError(f"gates of unknown branches {stray}")
+    short = {b: (found[b], n) for b, n in expected.items() if found[b] != n}
+    if short:
+        text = ", ".join(f"{b} has {got} of {n}" for b, (got, n) in short.items())
+        raise AssertionError(f"finger count off: {text}")
+    return found
+
+
 def ring_region(record, name):
     region = db.Region()
     for shape in record["shapes"]:
@@ -134,16 +151,21 @@ def run(path):
         results.append(f"centroid: A and B {distance:.1f} nm apart")
         dummies = check_dummies(record)
         results.append(f"dummies: {dummies}, one set at each row end")
+    if "branches" in record:
+        found = check_branches(record)
+        results.append("branches: " + ", ".join(f"{b} {n}" for b, n in found.items()))
+        dummies = check_dummies(record)
+        results.append(f"dummies: {dummies}, one set at each row end")
     if "rings" in record:
         names = check_rings(record)
         results.append(f"rings: {', '.join(names)} closed")
     if not results:
-        raise CheckError(f"{path} holds neither a pair nor rings")
+        raise CheckError(f"{path} holds no pair, mirror or rings")
     return results
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check the geometry record of a pair or ring")
+    parser = argparse.ArgumentParser(description="Check the geometry record of a pair, mirror or ring")
     parser.add_argument("records", nargs="+")
     args = parser.parse_args(argv)
     status = 0

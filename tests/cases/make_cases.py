@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from sg13blocks.layout import guard_ring, pair  # noqa: E402
+from sg13blocks.layout import guard_ring, mirror, pair  # noqa: E402
 
 HERE = Path(__file__).parent
 PITCH_GRID = 5
@@ -68,6 +68,24 @@ def cases():
         lost = row[0] if end == "left" else row[-1]
         drop(case, lambda s, lost=lost: s is not lost)
         yield f"pair_no_{end}_dummy", case
+
+    small = mirror.Params(name="mirror_case", device="sg13_lv_nmos", finger_width=1.0,
+                          length=0.5, branches={"REF": 2, "OUT": 6}, diode="REF")
+    cell, record = mirror.draw(small)
+    good = record_of(cell, record)
+    yield "mirror_good", good
+    for branch in ("REF", "OUT"):
+        case = copy.deepcopy(good)
+        lost = next(s for s in case["shapes"]
+                    if s["layer"] == "gate" and s["role"]["device"] == branch)
+        drop(case, lambda s, lost=lost: s is not lost)
+        yield f"mirror_{branch.lower()}_one_short", case
+    for end in ("left", "right"):
+        case = copy.deepcopy(good)
+        row = sorted((s for s in case["shapes"] if s["layer"] == "gate"), key=lambda s: s["rect"][0])
+        lost = row[0] if end == "left" else row[-1]
+        drop(case, lambda s, lost=lost: s is not lost)
+        yield f"mirror_no_{end}_dummy", case
 
     ring_cell, ring_record = guard_ring.draw(guard_ring.GuardRingParams(name="ring_case"))
     ring = record_of(ring_cell, ring_record)

@@ -1,0 +1,256 @@
+"""Ratioed current-mirror array"""
+
+from dataclasses import dataclass, field
+
+from .. import kit
+from ..netlist import render
+from . import rules as R
+from .guard_ring import draw_rings, grow, label_ring
+from .pair import BUS, BUS_GAP, COLUMN_M1, GATE_BUS, PAD, RING_CLEARANCE, SD
+from .tcl import Cell, Rect
+
+VIA2_REGION = 260           # Magic's via2 area around one cut
+M3_STRAP = 300
+STACK_PAD = 400             # Metal2 landing of the via stack on the gate bus
+ENDCAP = 100
+STRAP_CLEARANCE = 700       # diode strap to the row's first column
+
+
+@dataclass
+class Params:
+    name: str = "mirror"
+    device: str = "sg13_lv_nmos"
+    finger_width: float = 1.0
+    length: float = 0.5
+    branches: dict = field(default_factory=dict)     # branch name: unit fingers
+    diode: str = ""                                  # branch whose drain is the gate
+    kit: str = kit.KIT
+
+
+def validate(params):
+    kit.check_kit(params.kit)
+    spec = kit.device(params.device)
+    if not params.branches or len(params.branches) < 2:
+        raise kit.KitError("a mirror needs at least two branches")
+    for branch, units in params.branches.items():
+        if not branch.isidentifier():
+            raise kit.KitError(f"branch name {branch!r} can't name a port")
+        if not isinstance(units, int) or isinstance(units, bool) or units < 2 or units % 2:
+            raise kit.KitError(
+                f"branch {branch} has {units!r} unit fingers: the array pairs fingers on a "
+                "shared drain, so each branch needs an even count of at least 2")
+    if params.diode and params.diode not in params.branches:
+        raise kit.KitError(f"diode branch {params.diode!r} is not one of the branches")
+    if params.finger_width < spec["min_width"]:
+        raise kit.KitError(f"finger width {params.finger_width} um is under the kit's minimum "
+                           f"of {spec['min_width']} um for {params.device}")
+    if params.length < spec["min_length"]:
+        raise kit.KitError(f"length {params.length} um is under the kit's minimum of "
+                           f"{spec['min_length']} um for {params.device}")
+    if R.nm(params.finger_width) != round(params.finger_width * 1000, 6) or \
+            R.nm(params.length) != round(params.length * 1000, 6):
+        raise kit.KitError("finger width and length must lie on the 5 nm grid")
+
+
+def spread(counts):
+    """Order the units so that each branch is spread evenly along the row."""
+    total = sum(counts.values())
+    placed = dict.fromkeys(counts, 0)
+    order = []
+    for k in range(total):
+        due = {b: counts[b] * (k + 0.5) / total - placed[b] for b in counts if placed[b] < counts[b]}
+        branch = max(due, key=lambda b: (due[b], -list(counts).index(b)))
+        placed[branch] += 1
+        order.append(branch)
+    return order
+
+
+def interleave(branches):
+    """Two-finger units left to right, mirror-symmetric about the row's centre."""
+    pairs = {b: units // 2 for b, units in branches.items()}
+    half = spread({b: n // 2 for b, n in pairs.items() if n // 2})
+    centre = [b for b, n in pairs.items() if n % 2]
+    return half + centre + half[::-1]
+
+
+def draw(params):
+    validate(params)
+    polarity = kit.device(params.device)["polarity"]
+    diff, diff_cont, ring_tap = ("pdiff", "pdc", "ntap") if polarity == "p" else \
+        ("ndiff", "ndc", "ptap")
+    cell = Cell(params.name)
+    wf, length = R.nm(params.finger_width), R.nm(params.length)
+    pitch = length + SD
+    units = interleave(params.branches)
+    gates = ["dummy"] + [b for b in units for _ in (0, 1)] + ["dummy"]
+    count = len(gates)
+    drains = [b for b in params.branches if b != params.diode]
+
+    def column(i):
+        return i * pitch + SD // 2
+
+    def gate_x(j):
+        return j * pitch + SD, (j + 1) * pitch
+
+    def drain_net(branch):
+        return "G" if branch == params.diode else "D" + branch
+
+    # Column nets: odd columns and both row ends are source
+    nets = []
+    for i in range(count + 1):
+        if i in (0, count) or i % 2:
+            nets.append("S")
+        else:
+            nets.append(drain_net(gates[i - 1]))
+
+    # Buses above the row, source first
+    top = wf
+    bus_y = {}
+    y = top + 900
+    bus_nets = ["S"] + [drain_net(b) for b in params.branches]
+    for net in bus_nets:
+        bus_y[net] = (y, y + BUS)
+        y += BUS + BUS_GAP
+    gate_bus = (-630, -630 + GATE_BUS)
+    half = R.CONT // 2
+
+    # Diffusion strip
+    cell.paint(diff, Rect(0, 0, count * pitch + SD, wf), role={"kind": "diff"})
+
+    # Gates, contacted below (active) or above (dummies)
+    dummy_y = top + 350
+    for j, branch in enumerate(gates):
+        x1, x2 = gate_x(j)
+        xc = (x1 + x2) // 2
+        pad = max(length, PAD)
+        if branch == "dummy":
+            poly = Rect(x1, -R.POLY_ENDCAP, x2, dummy_y + R.CONT + R.CONT_IN_POLY)
+            contact_y = dummy_y + half
+        else:
+            contact_y = sum(gate_bus) // 2
+            poly = Rect(x1, contact_y - half - R.CONT_IN_POLY, x2, top + R.POLY_ENDCAP)
+        cell.paint("poly", poly)
+        cell.paint("poly", Rect(xc - pad // 2, contact_y - half - R.CONT_IN_POLY,
+                                xc + pad // 2, contact_y + half + R.CONT_IN_POLY))
+        cell.paint("pc", Rect(xc - half, contact_y - half, xc + half, contact_y + half))
+        cell.shapes.append({"layer": "gate", "role": {"device": branch, "index": j},
+                            "rect": [x1, 0, x2, wf]})
+
+    # Gate bus on Metal1, reaching left to the diode strap
+    xs = [sum(gate_x(j)) // 2 for j, b in enumerate(gates) if b != "dummy"]
+    strap_x = column(0) - STRAP_CLEARANCE - M3_STRAP // 2
+    left = strap_x - VIA2_REGION // 2 - ENDCAP if params.diode else min(xs) - COLUMN_M1 // 2
+    cell.paint("m1", Rect(left, gate_bus[0], max(xs) + COLUMN_M1 // 2, gate_bus[1]),
+               role={"kind": "gate_bus", "net": "G"})
+
+    # Dummy gates tied to the source columns beside them
+    for j in (0, count - 1):
+        cell.paint("m1", Rect(column(j) - COLUMN_M1 // 2, dummy_y - 50,
+                              column(j + 1) + COLUMN_M1 // 2, dummy_y + R.CONT + 50))
+
+    # Source and drain columns up to their buses
+    for i, net in enumerate(nets):
+        xc = column(i)
+        cell.paint(diff_cont, Rect(xc - half, R.CONT_IN_ACT, xc + half, wf - R.CONT_IN_ACT))
+        y1, y2 = bus_y[net]
+        cell.paint("m1", Rect(xc - COLUMN_M1 // 2, R.CONT_IN_ACT - R.M1_END,
+                              xc + COLUMN_M1 // 2, y2), role={"kind": "column", "net": net})
+        yc = (y1 + y2) // 2
+        cell.paint("via1", Rect(xc - R.VIA1_REGION // 2, yc - R.VIA1_REGION // 2,
+                                xc + R.VIA1_REGION // 2, yc + R.VIA1_REGION // 2))
+
+    # Rings around everything drawn so far
+    box = Rect(min(-SD - 300, left - 300), gate_bus[0] - 100, count * pitch + 2 * SD + 300,
+               bus_y[bus_nets[-1]][1] + 100)
+    box = grow(box, RING_CLEARANCE)
+    if polarity == "p":
+        inner, outer = draw_rings(cell, box, ring_tap, "S", "VSS")
+    else:
+        inner, outer = draw_rings(cell, box, ring_tap, "VSS", "VDD")
+
+    # Drain and source buses on Metal2
+    ends = {}
+    for net in bus_nets:
+        xs_net = [column(i) for i, n in enumerate(nets) if n == net]
+        ends[net] = [min(xs_net) - COLUMN_M1 // 2, max(xs_net) + COLUMN_M1 // 2]
+    if polarity == "p":
+        # Reach the n-well ring from the source bus
+        ring_mid = inner.width // 2
+        ends["S"] = [inner.outer.x1, inner.outer.x2]
+        yc = sum(bus_y["S"]) // 2
+        for xc in (inner.outer.x1 + ring_mid, inner.outer.x2 - ring_mid):
+            cell.paint("via1", Rect(xc - R.VIA1_REGION // 2, yc - R.VIA1_REGION // 2,
+                                    xc + R.VIA1_REGION // 2, yc + R.VIA1_REGION // 2))
+    if params.diode:
+        ends["G"][0] = strap_x - VIA2_REGION // 2 - ENDCAP
+    for net, (x1, x2) in ends.items():
+        y1, y2 = bus_y[net]
+        cell.paint("m2", Rect(x1, y1, x2, y2), role={"kind": "bus", "net": net})
+
+    # Diode strap on Metal3 from the gate bus up to the diode's drain bus
+    if params.diode:
+        gate_y = sum(gate_bus) // 2
+        drain_y = sum(bus_y["G"]) // 2
+        region = VIA2_REGION // 2
+        cell.paint("m3", Rect(strap_x - M3_STRAP // 2, gate_y - region - 50,
+                              strap_x + M3_STRAP // 2, drain_y + region + 50),
+                   role={"kind": "diode_strap", "net": "G"})
+        cell.paint("m2", Rect(strap_x - STACK_PAD // 2, gate_y - STACK_PAD // 2,
+                              strap_x + STACK_PAD // 2, gate_y + STACK_PAD // 2))
+        cell.paint("via1", Rect(strap_x - region, gate_y - region, strap_x + region,
+                                gate_y + region))
+        for yc in (gate_y, drain_y):
+            cell.paint("via2", Rect(strap_x - region, yc - region, strap_x + region,
+                                    yc + region))
+
+    # Port labels
+    for net in bus_nets:
+        if net == "G":
+            continue
+        x1, _ = ends[net]
+        y1, y2 = bus_y[net]
+        cell.label(net, "m2", Rect(x1, y1, x1 + BUS, y2))
+    x_gate = min(xs)
+    cell.label("G", "m1", Rect(x_gate - COLUMN_M1 // 2, gate_bus[0],
+                               x_gate + COLUMN_M1 // 2, gate_bus[1]))
+    ports = ["G", "S"] + ["D" + b for b in drains]
+    if polarity == "p":
+        label_ring(cell, outer)
+        ports.append("VSS")
+    else:
+        label_ring(cell, inner)
+        label_ring(cell, outer)
+        ports += ["VSS", "VDD"]
+
+    record = {
+        "device": params.device,
+        "finger_width": wf,
+        "length": length,
+        "branches": dict(params.branches),
+        "diode": params.diode,
+        "dummies_per_end": 1,
+        "units": units,
+        "ports": ports,
+        "box": box.as_list(),
+        "rings": ["inner", "outer"],
+    }
+    return cell, record
+
+
+def netlist(params, record):
+    polarity = kit.device(params.device)["polarity"]
+    gates = ["dummy"] + [b for b in record["units"] for _ in (0, 1)] + ["dummy"]
+    fingers = [{"branch": b,
+                "drain": "G" if b == params.diode else "D" + b} for b in gates]
+    return render.render(
+        "mirror.spice.j2",
+        name=params.name,
+        device=params.device,
+        branches=params.branches,
+        diode=params.diode,
+        w=f"{params.finger_width:g}",
+        l=f"{params.length:g}",
+        fingers=fingers,
+        ports=record["ports"],
+        bulk="S" if polarity == "p" else "VSS",
+    )
