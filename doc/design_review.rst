@@ -25,8 +25,8 @@ Findings of the first review
    * - 2
      - UGF at ss_hot. gm1 falls to 0.79 mS at ss and 85 C, Cc is 10 percent high at wcs and the buffer's loaded gain is 0.92, so the UGF is about 66 MHz. A pair of 20 um2 would give 53 MHz.
      - Blocks the ugf row at ss_hot
-     - The first-stage tail is 125 uA and the input pair about 100/0.5 um per device. The UGF is budgeted at ss_hot with Cc at wcs and the buffer's gain.
-     - ``pair_input`` takes its size from the sizing (24 fingers of 5/0.5 um per device for a gm/Id of 18 at tt), and pytest checks that A totals the sized width. The sizing predicts 81.5 MHz at ss_hot, and ``tests/test_sizing.py`` fails below 60 MHz. The stage-level comparison with ngspice (``release1:analysis:versus_ngspice``) and the ugf row (``opamp:spec:ugf*``) are not built yet.
+     - The first-stage tail is 120 uA (the plan had 125 uA, and the mirror array needs even counts) and the input pair 120/0.5 um per device. The UGF is budgeted at ss_hot with Cc at wcs and the buffer's gain.
+     - ``pair_input`` takes its size from the sizing (24 fingers of 5/0.5 um per device for a gm/Id of 18 at tt), and pytest checks that A totals the sized width. The sizing predicts 78.5 MHz at ss_hot, and ``tests/test_sizing.py`` fails below 60 MHz. The stage-level comparison with ngspice (``release1:analysis:versus_ngspice``) and the ugf row (``opamp:spec:ugf*``) are not built yet.
    * - 3
      - Buffer gate poles. The error pair's drain junction (about 80 fF) loads each diode node, so the poles sit at 1.4 GHz to 1.8 GHz rather than fT/(k+1). Unshaped, the local loop crosses near 1.4 GHz with 43 to 49 degrees. Deep shaping (a lag of 3 from 5 MHz to 10 MHz) drops the op amp UGF at ss_hot to 58 MHz.
      - Blocks the pm row, or the ugf row if over-shaped
@@ -41,7 +41,7 @@ Findings of the first review
      - Slew bench. At a gain of -1 the feedback factor is 1/2, so a 0.4 V step is mostly linear settling. The 10 to 90 percent slope is 32 V/us at tt and 26 V/us at ss_hot, and at most 41 V/us with unlimited slew current.
      - Degrades slew_rise and slew_fall
      - The slew bench is a unity-gain follower stepping between 0.2 V and 0.6 V, and the sizing module predicts that bench's own figure.
-     - The sizing predicts the bench's figure (57.8 V/us at ss_hot). The slew bench on both edges against that prediction is not built yet (``release1:bench:slew``, ``release1:analysis:versus_ngspice``).
+     - The sizing predicts the bench's figure (55.6 V/us at ss_hot). The slew bench on both edges against that prediction is not built yet (``release1:bench:slew``, ``release1:analysis:versus_ngspice``).
    * - 6
      - Halve-W fault. Halving one output transistor lets the loop rebalance the mirrors, so Rout rises only 1.4 to 1.5 times and passes at tt.
      - The named fault is caught only by chance

@@ -202,45 +202,45 @@ A run of that command on the committed design gives:
    MB1    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.405  0.405    288.8   14.4
    MB2    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.401  0.707    299.3   15.0
    MB3    sg13_lv_pmos     12.00  0.50       4   3.00    20.0  0.493  0.493    260.1   13.0
-   M5     sg13_lv_pmos     75.00  0.50      25   3.00   125.0  0.495  0.286   1605.2   12.8
+   M5     sg13_lv_pmos     72.00  0.50      24   3.00   120.0  0.495  0.288   1541.2   12.8
    M7     sg13_lv_pmos    120.00  0.50      40   3.00   200.0  0.491  0.700   2633.1   13.2
    MAT    sg13_lv_pmos    120.00  0.50      40   3.00   200.0  0.495  0.305   2571.3   12.9
-   M3     sg13_lv_nmos     17.50  1.00       5   3.50    62.5  0.384  0.384    807.3   12.9
-   M4     sg13_lv_nmos     17.50  1.00       5   3.50    62.5  0.384  0.384    807.3   12.9
-   M6     sg13_lv_nmos     56.00  1.00      16   3.50   200.0  0.382  0.500   2611.8   13.1
+   M3     sg13_lv_nmos     21.00  1.00      12   1.75    60.0  0.377  0.377    859.2   14.3
+   M4     sg13_lv_nmos     21.00  1.00      12   1.75    60.0  0.377  0.377    859.2   14.3
+   M6     sg13_lv_nmos     70.00  1.00      40   1.75   200.0  0.375  0.500   2897.7   14.5
    MA3    sg13_lv_nmos      4.00  0.13       4   1.00   100.0  0.632  0.632   1025.6   10.3
    MA4    sg13_lv_nmos      4.00  0.13       4   1.00   100.0  0.632  0.632   1025.6   10.3
    MN     sg13_lv_nmos      4.00  0.13       4   1.00   100.0  0.633  0.606   1021.0   10.2
    M9     sg13_lv_nmos     50.00  0.13      50   1.00  1250.0  0.637  0.500  12524.5   10.0
    MP     sg13_lv_pmos      8.00  0.13       4   2.00   100.0  0.594  0.594    950.7    9.5
    M8     sg13_lv_pmos    100.00  0.13      50   2.00  1250.0  0.589  0.700  12160.7    9.7
-   M1     sg13_lv_pmos    120.00  0.50      24   5.00    62.5  0.414  0.530   1124.5   18.0
-   M2     sg13_lv_pmos    120.00  0.50      24   5.00    62.5  0.414  0.530   1124.5   18.0
+   M1     sg13_lv_pmos    120.00  0.50      24   5.00    60.0  0.412  0.535   1091.7   18.2
+   M2     sg13_lv_pmos    120.00  0.50      24   5.00    60.0  0.412  0.535   1091.7   18.2
    MA1    sg13_lv_pmos    240.00  0.13      48   5.00   100.0  0.394  0.263   2274.0   22.7
    MA2    sg13_lv_pmos    240.00  0.13      48   5.00   100.0  0.394  0.263   2274.0   22.7
 
    Passives at tt
-   Cc 1.60 pF, Rz 766 Ohm, lag 650 Ohm in series with 0.98 pF on each buffer diode node
+   Cc 1.60 pF, Rz 690 Ohm, lag 650 Ohm in series with 0.98 pF on each buffer diode node
 
    Predicted figures
    figure                                  tt    ss_hot   ff_cold
-   gain (dB)                             67.2      64.7      70.1
-   UGF (MHz)                            106.5      81.5     149.9
-   phase margin (deg)                    84.2      83.7      84.0
+   gain (dB)                             68.1      65.7      70.9
+   UGF (MHz)                            101.5      78.5     140.5
+   phase margin (deg)                    81.9      81.7      81.3
    Rout at 1 MHz (Ohm)                   39.8      44.4      34.3
    buffer loop crossing (MHz)             657       584       756
    buffer local margin (deg)             56.3      59.1      52.9
    buffer A G (mS)                      28.42     25.96     32.73
    1/(A G + gds8 + gds9) (Ohm)           34.0      37.1      29.6
    buffer loaded gain                   0.950     0.946     0.956
-   supply current (mA)                  1.915     1.915     1.915
-   slew, 10 to 90 % (V/us)               67.9      57.8      80.6
-   offset, 3 sigma (mV)                  3.10      2.97      3.19
-   input noise at 1 MHz (nV/rtHz)         9.3      10.7       7.6
-   least saturation margin (V)          0.130     0.102     0.164
+   supply current (mA)                  1.910     1.910     1.910
+   slew, 10 to 90 % (V/us)               65.0      55.6      76.9
+   offset, 3 sigma (mV)                  3.10      2.97      3.18
+   input noise at 1 MHz (nV/rtHz)         9.4      10.8       7.7
+   least saturation margin (V)          0.132     0.104     0.166
      at device                             M5        M5        M5
 
-Three inputs differ from the first plan. The output current is 1.25 mA (50 units in M8 and M9) rather than 1.0 mA, because the error pair reaches a gm/Id of only 22.7 at tt and 20.8 at ss_hot, and its own gds loads the diode nodes. With 40 units the same command predicts an Rout of 49.8 Ohm at tt and 55.5 Ohm at ss_hot, which fails the specification's 50 Ohm. The cost is a supply current of 1.915 mA, 4 percent under the specification's 2 mA. The mirror load M3/M4 and M6 use L = 1 um, because the mirror's offset referred through gm3/gm1 falls with 1/L. At that length the mirror still gives 2.85 mV of the 3.10 mV (3 sigma) at tt, and the pair gives 1.21 mV. The buffer's lag is 2.5 with its pole at 100 MHz (650 Ohm in series with 0.98 pF on each diode node), which keeps the local margin above 50 deg at ff_cold. With lag = 1.0 (no shaping) the same command predicts a local margin of only 26.5 deg to 29.8 deg, and the shaping moves the op amp's UGF by less than 4 MHz at any corner. The least saturation margin belongs to the first-stage tail M5, with 0.10 V at ss_hot.
+Four inputs differ from the first plan. The output current is 1.25 mA (50 units in M8 and M9) rather than 1.0 mA, because the error pair reaches a gm/Id of only 22.7 at tt and 20.8 at ss_hot, and its own gds loads the diode nodes. With 40 units the same command predicts an Rout of 49.8 Ohm at tt and 55.5 Ohm at ss_hot, which fails the specification's 50 Ohm. The cost is a supply current of 1.910 mA, 4.5 percent under the specification's 2 mA. The first-stage tail is 120 uA (24 units) rather than 125 uA, because the mirror arrays pair their fingers on shared drains and so need an even count in every branch. The mirror load M3/M4 and M6 use L = 1 um, because the mirror's offset referred through gm3/gm1 falls with 1/L. At that length the mirror still gives 2.85 mV of the 3.10 mV (3 sigma) at tt, and the pair gives 1.21 mV. The buffer's lag is 2.5 with its pole at 100 MHz (650 Ohm in series with 0.98 pF on each diode node), which keeps the local margin above 50 deg at ff_cold. With lag = 1.0 (no shaping) the same command predicts a local margin of only 26.5 deg to 29.8 deg, and the shaping moves the op amp's UGF by less than 4 MHz at any corner. The least saturation margin belongs to the first-stage tail M5, with 0.10 V at ss_hot.
 
 Comparison with ngspice
 -----------------------
