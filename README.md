@@ -41,6 +41,7 @@ The kit is ihp-sg13g2 under $PDK_ROOT (default /opt/pdk). The Makefile sets PDK=
 | Cell | Generator | Signed-off instance |
 |---|---|---|
 | `pair` | ABBA common-centroid differential pair, one dummy finger at each row end, shared source, inside a guard ring pair | `pair_input`: sg13_lv_pmos, 24 fingers of 5/0.5 um per device (120/0.5 um, from the sizing of M1), n-well tied to S |
+| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, branches spread symmetrically, one dummy at each row end, diode branch tied to G on Metal3, inside a guard ring pair | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 24, M7 40, MAT 40; `mirror_load`: sg13_lv_nmos 1.75/1 um fingers, M3 (diode) 12, M4 12 |
 | `guard_ring` | a closed N+ n-well ring and a closed P+ substrate ring around a box | signed off inside `pair_input` |
 
 The standalone `guard_ring` cell is built and tested by pytest, but it is not listed for `signoff`. Its schematic holds no device, and `signoff` LVS refuses a schematic without one. The rings are therefore signed off through `pair_input`, whose layout contains both.
@@ -55,6 +56,16 @@ The standalone `guard_ring` cell is built and tested by pytest, but it is not li
 | VSS | outer P+ substrate ring |
 
 An NMOS pair puts a P+ ring (VSS) inside and an N+ ring (VDD) outside, so it has the port VDD in addition.
+
+### Ports of a mirror
+
+| Port | Net |
+|---|---|
+| G | common gate, and the drain of the diode branch |
+| S | common source; for PMOS also the n-well and the inner N+ ring |
+| D*branch* | drain of each other branch (DM5, DM7, DMAT in `mirror_bias`, DM4 in `mirror_load`) |
+| VSS | P+ substrate ring (outer for PMOS, inner for NMOS) |
+| VDD | outer N+ ring of an NMOS mirror |
 
 ## Layout
 
