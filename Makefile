@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 DESIGN := designs/opamp.toml
-CELLS := pair_input mirror_bias mirror_load guard_ring
+CELLS := pair_input mirror_bias mirror_load cap_cc res_rz guard_ring
 SOURCES := $(shell find sg13blocks -name '*.py' -o -name '*.j2')
 
 LAYOUTS := $(CELLS:%=build/layout/%.gds)

@@ -47,7 +47,8 @@ def params_for(design, name, path="design"):
     unknown = set(entry) - known
     if unknown:
         raise DesignError(f"cell {name}: unknown keys {sorted(unknown)}")
-    required = known - {"name", "kit"}
+    # A generator lists in OPTIONAL the keys that keep their defaults when left out
+    required = known - {"name", "kit"} - set(getattr(module, "OPTIONAL", ()))
     missing = required - set(entry)
     if missing:
         raise DesignError(f"cell {name}: missing keys {sorted(missing)}")

@@ -14,6 +14,8 @@ CELLS = [
     (ROOT / "designs" / "opamp.toml", "pair_input"),
     (ROOT / "designs" / "opamp.toml", "mirror_bias"),
     (ROOT / "designs" / "opamp.toml", "mirror_load"),
+    (ROOT / "designs" / "opamp.toml", "cap_cc"),
+    (ROOT / "designs" / "opamp.toml", "res_rz"),
     (ROOT / "designs" / "opamp.toml", "guard_ring"),
     (CASES / "designs" / "nmos_small.toml", "pair_nmos"),
     (CASES / "designs" / "nmos_small.toml", "ring_ptap"),

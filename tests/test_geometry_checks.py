@@ -1,5 +1,7 @@
 """Geometry checks on the cases and on the built cells"""
 
+import json
+
 import pytest
 
 from sg13blocks.checks import geometry
@@ -77,6 +79,16 @@ def test_built_cell_passes(built, name):
     print("\n".join(results))
     expected = 3 if name.startswith(("pair", "mirror")) else 1
     assert len(results) == expected
+
+
+def test_built_capacitor_one_unit_short_fails(built, tmp_path):
+    record = geometry.load(built / "layout" / "cap_cc.json")
+    last = [site for site in record["sites"] if site["kind"] == "active"][-1]
+    last["kind"] = "dummy"
+    path = tmp_path / "cap_cc.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(AssertionError, match="active units, the target needs"):
+        geometry.run(path)
 
 
 def test_built_record_with_one_ring_cut_fails(built, tmp_path):

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..layout import capacitor
+
 # Largest distance between the centroids of A and B, in nm
 CENTROID_TOLERANCE = 1.0
 
@@ -159,13 +161,19 @@ def run(path):
     if "rings" in record:
         names = check_rings(record)
         results.append(f"rings: {', '.join(names)} closed")
+    if "sites" in record:
+        problems = capacitor.check_record(record)
+        if problems:
+            raise AssertionError("; ".join(problems))
+        results.append(f"capacitor: {record['active']} units, {record['dummies']} dummies "
+                       "in a full ring")
     if not results:
-        raise CheckError(f"{path} holds no pair, mirror or rings")
+        raise CheckError(f"{path} holds no pair, mirror, rings or capacitor array")
     return results
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check the geometry record of a pair, mirror or ring")
+    parser = argparse.ArgumentParser(description="Check the geometry record of a pair, mirror, ring or capacitor")
     parser.add_argument("records", nargs="+")
     args = parser.parse_args(argv)
     status = 0

@@ -1,0 +1,7 @@
+kit = "ihp-sg13g2"
+
+[cell.res_case]
+generator = "resistor"
+resistance = 150.0
+width = 1.0
+segment_length = 1.2

@@ -1,0 +1,7 @@
+kit = "nokit"
+
+[cell.res_case]
+generator = "resistor"
+resistance = 766.0
+width = 1.0
+segment_length = 1.2
