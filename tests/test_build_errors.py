@@ -12,6 +12,7 @@ BAD = {
     "unknown_device": "unknown device type 'sg13_lv_jfet'",
     "odd_fingers": "18 fingers per device can't be split ABBA",
     "narrow_finger": "finger width 0.145 um is under the kit's minimum of 0.15 um",
+    "uncontacted_finger": "finger width 0.295 um can't hold a diffusion contact",
     "nokit": "unknown kit 'nokit'",
     "missing_length": r"missing keys \['length'\]",
     "garbled": "is not valid TOML",
@@ -41,7 +42,7 @@ def test_unknown_cell_stops(tmp_path, capsys):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("width, length", [(0.15, 0.13), (0.2, 0.5)])
+@pytest.mark.parametrize("width, length", [(0.3, 0.13), (0.3, 0.5)])
 def test_minimum_sizes_draw(width, length):
     from sg13blocks.layout import pair
     params = pair.PairParams(name="pair_min", device="sg13_lv_nmos", finger_width=width,

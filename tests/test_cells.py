@@ -19,7 +19,7 @@ PIN_TEXT = {(8, 25): "Metal1", (10, 25): "Metal2"}
 PAIRS = {
     # cell: device, fingers per device, finger width and length (um)
     "pair_input": (INPUT.device, INPUT.fingers, INPUT.finger_width, INPUT.length),
-    "pair_nmos": ("sg13_lv_nmos", 4, 0.15, 0.13),
+    "pair_nmos": ("sg13_lv_nmos", 4, 0.3, 0.13),
 }
 
 

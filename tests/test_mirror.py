@@ -83,3 +83,6 @@ def test_unknown_diode_and_kit_stop():
         mirror.draw(mirror.Params(branches={"A": 2, "B": 4}, kit="nokit"))
     with pytest.raises(kit.KitError, match="under the kit's minimum"):
         mirror.draw(mirror.Params(branches={"A": 2, "B": 4}, finger_width=0.1))
+    with pytest.raises(kit.KitError, match="can't hold a diffusion contact"):
+        mirror.draw(mirror.Params(branches={"A": 2, "B": 4}, finger_width=0.295))
+    mirror.draw(mirror.Params(branches={"A": 2, "B": 4}, finger_width=0.3))

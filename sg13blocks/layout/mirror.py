@@ -44,6 +44,10 @@ def validate(params):
     if params.finger_width < spec["min_width"]:
         raise kit.KitError(f"finger width {params.finger_width} um is under the kit's minimum "
                            f"of {spec['min_width']} um for {params.device}")
+    if R.nm(params.finger_width) < R.CONTACTED_WIDTH:
+        raise kit.KitError(
+            f"finger width {params.finger_width} um can't hold a diffusion contact: "
+            f"use at least {R.CONTACTED_WIDTH / 1000:g} um")
     if params.length < spec["min_length"]:
         raise kit.KitError(f"length {params.length} um is under the kit's minimum of "
                            f"{spec['min_length']} um for {params.device}")

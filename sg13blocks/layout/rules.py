@@ -16,6 +16,7 @@ CONT_SPACE = 180         # Cnt.b
 CONT_IN_ACT = 70         # Cnt.c
 CONT_IN_POLY = 70        # Cnt.d
 CONT_TO_GATE = 110       # Cnt.f
+CONTACTED_WIDTH = CONT + 2 * CONT_IN_ACT
 CONT_POLY_TO_ACT = 140   # Cnt.e
 
 M1_WIDTH = 160           # M1.a

@@ -3,7 +3,7 @@ kit = "ihp-sg13g2"
 [cell.pair_nmos]
 generator = "pair"
 device = "sg13_lv_nmos"
-finger_width = 0.15
+finger_width = 0.3
 length = 0.13
 fingers = 4
 
