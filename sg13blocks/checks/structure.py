@@ -1,0 +1,252 @@
+"""Guard ring and dummy structure check"""
+
+import argparse
+import json
+import sys
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .gds import LAYERS, Cell, CheckError
+
+# Cuts and the conductors that they join, bottom up
+JOINS = (
+    ("Cont", ("diffusion", "GatPoly", "Metal1")),
+    ("Via1", ("Metal1", "Metal2")),
+    ("Via2", ("Metal2", "Metal3")),
+    ("Via3", ("Metal3", "Metal4")),
+    ("Via4", ("Metal4", "Metal5")),
+    ("TopVia1", ("Metal5", "TopMetal1")),
+    ("Vmim", ("MIM", "TopMetal1")),
+    ("TopVia2", ("TopMetal1", "TopMetal2")),
+)
+
+# Probe offset into the diffusion beside a gate, in database units
+PROBE = 20
+
+RING_NAMES = {"ptap": "P+ substrate ring", "ntap": "N+ well ring"}
+
+
+@dataclass
+class Found:
+    cell: str
+    devices: int = 0
+    rings: dict = field(default_factory=dict)       # tap kind: closed rings around the devices
+    rows: list = field(default_factory=list)        # per row: (dummies, gates, ends tied)
+    array: tuple = ()                               # MIM sites: rows, columns, dummies
+    problems: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.problems
+
+
+def record_for(path):
+    record_path = path.with_suffix(".json")
+    if not record_path.is_file():
+        raise CheckError(f"generator record {record_path} not found")
+    try:
+        record = json.loads(record_path.read_text())
+    except json.JSONDecodeError as error:
+        raise CheckError(f"generator record {record_path} is not valid JSON: {error}") from None
+    if not isinstance(record, dict):
+        raise CheckError(f"generator record {record_path} is not a JSON object")
+    return record
+
+
+def holes(polygon):
+    return [db.Polygon(list(polygon.each_point_hole(n))) for n in range(polygon.holes())]
+
+
+def closed_rings(region, devices, box):
+    """Polygons of a tap region that close around every device, or around the box."""
+    rings = 0
+    for polygon in region.each():
+        for hole in holes(polygon):
+            inside = db.Region(hole)
+            target = devices if not devices.is_empty() else db.Region(box)
+            if (target - inside).is_empty():
+                rings += 1
+    return rings
+
+
+def connectivity(cell):
+    """Extract the nets of diffusion, poly, metal and MIM plates, with no devices."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(cell.layout, cell.cell, []))
+    layers = {}
+    for name in LAYERS:
+        index = cell.layout.find_layer(*LAYERS[name])
+        if index is None:
+            index = cell.layout.layer(*LAYERS[name])
+        layers[name] = l2n.make_layer(index, name)
+    layers["diffusion"] = layers["Activ"] - layers["GatPoly"]
+    l2n.register(layers["diffusion"], "diffusion")
+
+    # Join the conductors through their cuts
+    for cut, conductors in JOINS:
+        l2n.connect(layers[cut])
+        for name in conductors:
+            l2n.connect(layers[name])
+            l2n.connect(layers[cut], layers[name])
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+def net_at(l2n, layer, point):
+    net = l2n.probe_net(layer, point)
+    return None if net is None else net.cluster_id
+
+
+def check_rows(cell, gates, found):
+    """Every row of gates starts and ends with a dummy, a gate tied to both sides."""
+    l2n, layers = connectivity(cell)
+    poly, diffusion = layers["GatPoly"], layers["diffusion"]
+    activ = cell.region("Activ")
+    for row in activ.each():
+        inside = gates.interacting(db.Region(row))
+        if inside.is_empty():
+            continue
+        stripes = sorted(inside.each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
+        box = row.bbox()
+        along_x = box.width() >= box.height()
+        tied = []
+        for stripe in stripes:
+            b = stripe.bbox()
+            centre = b.center()
+            if along_x:
+                sides = (db.Point(b.left - PROBE, centre.y), db.Point(b.right + PROBE, centre.y))
+            else:
+                sides = (db.Point(centre.x, b.bottom - PROBE), db.Point(centre.x, b.top + PROBE))
+            gate = net_at(l2n, poly, centre)
+            nets = [net_at(l2n, diffusion, point) for point in sides]
+            tied.append(gate is not None and all(net == gate for net in nets))
+        if not along_x:
+            order = sorted(range(len(stripes)), key=lambda k: stripes[k].bbox().bottom)
+            tied = [tied[k] for k in order]
+        dummies = sum(tied)
+        ends = (tied[0], tied[-1])
+        found.rows.append((dummies, len(stripes), ends))
+        where = f"row at ({cell.um(box.left):.2f}, {cell.um(box.bottom):.2f}) um"
+        for side, ok in zip(("first", "last"), ends):
+            if not ok:
+                found.problems.append(f"{where}: the {side} gate is not a dummy")
+
+
+def check_array(cell, record, found):
+    """A full grid of MIM units whose every edge unit is a dummy, both plates on one net."""
+    l2n, layers = connectivity(cell)
+    units = list(cell.region("MIM").each())
+    xs = sorted({unit.bbox().left for unit in units})
+    ys = sorted({unit.bbox().bottom for unit in units})
+    placed = {}
+    for unit in units:
+        b = unit.bbox()
+        top = net_at(l2n, layers["MIM"], b.center())
+        bottom = net_at(l2n, layers["Metal5"], b.center())
+        placed[(ys.index(b.bottom), xs.index(b.left))] = top is not None and top == bottom
+    dummies = sum(placed.values())
+    found.array = (len(ys), len(xs), dummies)
+    for row in range(len(ys)):
+        for column in range(len(xs)):
+            edge = row in (0, len(ys) - 1) or column in (0, len(xs) - 1)
+            if (row, column) not in placed:
+                found.problems.append(f"MIM site at row {row}, column {column} is missing")
+            elif edge and not placed[(row, column)]:
+                found.problems.append(f"MIM unit at row {row}, column {column} is on the "
+                                      "edge but not a dummy")
+    expected = record.get("dummies")
+    if not isinstance(expected, int) or isinstance(expected, bool):
+        raise CheckError(f"{cell.name}: the generator record gives no dummy count")
+    if dummies < expected:
+        found.problems.append(f"{dummies} dummy MIM units, the generator drew {expected}")
+
+
+def check(path, name=None):
+    cell = Cell(path, name)
+    record = record_for(cell.path)
+    found = Found(cell.name)
+
+    # Sort the diffusion into taps and find the devices
+    activ, nwell = cell.region("Activ"), cell.region("NWell")
+    psd, poly = cell.region("pSD"), cell.region("GatPoly")
+    taps = {"ptap": (activ & psd) - nwell, "ntap": (activ & nwell) - psd}
+    gates = (activ & poly).merged()
+    resistors = cell.region("PolyRes")
+    devices = (gates + resistors).merged()
+    found.devices = gates.count() + resistors.count()
+    mims = cell.region("MIM")
+    if found.devices == 0 and mims.is_empty() and "rings" not in record:
+        raise CheckError(f"{cell.name}: no MOS gate, rppd body, MIM unit or generator ring "
+                         "to check")
+
+    # Ask for the rings that the devices need and the generator drew
+    needed = {}
+    if not gates.is_empty():
+        needed = {"ptap": 1, "ntap": 1}
+    elif not resistors.is_empty():
+        needed = {"ptap": 1}
+    drawn = len(record.get("rings", []))
+    box = db.Box(*record["box"]) if isinstance(record.get("box"), list) else cell.cell.bbox()
+    for kind, region in taps.items():
+        found.rings[kind] = closed_rings(region.merged(), devices, box)
+    for kind, count in needed.items():
+        if found.rings[kind] < count:
+            found.problems.append(f"no closed {RING_NAMES[kind]} around the devices")
+    closed = sum(found.rings.values())
+    if closed < drawn:
+        found.problems.append(f"{closed} closed rings, the generator drew {drawn}")
+
+    # Check the dummy ring of a MIM array
+    if not mims.is_empty():
+        check_array(cell, record, found)
+
+    # Check the dummies at every row end
+    if not gates.is_empty():
+        check_rows(cell, gates, found)
+        per_end = record.get("dummies_per_end")
+        if per_end is not None:
+            expected = 2 * per_end * len(found.rows)
+            dummies = sum(row[0] for row in found.rows)
+            if dummies < expected:
+                found.problems.append(f"{dummies} dummies, the generator drew {expected}")
+    return found
+
+
+def describe(found):
+    rings = ", ".join(f"{count} closed {RING_NAMES[kind]}" for kind, count in found.rings.items())
+    text = f"{found.devices} devices, {rings}"
+    if found.array:
+        rows, columns, dummies = found.array
+        text += f", {rows} x {columns} MIM sites with {dummies} dummies"
+    if found.rows:
+        dummies = sum(row[0] for row in found.rows)
+        gates = sum(row[1] for row in found.rows)
+        rows = len(found.rows)
+        text += f", {rows} row{'s' if rows > 1 else ''} of {gates} gates with {dummies} dummies"
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check guard rings and dummies in a GDS")
+    parser.add_argument("layouts", nargs="+")
+    parser.add_argument("--cell")
+    args = parser.parse_args(argv)
+    status = 0
+    for path in args.layouts:
+        try:
+            found = check(path, args.cell)
+        except CheckError as error:
+            print(f"{path}: FAIL {error}")
+            status = 1
+            continue
+        verdict = "pass" if found.passed else "FAIL"
+        print(f"{found.cell}: {verdict} {describe(found)}")
+        for problem in found.problems:
+            print(f"{found.cell}: FAIL {problem}")
+        if not found.passed:
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

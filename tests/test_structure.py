@@ -1,0 +1,149 @@
+"""Guard ring and dummy structure check on built cells and broken copies"""
+
+import shutil
+
+import pytest
+
+from sg13blocks.checks import structure
+from sg13blocks.checks.gds import CheckError
+
+from cases import structure_layouts as cases
+from conftest import CELLS
+
+
+def layout(built, name):
+    return built / "layout" / f"{name}.gds"
+
+
+def run(path):
+    found = structure.check(path)
+    print(f"{found.cell}: {structure.describe(found)}")
+    for problem in found.problems:
+        print(f"  {problem}")
+    return found
+
+
+@pytest.mark.parametrize("name", [name for _, name in CELLS])
+def test_built_cell_passes(built, name):
+    found = run(layout(built, name))
+    assert found.passed
+
+
+def test_pair_rings_and_dummies_are_counted(built):
+    found = run(layout(built, "pair_input"))
+    assert found.rings == {"ptap": 1, "ntap": 1}
+    assert [(dummies, ends) for dummies, _, ends in found.rows] == [(2, (True, True))]
+
+
+# Rings
+
+@pytest.mark.parametrize("name, tap, message", [
+    ("pair_input", "ptap", "no closed P+ substrate ring"),
+    ("pair_input", "ntap", "no closed N+ well ring"),
+    ("mirror_load", "ptap", "no closed P+ substrate ring"),
+    ("res_rz", "ptap", "no closed P+ substrate ring"),
+    ("guard_ring", "ntap", "1 closed rings, the generator drew 2"),
+])
+def test_ring_with_one_grid_gap_fails(built, tmp_path, name, tap, message):
+    broken = cases.ring_gap(layout(built, name), tmp_path / f"{name}.gds", tap=tap, gap=5)
+    found = run(broken)
+    assert any(message in problem for problem in found.problems)
+
+
+def test_ring_without_gap_passes(built, tmp_path):
+    copy = cases.ring_gap(layout(built, "pair_input"), tmp_path / "pair_input.gds", gap=0)
+    assert run(copy).passed
+
+
+def test_missing_ring_fails(built, tmp_path):
+    broken = cases.no_ring(layout(built, "mirror_bias"), tmp_path / "mirror_bias.gds")
+    found = run(broken)
+    assert "no closed P+ substrate ring around the devices" in found.problems
+    assert "1 closed rings, the generator drew 2" in found.problems
+
+
+# Dummies
+
+@pytest.mark.parametrize("name", ["pair_input", "mirror_load"])
+@pytest.mark.parametrize("end", ["first", "last"])
+def test_floating_end_gate_is_not_a_dummy(built, tmp_path, name, end):
+    broken = cases.floating_dummy(layout(built, name), tmp_path / f"{name}.gds", end=end)
+    found = run(broken)
+    assert any(f"the {end} gate is not a dummy" in problem for problem in found.problems)
+    assert any("1 dummies, the generator drew 2" in problem for problem in found.problems)
+    assert len(found.problems) == 2
+
+
+def test_fewer_dummies_than_the_record_fails(built, tmp_path):
+    broken = cases.record_changed(layout(built, "mirror_bias"), tmp_path / "mirror_bias.gds",
+                                  dummies_per_end=2)
+    found = run(broken)
+    assert found.problems == ["2 dummies, the generator drew 4"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (cases.mim_missing, "MIM site at row 0, column 2 is missing"),
+    (cases.mim_untied, "MIM unit at row 0, column 2 is on the edge but not a dummy"),
+])
+def test_broken_capacitor_ring_fails(built, tmp_path, change, message):
+    broken = change(layout(built, "cap_cc"), tmp_path / "cap_cc.gds")
+    found = run(broken)
+    assert message in found.problems
+    assert "27 dummy MIM units, the generator drew 28" in found.problems
+
+
+# Inputs that can't be read
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(CheckError, match="not found"):
+        structure.check(tmp_path / "absent.gds")
+
+
+def test_cell_not_in_gds_fails(built):
+    with pytest.raises(CheckError, match="cell nope is not in GDS"):
+        structure.check(layout(built, "pair_input"), "nope")
+
+
+def test_garbled_gds_fails(built, tmp_path):
+    path = tmp_path / "pair_input.gds"
+    path.write_bytes(layout(built, "pair_input").read_bytes()[:300])
+    shutil.copy(layout(built, "pair_input").with_suffix(".json"), tmp_path)
+    with pytest.raises(CheckError, match="can't read GDS"):
+        structure.check(path)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "generator record .* not found"),
+    ('{"rings": [', "not valid JSON"),
+    ("[]", "not a JSON object"),
+])
+def test_missing_or_garbled_record_fails(built, tmp_path, text, message):
+    path = tmp_path / "pair_input.gds"
+    shutil.copy(layout(built, "pair_input"), path)
+    if text is not None:
+        path.with_suffix(".json").write_text(text)
+    with pytest.raises(CheckError, match=message):
+        structure.check(path)
+
+
+def test_cell_with_nothing_to_check_fails(built, tmp_path):
+    broken = cases.record_changed(layout(built, "guard_ring"), tmp_path / "guard_ring.gds")
+    record = broken.with_suffix(".json")
+    record.write_text('{"box": [0, 0, 10, 10]}')
+    emptied = cases.no_ring(broken, tmp_path / "empty" / "guard_ring.gds", tap="ptap")
+    emptied = cases.no_ring(emptied, tmp_path / "empty2" / "guard_ring.gds", tap="ntap")
+    with pytest.raises(CheckError, match="no MOS gate"):
+        structure.check(emptied)
+
+
+def test_main_reports_and_fails(built, tmp_path, capsys):
+    broken = cases.ring_gap(layout(built, "pair_input"), tmp_path / "pair_input.gds")
+    status = structure.main([str(layout(built, "mirror_load")), str(broken),
+                             str(tmp_path / "absent.gds")])
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 1
+    assert "mirror_load: pass" in out
+    assert "pair_input: FAIL no closed P+ substrate ring" in out
+    assert "absent.gds: FAIL GDS" in out
+    assert structure.main([str(layout(built, "mirror_load"))]) == 0
