@@ -11,7 +11,7 @@ SOURCES := $(shell find sg13blocks -name '*.py' -o -name '*.j2')
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all test pytest signoff analysis process clean
+.PHONY: all test pytest checks signoff analysis process clean
 
 all: $(LAYOUTS) $(NETLISTS)
 
@@ -19,10 +19,16 @@ all: $(LAYOUTS) $(NETLISTS)
 build/layout/%.gds build/netlist/%.spice: $(DESIGN) $(SOURCES)
 	$(PYTHON) -m sg13blocks.build --design $(DESIGN) --out build $*
 
-test: pytest signoff
+test: pytest checks signoff
 
 pytest: all
 	$(PYTHON) -m pytest -v tests
+
+# Run the project's own GDS checks on every built cell
+checks: all
+	$(PYTHON) -m sg13blocks.checks.structure $(LAYOUTS)
+	$(PYTHON) -m sg13blocks.checks.latchup $(LAYOUTS)
+	$(PYTHON) -m sg13blocks.checks.wide_metal $(LAYOUTS)
 
 signoff: all
 	signoff run signoff/opamp.toml
