@@ -6,7 +6,8 @@ from .. import kit
 from ..netlist import render
 from . import rules as R
 from .guard_ring import draw_rings, grow, label_ring
-from .pair import BUS, BUS_GAP, COLUMN_M1, GATE_BUS, PAD, RING_CLEARANCE, SD
+from .row import BUS, BUS_GAP, COLUMN_M1, GATE_BUS, RING_CLEARANCE, SD, Row
+from .row import bus_ends, check_fingers, draw_row, layers, source_to_well
 from .tcl import Cell, Rect
 
 VIA2_REGION = 260           # Magic's via2 area around one cut
@@ -29,7 +30,7 @@ class Params:
 
 def validate(params):
     kit.check_kit(params.kit)
-    spec = kit.device(params.device)
+    kit.device(params.device)
     if not params.branches or len(params.branches) < 2:
         raise kit.KitError("a mirror needs at least two branches")
     for branch, units in params.branches.items():
@@ -41,19 +42,7 @@ def validate(params):
                 "shared drain, so each branch needs an even count of at least 2")
     if params.diode and params.diode not in params.branches:
         raise kit.KitError(f"diode branch {params.diode!r} is not one of the branches")
-    if params.finger_width < spec["min_width"]:
-        raise kit.KitError(f"finger width {params.finger_width} um is under the kit's minimum "
-                           f"of {spec['min_width']} um for {params.device}")
-    if R.nm(params.finger_width) < R.CONTACTED_WIDTH:
-        raise kit.KitError(
-            f"finger width {params.finger_width} um can't hold a diffusion contact: "
-            f"use at least {R.CONTACTED_WIDTH / 1000:g} um")
-    if params.length < spec["min_length"]:
-        raise kit.KitError(f"length {params.length} um is under the kit's minimum of "
-                           f"{spec['min_length']} um for {params.device}")
-    if R.nm(params.finger_width) != round(params.finger_width * 1000, 6) or \
-            R.nm(params.length) != round(params.length * 1000, 6):
-        raise kit.KitError("finger width and length must lie on the 5 nm grid")
+    check_fingers(params)
 
 
 def spread(counts):
@@ -80,91 +69,41 @@ def interleave(branches):
 def draw(params):
     validate(params)
     polarity = kit.device(params.device)["polarity"]
-    diff, diff_cont, ring_tap = ("pdiff", "pdc", "ntap") if polarity == "p" else \
-        ("ndiff", "ndc", "ptap")
+    ring_tap = layers(params.device)[2]
     cell = Cell(params.name)
-    wf, length = R.nm(params.finger_width), R.nm(params.length)
-    pitch = length + SD
+    wf = R.nm(params.finger_width)
     units = interleave(params.branches)
-    gates = ["dummy"] + [b for b in units for _ in (0, 1)] + ["dummy"]
-    count = len(gates)
+    row = Row(wf, R.nm(params.length), ["dummy"] + [b for b in units for _ in (0, 1)]
+              + ["dummy"])
     drains = [b for b in params.branches if b != params.diode]
-
-    def column(i):
-        return i * pitch + SD // 2
-
-    def gate_x(j):
-        return j * pitch + SD, (j + 1) * pitch
 
     def drain_net(branch):
         return "G" if branch == params.diode else "D" + branch
 
-    # Column nets: odd columns and both row ends are source
-    nets = []
-    for i in range(count + 1):
-        if i in (0, count) or i % 2:
-            nets.append("S")
-        else:
-            nets.append(drain_net(gates[i - 1]))
+    nets = row.nets(drain_net)
 
     # Buses above the row, source first
-    top = wf
     bus_y = {}
-    y = top + 900
+    y = wf + 900
     bus_nets = ["S"] + [drain_net(b) for b in params.branches]
     for net in bus_nets:
         bus_y[net] = (y, y + BUS)
         y += BUS + BUS_GAP
     gate_bus = (-630, -630 + GATE_BUS)
-    half = R.CONT // 2
 
-    # Diffusion strip
-    cell.paint(diff, Rect(0, 0, count * pitch + SD, wf), role={"kind": "diff"})
-
-    # Gates, contacted below (active) or above (dummies)
-    dummy_y = top + 350
-    for j, branch in enumerate(gates):
-        x1, x2 = gate_x(j)
-        xc = (x1 + x2) // 2
-        pad = max(length, PAD)
-        if branch == "dummy":
-            poly = Rect(x1, -R.POLY_ENDCAP, x2, dummy_y + R.CONT + R.CONT_IN_POLY)
-            contact_y = dummy_y + half
-        else:
-            contact_y = sum(gate_bus) // 2
-            poly = Rect(x1, contact_y - half - R.CONT_IN_POLY, x2, top + R.POLY_ENDCAP)
-        cell.paint("poly", poly)
-        cell.paint("poly", Rect(xc - pad // 2, contact_y - half - R.CONT_IN_POLY,
-                                xc + pad // 2, contact_y + half + R.CONT_IN_POLY))
-        cell.paint("pc", Rect(xc - half, contact_y - half, xc + half, contact_y + half))
-        cell.shapes.append({"layer": "gate", "role": {"device": branch, "index": j},
-                            "rect": [x1, 0, x2, wf]})
+    # Fingers, dummies and columns
+    draw_row(cell, row, params.device, dict.fromkeys(params.branches, sum(gate_bus) // 2),
+             nets, bus_y)
 
     # Gate bus on Metal1, reaching left to the diode strap
-    xs = [sum(gate_x(j)) // 2 for j, b in enumerate(gates) if b != "dummy"]
-    strap_x = column(0) - STRAP_CLEARANCE - M3_STRAP // 2
+    xs = [x for branch in params.branches for x in row.gate_centres(branch)]
+    strap_x = row.column(0) - STRAP_CLEARANCE - M3_STRAP // 2
     left = strap_x - VIA2_REGION // 2 - ENDCAP if params.diode else min(xs) - COLUMN_M1 // 2
     cell.paint("m1", Rect(left, gate_bus[0], max(xs) + COLUMN_M1 // 2, gate_bus[1]),
                role={"kind": "gate_bus", "net": "G"})
 
-    # Dummy gates tied to the source columns beside them
-    for j in (0, count - 1):
-        cell.paint("m1", Rect(column(j) - COLUMN_M1 // 2, dummy_y - 50,
-                              column(j + 1) + COLUMN_M1 // 2, dummy_y + R.CONT + 50))
-
-    # Source and drain columns up to their buses
-    for i, net in enumerate(nets):
-        xc = column(i)
-        cell.paint(diff_cont, Rect(xc - half, R.CONT_IN_ACT, xc + half, wf - R.CONT_IN_ACT))
-        y1, y2 = bus_y[net]
-        cell.paint("m1", Rect(xc - COLUMN_M1 // 2, R.CONT_IN_ACT - R.M1_END,
-                              xc + COLUMN_M1 // 2, y2), role={"kind": "column", "net": net})
-        yc = (y1 + y2) // 2
-        cell.paint("via1", Rect(xc - R.VIA1_REGION // 2, yc - R.VIA1_REGION // 2,
-                                xc + R.VIA1_REGION // 2, yc + R.VIA1_REGION // 2))
-
     # Rings around everything drawn so far
-    box = Rect(min(-SD - 300, left - 300), gate_bus[0] - 100, count * pitch + 2 * SD + 300,
+    box = Rect(min(-SD - 300, left - 300), gate_bus[0] - 100, row.count * row.pitch + 2 * SD + 300,
                bus_y[bus_nets[-1]][1] + 100)
     box = grow(box, RING_CLEARANCE)
     if polarity == "p":
@@ -173,18 +112,9 @@ def draw(params):
         inner, outer = draw_rings(cell, box, ring_tap, "VSS", "VDD")
 
     # Drain and source buses on Metal2
-    ends = {}
-    for net in bus_nets:
-        xs_net = [column(i) for i, n in enumerate(nets) if n == net]
-        ends[net] = [min(xs_net) - COLUMN_M1 // 2, max(xs_net) + COLUMN_M1 // 2]
+    ends = bus_ends(row, nets, bus_nets)
     if polarity == "p":
-        # Reach the n-well ring from the source bus
-        ring_mid = inner.width // 2
-        ends["S"] = [inner.outer.x1, inner.outer.x2]
-        yc = sum(bus_y["S"]) // 2
-        for xc in (inner.outer.x1 + ring_mid, inner.outer.x2 - ring_mid):
-            cell.paint("via1", Rect(xc - R.VIA1_REGION // 2, yc - R.VIA1_REGION // 2,
-                                    xc + R.VIA1_REGION // 2, yc + R.VIA1_REGION // 2))
+        source_to_well(cell, inner, ends, bus_y)
     if params.diode:
         ends["G"][0] = strap_x - VIA2_REGION // 2 - ENDCAP
     for net, (x1, x2) in ends.items():
@@ -229,7 +159,7 @@ def draw(params):
     record = {
         "device": params.device,
         "finger_width": wf,
-        "length": length,
+        "length": row.length,
         "branches": dict(params.branches),
         "diode": params.diode,
         "dummies_per_end": 1,
