@@ -7,7 +7,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .gds import LAYERS, Cell, CheckError
+from ..kit import LAYERS
+from .gds import Cell, CheckError
 
 # Cuts and the conductors that they join, bottom up
 JOINS = (

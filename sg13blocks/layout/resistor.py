@@ -32,13 +32,6 @@ SEGMENT_GAP = 900
 RING_CLEARANCE = 800        # poly to ring diffusion, past EXTB.c
 DUMMIES_PER_END = 1
 
-# GDS layers
-GATPOLY = (5, 0)
-PSD = (14, 0)
-NSD = (7, 0)
-SALBLOCK = (28, 0)
-POLYRES = (128, 0)
-EXTBLOCK = (111, 0)
 EXTBLOCK_OVER_POLY = 180    # Rppd.d
 EXTBLOCK_SPACE = 310        # EXTB.b
 
@@ -349,14 +342,14 @@ def check_record(record):
 def resistor_regions(layout, top):
     """The rppd bodies and all resistor and gate poly."""
     def region(layer):
-        index = layout.find_layer(*layer)
+        index = layout.find_layer(*kit.LAYERS[layer])
         if index is None:
             return db.Region()
         return db.Region(top.begin_shapes_rec(index)).merged()
 
-    found = region(POLYRES) & region(PSD) & region(SALBLOCK)
-    found = found - region(NSD)
-    return found.merged(), (region(GATPOLY) + region(POLYRES)).merged()
+    found = region("PolyRes") & region("pSD") & region("SalBlock")
+    found = found - region("nSD")
+    return found.merged(), (region("GatPoly") + region("PolyRes")).merged()
 
 
 def extblock_cover(layout, top):
@@ -387,7 +380,7 @@ def finish(params, record, gds_path):
         raise RuntimeError(f"{gds_path} holds {found.count()} rppd bodies, the record "
                            f"{expected}")
 
-    index = layout.layer(*EXTBLOCK)
+    index = layout.layer(*kit.LAYERS["EXTBlock"])
     shapes = top.shapes(index)
     merged = (db.Region(shapes) + cover).merged()
     shapes.clear()

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from sg13blocks.checks.gds import LAYERS
+from sg13blocks.kit import LAYERS
 
 
 def load(gds):
