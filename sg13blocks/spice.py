@@ -15,12 +15,34 @@ FATAL = re.compile(r"^(?:Error|.*\berror\b:|.*\berrors? occurred|.*Fatal|.*singu
                    r"|.*Timestep too small|.*no convergence|.*could not find a valid)", re.IGNORECASE)
 
 
+THREADS = "set num_threads=1"
+
+
 class SpiceError(RuntimeError):
     """An ngspice run that failed or printed nothing usable."""
 
 
+def one_thread(text):
+    """True when the deck's control block holds the one-thread setting."""
+    inside = False
+    for line in text.splitlines():
+        word = line.strip().lower()
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        elif inside and word == THREADS:
+            return True
+    return False
+
+
 def run_deck(text, folder, name="deck"):
     """Run one deck in its own folder beside the kit's .spiceinit and return stdout."""
+    # ngspice 45 starts several threads per run unless told, which oversubscribes
+    # the cores when runs go in parallel
+    if not one_thread(text):
+        raise SpiceError(f"deck {name} has no '{THREADS}' in its control block")
+
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.spiceinit(), folder / ".spiceinit")

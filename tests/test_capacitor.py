@@ -85,6 +85,7 @@ def test_capacitance_agrees_with_ngspice(drawn, tmp_path):
         "Xcap plus 0 cap_cc",
         ".control",
         "set noaskquit",
+        "set num_threads=1",
         f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
         f"let c = abs(i(Vplus)) / (2 * pi * {FREQUENCY:g})",
         'echo "cap c=$&c"',

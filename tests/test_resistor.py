@@ -70,6 +70,7 @@ def test_netlist_matches_ngspice(drawn, tmp_path):
         "X1 p 0 0 res_rz",
         f"I1 0 p dc {current:g}",
         ".control",
+        "set num_threads=1",
         "op",
         f"let r = v(p) / {current:g}",
         'echo "result r=$&r"',

@@ -53,7 +53,7 @@ def deck(corner, geometries):
             lets.append(f" let {name}{q}=@n.x{name}.n{device}[{q}]")
             probes.append(f"{name}{q}=$&{name}{q}")
     gates = " ".join(f"{v:.3f}" for v in GATE_STEPS)
-    lines += ["", ".control", "set noaskquit", f"foreach gate {gates}", " alterparam vgs=$gate",
+    lines += ["", ".control", "set noaskquit", "set num_threads=1", f"foreach gate {gates}", " alterparam vgs=$gate",
               " reset", " op", *lets, f' echo "point vgs=$gate {" ".join(probes)}"', "end",
               ".endc", ".end", ""]
     return "\n".join(lines)

@@ -3,6 +3,7 @@
 import argparse
 import math
 import sys
+from pathlib import Path
 
 from .. import spice
 from .process_fit import CORNERS
@@ -54,13 +55,14 @@ def device_deck(sizing, corner):
     for name, device in sizing.devices.items():
         model = f"@n.x{name.lower()}.n{device.device}"
         lets += [f"let {name}_id=abs({model}[ids])", f"let {name}_gm={model}[gm]"]
-    lines += [".control", "set noaskquit", "op", *lets,
+    lines += [".control", "set noaskquit", "set num_threads=1", "op", *lets,
               "echo \"device " + " ".join(probes) + "\"", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def device_figures(sizing, corner, folder):
-    text = spice.run_deck(device_deck(sizing, corner), folder, f"devices_{corner}")
+    text = spice.run_deck(device_deck(sizing, corner), Path(folder) / f"devices_{corner}",
+                          "devices")
     row = spice.values(text, "device")[0]
     points = operate(sizing, corner)
     rows = []
@@ -112,7 +114,7 @@ def buffer_deck(sizing, corner):
         f"Vinb inb 0 {vcm}",
         "Xb inb outb vdd buffer",
         "Iout 0 outb dc 0 ac 1",
-        ".control", "set noaskquit",
+        ".control", "set noaskquit", "set num_threads=1",
         "ac lin 1 1meg 1meg",
         "let ag=real(i(vsense))",
         "let rout=abs(v(outb))",
@@ -122,7 +124,8 @@ def buffer_deck(sizing, corner):
 
 
 def buffer_figures(sizing, corner, folder):
-    text = spice.run_deck(buffer_deck(sizing, corner), folder, f"buffer_{corner}")
+    text = spice.run_deck(buffer_deck(sizing, corner), Path(folder) / f"buffer_{corner}",
+                          "buffer")
     row = spice.values(text, "buffer")[0]
     for key in ("ag", "rout"):
         if not isinstance(row.get(key), float):
