@@ -3,7 +3,7 @@ Design review
 
 The plan of the buffered op amp was reviewed before any circuit was drawn, and a second review of the plan added two cases. Every finding below is a failure that the plan would have shipped. Each row gives the failing case, what it would block, the fix that the design carries, and the test or run that closes it. A test that is not built yet is named here and stays listed in signoff/pending under the key in the last column until its part lands.
 
-The primitives of the op amp are built so far: the PMOS input pair ``pair_input``, the mirrors ``mirror_bias`` and ``mirror_load``, the Miller capacitor ``cap_cc`` and the nulling resistor ``res_rz``, each signed off for DRC, LVS and extraction by ``signoff run signoff/opamp.toml``. The op amp itself is not built, so rows that need it are open.
+The primitives of the op amp are built so far: the PMOS input pair ``pair_input``, the mirrors ``mirror_bias`` and ``mirror_load``, the Miller capacitor ``cap_cc`` and the nulling resistor ``res_rz``, each of which passes DRC, LVS and extraction in ``signoff run signoff/opamp.toml``. That run ends SIGNOFF OPEN, so none of them is signed off yet. The op amp itself is not built, so rows that need it are open.
 
 Findings of the first review
 ----------------------------

@@ -38,15 +38,17 @@ The kit is ihp-sg13g2 under $PDK_ROOT (default /opt/pdk). The Makefile sets PDK=
 
 ## Cells
 
-| Cell | Generator | Signed-off instance |
+| Cell | Generator | Instance in the sign-off configuration |
 |---|---|---|
 | `pair` | ABBA common-centroid differential pair, one dummy finger at each row end, shared source, inside a guard ring pair | `pair_input`: sg13_lv_pmos, 24 fingers of 5/0.5 um per device (120/0.5 um, from the sizing of M1), n-well tied to S |
 | `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, branches spread symmetrically, one dummy at each row end, diode branch tied to G on Metal3, inside a guard ring pair | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 24, M7 40, MAT 40; `mirror_load`: sg13_lv_nmos 1.75/1 um fingers, M3 (diode) 12, M4 12 |
 | `capacitor` | cap_cmim array of square units in parallel, inside a ring of dummy units whose plates are both tied to the bottom plate, top plate (PLUS) named first | `cap_cc`: 21 units of 7.07 x 7.07 um, 1.598 pF at cap_typ for the sizing's Cc of 1.6 pF, 28 dummies |
 | `resistor` | rppd segments in series with 'bar 0' contacts, one dummy segment at each end, inside a P+ substrate ring, EXTBlock added to the GDS with klayout.db | `res_rz`: 2 segments of 1 x 1.07 um, 689.8 Ohm at res_typ for the sizing's Rz of 690 Ohm |
-| `guard_ring` | a closed N+ n-well ring and a closed P+ substrate ring around a box | signed off inside `pair_input` |
+| `guard_ring` | a closed N+ n-well ring and a closed P+ substrate ring around a box | run through `signoff` inside `pair_input` |
 
-The standalone `guard_ring` cell is built and tested by pytest, but it is not listed for `signoff`. Its schematic holds no device, and `signoff` LVS refuses a schematic without one. The rings are therefore signed off through `pair_input`, whose layout contains both.
+In the `signoff run signoff/opamp.toml` that `make test` runs, every instance listed above passes DRC, LVS and extraction. That run ends `SIGNOFF OPEN`, because the op amp's binding rows have no bench yet, so no cell is signed off.
+
+The standalone `guard_ring` cell is built and tested by pytest, but it is not listed for `signoff`. Its schematic holds no device, and `signoff` LVS stops it with "the schematic holds no device". The rings are therefore run through DRC, LVS and extraction inside `pair_input`, whose layout contains both, and the structure check of `make checks` runs on the standalone ring. The row `release1:cell:guard_ring` in signoff/pending keeps this open.
 
 ### Ports of `pair_input`
 
