@@ -85,6 +85,61 @@ def test_nothing_to_tie_passes(tmp_path):
     assert "nothing to tie" in result.line()
 
 
+def test_nothing_to_tie_passes_on_the_command_line(tmp_path, capsys):
+    status = latchup.main([str(layouts.well_only(tmp_path))])
+    out = capsys.readouterr().out
+    with capsys.disabled():
+        print(f"\nexit {status}: {out}", end="")
+    assert status == 0
+    assert out == "well_only: pass LU.b no N+ outside a well, nothing to tie\n"
+
+
+# Inputs with nothing to measure, and what the failure must name
+NOTHING_TO_MEASURE = {
+    "empty": (layouts.empty, "cell empty in", "holds no shape"),
+    "no_activ": (layouts.no_activ, "cell no_activ in", "has no Activ"),
+    "no_cell": (layouts.no_cell, "no_cell.gds", "has 0 top cells"),
+}
+
+
+@pytest.mark.parametrize("kind", sorted(NOTHING_TO_MEASURE))
+def test_nothing_to_measure_fails(tmp_path, capsys, kind):
+    draw, where, missing = NOTHING_TO_MEASURE[kind]
+    path = draw(tmp_path)
+    status = latchup.main([str(path)])
+    out = capsys.readouterr().out
+    with capsys.disabled():
+        print(f"\n{kind}: exit {status}: {out}", end="")
+    assert status == 1
+    assert out.startswith("FAIL ") and out.count("\n") == 1
+    assert where in out and missing in out
+    with pytest.raises(gds.CheckError, match=missing):
+        latchup.measure(path)
+
+
+# N+ tied at one end only, and N+ apart from the tie: worst distance and place in um
+TIED_AT_ONE_END = {
+    "gated_strip": (layouts.gated_strip, 41.0, (43.0, 1.0)),
+    "separate_area": (layouts.separate_area, 28.0, (30.0, 1.0)),
+}
+
+
+@pytest.mark.parametrize("kind", sorted(TIED_AT_ONE_END))
+def test_far_nplus_fails(tmp_path, capsys, kind):
+    draw, worst, place = TIED_AT_ONE_END[kind]
+    path = draw(tmp_path)
+    result = latchup.measure(path)
+    status = latchup.main([str(path)])
+    out = capsys.readouterr().out
+    with capsys.disabled():
+        print(f"\n{kind}: exit {status}: {out}", end="")
+    assert status == 1
+    assert not result.passed
+    assert abs(result.worst - worst) <= AGREEMENT
+    assert math.dist(result.place, place) <= 0.05
+    assert out == result.line() + "\n"
+
+
 def unreadable(folder, kind):
     if kind == "missing":
         return folder / "absent.gds", None
@@ -130,9 +185,23 @@ def test_command_line_fails_in_either_order(tmp_path, capsys):
     assert "bad: FAIL LU.b worst N+ to tie 20.10 um at (22.10, 5.00) > 20 um" in out
 
 
-@pytest.mark.parametrize("name", [name for _, name in CELLS])
+# Built cells without Activ, which LU.b can't measure
+NO_ACTIV = ["cap_cc"]
+
+
+@pytest.mark.parametrize("name", [name for _, name in CELLS if name not in NO_ACTIV])
 def test_built_cell_passes(built, name):
     result = measured(built / "layout" / f"{name}.gds")
     assert result.passed
     if name == "mirror_load":
         assert result.worst is not None
+
+
+@pytest.mark.parametrize("name", NO_ACTIV)
+def test_built_cell_without_activ_fails(built, capsys, name):
+    status = latchup.main([str(built / "layout" / f"{name}.gds")])
+    out = capsys.readouterr().out
+    with capsys.disabled():
+        print(f"\n{name}: exit {status}: {out}", end="")
+    assert status == 1
+    assert out.startswith(f"FAIL cell {name} in ") and "has no Activ" in out

@@ -85,6 +85,25 @@ def test_both_lines_wide_fails(tmp_path):
     assert result.least == pytest.approx(0.215)
 
 
+@pytest.mark.parametrize("draw", [layouts.wide_pair, layouts.wide_beside_narrow],
+                         ids=["wide_pair", "wide_beside_narrow"])
+def test_wide_metal2_lines_fail(tmp_path, capsys, draw):
+    path = draw(tmp_path / "lines.gds")
+    results = wide_metal.measure(path)
+    status = wide_metal.main([str(path)])
+    out = capsys.readouterr().out
+    with capsys.disabled():
+        print(f"\n{draw.__doc__}\nexit {status}")
+        report(results)
+    result = only(results, "M2.e")
+    assert status == 1
+    assert result.violations == 1
+    assert result.least == pytest.approx(0.22)
+    assert result.place == pytest.approx((1.11, 2.5))
+    assert ("wide_metal: FAIL Metal2 0.24 um beside > 0.39 um over > 1 um: "
+            "1 place, least space 0.22 um at (1.11, 2.5)") in out
+
+
 @pytest.mark.parametrize("space, passes", [(215, False), (220, True)])
 def test_notch_of_one_polygon(tmp_path, space, passes):
     path = layouts.notch(tmp_path / "notch.gds", "Metal1", 305, 1005, space, 200, 200)

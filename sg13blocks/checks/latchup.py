@@ -102,9 +102,18 @@ def worst_distance(nplus, ties):
 
 
 def measure(path, name=None):
-    """Measure LU.b on one cell; raise gds.CheckError when the GDS can't be read."""
+    """Measure LU.b on one cell; raise gds.CheckError when it can't be read or has no Activ."""
     cell = gds.Cell(path, name)
     activ = cell.region("Activ")
+
+    # Refuse a cell with nothing to measure
+    if cell.cell.bbox().empty():
+        raise gds.CheckError(
+            f"cell {cell.name} in {cell.path} holds no shape, so no LU.b distance was measured")
+    if activ.is_empty():
+        raise gds.CheckError(
+            f"cell {cell.name} in {cell.path} has no Activ, so no LU.b distance was measured")
+
     psd = cell.region("pSD")
     nwell = cell.region("NWell")
     nplus = activ - psd - nwell

@@ -74,6 +74,16 @@ def two_gaps(path, left_space, right_space, width=305, run=1005, other_width=200
     }
 
 
+def wide_pair(path):
+    """Two Metal2 lines, both 1 um wide, 0.22 um apart over a 5 um run."""
+    return parallel_lines(path, "Metal2", 1000, 5000, 220, 1000)
+
+
+def wide_beside_narrow(path):
+    """A 1 um Metal2 line beside a 0.3 um line, 0.22 um apart over a 5 um run."""
+    return parallel_lines(path, "Metal2", 1000, 5000, 220, 300)
+
+
 def no_metal(path):
     return write(path, [("Activ", 0, 0, 1000, 1000)])
 
@@ -100,6 +110,8 @@ def main(argv):
     notch(out / "m1_notch.gds", "Metal1", 305, 1005, 215, 200, 200)
     bulge(out / "m1_bulge.gds", 1005, 215)
     two_gaps(out / "m1_two_gaps.gds", 200, 210)
+    wide_pair(out / "m2_wide_pair.gds")
+    wide_beside_narrow(out / "m2_wide_beside_narrow.gds")
     no_metal(out / "no_metal.gds")
     garbled(out / "garbled.gds")
     for path in sorted(out.glob("*.gds")):
