@@ -42,9 +42,15 @@ analysis:
 	$(PYTHON) -m sg13blocks.analysis.sizing --design $(DESIGN)
 	$(PYTHON) -m sg13blocks.analysis.versus --design $(DESIGN) --work build/versus
 
-# Refit the square law and resweep gm/Id for the geometries in the design
+# Refit the square law, resweep gm/Id for the geometries in the design and rewrite the table of the document
 process:
 	$(PYTHON) -m sg13blocks.analysis.process_fit --design $(DESIGN) --work build/process_fit
+	$(PYTHON) -m sg13blocks.analysis.doc_tables
+
+# Write the document's process-fit table from the committed fit
+.PHONY: doc
+doc:
+	$(PYTHON) -m sg13blocks.analysis.doc_tables
 
 clean:
 	rm -rf build

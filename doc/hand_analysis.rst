@@ -100,59 +100,11 @@ You can regenerate both tables with the following command. It reads the geometri
 
    python3 -m sg13blocks.analysis.process_fit
 
-It writes sg13blocks/analysis/data/process_fit.toml (the fits, the kit's mismatch coefficients and the passive corner values) and sg13blocks/analysis/data/gm_id.csv (the sweeps). Both say in their first line that they are generated. The test ``test_committed_tables_match_a_new_run`` reruns the generator and fails when either table differs from the committed one. The fits at tt are listed below.
+It writes sg13blocks/analysis/data/process_fit.toml (the fits, the kit's mismatch coefficients and the passive corner values) and sg13blocks/analysis/data/gm_id.csv (the sweeps). Both say in their first line that they are generated. The test ``test_committed_tables_match_a_new_run`` reruns the generator and fails when either table differs from the committed one.
 
-.. list-table::
-   :header-rows: 1
+The fits at tt are listed below. The table is generated from process_fit.toml by ``python3 -m sg13blocks.analysis.doc_tables``, which writes doc/process_fit_table.rst. ``make process`` runs it after the refit, and ``make doc`` runs it alone. The tests in ``tests/test_doc_tables.py`` fail when the committed table differs from a new run or from the fit at its printed digits.
 
-   * - Device
-     - L (um)
-     - Finger (um)
-     - K' (uA/V2)
-     - VT (V)
-     - lambda (1/V)
-   * - sg13_lv_nmos
-     - 0.13
-     - 1
-     - 133.6
-     - 0.437
-     - 0.441
-   * - sg13_lv_nmos
-     - 0.5
-     - 1
-     - 234.5
-     - 0.267
-     - 0.274
-   * - sg13_lv_nmos
-     - 1
-     - 3.5
-     - 276.2
-     - 0.229
-     - 0.205
-   * - sg13_lv_pmos
-     - 0.13
-     - 2
-     - 54.0
-     - 0.384
-     - 0.604
-   * - sg13_lv_pmos
-     - 0.13
-     - 5
-     - 52.4
-     - 0.380
-     - 0.616
-   * - sg13_lv_pmos
-     - 0.5
-     - 3
-     - 66.3
-     - 0.340
-     - 0.128
-   * - sg13_lv_pmos
-     - 0.5
-     - 5
-     - 64.8
-     - 0.340
-     - 0.129
+.. include:: process_fit_table.rst
 
 The input pair and the error pair run in weak or moderate inversion, where the square law has no gm/Id ceiling. Their gm, gds, capacitances and noise are therefore read from the swept table at their current density. The table holds one VDS, so the density is first referred to 0.6 V through gds/Id. This matters for the error pair at L = 0.13 um, which sits at a VSD of about 0.26 V, because DIBL cuts its current by about a third between 0.6 V and 0.3 V.
 
