@@ -71,23 +71,28 @@ A run of that command gives this report:
    gm9 for Rout        133.437    133.4  uS    yes
    W/L for Rout        0.80933    0.809        yes
    gm9                  469.04      469  uS    yes
-   gmbs9                57.085     57.1  uS    yes
-   A_MOS              0.876472   0.8765  V/V   yes
+   gmbs9                57.090     57.1  uS    yes
+   A_MOS              0.876498   0.8765  V/V   yes
    A_BJT               0.95093    0.951  V/V   yes
-   Avd(0)              6482.53     6483  V/V   yes
+   Avd(0)              6482.05     6483  V/V   no
+   I total             1255.00     1255  uA    yes
    P                    6.2750     6.27  mW    no
-   Mismatches: W8 (147 um against printed 146 um), P (6.28 mW against printed 6.27 mW).
-   P is 6.275 mW exactly. Avd(0) from the unrounded A_MOS and A_BJT is 6482.
+   Mismatches: W8 (147 um against printed 146 um), Avd(0) (6482 V/V against printed 6483 V/V), P (6.28 mW against printed 6.27 mW).
+   The printed 6483 follows from the rounded gains, 7777 x 0.8765 x 0.951 = 6482.53.
+   I total is 30 + 30 + 95 + 100 + 1000 uA (reference, tail, M7, M8, M11), so P is 6.275 mW exactly.
 
-The four mismatches have three causes.
+The five mismatches have four causes.
 
 - The lecture's formula LG = gm2/(2 gm4) (gm6 + gm7) Ro gives a loop gain of 52.1 and an output resistance of 209 Ohm. The printed 104.2 is the same product without the factor 1/2, and the printed 106 Ohm follows from that product. The module reports the formula's 209 Ohm as its result.
 - W8 = 44 um (100/30) is 146.67 um, which rounds to 147 um, while the lecture prints 146 um.
+- A_vd(0) is 7777 A_MOS A_BJT, where 7777 is the two-stage gain that the lecture carries over from Example 6.3-1. With the follower gains as computed (0.876498 and 0.950932) the product is 6482. The printed 6483 comes from the rounded gains 0.8765 and 0.951, whose product is 6482.53.
 - The power is 5 V times 1255 uA, which is 6.275 mW exactly. That rounds up to 6.28 mW, and the lecture prints 6.27 mW.
 
-Note that A_vd(0) is multiplied out from the rounded gains 0.8765 and 0.951, as the lecture does, and it matches the printed 6483. If you carry the unrounded follower gains, the product is 6482. The factor 7777 is the two-stage gain that the lecture takes from an earlier example.
+The lecture does not list the currents that make up 1255 uA. The module adds the 30 uA reference of the mirror ratios, the 30 uA tail of Example 6.3-1, I7 = 95 uA from the Class-AB slides, I8 = 100 uA and I11 = 1 mA, and that sum is exactly 1255 uA.
 
-The tests in ``tests/test_examples.py`` check every figure against its printed value, the rounding rule at the half-unit of the last printed digit, and the refusal of a garbled printed value. You can run them with ``python3 -m pytest -v tests/test_examples.py``.
+Note that A_MOS is gm9/(gm9 + gmbs9 + gds9 + gds8), with gds9 = lambda_N 100 uA = 4 uS and gds8 = lambda_P 100 uA = 5 uS, as in the lecture's line. The gain formula of Fig. 7.1-11 also has a g_pi10 term, which the example leaves out, and so does the module.
+
+The tests in ``tests/test_examples.py`` check every figure against its printed value, the movement of the Example 7.1-2 figures when a model parameter, the thermal voltage or a specification is changed, the rounding rule at the half-unit of the last printed digit, and the refusal of a garbled printed value. You can run them with ``python3 -m pytest -v tests/test_examples.py``.
 
 Process fit
 -----------

@@ -18,6 +18,16 @@ MODEL = {
 BETA_F = 100
 THERMAL_VOLTAGE = 0.0258
 
+# Specifications of Example 7.1-2
+SPECIFICATIONS_7_1_2 = {
+    "vdd": 2.5,
+    "vss": -2.5,
+    "slew_rate": 10e6,
+    "load_capacitance": 100e-12,
+    "load_resistance": 500.0,
+    "rout": 100.0,
+}
+
 PRINTED_NUMBER = re.compile(r"[+-]?\d+(\.\d+)?")
 
 
@@ -138,60 +148,68 @@ def figure_7_1_11():
 
 
 def example_7_1_2():
-    n = MODEL["n"]
+    n, p = MODEL["n"], MODEL["p"]
+    spec = SPECIFICATIONS_7_1_2
 
     # bias the BJT follower
-    slew_rate = 10e6
-    load_capacitance = 100e-12
-    i11 = slew_rate * load_capacitance
+    i11 = spec["slew_rate"] * spec["load_capacitance"]
     w11 = 44 * (i11 / 30e-6)
     inverse_gm10 = THERMAL_VOLTAGE / i11
 
     # bias the MOS follower
     drive = 2e-3 / (1 + BETA_F)
-    i9 = 100e-6
-    w8 = 44 * (i9 / 30e-6)
+    i8 = 100e-6
+    w8 = 44 * (i8 / 30e-6)
 
-    # size M9 for Rout of 100 Ohm
-    gm9_needed = 1 / ((100 - inverse_gm10) * (1 + BETA_F))
-    ratio_needed = gm9_needed ** 2 / (2 * n["k_prime"] * i9)
+    # size M9 for the output resistance
+    gm9_needed = 1 / ((spec["rout"] - inverse_gm10) * (1 + BETA_F))
+    ratio_needed = gm9_needed ** 2 / (2 * n["k_prime"] * i8)
 
-    # set M9 to W/L = 10
-    gm9 = gm(n["k_prime"], 10, i9)
-
-    # find gmbs9 from the printed 469 uS at V_SB9 = 2 V
-    gmbs9 = 469e-6 * n["gamma"] / (2 * math.sqrt(n["two_phi_f"] + 2.0))
+    # set M9 to W/L = 10 at V_SB9 = 2 V
+    gm9 = gm(n["k_prime"], 10, i8)
+    gmbs9 = gm9 * n["gamma"] / (2 * math.sqrt(n["two_phi_f"] + 2.0))
 
     # take the follower gains
-    # The 4 uS and 5 uS terms are taken as printed. They equal lambda_N and lambda_P
-    # times 100 uA, and the g_pi10 of the gain formula does not appear in the line.
-    a_mos = 469 / (469 + 57.1 + 4 + 5)
-    a_bjt = 500 / (25.8 + 500)
+    # The 4 uS is gds9 (lambda_N, M9) and the 5 uS is gds8 (lambda_P, M8), both at 100 uA.
+    # The line has no g_pi10 term although the gain formula of Fig. 7.1-11 has one, so it is left out.
+    gds9 = n["lambda"] * i8
+    gds8 = p["lambda"] * i8
+    a_mos = gm9 / (gm9 + gmbs9 + gds9 + gds8)
+    a_bjt = spec["load_resistance"] / (inverse_gm10 + spec["load_resistance"])
 
-    # multiply out the gain and the power
-    # The line multiplies the rounded 0.8765 and 0.951, so that is done here too.
-    # 7777 is the two-stage gain carried over from the earlier example.
-    a_vd = 7777 * 0.8765 * 0.951
-    a_vd_unrounded = 7777 * a_mos * a_bjt
-    power = 5 * 1255e-6
+    # multiply out the gain
+    # 7777 is the two-stage gain that the lecture carries over from Example 6.3-1.
+    a_vd = 7777 * a_mos * a_bjt
+    a_vd_rounded = 7777 * 0.8765 * 0.951
+
+    # add up the branch currents
+    # The lecture states no list for the 1255 uA. The 30 uA reference is the one in the
+    # mirror ratios of W11 and W8. The 30 uA tail is Example 6.3-1's, carried over with
+    # its widths, and I7 = 95 uA is given on the Class-AB slides for the same W6 = 43 um.
+    branches = {"reference": 30e-6, "tail": 30e-6, "M7": 95e-6, "M8": i8, "M11": i11}
+    total = sum(branches.values())
+    power = (spec["vdd"] - spec["vss"]) * total
 
     figures = [
         Figure("I11", "SR times C_L", i11 * 1e3, "1", "mA"),
-        Figure("W11", "44 um times 1000 uA / 30 uA", w11, "1467", "um"),
+        Figure("W11", "44 um times I11 / 30 uA", w11, "1467", "um"),
         Figure("1/gm10", "0.0258 V over I11", inverse_gm10, "25.8", "Ohm"),
         Figure("IB10 at 2 mA", "2 mA over (1 + beta_F)", drive * 1e6, "20", "uA"),
         Figure("W8", "44 um times 100 uA / 30 uA", w8, "146", "um"),
         Figure("gm9 for Rout", "1 over (100 Ohm - 1/gm10)(1 + beta_F)", gm9_needed * 1e6, "133.4", "uS"),
         Figure("W/L for Rout", "gm9 squared over 2 K'N I9", ratio_needed, "0.809", ""),
         Figure("gm9", "root of 2 K'N (W/L = 10) 100 uA", gm9 * 1e6, "469", "uS"),
-        Figure("gmbs9", "gm9 gamma_N over 2 root(2phi_F + 2 V)", gmbs9 * 1e6, "57.1", "uS"),
-        Figure("A_MOS", "469 over (469 + 57.1 + 4 + 5)", a_mos, "0.8765", "V/V"),
-        Figure("A_BJT", "500 over (25.8 + 500)", a_bjt, "0.951", "V/V"),
-        Figure("Avd(0)", "7777 times 0.8765 times 0.951", a_vd, "6483", "V/V"),
-        Figure("P", "5 V times 1255 uA", power * 1e3, "6.27", "mW"),
+        Figure("gmbs9", "gm9 gamma_N over 2 root(2phi_F + V_SB9)", gmbs9 * 1e6, "57.1", "uS"),
+        Figure("A_MOS", "gm9 over (gm9 + gmbs9 + gds9 + gds8)", a_mos, "0.8765", "V/V"),
+        Figure("A_BJT", "R_L over (1/gm10 + R_L)", a_bjt, "0.951", "V/V"),
+        Figure("Avd(0)", "7777 times A_MOS times A_BJT", a_vd, "6483", "V/V"),
+        Figure("I total", "reference, tail, I7, I8 and I11", total * 1e6, "1255", "uA"),
+        Figure("P", "(VDD - VSS) times I total", power * 1e3, "6.27", "mW"),
     ]
+    currents = " + ".join(f"{value * 1e6:.0f}" for value in branches.values())
     notes = [
-        f"P is {power * 1e3:.3f} mW exactly. Avd(0) from the unrounded A_MOS and A_BJT is {a_vd_unrounded:.0f}.",
+        f"The printed 6483 follows from the rounded gains, 7777 x 0.8765 x 0.951 = {a_vd_rounded:.2f}.",
+        f"I total is {currents} uA ({', '.join(branches)}), so P is {power * 1e3:.3f} mW exactly.",
     ]
     return Example(f"{SOURCE}, Example 7.1-2", figures, notes)
 
