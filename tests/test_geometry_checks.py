@@ -101,3 +101,75 @@ def test_built_record_with_one_ring_cut_fails(built, tmp_path):
     with pytest.raises(AssertionError, match="ring inner is open"):
         geometry.check_rings(record)
 
+
+
+# Records that lack a key which their kind needs
+
+INCOMPLETE = {
+    "pair_no_pattern": "the record of a pair lacks pattern",
+    "pair_no_kind": "the record gives no kind",
+    "mirror_no_branches": "the record of a mirror lacks branches",
+}
+
+
+@pytest.mark.parametrize("name", sorted(INCOMPLETE))
+def test_command_line_fails_an_incomplete_record(name, capsys):
+    status = geometry.main([str(CASES / f"{name}.json")])
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 1
+    assert out == f"{CASES / name}.json: FAIL {INCOMPLETE[name]}\n"
+
+
+@pytest.mark.parametrize("name, key", [
+    ("pair_good", "kind"), ("pair_good", "device"), ("pair_good", "fingers"),
+    ("pair_good", "pattern"), ("pair_good", "dummies_per_end"), ("pair_good", "rings"),
+    ("pair_good", "box"),
+    ("mirror_good", "device"), ("mirror_good", "branches"), ("mirror_good", "dummies_per_end"),
+    ("mirror_good", "rings"), ("mirror_good", "box"),
+    ("ring_good", "kind"), ("ring_good", "rings"), ("ring_good", "box"),
+])
+def test_record_without_a_needed_key_fails(tmp_path, name, key):
+    record = json.loads((CASES / f"{name}.json").read_text())
+    del record[key]
+    path = tmp_path / f"{name}.json"
+    path.write_text(json.dumps(record))
+    print(f"{name} without {key}")
+    with pytest.raises(geometry.CheckError, match=rf"\b{key}\b"):
+        geometry.run(path)
+
+
+@pytest.mark.parametrize("name, cut", [
+    ("cap_cc", "sites"), ("cap_cc", "active"), ("cap_cc", "dummies"), ("cap_cc", "box"),
+    ("res_rz", "segments"), ("res_rz", "rings"), ("res_rz", "box"),
+    ("guard_ring", "rings"), ("pair_input", "pattern"), ("mirror_load", "branches"),
+])
+def test_built_record_without_a_needed_key_fails(built, tmp_path, name, cut):
+    record = geometry.load(built / "layout" / f"{name}.json")
+    del record[cut]
+    path = tmp_path / f"{name}.json"
+    path.write_text(json.dumps(record))
+    print(f"{name} without {cut}")
+    with pytest.raises(geometry.CheckError, match=f"lacks {cut}"):
+        geometry.run(path)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("kind", "ladder", "kind 'ladder', which is none of"),
+    ("kind", ["pair"], r"kind \['pair'\], which is none of"),
+    ("pattern", None, "gives pattern as None, not text"),
+    ("pattern", 7, "gives pattern as 7, not text"),
+    ("dummies_per_end", True, "gives dummies_per_end as True, not a whole number"),
+    ("dummies_per_end", 1.0, "gives dummies_per_end as 1.0, not a whole number"),
+    ("rings", "inner", "gives rings as 'inner', not a list"),
+    ("box", [0, 0, 10], r"gives box as \[0, 0, 10\], not four whole numbers"),
+    ("box", [0, 0, 10, 10.5], "not four whole numbers"),
+])
+def test_record_with_a_garbled_key_fails(tmp_path, key, value, message):
+    record = json.loads((CASES / "pair_good.json").read_text())
+    record[key] = value
+    path = tmp_path / "pair_good.json"
+    path.write_text(json.dumps(record))
+    print(f"pair_good with {key} = {value!r}")
+    with pytest.raises(geometry.CheckError, match=message):
+        geometry.run(path)

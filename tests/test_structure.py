@@ -1,10 +1,12 @@
 """Guard ring and dummy structure check on built cells and broken copies"""
 
+import json
+import re
 import shutil
 
 import pytest
 
-from sg13blocks.checks import structure
+from sg13blocks.checks import geometry, structure
 from sg13blocks.checks.gds import CheckError
 
 from cases import structure_layouts as cases
@@ -128,12 +130,69 @@ def test_missing_or_garbled_record_fails(built, tmp_path, text, message):
 
 def test_cell_with_nothing_to_check_fails(built, tmp_path):
     broken = cases.record_changed(layout(built, "guard_ring"), tmp_path / "guard_ring.gds")
-    record = broken.with_suffix(".json")
-    record.write_text('{"box": [0, 0, 10, 10]}')
     emptied = cases.no_ring(broken, tmp_path / "empty" / "guard_ring.gds", tap="ptap")
     emptied = cases.no_ring(emptied, tmp_path / "empty2" / "guard_ring.gds", tap="ntap")
+
+    # Give the emptied GDS a capacitor record, the one kind that draws no ring
+    shutil.copy(layout(built, "cap_cc").with_suffix(".json"), emptied.with_suffix(".json"))
     with pytest.raises(CheckError, match="no MOS gate"):
         structure.check(emptied)
+
+
+# Records that don't say what was drawn
+
+def beside(built, tmp_path, name, record):
+    """Copy a built GDS and write the record text beside it."""
+    path = tmp_path / f"{name}.gds"
+    shutil.copy(layout(built, name), path)
+    path.with_suffix(".json").write_text(record)
+    return path
+
+
+@pytest.mark.parametrize("name", [name for _, name in CELLS])
+def test_command_line_fails_an_empty_record(built, tmp_path, capsys, name):
+    path = beside(built, tmp_path, name, "{}")
+    status = structure.main([str(path)])
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 1
+    assert out == f"{path}: FAIL generator record {path.with_suffix('.json')} gives no kind\n"
+
+
+@pytest.mark.parametrize("name, key", [
+    ("pair_input", "kind"), ("pair_input", "dummies_per_end"), ("pair_input", "rings"),
+    ("pair_input", "box"), ("mirror_bias", "dummies_per_end"), ("mirror_load", "rings"),
+    ("cap_cc", "dummies"), ("cap_cc", "box"), ("res_rz", "rings"), ("guard_ring", "rings"),
+    ("ring_ptap", "box"), ("pair_nmos", "dummies_per_end"),
+])
+def test_record_without_a_needed_key_fails(built, tmp_path, capsys, name, key):
+    record = json.loads(layout(built, name).with_suffix(".json").read_text())
+    del record[key]
+    path = beside(built, tmp_path, name, json.dumps(record))
+    status = structure.main([str(path)])
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 1
+    assert f"{path}: FAIL generator record" in out
+    assert re.search(rf"\b{key}\b", out)
+
+
+@pytest.mark.parametrize("name, other, message", [
+    ("pair_input", "guard_ring", "the GDS holds MOS gates, which a guard_ring does not draw"),
+    ("guard_ring", "pair_input", "the record of a pair draws MOS gates but the GDS holds none"),
+    ("cap_cc", "res_rz", "the GDS holds MIM units, which a resistor does not draw"),
+    ("res_rz", "cap_cc", "the GDS holds rppd bodies, which a capacitor does not draw"),
+    ("mirror_bias", "res_rz", "the record of a resistor draws rppd bodies but the GDS holds none"),
+])
+def test_record_of_another_kind_fails(built, tmp_path, name, other, message):
+    text = layout(built, other).with_suffix(".json").read_text()
+    found = run(beside(built, tmp_path, name, text))
+    assert message in found.problems
+
+
+def test_every_kind_names_what_it_draws():
+    print(f"kinds {sorted(structure.DRAWS)}")
+    assert set(structure.DRAWS) == set(geometry.NEEDS)
 
 
 def test_main_reports_and_fails(built, tmp_path, capsys):

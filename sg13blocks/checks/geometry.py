@@ -12,6 +12,19 @@ from ..layout import capacitor
 # Largest distance between the centroids of A and B, in nm
 CENTROID_TOLERANCE = 1.0
 
+# Keys that the generator record of each kind of cell must give
+NEEDS = {
+    "pair": {"device": str, "fingers": int, "pattern": str, "dummies_per_end": int,
+             "rings": list, "box": list},
+    "mirror": {"device": str, "branches": dict, "dummies_per_end": int, "rings": list,
+               "box": list},
+    "capacitor": {"sites": list, "active": int, "dummies": int, "box": list},
+    "resistor": {"segments": int, "dummies_per_end": int, "rings": list, "box": list},
+    "guard_ring": {"rings": list, "box": list},
+}
+
+TYPE_NAMES = {str: "text", int: "a whole number", list: "a list", dict: "a table"}
+
 
 class CheckError(ValueError):
     """An input that the check can't read."""
@@ -36,6 +49,40 @@ def load(path):
         if not isinstance(shape.get("role"), dict):
             raise CheckError(f"geometry record {path} holds a shape without a role: {shape!r}")
     return record
+
+
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def lacking(record):
+    """Say what the record lacks for its kind, or return None when it gives every key."""
+    kind = record.get("kind")
+    if kind is None:
+        return "gives no kind"
+    if not isinstance(kind, str) or kind not in NEEDS:
+        return f"gives kind {kind!r}, which is none of {', '.join(NEEDS)}"
+
+    missing = [key for key in NEEDS[kind] if key not in record]
+    if missing:
+        return f"of a {kind} lacks {', '.join(missing)}"
+
+    # Check the type of each value
+    wrong = []
+    for key, kind_of_value in NEEDS[kind].items():
+        value = record[key]
+        if kind_of_value is int:
+            fits = whole(value)
+        elif key == "box":
+            fits = isinstance(value, list) and len(value) == 4 and all(whole(v) for v in value)
+        else:
+            fits = isinstance(value, kind_of_value)
+        if not fits:
+            name = "four whole numbers" if key == "box" else TYPE_NAMES[kind_of_value]
+            wrong.append(f"{key} as {value!r}, not {name}")
+    if wrong:
+        return f"of a {kind} gives {'; '.join(wrong)}"
+    return None
 
 
 def gates(record):
@@ -147,28 +194,32 @@ def check_rings(record):
 
 def run(path):
     record = load(path)
+    problem = lacking(record)
+    if problem:
+        raise CheckError(f"the record {problem}")
+
+    # Run every check that the kind of cell calls for
+    kind = record["kind"]
     results = []
-    if "pattern" in record:
+    if kind == "pair":
         distance = check_centroid(record)
         results.append(f"centroid: A and B {distance:.1f} nm apart")
         dummies = check_dummies(record)
         results.append(f"dummies: {dummies}, one set at each row end")
-    if "branches" in record:
+    if kind == "mirror":
         found = check_branches(record)
         results.append("branches: " + ", ".join(f"{b} {n}" for b, n in found.items()))
         dummies = check_dummies(record)
         results.append(f"dummies: {dummies}, one set at each row end")
-    if "rings" in record:
+    if "rings" in NEEDS[kind]:
         names = check_rings(record)
         results.append(f"rings: {', '.join(names)} closed")
-    if "sites" in record:
+    if kind == "capacitor":
         problems = capacitor.check_record(record)
         if problems:
             raise AssertionError("; ".join(problems))
         results.append(f"capacitor: {record['active']} units, {record['dummies']} dummies "
                        "in a full ring")
-    if not results:
-        raise CheckError(f"{path} holds no pair, mirror, rings or capacitor array")
     return results
 
 

@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from ..kit import LAYERS
+from .geometry import lacking
 from .gds import Cell, CheckError
 
 # Cuts and the conductors that they join, bottom up
@@ -26,6 +27,15 @@ JOINS = (
 PROBE = 20
 
 RING_NAMES = {"ptap": "P+ substrate ring", "ntap": "N+ well ring"}
+
+# Devices that each kind of cell draws
+DRAWS = {
+    "pair": "MOS gates",
+    "mirror": "MOS gates",
+    "capacitor": "MIM units",
+    "resistor": "rppd bodies",
+    "guard_ring": None,
+}
 
 
 @dataclass
@@ -52,6 +62,9 @@ def record_for(path):
         raise CheckError(f"generator record {record_path} is not valid JSON: {error}") from None
     if not isinstance(record, dict):
         raise CheckError(f"generator record {record_path} is not a JSON object")
+    problem = lacking(record)
+    if problem:
+        raise CheckError(f"generator record {record_path} {problem}")
     return record
 
 
@@ -180,6 +193,19 @@ def check(path, name=None):
         raise CheckError(f"{cell.name}: no MOS gate, rppd body, MIM unit or generator ring "
                          "to check")
 
+    # Match the devices in the GDS to the kind of cell in the record
+    cell_kind = record["kind"]
+    held = {"MOS gates": not gates.is_empty(), "rppd bodies": not resistors.is_empty(),
+            "MIM units": not mims.is_empty()}
+    for devices_name, present in held.items():
+        listed = DRAWS[cell_kind] == devices_name
+        if present and not listed:
+            found.problems.append(f"the GDS holds {devices_name}, which a {cell_kind} does "
+                                  "not draw")
+        if listed and not present:
+            found.problems.append(f"the record of a {cell_kind} draws {devices_name} but the "
+                                  "GDS holds none")
+
     # Ask for the rings that the devices need and the generator drew
     needed = {}
     if not gates.is_empty():
@@ -187,7 +213,7 @@ def check(path, name=None):
     elif not resistors.is_empty():
         needed = {"ptap": 1}
     drawn = len(record.get("rings", []))
-    box = db.Box(*record["box"]) if isinstance(record.get("box"), list) else cell.cell.bbox()
+    box = db.Box(*record["box"])
     for kind, region in taps.items():
         found.rings[kind] = closed_rings(region.merged(), devices, box)
     for kind, count in needed.items():
@@ -197,8 +223,9 @@ def check(path, name=None):
     if closed < drawn:
         found.problems.append(f"{closed} closed rings, the generator drew {drawn}")
 
-    # Check the dummy ring of a MIM array
-    if not mims.is_empty():
+    # Check the dummy ring of a MIM array. Only a capacitor record gives the dummy count,
+    # and MIM units under a record of another kind are already reported.
+    if not mims.is_empty() and DRAWS[cell_kind] == "MIM units":
         check_array(cell, record, found)
 
     # Check the dummies at every row end

@@ -259,6 +259,7 @@ def draw(params):
 
     actives = sum(1 for site in sites if site[2] == "active")
     record = {
+        "kind": "capacitor",
         "device": DEVICE,
         "corner": CORNER,
         "target": params.capacitance,

@@ -119,7 +119,8 @@ def draw(params):
     inner, outer = draw_rings(cell, box, params.inner_tap, *nets)
     label_ring(cell, inner)
     label_ring(cell, outer)
-    record = {"box": box.as_list(), "ports": ["WELL", "SUB"], "rings": ["inner", "outer"]}
+    record = {"kind": "guard_ring", "box": box.as_list(), "ports": ["WELL", "SUB"],
+              "rings": ["inner", "outer"]}
     return cell, record
 
 

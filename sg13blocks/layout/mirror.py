@@ -157,6 +157,7 @@ def draw(params):
         ports += ["VSS", "VDD"]
 
     record = {
+        "kind": "mirror",
         "device": params.device,
         "finger_width": wf,
         "length": row.length,

@@ -105,6 +105,7 @@ def draw(params):
         ports = ["GA", "GB", "DA", "DB", "S", "VSS", "VDD"]
 
     record = {
+        "kind": "pair",
         "device": params.device,
         "finger_width": wf,
         "length": row.length,

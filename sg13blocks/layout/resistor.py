@@ -213,6 +213,7 @@ def draw(params):
     label_ring(cell, ring)
 
     record = {
+        "kind": "resistor",
         "kit": params.kit,
         "device": "rppd",
         "target": float(params.resistance),

@@ -69,6 +69,12 @@ def cases():
         drop(case, lambda s, lost=lost: s is not lost)
         yield f"pair_no_{end}_dummy", case
 
+    # Drop a key that the record of a pair must give
+    for key in ("pattern", "kind"):
+        case = copy.deepcopy(good)
+        del case[key]
+        yield f"pair_no_{key}", case
+
     small = mirror.Params(name="mirror_case", device="sg13_lv_nmos", finger_width=1.0,
                           length=0.5, branches={"REF": 2, "OUT": 6}, diode="REF")
     cell, record = mirror.draw(small)
@@ -86,6 +92,9 @@ def cases():
         lost = row[0] if end == "left" else row[-1]
         drop(case, lambda s, lost=lost: s is not lost)
         yield f"mirror_no_{end}_dummy", case
+    case = copy.deepcopy(good)
+    del case["branches"]
+    yield "mirror_no_branches", case
 
     ring_cell, ring_record = guard_ring.draw(guard_ring.GuardRingParams(name="ring_case"))
     ring = record_of(ring_cell, ring_record)
