@@ -21,7 +21,7 @@ Findings of the first review
      - Buffer output resistance. Each output device mirrors an error-amplifier diode at a ratio k, so the loop transconductance is A G = I_out (gm/Id)_A. At 800 uA and gm/Id of 18 to 25, Rout comes to 47 to 65 Ohm at tt and about 52 Ohm at ss_hot, not 30 Ohm.
      - Blocks the rout row at ss_hot
      - The error tail is 200 uA. The sizing found that the error pair reaches a gm/Id of only 20.8 at ss_hot and that its gds loads the diode nodes, so 1.0 mA would give 55.5 Ohm there. I_out is therefore 1.25 mA, and the sizing predicts 39.8 Ohm (tt) and 44.4 Ohm (ss_hot). The bleed beside each diode is the second lever.
-     - ``tests/test_versus.py`` compares A G and Rout with a small ngspice deck of the error pair, its diodes and both output paths at every corner, within a factor of 1.5. The rout row at every corner on the extracted op amp is not built yet (``opamp:spec:rout*``).
+     - ``tests/test_versus.py`` compares A G and Rout with a small ngspice deck of the error pair, its diodes and both output paths at every corner, and fails a ratio of 1.5 or more either way. The rout row at every corner on the extracted op amp is not built yet (``opamp:spec:rout*``).
    * - 2
      - UGF at ss_hot. gm1 falls to 0.79 mS at ss and 85 C, Cc is 10 percent high at wcs and the buffer's loaded gain is 0.92, so the UGF is about 66 MHz. A pair of 20 um2 would give 53 MHz.
      - Blocks the ugf row at ss_hot

@@ -202,7 +202,7 @@ Four inputs differ from the first plan. The output current is 1.25 mA (50 units 
 Comparison with ngspice
 -----------------------
 
-Every sized device is run alone in ngspice at its hand VGS and VDS, and its current and gm are compared with the hand figures. A small deck of one error pair with an ideal 200 uA tail, its diodes with their lag networks, MN, MP and both output devices measures A G (the output current per volt at the input with OUT held at AC ground) and Rout (the output voltage for 1 A of AC into OUT, without load) at 1 MHz. Device figures must agree within a factor of 2 and the buffer's within 1.5. You can run the comparison with the following command.
+Every sized device is run alone in ngspice at its hand VGS and VDS, and its current and gm are compared with the hand figures. A small deck of one error pair with an ideal 200 uA tail, its diodes with their lag networks, MN, MP and both output devices measures A G (the output current per volt at the input with OUT held at AC ground) and Rout (the output voltage for 1 A of AC into OUT, without load) at 1 MHz. The ratio of each device figure to its ngspice value, taken either way, must stay under 2, and that of each buffer figure under 1.5. A ratio of exactly 2 or 1.5 counts as a failure, so a doubled gm is caught. You can run the comparison with the following command.
 
 .. code-block:: text
 
@@ -224,6 +224,6 @@ A run of that command gives these summary lines:
    ff_cold: widest gm ratio 0.88 at MB1
    ff_cold: buffer ag hand 0.03273 ngspice 0.02754 ok
    ff_cold: buffer rout hand 34.33 ngspice 34.42 ok
-   0 figures off by more than a factor of 2 (devices) or 1.5 (buffer)
+   0 figures off, where the ratio to ngspice must stay under 2 for a device and under 1.5 for the buffer
 
 The budgeted A G, I_out (gm/Id)_A, is about 20 percent above the simulated one, because the error pair's gds and the diode's own conductance take part of its current. The nodal model holds both, so its Rout agrees with ngspice within 4 percent. The stage-level comparisons of gain, UGF and slew need the op amp netlist and are not made yet, so release1:analysis:versus_ngspice stays in signoff/pending.

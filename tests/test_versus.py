@@ -37,11 +37,42 @@ def test_buffer_ag_and_rout_against_ngspice(design, corner, tmp_path):
 def test_within_limits_both_ways():
     for hand, simulated in ((1.0, 2.0), (2.0, 1.0)):
         print(f"{hand} against {simulated}")
-        assert versus.within(hand, simulated, 2.0)
+        assert not versus.within(hand, simulated, 2.0)
         assert versus.within(hand, simulated * 0.999 if simulated > hand else simulated * 1.001,
                              2.0)
         assert not versus.within(hand, simulated * 1.001 if simulated > hand
                                  else simulated * 0.999, 2.0)
+
+
+# Factor, hand figure, simulated figure and whether the pair passes
+EDGES = {
+    "device_2x": ("FACTOR", 2.0e-4, 1.0e-4, False),
+    "device_0.5x": ("FACTOR", 0.5e-4, 1.0e-4, False),
+    "device_1.9x": ("FACTOR", 1.9e-4, 1.0e-4, True),
+    "device_0.53x": ("FACTOR", 0.53e-4, 1.0e-4, True),
+    "buffer_1.5x_above": ("BUFFER_FACTOR", 3.0, 2.0, False),
+    "buffer_1.5x_below": ("BUFFER_FACTOR", 2.0, 3.0, False),
+    "buffer_1.45x": ("BUFFER_FACTOR", 1.45, 1.0, True),
+    "buffer_0.69x": ("BUFFER_FACTOR", 0.69, 1.0, True),
+}
+
+
+@pytest.mark.parametrize("swapped", [False, True], ids=["hand_first", "simulated_first"])
+@pytest.mark.parametrize("case", list(EDGES))
+def test_ratio_at_the_factor_fails(case, swapped):
+    name, hand, simulated, passes = EDGES[case]
+    factor = getattr(versus, name)
+    if swapped:
+        hand, simulated = simulated, hand
+    print(f"{case}: hand {hand:g} against {simulated:g}, ratio {hand / simulated:.4g}, "
+          f"{name} {factor:g}, expected {'pass' if passes else 'fail'}")
+    assert versus.within(hand, simulated, factor) is passes
+
+
+def test_factors_are_two_and_one_and_a_half():
+    print(f"devices {versus.FACTOR:g}, buffer {versus.BUFFER_FACTOR:g}")
+    assert versus.FACTOR == 2.0
+    assert versus.BUFFER_FACTOR == 1.5
 
 
 @pytest.mark.parametrize("hand, simulated", [(None, 1.0), (1.0, "1.0"), (1.0, math.nan),

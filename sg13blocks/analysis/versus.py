@@ -15,7 +15,7 @@ BUFFER_FACTOR = 1.5
 
 
 def within(hand, simulated, factor):
-    """True when hand and simulated agree within the factor, either way."""
+    """True when the ratio of hand and simulated, either way, stays under the factor."""
     for value in (hand, simulated):
         if not isinstance(value, (int, float)) or isinstance(value, bool) or \
                 not math.isfinite(value):
@@ -24,7 +24,8 @@ def within(hand, simulated, factor):
         raise ValueError(f"figures must be positive, got {hand!r} and {simulated!r}")
     if factor <= 1:
         raise ValueError(f"factor {factor!r} must exceed 1")
-    return 1 / factor <= simulated / hand <= factor
+    # A ratio of exactly the factor fails, so that a doubled figure is caught at 2
+    return max(simulated / hand, hand / simulated) < factor
 
 
 def widest(pairs):
@@ -160,8 +161,8 @@ def main(argv=None):
             failures += not good
             print(f"{corner}: buffer {key} hand {hand:.4g} ngspice {simulated:.4g} "
                   f"{'ok' if good else 'OFF'}")
-    print(f"{failures} figures off by more than a factor of {FACTOR:g} (devices) "
-          f"or {BUFFER_FACTOR:g} (buffer)")
+    print(f"{failures} figures off, where the ratio to ngspice must stay under {FACTOR:g} "
+          f"for a device and under {BUFFER_FACTOR:g} for the buffer")
     return 1 if failures else 0
 
 
