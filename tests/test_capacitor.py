@@ -28,26 +28,29 @@ def drawn():
     return params, record
 
 
-def unit_from_kit(side_um):
-    carea, cperi = capacitor.coefficients()
-    return carea * side_um ** 2 + cperi * 4 * side_um
+# One cap_cmim unit from the kit's 1.5 fF/um2 and 0.04 fF/um of edge
+UNIT_7 = 74.62e-15        # 73.5 fF of area (49 um2) and 1.12 fF of edge (28 um)
+UNIT_2_3 = 8.303e-15      # 7.935 fF of area (5.29 um2) and 0.368 fF of edge (9.2 um)
 
 
 def test_kit_values_are_read_from_the_models():
     carea, cperi = capacitor.coefficients()
     print(f"cap_typ: {carea * 1e15:g} fF/um2, {cperi * 1e18:g} aF/um")
-    assert carea == pytest.approx(1.5e-15)
-    assert cperi == pytest.approx(40e-18)
+    # Compare in fF and aF, because approx() passes anything within 1e-12 of a value in farads
+    assert carea * 1e15 == pytest.approx(1.5)
+    assert cperi * 1e18 == pytest.approx(40.0)
     wcs, _ = capacitor.coefficients(corner="cap_wcs")
-    assert wcs == pytest.approx(1.1 * 1.5e-15)
+    assert wcs * 1e15 == pytest.approx(1.65)
 
 
 def test_active_count_follows_the_target(drawn):
     _, record = drawn
-    each = unit_from_kit(record["unit_side"] / 1000)
-    expected = round(TARGET / each)
+    # 1.6 pF / 74.62 fF = 21.44, so 21 units
+    expected = 21
     actives = [s for s in record["sites"] if s["kind"] == "active"]
-    print(f"unit {each * 1e15:.2f} fF, {len(actives)} active units, expected {expected}")
+    print(f"unit side {record['unit_side']} nm, {len(actives)} active units, expected {expected}")
+    assert record["unit_side"] == 7000
+    assert record["unit_capacitance"] * 1e15 == pytest.approx(UNIT_7 * 1e15, rel=1e-9)
     assert len(actives) == record["active"] == expected
     assert capacitor.check_count(record) == []
 
@@ -66,11 +69,12 @@ def test_dummy_ring_is_full(drawn):
 
 def test_capacitance_is_near_the_target(drawn):
     _, record = drawn
-    each = unit_from_kit(record["unit_side"] / 1000)
-    value = record["active"] * each
-    print(f"{record['active']} units give {value * 1e12:.4f} pF for {TARGET * 1e12:g} pF")
-    assert abs(value - TARGET) <= 0.05 * TARGET
-    assert record["capacitance"] == pytest.approx(value)
+    # 21 x 74.62 fF
+    value = 1.56702e-12
+    print(f"{record['active']} units give {record['capacitance'] * 1e12:.5f} pF, expected "
+          f"{value * 1e12:.5f} pF, for {TARGET * 1e12:g} pF")
+    assert record["capacitance"] * 1e12 == pytest.approx(value * 1e12)
+    assert abs(record["capacitance"] - TARGET) <= 0.05 * TARGET
     assert capacitor.check_record(record) == []
 
 
@@ -101,8 +105,7 @@ def test_capacitance_agrees_with_ngspice(drawn, tmp_path):
 
 @pytest.mark.parametrize("units, columns", [(1, 0), (2, 0), (3, 0), (10, 0), (10, 3), (7, 7)])
 def test_other_shapes_keep_the_ring_and_count(units, columns):
-    each = unit_from_kit(7.0)
-    params = capacitor.Params(name="cap_shape", capacitance=units * each, columns=columns)
+    params = capacitor.Params(name="cap_shape", capacitance=units * UNIT_7, columns=columns)
     _, record = capacitor.draw(params)
     print(f"{units} units, columns {columns}: {record['rows']} x {record['columns']} block, "
           f"{record['dummies']} dummies")
@@ -215,7 +218,7 @@ def test_bad_design_stops_and_writes_nothing(tmp_path, name, cell, message):
 def test_unit_and_shape_limits_stop(values, message):
     values = dict(values)
     if "units" in values:
-        values["capacitance"] = values.pop("units") * unit_from_kit(7.0)
+        values["capacitance"] = values.pop("units") * UNIT_7
     params = capacitor.Params(name="cap_bad", **{"capacitance": TARGET, **values})
     with pytest.raises(kit.KitError, match=message) as error:
         capacitor.draw(params)
@@ -224,9 +227,8 @@ def test_unit_and_shape_limits_stop(values, message):
 
 @pytest.mark.parametrize("error, passes", [(0.049, True), (0.051, False)])
 def test_tolerance_edge(error, passes):
-    each = unit_from_kit(7.0)
-    params = capacitor.Params(name="cap_edge", capacitance=4 * each / (1 - error))
-    print(f"target {params.capacitance * 1e15:.2f} fF, four units {4 * each * 1e15:.2f} fF")
+    params = capacitor.Params(name="cap_edge", capacitance=4 * UNIT_7 / (1 - error))
+    print(f"target {params.capacitance * 1e15:.2f} fF, four units {4 * UNIT_7 * 1e15:.2f} fF")
     if passes:
         _, record = capacitor.draw(params)
         assert record["active"] == 4
@@ -237,10 +239,11 @@ def test_tolerance_edge(error, passes):
 
 
 def test_smallest_unit_draws():
-    each = unit_from_kit(2.3)
-    params = capacitor.Params(name="cap_small", capacitance=4 * each, unit=2.3)
+    params = capacitor.Params(name="cap_small", capacitance=4 * UNIT_2_3, unit=2.3)
     _, record = capacitor.draw(params)
-    print(f"2.3 um unit: {each * 1e15:.3f} fF, {record['active']} units")
+    print(f"2.3 um unit: {record['unit_capacitance'] * 1e15:.4f} fF, expected "
+          f"{UNIT_2_3 * 1e15:.4f} fF, {record['active']} units")
+    assert record["unit_capacitance"] * 1e15 == pytest.approx(UNIT_2_3 * 1e15, rel=1e-9)
     assert record["active"] == 4
     assert capacitor.check_record(record) == []
 

@@ -52,8 +52,10 @@ def test_unreadable_record_fails(name):
 
 
 def test_one_grid_step_is_past_the_tolerance():
+    # The tolerance is 1 nm, and the shifted case moves A by one 5 nm grid step
     record = geometry.load(CASES / "pair_good.json")
-    assert geometry.check_centroid(record) <= geometry.CENTROID_TOLERANCE
+    assert geometry.CENTROID_TOLERANCE == 1.0
+    assert geometry.check_centroid(record) <= 1.0
     shifted = geometry.load(CASES / "pair_a_one_grid_right.json")
     with pytest.raises(AssertionError, match="apart"):
         geometry.check_centroid(shifted)

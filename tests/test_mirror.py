@@ -5,14 +5,14 @@ import re
 import pytest
 
 from sg13blocks import kit
-from sg13blocks.analysis import sizing
 from sg13blocks.checks import geometry
 from sg13blocks.layout import mirror
 
-from conftest import ROOT
-
-DESIGN = ROOT / "designs" / "opamp.toml"
-SIGNED_OFF = {"mirror_bias": "bias", "mirror_load": "load"}
+# Unit fingers per branch in designs/opamp.toml, and the diode branch
+SIGNED_OFF = {
+    "mirror_bias": ({"MB3": 4, "M5": 24, "M7": 40, "MAT": 40}, "MB3"),
+    "mirror_load": ({"M3": 12, "M4": 12}, "M3"),
+}
 
 
 def branch_fingers(path):
@@ -26,14 +26,13 @@ def branch_fingers(path):
 
 @pytest.mark.parametrize("name", sorted(SIGNED_OFF))
 def test_signed_off_mirror_follows_the_sizing(built, name):
-    design = sizing.sized(DESIGN)
-    _, members, diode = sizing.MIRRORS[SIGNED_OFF[name]]
+    branches, diode = SIGNED_OFF[name]
     record = geometry.load(built / "layout" / f"{name}.json")
     found = geometry.check_branches(record)
     netlist = branch_fingers(built / "netlist" / f"{name}.spice")
-    print(f"{name}: layout {found}, netlist {netlist}")
-    for member in members:
-        assert found[member] == netlist[member] == design.devices[member].fingers
+    print(f"{name}: layout {found}, netlist {netlist}, design {branches}")
+    assert found == branches
+    assert {member: netlist[member] for member in branches} == branches
     assert geometry.check_dummies(record) == 2
     assert record["diode"] == diode
 
@@ -54,7 +53,18 @@ def test_signed_off_mirror_is_common_centroid(built, name):
     for branch in record["branches"]:
         x, _ = geometry.centroid([g for g in row if g["role"]["device"] == branch])
         print(f"{name} {branch}: centroid {x - centre:+.1f} nm from the row centre")
-        assert abs(x - centre) <= geometry.CENTROID_TOLERANCE
+        assert abs(x - centre) <= 1.0
+
+    # Mirror the row about the midpoint of its outer gate edges: every gate must land on a
+    # gate of the same branch, which puts each branch's centroid on that midpoint
+    left = min(g["rect"][0] for g in row)
+    right = max(g["rect"][2] for g in row)
+    places = {(g["rect"][0], g["rect"][2]): g["role"]["device"] for g in row}
+    mirrored = {(left + right - x2, left + right - x1): device
+                for (x1, x2), device in places.items()}
+    print(f"{name}: {len(places)} gates from {left} to {right} nm")
+    assert len(places) == len(row)
+    assert mirrored == places
 
 
 def test_interleave_spreads_each_branch():

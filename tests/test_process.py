@@ -50,7 +50,11 @@ def test_square_law_follows_the_sweep_in_strong_inversion():
 def test_gm_id_lookup_is_the_inverse_of_the_point_lookup():
     density = process.density_for_gm_id("tt", "sg13_lv_pmos", 0.13, 5.0, 20.0)
     point = process.density_point("tt", "sg13_lv_pmos", 0.13, 5.0, 100.0, density * 100.0)
-    print(f"gm/Id 20 at {density * 1e6:.3f} uA/um, back {point.gm / (density * 100):.2f}")
+    print(f"gm/Id 20 at {density * 1e6:.4f} uA/um, expected 1.2544 uA/um, "
+          f"back {point.gm / (density * 100):.2f}")
+    # The sweep rows at VGS = 0.42 and 0.44 V hold gm/Id 20.630 at 1.0980 uA/um and 18.766 at
+    # 1.6281 uA/um. 20 lies 0.338 of the way, so exp(ln 1.0980 + 0.338 ln(1.6281/1.0980))
+    assert density == pytest.approx(1.2544e-6, rel=1e-3)
     assert point.gm / (density * 100.0) == pytest.approx(20.0, rel=0.01)
 
 

@@ -31,25 +31,33 @@ def drawn():
     return params, record
 
 
-def by_hand(width, length):
-    """One segment from the kit's sheet and head values, width and length in um."""
+# One 1.0 x 1.2 um segment: 260 Ohm/sq x 1.2 / (1.0 + 0.012) = 308.30 Ohm of body and
+# 2 x 35 Ohm um / 1.0 um of heads
+SEGMENT = 378.3004
+
+
+def test_kit_values_are_read_from_the_models():
     values = resistor.model_values()
     print(f"kit: {values['sheet']:g} Ohm/sq, rzspec {values['rzspec']:g} Ohm um, "
           f"width offset {values['width_offset']:g} um")
-    body = values["sheet"] * length / (width + values["width_offset"])
-    return body + 2 * values["rzspec"] / width
+    assert values["sheet"] == pytest.approx(260.0)
+    assert values["rzspec"] == pytest.approx(35.0)
+    assert values["width_offset"] == pytest.approx(0.012)
 
 
 def test_segment_count_meets_the_target(drawn):
     params, record = drawn
-    one = by_hand(params.width, params.segment_length)
-    count = round(TARGET / one)
+    # 766 / 378.30 = 2.02, so two segments of 756.60 Ohm
+    count, total = 2, 756.6008
     bodies = resistor.bodies(record, "segment")
-    total = len(bodies) * one
-    print(f"{len(bodies)} segments of {one:.1f} Ohm give {total:.1f} Ohm for {TARGET:g} Ohm")
+    print(f"{len(bodies)} segments give {record['resistance']:.2f} Ohm, expected {count} giving "
+          f"{total:.2f} Ohm, for {TARGET:g} Ohm")
+    assert (params.width, params.segment_length) == (1.0, 1.2)
     assert params.resistance == TARGET
+    assert record["segment_resistance"] == pytest.approx(SEGMENT, rel=1e-6)
     assert len(bodies) == record["segments"] == count
-    assert abs(total - TARGET) / TARGET <= 0.05
+    assert record["resistance"] == pytest.approx(total, rel=1e-6)
+    assert abs(record["resistance"] - TARGET) / TARGET <= 0.05
     assert resistor.check_record(record) == []
 
 
@@ -143,8 +151,8 @@ def test_missing_or_garbled_record_fails(drawn, how):
 
 
 def test_target_just_past_the_tolerance_stops():
-    one = by_hand(1.0, 1.2)
-    edge = one / (1 + resistor.TOLERANCE)
+    # One segment meets a target down to 378.30 / 1.10 = 343.91 Ohm
+    edge = SEGMENT / 1.10
     inside = resistor.Params(name="res_inside", resistance=edge * 1.001)
     _, record = resistor.draw(inside)
     print(f"{inside.resistance:.1f} Ohm: {record['segments']} segment(s)")

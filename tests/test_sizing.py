@@ -1,6 +1,8 @@
 """Sizing of the op amp from its design inputs"""
 
 import re
+from dataclasses import replace
+from types import SimpleNamespace
 
 import pytest
 
@@ -37,7 +39,10 @@ def test_every_device_is_sized(predictions):
         print(f"{name}: {device.device} {device.fingers} x {device.finger_width}/{device.length} um")
         assert device.fingers >= 1 and device.finger_width >= 0.15 and device.length >= 0.13
     assert design.devices["M1"].fingers % 4 == 0
-    assert design.devices["M9"].current == pytest.approx(design.devices["M8"].current)
+    # MAT carries 20 uA x 40/4 = 200 uA, MA1 half of it, and M9 and M8 each 100 uA x 50/4
+    for name, current in (("MA1", 100e-6), ("M9", 1.25e-3), ("M8", 1.25e-3)):
+        print(f"{name}: {design.devices[name].current * 1e6:.1f} uA, expected {current * 1e6:g} uA")
+        assert design.devices[name].current == pytest.approx(current, rel=1e-9)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -50,15 +55,33 @@ def test_predicted_figures_meet_the_binding_rows(predictions, corner):
     assert figures["least_margin_v"] > 0
 
 
-def test_buffer_budget_follows_the_pair(predictions):
-    design, by_corner = predictions
-    tt = by_corner["tt"]
-    pair = design.devices["MA1"]
-    expected = design.devices["M9"].current * tt.points["MA1"].gm / pair.current
-    print(f"A G = {tt.figures['buffer_ag_ms']:.2f} mS")
-    assert tt.figures["buffer_ag_ms"] == pytest.approx(expected * 1e3)
-    gds = tt.points["M8"].gds + tt.points["M9"].gds
-    assert tt.figures["rout_dc_ohm"] == pytest.approx(1 / (expected + gds))
+def test_buffer_transconductance_of_made_up_devices():
+    devices = {"M9": SimpleNamespace(current=1e-3), "MA1": SimpleNamespace(current=100e-6)}
+    points = {"MA1": SimpleNamespace(gm=2e-3)}
+    ag = sizing.buffer_transconductance(SimpleNamespace(devices=devices), points)
+    # 1 mA x (2 mS / 100 uA) = 20 mS
+    print(f"A G = {ag * 1e3:.3f} mS, expected 20 mS")
+    assert ag == pytest.approx(20e-3, rel=1e-9)
+
+
+def test_buffer_budget_follows_the_pair(predictions, monkeypatch):
+    design, _ = predictions
+
+    # Replace three values of the tt point by round numbers
+    points = sizing.operate(design, "tt")
+    points["MA1"] = replace(points["MA1"], gm=2.4e-3)
+    points["M8"] = replace(points["M8"], gds=0.6e-3)
+    points["M9"] = replace(points["M9"], gds=0.4e-3)
+    monkeypatch.setattr(sizing, "operate", lambda *_: points)
+    figures = sizing.predict(design, "tt").figures
+
+    # A G = 1.25 mA x 2.4 mS / 100 uA = 30 mS, so Rout = 1 / (30 + 0.6 + 0.4 mS) = 32.258 Ohm
+    # and the loaded gain is 30 / (31 + 0.5 mS of the 2 kOhm load) = 0.95238
+    print(f"A G = {figures['buffer_ag_ms']:.3f} mS, Rout {figures['rout_dc_ohm']:.3f} Ohm, "
+          f"gain {figures['buffer_gain']:.5f}")
+    assert figures["buffer_ag_ms"] == pytest.approx(30.0, rel=1e-9)
+    assert figures["rout_dc_ohm"] == pytest.approx(32.2581, rel=1e-5)
+    assert figures["buffer_gain"] == pytest.approx(0.952381, rel=1e-5)
 
 
 def test_ss_hot_is_the_slowest_corner(predictions):
@@ -95,13 +118,23 @@ def test_least_margin_picks_in_both_orders():
 def test_slew_model_limits():
     # Large steps slew at I/Cc; a tail that never saturates leaves an exponential
     tail, cc, ugf = 100e-6, 1e-12, 100e6
+
+    # 100 uA into 1 pF is 100 V/us
     slewing = sizing.slew_rate(tail, cc, gm1=1.0, ugf=ugf)
-    print(f"slewing only: {slewing / 1e6:.1f} V/us")
-    assert slewing == pytest.approx(tail / cc, rel=1e-3)
+    print(f"slewing only: {slewing / 1e6:.2f} V/us, expected 100 V/us")
+    assert slewing == pytest.approx(100e6, rel=1e-3)
+
+    # tau = 1/(2 pi 100 MHz) = 1.59155 ns, 10 to 90 percent takes ln(9) tau = 3.49699 ns,
+    # so 0.32 V of the 0.4 V step gives 91.5072 V/us
     linear = sizing.slew_rate(tail, cc, gm1=1e-6, ugf=ugf)
-    expected = 0.8 * 0.4 / (1 / (2 * 3.141592653589793 * ugf) * 2.1972245773)
-    print(f"linear only: {linear / 1e6:.1f} V/us against {expected / 1e6:.1f}")
-    assert linear == pytest.approx(expected, rel=1e-6)
+    print(f"linear only: {linear / 1e6:.4f} V/us, expected 91.5072 V/us")
+    assert linear == pytest.approx(91.5072e6, rel=1e-6)
+
+    # gm1 = 1 mS leaves the last 100 mV linear: 10 percent (40 mV) is reached at 0.4 ns,
+    # 90 percent at 300 mV / 100 V/us + tau ln(100/40) = 3 + 1.45833 ns, so 0.32 V / 4.05833 ns
+    both = sizing.slew_rate(tail, cc, gm1=1e-3, ugf=ugf)
+    print(f"slewing then linear: {both / 1e6:.4f} V/us, expected 78.8503 V/us")
+    assert both == pytest.approx(78.8503e6, rel=1e-6)
 
 
 BAD = {
@@ -133,8 +166,12 @@ def test_pair_takes_its_size_from_the_sizing():
     params, _ = build.params_for(design, "pair_input", DESIGN)
     device = sizing.sized(DESIGN).devices["M1"]
     print(f"pair_input: {params.fingers} fingers of {params.finger_width}/{params.length} um")
-    assert (params.device, params.fingers, params.finger_width, params.length) == \
-        (device.device, device.fingers, device.finger_width, device.length)
+    # M1 carries 120 uA / 2 = 60 uA. The tt sweep of a 5 um PMOS finger at L = 0.5 um
+    # reaches gm/Id = 18 at 0.54 uA/um (between 0.40 and 0.58 uA/um at VGS = 0.40 and
+    # 0.42 V), so 111 um or 22.3 fingers, rounded up to a multiple of 4
+    expected = ("sg13_lv_pmos", 24, 5.0, 0.5)
+    assert (params.device, params.fingers, params.finger_width, params.length) == expected
+    assert (device.device, device.fingers, device.finger_width, device.length) == expected
 
 
 @pytest.mark.parametrize("name, message", [

@@ -191,8 +191,10 @@ def test_record_of_another_kind_fails(built, tmp_path, name, other, message):
 
 
 def test_every_kind_names_what_it_draws():
-    print(f"kinds {sorted(structure.DRAWS)}")
-    assert set(structure.DRAWS) == set(geometry.NEEDS)
+    kinds = {"pair", "mirror", "capacitor", "resistor", "guard_ring"}
+    print(f"kinds {sorted(structure.DRAWS)} and {sorted(geometry.NEEDS)}")
+    assert set(structure.DRAWS) == kinds
+    assert set(geometry.NEEDS) == kinds
 
 
 def test_main_reports_and_fails(built, tmp_path, capsys):
