@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the buffered op amp was reviewed before any circuit was drawn, and a second review of the plan added two cases. Every finding below is a failure that the plan would have shipped. Each row gives the failing case, what it would block, the fix that the design carries, and the test or run that closes it. A test that is not built yet is named here and stays listed in signoff/pending under the key in the last column until its part lands.
+The plan of the buffered op amp was reviewed before any circuit was drawn, and a second review of the plan added two cases. A read of the checks, the tests and the hand analysis as they landed, with a few ``signoff run --only drc`` runs on small test layouts, found the faults of the third table. Every finding below is a failure that the plan would have shipped. Each row gives the failing case, what it would block, the fix that the design carries, and the test or run that closes it. A test that is not built yet is named here and stays listed in signoff/pending under the key in the last column until its part lands.
 
 The primitives of the op amp are built so far: the PMOS input pair ``pair_input``, the mirrors ``mirror_bias`` and ``mirror_load``, the Miller capacitor ``cap_cc`` and the nulling resistor ``res_rz``, each of which passes DRC, LVS and extraction in ``signoff run signoff/opamp.toml``. That run ends SIGNOFF OPEN, so none of them is signed off yet. The op amp itself is not built, so rows that need it are open.
 
@@ -82,3 +82,78 @@ Both cases held when read against the plan. Neither could be simulated yet, beca
      - The study cannot find the failures it exists to find
      - Each crossing runs the loop, rout and supply benches against all their binding limits. Ss at -40 C and 1.14 V is one combined case, and 1.26 V is added.
      - The crossings study (``release1:study:crossings``).
+
+Findings on the primitives and the hand analysis
+------------------------------------------------
+
+Each case below was first written as a test that failed on the code as it stood, and the test was kept after the repair. None of them is a listed miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 11
+     - The comparison of hand figures with ngspice accepted a ratio of exactly 2 for a device and 1.5 for the buffer, so a doubled gm passed.
+     - A factor-2 error in the hand analysis goes unseen
+     - ``within`` fails a ratio, taken either way, that reaches the factor.
+     - ``tests/test_versus.py::test_ratio_at_the_factor_fails``: 2x, 0.5x and 1.5x either way fail, 1.9x, 0.53x, 1.45x and 0.69x pass, each with the hand figure first and second.
+   * - 12
+     - In Example 7.1-2, gmbs9, A_MOS, A_BJT, Avd(0) and the power were built from the printed 469 uS, 57.1 uS, 25.8 Ohm, 0.8765, 0.951 and 1255 uA, so a wrong model parameter or input could not move them. It also hid that Avd(0) from the unrounded gains is 6482 against the printed 6483.
+     - The lecture check proves less than it claims
+     - Every figure is worked from the example's stated inputs and Table 3.1-2. A_MOS still gives 0.8765. Avd(0) is reported as a mismatch, and the 1255 uA is the sum of the 30 uA reference, the 30 uA tail, the 95 uA of M7, the 100 uA of M8 and the 1 mA of M11.
+     - ``tests/test_examples.py`` changes K'N, gamma, lambda, the thermal voltage, the slew rate and VDD and compares each figure with a worked number, and lists Avd(0) among the mismatches.
+   * - 13
+     - Tests such as ``test_buffer_budget_follows_the_pair`` and ``test_slew_model_limits`` built their expected value with the product's own formula or function, so a wrong formula passed. The capacitor's kit-value test compared farads with ``pytest.approx`` at its default absolute tolerance of 1e-12, so it could not fail.
+     - Tests that can't fail
+     - Expected values are worked numbers written in the test with their working, such as 30 mS and 32.258 Ohm for the buffer budget, 91.507 and 78.850 V/us for the slew model, 378.30 Ohm per rppd segment, and 21 units of 74.62 fF for 1.6 pF of 7 um units.
+     - ``tests/test_sizing.py``, ``tests/test_capacitor.py``, ``tests/test_resistor.py``, ``tests/test_process.py``, ``tests/test_mirror.py``, ``tests/test_cells.py``, ``tests/test_geometry_checks.py`` and ``tests/test_structure.py``. Errors planted in a copy of the product (output branches fed from the tail, half the slewing term, the sign of the rppd width correction flipped, the pair sized at ss_hot, the capacitor read at cap_wcs) passed the old tests and fail the new ones.
+   * - 14
+     - The LU.b check passed a GDS whose top cell is empty, or one without Activ, as having nothing to tie.
+     - An empty layout passes LU.b
+     - The check fails a cell that holds no shape or no Activ and names what is missing. A cell with Activ but no N+ outside a well still passes with its note. ``cap_cc`` holds no Activ, so ``make checks`` leaves it out of the LU.b run.
+     - ``tests/test_latchup.py::test_nothing_to_measure_fails`` and ``test_built_cell_without_activ_fails``.
+   * - 15
+     - The geometry check passed a pair record with its ``pattern`` key removed, on its rings alone.
+     - The centroid and dummy checks are skipped silently
+     - Every generator record gives its kind, and the check fails a record that lacks the kind or a key that the kind needs.
+     - ``tests/test_geometry_checks.py::test_command_line_fails_an_incomplete_record`` on ``pair_no_pattern``, ``pair_no_kind`` and ``mirror_no_branches``.
+   * - 16
+     - The structure check passed a built GDS with the record ``{}`` beside it.
+     - The ring and dummy counts are judged against nothing
+     - The record must give its kind and the keys of that kind, and the devices in the GDS must be those that the kind draws.
+     - ``tests/test_structure.py::test_command_line_fails_an_empty_record`` over every built cell, ``test_record_without_a_needed_key_fails`` and ``test_record_of_another_kind_fails``.
+   * - 17
+     - The process-fit table of the hand analysis still showed the first fit of the NMOS mirror load (finger 3.5 um, K' 276.2 uA/V2) after the refit at 1.75 um (271.8 uA/V2).
+     - The document drifts from the fit
+     - The table is generated from process_fit.toml by ``python3 -m sg13blocks.analysis.doc_tables`` and included. ``make process`` regenerates it.
+     - ``tests/test_doc_tables.py`` compares the table with the fit at its printed digits and with a new run of the generator.
+   * - 18
+     - The pending row of the standalone ``guard_ring`` cell was removed, although signoff's LVS stops that cell with "the schematic holds no device".
+     - A cell not run through signoff drops off the open list
+     - The row ``release1:cell:guard_ring`` is back, with a reason that starts with 'tool:'. The project's structure check on the standalone ring stands in.
+     - The structure check in ``make checks`` and ``tests/test_structure.py::test_built_cell_passes[guard_ring]``.
+   * - 19
+     - The kit's DRC deck, as ``signoff run`` runs it, passes two Metal2 lines, both 1 um wide, 0.22 um apart over a 5 um run (M2.e), and a 40 um N+ strip with a gate near its far end and a tie only at its near end (LU.b).
+     - Two rule faults that signoff can't see
+     - Both layouts are cases of the project's own checks, which flag them (M2.e at 0.22 um, LU.b at 41.00 um). The rows ``release1:check:wide_metal`` and ``release1:check:latchup`` stay open with reasons that start with 'tool:'.
+     - ``tests/test_wide_metal.py::test_wide_metal2_lines_fail`` and ``tests/test_latchup.py::test_far_nplus_fails``.
+   * - 20
+     - The README's cell table said "Signed-off instance" and this document said that the primitives were each signed off, while ``signoff run`` ends SIGNOFF OPEN.
+     - A claim of sign-off that the verdict does not make
+     - Both say that each cell passes DRC, LVS and extraction in ``signoff run signoff/opamp.toml``, and keep "signed off" for SIGNOFF PASS.
+     - The last line of ``signoff run`` in ``make test``.
+   * - 21
+     - The project's own ngspice decks set no thread count, so ngspice 45 started several threads per run.
+     - Parallel runs oversubscribe the cores
+     - Every deck sets ``set num_threads=1`` in its control block, ``sg13blocks.spice.run_deck`` refuses a deck without it, and each comparison deck runs in its own folder.
+     - ``tests/test_spice.py::test_a_deck_without_one_thread_is_refused`` and ``test_every_deck_of_the_project_runs_one_thread``.
+   * - 22
+     - signoff/pending lacked ``release1:cell:assembly``, ``release1:bench:ringdown``, ``release1:bench:buffer`` and ``release1:fault:buffer_unstable``, whose parts are not built.
+     - Unbuilt parts missing from the printed open list
+     - The four rows are back with their reasons, and the locked limits were copied again.
+     - ``signoff lock``, and the pending list that CI prints.

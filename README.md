@@ -101,8 +101,8 @@ RC extraction sees neither a guard ring nor a dummy, and two of the kit's rules 
 
 | Check | Reads | Fails when |
 |---|---|---|
-| `geometry` | the generator's record, build/layout/CELL.json | the gate centroids of A and B are more than 1 nm apart or their gate areas differ, a branch has the wrong unit count, a row end lacks its dummy, a ring is open or missing, or a MIM array misses a unit or a ring dummy |
-| `structure` | the GDS, with the record beside it | a MOS device lacks a closed P+ substrate ring or a closed N+ well ring around it, an rppd body lacks a closed P+ ring, fewer rings are closed than the generator drew, a row of gates does not start and end in a dummy, or a MIM array has an edge unit that is not a dummy |
+| `geometry` | the generator's record, build/layout/CELL.json | the gate centroids of A and B are more than 1 nm apart or their gate areas differ, a branch has the wrong unit count, a row end lacks its dummy, a ring is open or missing, a MIM array misses a unit or a ring dummy, or the record lacks its kind (pair, mirror, capacitor, resistor, guard_ring) or a key that its kind needs |
+| `structure` | the GDS, with the record beside it | a MOS device lacks a closed P+ substrate ring or a closed N+ well ring around it, an rppd body lacks a closed P+ ring, fewer rings are closed than the generator drew, a row of gates does not start and end in a dummy, a MIM array has an edge unit that is not a dummy, the record lacks its kind or a key that its kind needs, or the devices in the GDS are not those that the record's kind draws |
 | `latchup` | the GDS | some part of an N+ area outside a well lies more than 20 um from a substrate tie (LU.b), or the cell holds no Activ, so nothing was measured |
 | `wide_metal` | the GDS | a space beside a wide line is under the wide-metal spacing rule of its layer |
 
@@ -116,7 +116,7 @@ python3 -m sg13blocks.checks.structure build/layout/pair_input.gds
 
 A missing or unreadable GDS, a cell that is not in it, and a missing generator record make a check fail, never pass.
 
-A cell with Activ but without any N+ outside a well (every PMOS cell, `res_rz` and `guard_ring`) prints that LU.b has nothing to tie, and today only `mirror_load` is measured (3.08 um in the `make checks` run of this commit). A cell with no Activ at all fails, because nothing was measured. `cap_cc` is such a cell, so `make checks` leaves it out of the LU.b run, and its LU.b distance is measured only once the op amp is assembled. A layer that holds no shape in a cell prints `no shapes` for its wide-metal rules, but a cell with no shape on any of Metal1 to Metal5 or TopMetal2 fails, because nothing was measured. LU.b is measured by bisecting on the radius of a 256-sided polygon inscribed in the circle, so the reported distance is never short of the true one and is at most 4 nm long at 20 um.
+A cell with Activ but without any N+ outside a well (every PMOS cell, `res_rz` and `guard_ring`) prints that LU.b has nothing to tie, and today only `mirror_load` is measured (3.08 um in the `make checks` run of this commit). A cell with no Activ at all fails, because nothing was measured. `cap_cc` is such a cell, with no N+ of its own to tie, so `make checks` leaves it out of the LU.b run. A layer that holds no shape in a cell prints `no shapes` for its wide-metal rules, but a cell with no shape on any of Metal1 to Metal5 or TopMetal2 fails, because nothing was measured. LU.b is measured by bisecting on the radius of a 256-sided polygon inscribed in the circle, so the reported distance is never short of the true one and is at most 4 nm long at 20 um.
 
 Two planted faults in signoff/opamp.toml guard the structure check. Each is a patch under tests/faults that removes a part from a copy of the project (the outer guard ring, or the pair's dummy fingers), and `signoff run` requires the structure check to report it.
 
