@@ -182,26 +182,23 @@ def test_missing_fit_table_fails(tmp_path):
     assert not out.exists()
 
 
+# Garbled fit tables in tests/cases/fit_tables, and what the error must say
 GARBLED = {
-    "not_toml": ("[[fit]\ncorner = tt\n", "can't be read"),
-    "empty": ("", "no fit at tt"),
-    "other_corner_only": ('[[fit]]\ncorner = "ss_hot"\ndevice = "sg13_lv_nmos"\nlength = 0.13\n'
-                          'width = 1.0\nkprime = 1e-4\nvt = 0.4\nlambda = 0.4\n', "no fit at tt"),
-    "fit_not_a_table": ("fit = 3\n", "not a list of tables"),
-    "missing_kprime": ('[[fit]]\ncorner = "tt"\ndevice = "sg13_lv_nmos"\nlength = 0.13\n'
-                       'width = 1.0\nvt = 0.4\nlambda = 0.4\n', "has no kprime"),
-    "text_vt": ('[[fit]]\ncorner = "tt"\ndevice = "sg13_lv_nmos"\nlength = 0.13\n'
-                'width = 1.0\nkprime = 1e-4\nvt = "0.4"\nlambda = 0.4\n', "vt is not a number"),
-    "nan_lambda": ('[[fit]]\ncorner = "tt"\ndevice = "sg13_lv_nmos"\nlength = 0.13\n'
-                   'width = 1.0\nkprime = 1e-4\nvt = 0.4\nlambda = nan\n', "lambda is not a number"),
+    "not_toml": "can't be read",
+    "empty": "no fit at tt",
+    "other_corner_only": "no fit at tt",
+    "fit_not_a_table": "not a list of tables",
+    "missing_kprime": "has no kprime",
+    "text_vt": "vt is not a number",
+    "nan_lambda": "lambda is not a number",
 }
 
 
 @pytest.mark.parametrize("name", GARBLED)
 def test_garbled_fit_table_fails(tmp_path, name):
-    text, message = GARBLED[name]
-    fit = tmp_path / "process_fit.toml"
-    fit.write_text(text)
+    message = GARBLED[name]
+    fit = ROOT / "tests" / "cases" / "fit_tables" / f"{name}.toml"
+    assert fit.is_file(), f"case {fit} is missing"
     out = tmp_path / "table.rst"
     result = generate(fit, out)
     print(f"{name}: exit {result.returncode}: {result.stderr.strip()}")

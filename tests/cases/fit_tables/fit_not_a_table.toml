@@ -1,0 +1,1 @@
+fit = 3

@@ -1,0 +1,8 @@
+[[fit]]
+corner = "tt"
+device = "sg13_lv_nmos"
+length = 0.13
+width = 1.0
+kprime = 1e-4
+vt = 0.4
+lambda = nan

@@ -1,0 +1,2 @@
+[[fit]
+corner = tt
