@@ -9,7 +9,7 @@ from sg13blocks.checks import geometry
 from sg13blocks.layout import mirror
 
 # Unit fingers per branch in designs/opamp.toml, and the diode branch
-SIGNED_OFF = {
+DESIGN_MIRRORS = {
     "mirror_bias": ({"MB3": 4, "M5": 24, "M7": 40, "MAT": 40}, "MB3"),
     "mirror_load": ({"M3": 12, "M4": 12}, "M3"),
 }
@@ -24,9 +24,9 @@ def branch_fingers(path):
     return counts
 
 
-@pytest.mark.parametrize("name", sorted(SIGNED_OFF))
-def test_signed_off_mirror_follows_the_sizing(built, name):
-    branches, diode = SIGNED_OFF[name]
+@pytest.mark.parametrize("name", sorted(DESIGN_MIRRORS))
+def test_design_mirror_follows_the_sizing(built, name):
+    branches, diode = DESIGN_MIRRORS[name]
     record = geometry.load(built / "layout" / f"{name}.json")
     found = geometry.check_branches(record)
     netlist = branch_fingers(built / "netlist" / f"{name}.spice")
@@ -45,8 +45,8 @@ def test_bias_mirror_ratio_is_at_least_five(built):
     assert ratio >= 5
 
 
-@pytest.mark.parametrize("name", sorted(SIGNED_OFF))
-def test_signed_off_mirror_is_common_centroid(built, name):
+@pytest.mark.parametrize("name", sorted(DESIGN_MIRRORS))
+def test_design_mirror_is_common_centroid(built, name):
     record = geometry.load(built / "layout" / f"{name}.json")
     row = geometry.gates(record)
     centre = geometry.centroid(row)[0]
