@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 # The capacitors hold no Activ, so LU.b has nothing to measure in them and the check would fail them
 LATCHUP_LAYOUTS := $(filter-out build/layout/cap_cc.gds build/layout/cap_lag.gds,$(LAYOUTS))
 
-.PHONY: all test pytest checks signoff analysis process clean
+.PHONY: all test pytest checks signoff buffer analysis process clean
 
 all: $(LAYOUTS) $(NETLISTS) build/netlist/opamp.spice
 
@@ -40,6 +40,14 @@ checks: all
 
 signoff: all
 	signoff run signoff/opamp.toml
+
+# Run the buffer bench at the three corners and print its figures, one line each
+buffer: all
+	signoff sim signoff/opamp.toml buffer --corner tt,ss_hot,ff_cold --out build/buffer
+	@for corner in tt ss_hot ff_cold; do \
+		$(PYTHON) -m sg13blocks.post buffer --folder build/buffer/spec/buffer/$$corner > build/buffer/$$corner.txt || exit 1; \
+		sed "s/^/$$corner./" build/buffer/$$corner.txt; \
+	done
 
 # Print the hand analysis and its comparison with ngspice
 analysis:

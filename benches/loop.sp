@@ -1,7 +1,9 @@
 * Loop gain of the unity-gain follower
+* Follower input, 0.5 V unless a row sets it
+.param level=0.5
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 20u
-Vinp inp 0 0.5
+Vinp inp 0 {level}
 Vcm cm 0 0.5
 Rload out cm 2k
 Cload out cm 2p

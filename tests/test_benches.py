@@ -7,7 +7,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from sg13blocks import benches, spice
+from sg13blocks import benches, post, spice
 
 from conftest import CASES, ROOT
 
@@ -189,15 +189,21 @@ def test_bad_loop_responses_fail(frequency, response, message):
 
 # Ideal loops through the benches
 
-def toy_netlist(loop):
-    lines = [f"* ideal loop {loop['name']}", ".subckt opamp inp inn out sense ibias vdd vss",
-             f"Egain n0 vss inp inn {loop['a0']:g}"]
+def pole_lines(loop):
+    """Buffered RC poles from node n0, then the series resistance to OUT."""
+    lines = []
     for index, pole in enumerate(loop["poles_hz"], 1):
         lines += [f"Rpole{index} n{index - 1} p{index} 1k",
                   f"Cpole{index} p{index} vss {1 / (2 * math.pi * 1e3 * pole):.9g}",
                   f"Ebuffer{index} n{index} vss p{index} vss 1"]
-    lines += [f"Rout n{len(loop['poles_hz'])} out {loop['ro']:g}", f"Rin inn vss {loop['ri']:g}",
-              "Rbias ibias vss 10k", "Rsupply vdd vss 1k", ".ends opamp", ""]
+    return lines + [f"Rout n{len(loop['poles_hz'])} out {loop['ro']:g}"]
+
+
+def toy_netlist(loop):
+    lines = [f"* ideal loop {loop['name']}", ".subckt opamp inp inn out sense ibias vdd vss",
+             f"Egain n0 vss inp inn {loop['a0']:g}", *pole_lines(loop),
+             f"Rin inn vss {loop['ri']:g}", "Rbias ibias vss 10k", "Rsupply vdd vss 1k",
+             ".ends opamp", ""]
     return "\n".join(lines)
 
 
@@ -219,18 +225,18 @@ def toy_loop_gain(loop, frequency):
     return gain, phase
 
 
-def toy_figures(loop):
+def toy_figures(loop, start=1.0):
     def decibels(frequency):
         return 20 * math.log10(abs(toy_loop_gain(loop, frequency)[0]))
 
     # Bisect the 0 dB crossing in log frequency; these loops fall monotonically
-    low, high = 0.0, math.log10(30e9)
+    low, high = math.log10(start), math.log10(30e9)
     for _ in range(100):
         middle = (low + high) / 2
         low, high = (middle, high) if decibels(10 ** middle) > 0 else (low, middle)
     crossing = 10 ** low
-    phase = toy_loop_gain(loop, crossing)[1] - toy_loop_gain(loop, 1.0)[1]
-    return {"gain_db": decibels(1.0), "ugf_mhz": crossing / 1e6, "pm_deg": 180 + phase}
+    phase = toy_loop_gain(loop, crossing)[1] - toy_loop_gain(loop, start)[1]
+    return {"gain_db": decibels(start), "ugf_mhz": crossing / 1e6, "pm_deg": 180 + phase}
 
 
 MEASURED = [name for name, loop in TOYS.items() if "fails" not in loop]
@@ -291,16 +297,165 @@ def test_supply_bench_counts_the_bias_current():
     assert found["idd_ma"] == pytest.approx(1.22, rel=1e-4)
 
 
+# Post-processed benches on toys
+
+RLC = CASES / "loops" / "ringdown_rlc.spice"
+STEP_AMPERE = 50e-6
+LEVEL = ".param level=0.5"
+
+# Local loop from SENSE to OUT, with the target clipped near the rails. SENSE needs a load of its
+# own, because the probe's current run divides by the current that SENSE draws.
+BUFFER_TOY = {"name": "clipped_buffer", "a0": 1000.0, "poles_hz": [1e5, 200e6], "ro": 100.0,
+              "ri": 10e3, "rs": 10e3, "clip_v": [0.15, 0.85]}
+
+# The buffer bench's sweep starts at 1 kHz
+BUFFER_START_HZ = 1e3
+
+
+def element_value(path, name):
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0] == name:
+            return float(words[-1])
+    raise AssertionError(f"{path.name} has no element {name}")
+
+
+def run_at_tt(bench, folder, netlists=benches.NETLISTS, level=None):
+    """Run a bench at tt in its own folder, with the follower at a level if one is given."""
+    text = benches.runnable(BENCHES / f"{bench}.sp", "tt", folder=netlists)
+    if level is not None:
+        assert text.count(LEVEL) == 1, f"{bench}.sp holds no '{LEVEL}' line"
+        text = text.replace(LEVEL, f".param level={level:g}")
+    return spice.run_deck(text, folder, bench)
+
+
+def buffer_toy_netlist(toy):
+    low, high = toy["clip_v"]
+    lines = [f"* ideal buffer {toy['name']}: loop from SENSE to OUT, INP clipped at {low:g} V and "
+             f"{high:g} V", ".subckt opamp inp inn out sense ibias vdd vss",
+             f"Btarget target vss v=min(max(v(inp), {low:g}), {high:g})",
+             f"Egain n0 vss target sense {toy['a0']:g}", *pole_lines(toy),
+             f"Rin inn vss {toy['ri']:g}", f"Rsense sense vss {toy['rs']:g}",
+             "Rbias ibias vss 10k", "Rsupply vdd vss 1k", ".ends opamp", ""]
+    return "\n".join(lines)
+
+
+def closed_loop_corner(loop, start):
+    """Frequency at which loop/(1 + loop) of a toy falls 3 dB below its value at start."""
+    def closed(frequency):
+        gain = toy_loop_gain(loop, frequency)[0]
+        return abs(gain / (1 + gain))
+
+    # Step up by 1 percent to the first fall below the target, then bisect that step
+    target = closed(start) / math.sqrt(2)
+    frequency = start
+    while closed(frequency * 1.01) >= target:
+        frequency *= 1.01
+        assert frequency < 30e9, "the toy's closed loop does not fall 3 dB"
+    low, high = math.log10(frequency), math.log10(frequency * 1.01)
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if closed(10 ** middle) >= target else (low, middle)
+    return 10 ** low
+
+
+def follower_output(toy, target):
+    """DC output of the buffer toy for a target, with the load to 0.5 V and both input resistors
+    on OUT."""
+    ro = toy["ro"]
+    return ((toy["a0"] * target + ro * 0.5 / LOAD_OHM) /
+            (1 + toy["a0"] + ro / LOAD_OHM + ro / toy["ri"] + ro / toy["rs"]))
+
+
+def test_ringdown_bench_gives_the_hand_ring_of_a_parallel_rlc():
+    folder = fresh("toy_ringdown_rlc")
+    shutil.copy(RLC, folder / "opamp.spice")
+    run_at_tt("ringdown", folder / "ringdown", folder)
+    found = post.ringdown_bench(folder / "ringdown")
+
+    # Work out the ring of Rd || 2 kOhm, L and 2 pF
+    inductance = element_value(RLC, "Lring")
+    resistance = 1 / (1 / element_value(RLC, "Rdamp") + 1 / LOAD_OHM)
+    sigma = 1 / (2 * resistance * LOAD_FARAD)
+    omega = math.sqrt(1 / (inductance * LOAD_FARAD) - sigma ** 2)
+    ratio = math.exp(-math.pi * sigma / omega)
+
+    def ring(time):
+        return STEP_AMPERE / (LOAD_FARAD * omega) * np.exp(-sigma * time) * np.sin(omega * time)
+
+    # Refer both extrema to OUT at the end of the 25 ns window, as the bench does. This ring is
+    # still 0.13 mV off its final value there, which moves the ratio by 2 percent.
+    peak = math.atan(omega / sigma) / omega
+    first = float(ring(peak))
+    end = float(ring(25e-9))
+    referred = (first * ratio + end) / (first - end)
+
+    # Take the first edge's ring over the last 10 ns of its 25 ns window
+    tail = ring(np.linspace(15e-9, 25e-9, 200001))
+    residual = (tail.max() - tail.min()) * 1e6
+    print(f"parallel RLC ringing at {omega / (2 * math.pi) / 1e6:.2f} MHz: "
+          f"ratio bench {found['ratio']:.4f}, hand {referred:.4f} "
+          f"(about the final value {ratio:.4f}); "
+          f"residual_uv bench {found['residual_uv']:.2f}, hand {residual:.2f}")
+    assert ratio == pytest.approx(0.3, abs=0.01)
+    assert found["ratio"] == pytest.approx(referred, rel=0.02)
+    assert found["residual_uv"] == pytest.approx(residual, rel=0.05)
+
+
+def test_buffer_bench_gives_the_hand_loop_and_window():
+    toy = BUFFER_TOY
+    folder = fresh(f"toy_{toy['name']}")
+    (folder / "opamp.spice").write_text(buffer_toy_netlist(toy))
+    run_at_tt("buffer", folder / "buffer", folder)
+    found = post.buffer_bench(folder / "buffer")
+
+    # SENSE's resistor loads OUT in the loop, and INN's only at DC through the 1 GH choke
+    loop = dict(toy, ri=toy["rs"])
+    margin = toy_figures(loop, BUFFER_START_HZ)["pm_deg"]
+    bandwidth = closed_loop_corner(loop, BUFFER_START_HZ) / 1e6
+    low = follower_output(toy, toy["clip_v"][0]) - post.TRACK_VOLTS
+    high = follower_output(toy, toy["clip_v"][1]) + post.TRACK_VOLTS
+    known = {"pm_deg": margin, "bw_mhz": bandwidth, "window_low_v": low, "window_high_v": high}
+    for name, value in known.items():
+        print(f"{toy['name']}: {name} bench {found[name]:.6g}, hand {value:.6g}")
+    assert found["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert found["bw_mhz"] == pytest.approx(bandwidth, rel=0.01)
+    assert found["window_low_v"] == pytest.approx(low, abs=1e-3)
+    assert found["window_high_v"] == pytest.approx(high, abs=1e-3)
+    assert low == pytest.approx(0.140, abs=1e-3) and high == pytest.approx(0.860, abs=1e-3)
+
+
+@pytest.mark.parametrize("level", [0.2, 0.8])
+def test_loop_and_ringdown_benches_at_a_level_on_a_linear_toy(level):
+    name = "two_poles"
+    folder = toy_folder(name)
+    expected = toy_figures(TOYS[name])
+    stdout = run_at_tt("loop", folder / f"loop_{level:g}", folder, level)
+    margin = benches.figures(stdout, LOOP_FIGURES)["pm_deg"]
+    run_at_tt("ringdown", folder / f"ringdown_{level:g}", folder, level)
+    ring = post.ringdown_bench(folder / f"ringdown_{level:g}")
+    held = post.read_table(folder / f"ringdown_{level:g}" / "ringdown.txt", 4)[0, 1]
+    assert held == pytest.approx(level, abs=0.01), f"OUT starts at {held:g} V"
+    run_at_tt("ringdown", folder / "ringdown", folder)
+    centre = post.ringdown_bench(folder / "ringdown")
+    print(f"{name} held at {held:.4f} V: pm_deg bench {margin:.3f}, known {expected['pm_deg']:.3f}; "
+          f"ratio {ring['ratio']:.5f}, at 0.5 V {centre['ratio']:.5f}; "
+          f"residual_uv {ring['residual_uv']:.3f}, at 0.5 V {centre['residual_uv']:.3f}")
+    assert margin == pytest.approx(expected["pm_deg"], abs=0.5)
+    assert centre["ratio"] > 0.05
+    assert ring["ratio"] == pytest.approx(centre["ratio"], rel=0.01)
+
+
 # The op amp's schematic
 
-def open_loop_figures(corner):
-    folder = fresh(f"open_loop_{corner}")
-    text = benches.runnable(CASES / "open_loop.sp", corner)
-    stdout = spice.run_deck(text, folder, "open_loop")
+def open_loop_figures(corner, deck="open_loop"):
+    folder = fresh(f"{deck}_{corner}")
+    text = benches.runnable(CASES / f"{deck}.sp", corner)
+    stdout = spice.run_deck(text, folder, deck)
     points = benches.figures(stdout, ["points"])["points"]
-    data = np.loadtxt(folder / "open_loop.txt", skiprows=1, ndmin=2)
+    data = np.loadtxt(folder / f"{deck}.txt", skiprows=1, ndmin=2)
     if data.shape != (points, 3):
-        raise AssertionError(f"open_loop.txt holds {data.shape} values, not {points:g} rows of 3")
+        raise AssertionError(f"{deck}.txt holds {data.shape} values, not {points:g} rows of 3")
     return benches.loop_figures(data[:, 0], data[:, 1] + 1j * data[:, 2])
 
 
@@ -313,3 +468,17 @@ def test_loop_bench_matches_the_open_loop_response():
     assert loop["gain_db"] == pytest.approx(open_loop["gain_db"], abs=0.1)
     assert loop["ugf_mhz"] == pytest.approx(open_loop["ugf_mhz"], rel=0.02)
     assert loop["pm_deg"] == pytest.approx(open_loop["pm_deg"], abs=1.0)
+
+
+def test_buffer_bench_matches_the_open_loop_response_of_the_buffer():
+    require_opamp()
+    folder = fresh("buffer_tt")
+    run_at_tt("buffer", folder)
+    found = post.buffer_bench(folder)
+    table = post.read_table(folder / "buffer_loop.txt", 3)
+    bench = benches.loop_figures(*post.complex_loop(table))
+    open_loop = open_loop_figures("tt", "buffer_open_loop")
+    print(f"tt: buffer pm_deg bench {found['pm_deg']:.3f}, open loop {open_loop['pm_deg']:.3f}; "
+          f"crossing bench {bench['ugf_mhz']:.2f} MHz, open loop {open_loop['ugf_mhz']:.2f} MHz")
+    assert bench["pm_deg"] == found["pm_deg"]
+    assert found["pm_deg"] == pytest.approx(open_loop["pm_deg"], abs=1.0)

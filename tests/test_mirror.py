@@ -12,13 +12,13 @@ from sg13blocks.layout import mirror
 DESIGN_MIRRORS = {
     "mirror_bias": ({"MB3": 4, "M5": 24, "M7": 24, "MAT": 40}, "MB3"),
     "mirror_load": ({"M3": 12, "M4": 12}, "M3"),
-    "mirror_nbias": ({"MB1": 4, "MB2": 4, "MBL3": 8, "MBL4": 8}, "MB1"),
+    "mirror_nbias": ({"MB1": 8, "MB2": 8, "MBL3": 12, "MBL4": 12}, "MB1"),
     "cascode_ref": ({"MC1": 4}, ""),
     "cascode_copy": ({"MC2": 4}, ""),
     "stage_second": ({"M6": 24}, ""),
-    "mirror_sink": ({"MA3": 8, "M9": 136}, "MA3"),
+    "mirror_sink": ({"MA3": 8, "M9": 120}, "MA3"),
     "mirror_copy": ({"MA4": 8, "MN": 8}, "MA4"),
-    "mirror_source": ({"MP": 8, "M8": 136}, "MP"),
+    "mirror_source": ({"MP": 8, "M8": 120}, "MP"),
 }
 
 

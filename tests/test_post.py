@@ -1,0 +1,484 @@
+"""Figures of the ring-down and buffer benches"""
+
+import math
+
+import numpy as np
+import pytest
+
+from sg13blocks import benches, post
+
+STEP_SECONDS = 5e-12
+RING_HZ = 500e6
+MILLIVOLT = 1e-3
+
+RINGDOWN_FIGURES = ["ratio", "residual_uv"]
+BUFFER_FIGURES = ["pm_deg", "bw_mhz", "window_low_v", "window_high_v"]
+
+
+def window(seconds=25e-9):
+    return np.arange(0, seconds + STEP_SECONDS / 2, STEP_SECONDS)
+
+
+def damping(ratio, frequency=RING_HZ):
+    # Decay rate whose extrema shrink by the ratio every half period
+    return -math.log(ratio) * 2 * frequency
+
+
+def damped(time, ratio, amplitude=MILLIVOLT, frequency=RING_HZ):
+    omega = 2 * math.pi * frequency
+    return 0.5 + amplitude * np.exp(-damping(ratio, frequency) * time) * np.sin(omega * time)
+
+
+def wrdata(path, columns):
+    # Write the columns as ngspice's wrdata does, eight decimals in exponent form
+    rows = np.column_stack(columns)
+    path.write_text("".join(" " + "  ".join(f"{value:.8e}" for value in row) + " \n"
+                            for row in rows))
+
+
+# Ring-down of one edge
+
+@pytest.mark.parametrize("amplitude", [MILLIVOLT, -MILLIVOLT])
+@pytest.mark.parametrize("ratio", [0.3, 0.49, 0.51])
+def test_ring_down_of_a_damped_bump(ratio, amplitude):
+    time = window()
+    found = post.ring_down(time, damped(time, ratio, amplitude))
+    print(f"amplitude {amplitude * 1e3:+g} mV: ratio {found['ratio']:.5f}, known {ratio}")
+    assert found["ratio"] == pytest.approx(ratio, rel=0.01)
+    assert (found["ratio"] > 0.5) == (ratio > 0.5)
+
+
+def test_ring_down_of_an_undamped_sine_is_near_one():
+    # End on a whole number of periods, so that the final value is the centre of the sine
+    time = window(20e-9)
+    value = 0.5 + MILLIVOLT * np.sin(2 * math.pi * RING_HZ * time)
+    found = post.ring_down(time, value)
+    print(f"undamped sine: ratio {found['ratio']:.5f}")
+    assert found["ratio"] == pytest.approx(1.0, abs=0.01)
+    assert found["ratio"] > 0.5
+
+
+def test_ring_down_without_an_opposite_lobe_is_zero():
+    time = window()
+    tau = 1e-9
+    value = 0.5 + MILLIVOLT * (time / tau) * np.exp(1 - time / tau)
+    found = post.ring_down(time, value)
+    print(f"bump without undershoot: ratio {found['ratio']}")
+    assert found["ratio"] == 0.0
+
+
+def test_residual_of_a_known_tail():
+    # The bump t/tau exp(-t/tau) falls monotonically past tau, so its peak-to-peak over the
+    # last 10 ns is its value at the start of that span less its value at the end
+    time = window()
+    tau = 5e-9
+    value = 0.5 + MILLIVOLT * (time / tau) * np.exp(-time / tau)
+    start, end = time[-1] - 10e-9, time[-1]
+    known = MILLIVOLT * (start / tau * math.exp(-start / tau) - end / tau * math.exp(-end / tau))
+    found = post.ring_down(time, value)
+    print(f"tail: residual_uv {found['residual_uv']:.4f}, known {known * 1e6:.4f}")
+    assert found["residual_uv"] == pytest.approx(known * 1e6, rel=1e-3)
+
+
+def test_residual_of_a_damped_ring():
+    time = window()
+    found = post.ring_down(time, damped(time, 0.6, 10 * MILLIVOLT, 100e6))
+
+    # Take the ring's extremes over the last 10 ns on a grid 100 times finer
+    tail = damped(np.linspace(time[-1] - 10e-9, time[-1], 200001), 0.6, 10 * MILLIVOLT, 100e6)
+    known = (tail.max() - tail.min()) * 1e6
+    print(f"ring: residual_uv {found['residual_uv']:.4f}, known {known:.4f}")
+    assert known > 10
+    assert found["residual_uv"] == pytest.approx(known, rel=1e-3)
+
+
+def piecewise(deviations, seconds=1e-9):
+    """A window of 1 ns samples holding the given deviations and then the final value."""
+    deviations = list(deviations) + [0.0] * 20
+    return np.arange(len(deviations)) * seconds, 0.5 + MILLIVOLT * np.array(deviations)
+
+
+@pytest.mark.parametrize("lobe", [[-0.2, -0.35, -0.25, -0.4, -0.1],
+                                  [-0.1, -0.4, -0.25, -0.35, -0.2]])
+def test_ring_down_takes_the_largest_excursion_of_the_opposite_lobe(lobe):
+    # A later lobe of the same sign is larger still and must not be taken
+    time, value = piecewise([0.0, 0.6, 1.0, 0.5, *lobe, 0.2, 0.1, -0.45, 0.0, 0.05])
+    found = post.ring_down(time, value)
+    print(f"lobe {lobe}: ratio {found['ratio']:.4f}, known 0.4")
+    assert found["ratio"] == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("wiggle, known", [(0.09, 0.4), (0.11, 0.4 / 0.11)])
+def test_ring_down_skips_a_turn_below_a_tenth_of_the_largest(wiggle, known):
+    time, value = piecewise([0.0, wiggle, wiggle / 2, 1.0, -0.4, 0.0])
+    found = post.ring_down(time, value)
+    print(f"early turn of {wiggle:g} of the largest: ratio {found['ratio']:.4f}, known {known:.4f}")
+    assert found["ratio"] == pytest.approx(known)
+
+
+def test_ring_down_finds_a_first_extremum_held_over_two_samples():
+    # wrdata prints nine digits, so the samples at the top of a slow peak can be equal
+    time, value = piecewise([0.0, 0.6, 1.0, 1.0, 0.6, 0.0, -0.4, 0.0, 0.05])
+    found = post.ring_down(time, value)
+    print(f"flat first extremum: ratio {found['ratio']:.4f}, known 0.4")
+    assert found["ratio"] == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("seconds", [10.01e-9, 10.2e-9])
+def test_ring_down_of_a_window_just_over_10_ns(seconds):
+    time = window(seconds)
+    found = post.ring_down(time, damped(time, 0.3))
+    print(f"window of {(time[-1] - time[0]) * 1e9:.3f} ns: {found}")
+    assert found["ratio"] == pytest.approx(0.3, rel=0.01)
+
+
+@pytest.mark.parametrize("time, value, message", [
+    (window(9.99e-9), damped(window(9.99e-9), 0.3), "less than the 10 ns"),
+    (window(), np.full(len(window()), 0.5), "does not move"),
+    (window(), 0.5 + MILLIVOLT * window() / 25e-9, "no extremum"),
+])
+def test_bad_ring_down_windows_fail(time, value, message):
+    print(f"{len(time)} samples over {(time[-1] - time[0]) * 1e9:.3f} ns: expecting {message!r}")
+    with pytest.raises(benches.BenchError, match=message):
+        post.ring_down(time, value)
+
+
+# Ring-down over both edges
+
+EDGE_INDICES = (200, 5200)
+
+
+def two_edges(rings, frequency=200e6):
+    """Time, OUT and step current of a rising and a falling edge, each with its own ring."""
+    time = np.arange(0, 51e-9 + STEP_SECONDS / 2, STEP_SECONDS)
+    current = np.zeros(len(time))
+    current[EDGE_INDICES[0]:EDGE_INDICES[1]] = 50e-6
+    value = np.full(len(time), 0.5)
+    bounds = [*EDGE_INDICES, len(time)]
+    for (ratio, amplitude), start, end in zip(rings, bounds[:-1], bounds[1:]):
+        value[start:end] = damped(time[start:end] - time[start], ratio, amplitude, frequency)
+    return time, value, current, bounds
+
+
+def known_residual(time, value, start, end):
+    tail = value[start:end][time[start:end] >= time[end - 1] - 10e-9]
+    return (tail.max() - tail.min()) * 1e6
+
+
+# The ringier edge is the smaller, so its residual is the smaller
+@pytest.mark.parametrize("rings", [[(0.45, 0.1 * MILLIVOLT), (0.3, 5 * MILLIVOLT)],
+                                   [(0.3, 5 * MILLIVOLT), (0.45, 0.1 * MILLIVOLT)]])
+def test_ring_down_edges_take_the_worst_edge_of_each_figure(rings):
+    time, value, current, bounds = two_edges(rings)
+    residuals = [known_residual(time, value, start, end)
+                 for start, end in zip(bounds[:-1], bounds[1:])]
+    found = post.ring_down_edges(time, value, current)
+    print(f"rings {rings}: found {found}, "
+          f"residual_uv of each edge {', '.join(f'{value:.4f}' for value in residuals)}")
+    assert found["ratio"] == pytest.approx(0.45, rel=0.01)
+    assert found["residual_uv"] == pytest.approx(max(residuals), rel=1e-9)
+    assert min(residuals) < 0.5 * max(residuals)
+
+
+def test_step_edges_are_the_first_samples_past_half_swing():
+    time, value, current, bounds = two_edges([(0.3, MILLIVOLT), (0.3, MILLIVOLT)])
+    found = post.step_edges(current)
+    print(f"edges at {found}, known {list(EDGE_INDICES)}")
+    assert found == list(EDGE_INDICES)
+
+
+def test_a_step_current_that_never_changes_fails():
+    time = window()
+    print("constant step current: expecting 'never changes'")
+    with pytest.raises(benches.BenchError, match="never changes"):
+        post.ring_down_edges(time, damped(time, 0.3), np.full(len(time), 50e-6))
+
+
+# Closed-loop bandwidth
+
+def single_pole(frequency, gain, pole=1e5):
+    return gain / (1 + 1j * frequency / pole)
+
+
+@pytest.mark.parametrize("gain", [10.0, 1000.0])
+def test_closed_loop_bandwidth_of_a_single_pole(gain):
+    frequency = np.logspace(3, math.log10(30e9), 1000)
+    found = post.closed_loop_bandwidth(frequency, single_pole(frequency, gain))
+    print(f"gain {gain:g}: bandwidth {found / 1e6:.4f} MHz, known {1e5 * (1 + gain) / 1e6:.4f}")
+    assert found == pytest.approx(1e5 * (1 + gain), rel=0.005)
+
+
+@pytest.mark.parametrize("stop, falls", [(0.9e8, False), (1.1e8, True)])
+def test_closed_loop_bandwidth_needs_the_fall_inside_the_sweep(stop, falls):
+    frequency = np.logspace(3, math.log10(stop), 600)
+    loop = single_pole(frequency, 999.0)
+    print(f"sweep to {stop:g} Hz, fall at 1e8 Hz")
+    if falls:
+        assert post.closed_loop_bandwidth(frequency, loop) == pytest.approx(1e8, rel=0.005)
+    else:
+        with pytest.raises(benches.BenchError, match="does not fall 3 dB"):
+            post.closed_loop_bandwidth(frequency, loop)
+
+
+# Follower window
+
+SWEEP = np.linspace(0.1, 0.9, 401)
+
+
+def clipped(vin, low, high, offset=0.0):
+    # OUT stops above the input at the bottom and below it at the top
+    return np.clip(vin, low, high) + offset
+
+
+def runaway(vin, low, high, offset=0.0):
+    # OUT moves away from the input past each end, below it at the bottom and above at the top
+    return vin + offset - 0.5 * np.maximum(low - vin, 0) + 0.5 * np.maximum(vin - high, 0)
+
+
+# The crossings fall between the 2 mV points of the sweep
+@pytest.mark.parametrize("shape, offset, known", [
+    (clipped, 0.0, (0.1413, 0.8577)),
+    (clipped, 0.002, (0.1433, 0.8597)),
+    (runaway, 0.0, (0.1407, 0.8593)),
+    (runaway, -0.002, (0.1447, 0.8633)),
+])
+def test_follower_window_edges(shape, offset, known):
+    low, high = (0.1513, 0.8477) if shape is clipped else (0.1607, 0.8393)
+    found = post.follower_window(SWEEP, shape(SWEEP, low, high, offset))
+    print(f"{shape.__name__} at {low} V and {high} V, offset {offset * 1e3:+g} mV: "
+          f"window {found[0]:.5f} V to {found[1]:.5f} V, known {known[0]} V to {known[1]} V")
+    assert found[0] == pytest.approx(known[0], abs=0.5e-3)
+    assert found[1] == pytest.approx(known[1], abs=0.5e-3)
+
+
+@pytest.mark.parametrize("offset", [-9.9e-3, 9.9e-3])
+def test_follower_window_that_tracks_to_the_ends(offset):
+    found = post.follower_window(SWEEP, SWEEP + offset)
+    print(f"offset {offset * 1e3:+.1f} mV: window {found}")
+    assert found == (pytest.approx(0.1), pytest.approx(0.9))
+
+
+@pytest.mark.parametrize("vin, vout, message", [
+    (np.linspace(0.55, 0.9, 176), np.linspace(0.55, 0.9, 176), "misses 0.5 V"),
+    (np.linspace(0.1, 0.45, 176), np.linspace(0.1, 0.45, 176), "misses 0.5 V"),
+    (SWEEP[::-1], SWEEP[::-1], "does not rise"),
+    (SWEEP, SWEEP + 10.1e-3, "10.1 mV from the input"),
+    (SWEEP, SWEEP - 10.1e-3, "10.1 mV from the input"),
+    (SWEEP, np.full(len(SWEEP), 0.2), "300.0 mV from the input"),
+])
+def test_bad_follower_sweeps_fail(vin, vout, message):
+    print(f"sweep {vin[0]:g} V to {vin[-1]:g} V: expecting {message!r}")
+    with pytest.raises(benches.BenchError, match=message):
+        post.follower_window(vin, vout)
+
+
+# Tables
+
+@pytest.mark.parametrize("text, message", [
+    (" 1.0 0.5 1.0 0.0\n 2.0 abc 2.0 0.0\n", "line 2: unparsed line"),
+    (" 1.0 0.5 1.0 0.0\n 2.0 0.5 2.0\n", "line 2: 3 columns where 4"),
+    (" 1.0 0.5 1.0 0.0\n 2.0 0.5 2.0 0.0 7.0\n", "line 2: 5 columns where 4"),
+    (" 1.0 nan 1.0 0.0\n 2.0 0.5 2.0 0.0\n", "line 1: a value is not finite"),
+    (" 1.0 0.5 1.0 0.0\n 2.0 -inf 2.0 0.0\n", "line 2: a value is not finite"),
+    (" 1.0 0.5 1.0 0.0\n", "fewer than two rows"),
+    ("", "fewer than two rows"),
+    ("\n \n", "fewer than two rows"),
+])
+def test_bad_tables_fail(tmp_path, text, message):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    print(f"{text!r}: expecting {message!r}")
+    with pytest.raises(benches.BenchError, match=message):
+        post.read_table(path, 4)
+
+
+def test_a_table_is_read_past_blank_lines(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" 1.0 0.5 1.0 0.0\n\n 2.0 5.0e-01 2.0 -1e-3 \n")
+    found = post.read_table(path, 4)
+    print(f"read {found.tolist()}")
+    assert found.tolist() == [[1.0, 0.5, 1.0, 0.0], [2.0, 0.5, 2.0, -1e-3]]
+
+
+def test_a_missing_table_fails(tmp_path):
+    print(f"reading {tmp_path / 'absent.txt'}: expecting 'is missing'")
+    with pytest.raises(benches.BenchError, match="absent.txt is missing"):
+        post.read_table(tmp_path / "absent.txt", 4)
+
+
+@pytest.mark.parametrize("columns, message", [
+    ([[1.0, 2.0, 3.0], [0.1, 0.2, 0.3], [1.0, 2.0, 3.0], [0.0, 0.1, 0.2]], None),
+    ([[1.0, 2.0, 3.0], [0.1, 0.2, 0.3], [1.0, 2.5, 3.0], [0.0, 0.1, 0.2]], "share one scale"),
+    ([[1.0, 2.0, 2.0], [0.1, 0.2, 0.3], [1.0, 2.0, 2.0], [0.0, 0.1, 0.2]], "does not rise"),
+    ([[1.0, 3.0, 2.0], [0.1, 0.2, 0.3], [1.0, 3.0, 2.0], [0.0, 0.1, 0.2]], "does not rise"),
+])
+def test_same_scale(columns, message):
+    table = np.column_stack(columns)
+    print(f"scales {columns[0]} and {columns[2]}: expecting {message or 'the scale'}")
+    if message is None:
+        assert post.same_scale(table, 2).tolist() == columns[0]
+    else:
+        with pytest.raises(benches.BenchError, match=message):
+            post.same_scale(table, 2)
+
+
+# Bench folders
+
+def one_pole(frequency):
+    return single_pole(frequency, 1000.0)
+
+
+def three_poles(frequency):
+    return 1000 / (1 + 1j * frequency / 1e6) ** 3
+
+
+def write_ringdown(path, rings=((0.3, MILLIVOLT), (0.35, MILLIVOLT))):
+    time, value, current, bounds = two_edges(rings)
+    wrdata(path, [time, value, time, current])
+
+
+def write_loop(path, loop):
+    frequency = np.logspace(3, math.log10(30e9), 749)
+    response = loop(frequency)
+    wrdata(path, [frequency, response.real, response.imag])
+
+
+def write_window(path):
+    wrdata(path, [SWEEP, SWEEP, SWEEP, clipped(SWEEP, 0.15, 0.85)])
+
+
+def write_folder(folder, loop=one_pole):
+    write_ringdown(folder / "ringdown.txt")
+    write_loop(folder / "buffer_loop.txt", loop)
+    write_window(folder / "buffer_window.txt")
+
+
+@pytest.mark.parametrize("bench, names", [("ringdown", RINGDOWN_FIGURES),
+                                          ("buffer", BUFFER_FIGURES)])
+def test_main_prints_figures_that_the_benches_read(tmp_path, capsys, bench, names):
+    write_folder(tmp_path)
+    assert post.main([bench, "--folder", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    print(f"{bench}: printed\n{printed}", end="")
+    found = benches.figures(printed, names)
+    expected = post.BENCHES[bench](tmp_path)
+    assert sorted(found) == sorted(names)
+    for name in names:
+        assert found[name] == pytest.approx(expected[name], rel=1e-5)
+
+
+def test_main_reads_the_signoff_folder_by_default(tmp_path, capsys, monkeypatch):
+    write_folder(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["ringdown"]) == 0
+    printed = capsys.readouterr().out
+    print(f"ringdown from $SIGNOFF_DIR: printed\n{printed}", end="")
+    assert benches.figures(printed, RINGDOWN_FIGURES)["ratio"] == pytest.approx(0.35, rel=0.01)
+
+
+def test_figures_of_the_synthetic_folder(tmp_path):
+    write_folder(tmp_path)
+    ringdown = post.ringdown_bench(tmp_path)
+    buffer = post.buffer_bench(tmp_path)
+    print(f"ringdown {ringdown}\nbuffer {buffer}")
+    assert ringdown["ratio"] == pytest.approx(0.35, rel=0.01)
+    assert buffer["bw_mhz"] == pytest.approx(1e5 * 1001 / 1e6, rel=0.005)
+    assert buffer["window_low_v"] == pytest.approx(0.14, abs=0.5e-3)
+    assert buffer["window_high_v"] == pytest.approx(0.86, abs=0.5e-3)
+
+
+def garble(path, line=3):
+    lines = path.read_text().splitlines()
+    words = lines[line - 1].split()
+    words[1] = "abc"
+    lines[line - 1] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def unshared(path):
+    # Shift the second scale column of one row, as a table of two plots would show
+    table = np.loadtxt(path)
+    table[3, 2] *= 1 + 1e-6
+    wrdata(path, table.T)
+
+
+def truncate(path, keep=1):
+    path.write_text("\n".join(path.read_text().splitlines()[:keep]) + "\n")
+
+
+def drop_column(path):
+    lines = path.read_text().splitlines()
+    lines[4] = " ".join(lines[4].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def poison(path):
+    lines = path.read_text().splitlines()
+    words = lines[5].split()
+    words[-1] = "inf"
+    lines[5] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("bench, file, spoil, message", [
+    ("ringdown", "ringdown.txt", lambda path: path.unlink(), "ringdown.txt is missing"),
+    ("ringdown", "ringdown.txt", garble, "line 3: unparsed line"),
+    ("ringdown", "ringdown.txt", drop_column, "line 5: 3 columns where 4"),
+    ("ringdown", "ringdown.txt", poison, "line 6: a value is not finite"),
+    ("ringdown", "ringdown.txt", truncate, "fewer than two rows"),
+    ("ringdown", "ringdown.txt", unshared, "share one scale"),
+    ("buffer", "buffer_loop.txt", lambda path: path.unlink(), "buffer_loop.txt is missing"),
+    ("buffer", "buffer_loop.txt", garble, "line 3: unparsed line"),
+    ("buffer", "buffer_loop.txt", drop_column, "line 5: 2 columns where 3"),
+    ("buffer", "buffer_loop.txt", poison, "line 6: a value is not finite"),
+    ("buffer", "buffer_loop.txt", truncate, "fewer than two rows"),
+    ("buffer", "buffer_window.txt", lambda path: path.unlink(), "buffer_window.txt is missing"),
+    ("buffer", "buffer_window.txt", garble, "line 3: unparsed line"),
+    ("buffer", "buffer_window.txt", drop_column, "line 5: 3 columns where 4"),
+    ("buffer", "buffer_window.txt", poison, "line 6: a value is not finite"),
+    ("buffer", "buffer_window.txt", truncate, "fewer than two rows"),
+    ("buffer", "buffer_window.txt", unshared, "share one scale"),
+])
+def test_main_fails_on_a_spoilt_table(tmp_path, capsys, bench, file, spoil, message):
+    write_folder(tmp_path)
+    spoil(tmp_path / file)
+    status = post.main([bench, "--folder", str(tmp_path)])
+    captured = capsys.readouterr()
+    print(f"{bench} with spoilt {file}: status {status}, stderr {captured.err.strip()!r}")
+    assert status == 1
+    assert captured.err.startswith(f"Error: {bench} bench: ")
+    assert message in captured.err
+    assert captured.out == ""
+
+
+def test_main_fails_on_a_missing_folder(tmp_path, capsys):
+    status = post.main(["buffer", "--folder", str(tmp_path / "absent")])
+    captured = capsys.readouterr()
+    print(f"missing folder: status {status}, stderr {captured.err.strip()!r}")
+    assert status == 1
+    assert captured.err.startswith("Error:")
+    assert "is missing" in captured.err
+
+
+def test_main_fails_without_a_folder(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    status = post.main(["ringdown"])
+    captured = capsys.readouterr()
+    print(f"no folder: status {status}, stderr {captured.err.strip()!r}")
+    assert status == 1
+    assert captured.err.startswith("Error: no run folder")
+
+
+def test_buffer_bench_prints_a_negative_margin_for_an_unstable_loop(tmp_path, capsys):
+    write_folder(tmp_path, loop=three_poles)
+    status = post.main(["buffer", "--folder", str(tmp_path)])
+    printed = capsys.readouterr().out
+    print(f"unstable buffer loop: status {status}, printed\n{printed}", end="")
+    assert status == 0
+    found = benches.figures(printed, BUFFER_FIGURES)
+    crossing = 1e6 * math.sqrt(1000 ** (2 / 3) - 1)
+    margin = 180 - 3 * (math.degrees(math.atan(crossing / 1e6)) -
+                        math.degrees(math.atan(1e3 / 1e6)))
+    print(f"pm_deg {found['pm_deg']:.2f}, known {margin:.2f}")
+    assert margin < -10
+    assert found["pm_deg"] == pytest.approx(margin, abs=0.1)

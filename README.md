@@ -6,12 +6,13 @@ Sign-off is the machine's `signoff` command, configured in signoff/opamp.toml. O
 
 ## Usage
 
-You need only two commands on a fresh machine:
+You need only the first two commands on a fresh machine:
 
 | Command | Does |
 |---|---|
 | `make` | builds every netlist and layout from source into build/ |
 | `make test` | builds, runs pytest and the layout checks, then runs `signoff run signoff/opamp.toml` whole, and fails when any of them fails |
+| `make buffer` | runs the buffer bench at tt, ss_hot and ff_cold and prints its figures |
 
 Each step prints the command that it runs. CI runs `.ci/run`, which installs the Python packages, calls `make test`, prints the time of each stage and ends by printing signoff/pending.
 
@@ -40,10 +41,10 @@ The kit is ihp-sg13g2 under $PDK_ROOT (default /opt/pdk). The Makefile sets PDK=
 
 | Cell | Generator | Instance in the sign-off configuration |
 |---|---|---|
-| `pair` | ABBA common-centroid differential pair, one dummy finger at each row end, shared source, inside a guard ring pair | `pair_input`: sg13_lv_pmos, 28 fingers of 5/0.5 um per device (M1/M2); `pair_error`: sg13_lv_pmos, 32 fingers of 5/0.13 um per device (MA1/MA2); n-well tied to S |
-| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, branches spread symmetrically, one dummy at each row end, diode branch tied to G on Metal3, inside a guard ring pair; a single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 28, M7 24, MAT 40; `mirror_load`: sg13_lv_nmos 1.75/1 um, M3 (diode) 14, M4 14; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 4, MB2 4, MBL3 8, MBL4 8; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 1.75/1 um, M6 24; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 136; `mirror_copy`: the same fingers, MA4 (diode) 8, MN 8; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 136 |
-| `capacitor` | cap_cmim array of square units in parallel, inside a ring of dummy units whose plates are both tied to the bottom plate, top plate (PLUS) named first | `cap_cc`: 26 units of 7.07 x 7.07 um, 1.979 pF at cap_typ for the sizing's Cc of 2.0 pF; `cap_lag`: 33 units, 2.512 pF for the sizing's 2.514 pF |
-| `resistor` | rppd segments in series with 'bar 0' contacts, one dummy segment at each end, inside a P+ substrate ring, EXTBlock added to the GDS with klayout.db | `res_rz`: one segment of 2 x 9 um, 1198 Ohm at res_typ for the sizing's Rz of 1193 Ohm; `res_lag`: one segment of 2 x 4.5 um, 616.5 Ohm for the sizing's 618 Ohm |
+| `pair` | ABBA common-centroid differential pair, one dummy finger at each row end, shared source, inside a guard ring pair | `pair_input`: sg13_lv_pmos, 24 fingers of 5/0.5 um per device (M1/M2); `pair_error`: sg13_lv_pmos, 32 fingers of 5/0.13 um per device (MA1/MA2); n-well tied to S |
+| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, branches spread symmetrically, one dummy at each row end, diode branch tied to G on Metal3, inside a guard ring pair; a single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 24, M7 24, MAT 40; `mirror_load`: sg13_lv_nmos 1.75/1 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 1.75/1 um, M6 24; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 120; `mirror_copy`: the same fingers, MA4 (diode) 8, MN 8; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 120 |
+| `capacitor` | cap_cmim array of square units in parallel, inside a ring of dummy units whose plates are both tied to the bottom plate, top plate (PLUS) named first | `cap_cc`: 22 units of 7.07 x 7.07 um, 1.674 pF at cap_typ for the sizing's Cc of 1.7 pF; `cap_lag`: 25 units, 1.903 pF for the sizing's 1.891 pF |
+| `resistor` | rppd segments in series with 'bar 0' contacts, one dummy segment at each end, inside a P+ substrate ring, EXTBlock added to the GDS with klayout.db | `res_rz`: one segment of 2 x 9 um, 1198 Ohm at res_typ for the sizing's Rz of 1193 Ohm; `res_lag`: two segments of 2 x 4.5 um, 1233 Ohm for the sizing's 1193 Ohm |
 | `guard_ring` | a closed N+ n-well ring and a closed P+ substrate ring around a box | run through `signoff` inside `pair_input` |
 
 Every size in the table comes from the sizing of designs/opamp.toml, and the figures are those of the committed inputs.
@@ -109,8 +110,26 @@ The benches under benches/ are plain ngspice decks that signoff runs at every co
 | loop.sp | unity-gain follower, Tian probe between OUT and INN, 1 Hz to 30 GHz | gain_db, ugf_mhz, pm_deg (negative for an unstable loop) |
 | rout.sp | outer loop closed at DC only, 1 A of AC into OUT, load removed | rout_ohm at 1 MHz |
 | supply.sp | operating point of the follower | idd_ma, IBIAS included |
+| ringdown.sp | follower, 50 uA step into OUT rising at 1 ns and falling at 26 ns, 5 ps steps to 51 ns | ratio, residual_uv |
+| buffer.sp | outer loop closed at DC only, Tian probe between OUT and SENSE, then a DC sweep of the follower from 0.1 V to 0.9 V | pm_deg, bw_mhz, window_low_v, window_high_v |
 
-Each bench loads OUT with 2 kOhm || 2 pF returned to VCM = 0.5 V, draws IBIAS from VDD and ties SENSE to OUT. The schematic must meet design targets inside the specification's limits, so that extraction has room: gain at least 50 dB, UGF at least 66 MHz, phase margin at least 60 deg, Rout at most 45 Ohm and idd at most 1.85 mA at tt, ss_hot and ff_cold, and idd at most 1.90 mA at ff, 85 C, 1.26 V with bcs passives. doc/hand_analysis.rst holds the figures. You can run one bench while designing, for example the supply at that last point:
+Each bench loads OUT with 2 kOhm || 2 pF returned to VCM = 0.5 V and draws IBIAS from VDD. Every bench but buffer.sp ties SENSE to OUT. The follower's input is the parameter `level`, 0.5 V unless a row sets it, and the rows pm_low, pm_high, ring_low and ring_high run loop.sp and ringdown.sp again with it at 0.2 V and 0.8 V.
+
+The ring-down and buffer decks write their waveforms to files in the run folder, and `python3 -m sg13blocks.post ringdown` or `buffer`, which signoff runs after each deck, prints the figures. The ring-down ratio is the second extremum over the first, both taken about the value at the end of the edge's window, and the residual is the peak-to-peak of OUT over the last 10 ns of that window. Both are the worse of the two edges. The buffer's window is the span around 0.5 V over which OUT stays within 10 mV of the input, and bw_mhz is the 3 dB bandwidth of loop/(1 + loop). Besides the specification's rows, signoff/opamp.toml holds the project's own rows on these benches.
+
+| Row | Figure | Limit |
+|---|---|---|
+| ringdown_ratio | ringdown.ratio | at most 0.5 |
+| ringdown_residual | ringdown.residual_uv | at most 50 uV |
+| buffer_pm | buffer.pm_deg | at least 50 deg |
+| pm_low, pm_high | loop.pm_deg at 0.2 V and 0.8 V | at least 55 deg |
+| ring_low, ring_high | ringdown.ratio at 0.2 V and 0.8 V | at most 0.5 |
+| window_low (stretch) | buffer.window_low_v | at most 0.2 V |
+| window_high (stretch) | buffer.window_high_v | at least 0.8 V |
+
+`make buffer` runs the buffer bench at the three corners and prints one line a figure, such as `tt.pm_deg = 54.7`.
+
+The schematic must meet design targets inside the specification's limits, so that extraction has room: gain at least 50 dB, UGF at least 66 MHz, phase margin at least 60 deg, Rout at most 45 Ohm, idd at most 1.85 mA, a buffer margin of at least 50 deg and a ring-down ratio of at most 0.5 with a residual of at most 50 uV at tt, ss_hot and ff_cold, and idd at most 1.90 mA at ff, 85 C, 1.26 V with bcs passives. With the follower at 0.2 V and at 0.8 V the targets are a phase margin of at least 60 deg and the same ring-down, and the window must reach from 0.2 V or below to 0.8 V or above. doc/hand_analysis.rst holds the figures. You can run one bench while designing, for example the supply at that last point:
 
 ```
 signoff sim signoff/opamp.toml supply --corner ff_cold --schematic --at temp=85 --at vdd=1.26
