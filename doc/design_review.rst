@@ -192,3 +192,18 @@ Each case below was found in schematic runs of the op amp built from its cells, 
      - A regression hidden
      - Each row names only the extracted item (``opamp:spec:gain`` and so on), and the schematic items are gated.
      - Every ``signoff run`` in CI.
+   * - 27
+     - With a lag of 2.47 the follower's ring-down ratio at 0.5 V was 0.53 at ff_cold. The outer loop's gain margin there was 5.3 dB, and the buffer's closed-loop bandwidth only 3.8 times the op amp's UGF.
+     - Blocks ringdown_ratio
+     - The lag is 1.7, which raises the buffer's bandwidth and keeps its own margin at 52.0 deg or more.
+     - The items ringdown_ratio/schematic (0.44 at ff_cold) and buffer_pm/schematic (51.8 deg at ff_cold).
+   * - 28
+     - With the follower at 0.8 V both PMOS pairs lose their tails. The diodes lose the error pair's current to the fixed 40 uA bleeds, and the follower rang with a ratio of 1.40 at tt, while at ss_hot the loop gain at 1 Hz fell to -20.6 dB. The phase margin at 0.8 V still read 75.5 deg at tt.
+     - Blocks ring_high and pm_high
+     - 30 uA bleeds with a 1:15 output copy keep the diodes' current longer, giving 0.33, 0.48 and 0.34. The residual at 0.8 V (195 uV at tt, 10.8 mV at ss_hot) waits for the complementary error amplifier.
+     - The items ring_high/schematic and pm_high/schematic, and release1:target:residual_high in signoff/pending.
+   * - 29
+     - At ff, 85 C, 1.26 V with bcs passives the follower's window starts at 0.196 V, and the loop at 0.2 V has a gain of -8.1 dB at 1 Hz.
+     - Blocks pm_low at a crossing outside CI
+     - Not fixed yet. The error pair's bulk on VDD, part of the complementary error amplifier, is the plan's fix for the bottom edge.
+     - release1:crossing:pm_low in signoff/pending, found with ``signoff sim`` outside CI.

@@ -160,56 +160,56 @@ A run of that command on the committed design gives:
 
    Devices (W and L in um, at tt, each copy at its own VDS)
    device type                 W     L fingers finger   Id uA    VGS    VDS    gm uS  gm/Id
-   MB1    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.405  0.405    288.8   14.4
-   MB2    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.405  0.405    288.8   14.4
-   MBL3   sg13_lv_nmos      8.00  0.50       8   1.00    41.4  0.405  0.545    597.4   14.4
-   MBL4   sg13_lv_nmos      8.00  0.50       8   1.00    41.3  0.405  0.539    596.6   14.4
+   MB1    sg13_lv_nmos      8.00  0.50       8   1.00    20.0  0.365  0.365    406.4   20.3
+   MB2    sg13_lv_nmos      8.00  0.50       8   1.00    20.0  0.365  0.365    406.4   20.3
+   MBL3   sg13_lv_nmos     12.00  0.50      12   1.00    31.4  0.365  0.554    638.1   20.3
+   MBL4   sg13_lv_nmos     12.00  0.50      12   1.00    31.4  0.365  0.548    637.2   20.3
    MC1    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.405  0.405    288.8   14.4
-   MC2    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.407  0.301    285.0   14.3
+   MC2    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.407  0.341    286.5   14.3
    MB3    sg13_lv_pmos     12.00  0.50       4   3.00    20.0  0.493  0.493    260.1   13.0
    M5     sg13_lv_pmos     72.00  0.50      24   3.00   117.1  0.493  0.289   1522.3   13.0
    M7     sg13_lv_pmos     72.00  0.50      24   3.00   123.0  0.493  0.700   1599.4   13.0
-   MAT    sg13_lv_pmos    120.00  0.50      40   3.00   195.2  0.493  0.294   2538.6   13.0
+   MAT    sg13_lv_pmos    120.00  0.50      40   3.00   195.2  0.493  0.293   2538.4   13.0
    M3     sg13_lv_nmos     21.00  1.00      12   1.75    58.5  0.375  0.375    848.5   14.5
    M4     sg13_lv_nmos     21.00  1.00      12   1.75    58.5  0.375  0.375    848.5   14.5
    M6     sg13_lv_nmos     42.00  1.00      24   1.75   123.0  0.377  0.500   1760.1   14.3
-   MA3    sg13_lv_nmos      8.00  0.13       8   1.00    59.5  0.545  0.545   1101.5   18.5
-   MA4    sg13_lv_nmos      8.00  0.13       8   1.00    53.0  0.539  0.539   1039.3   19.6
-   MN     sg13_lv_nmos      8.00  0.13       8   1.00    55.8  0.539  0.686   1093.9   19.6
-   M9     sg13_lv_nmos    136.00  0.13     136   1.00   994.6  0.545  0.500  18425.3   18.5
-   MP     sg13_lv_pmos     16.00  0.20       8   2.00    55.8  0.514  0.514    770.5   13.8
-   M8     sg13_lv_pmos    272.00  0.20     136   2.00   994.6  0.514  0.700  13725.7   13.8
+   MA3    sg13_lv_nmos      8.00  0.13       8   1.00    69.7  0.554  0.554   1194.8   17.1
+   MA4    sg13_lv_nmos      8.00  0.13       8   1.00    62.7  0.548  0.548   1131.3   18.1
+   MN     sg13_lv_nmos      8.00  0.13       8   1.00    65.5  0.548  0.675   1182.3   18.1
+   M9     sg13_lv_nmos    120.00  0.13     120   1.00  1026.3  0.554  0.500  17580.9   17.1
+   MP     sg13_lv_pmos     16.00  0.20       8   2.00    65.5  0.525  0.525    835.7   12.8
+   M8     sg13_lv_pmos    240.00  0.20     120   2.00  1026.3  0.525  0.700  13096.7   12.8
    M1     sg13_lv_pmos    120.00  0.50      24   5.00    58.5  0.411  0.536   1072.5   18.3
    M2     sg13_lv_pmos    120.00  0.50      24   5.00    58.5  0.411  0.536   1072.5   18.3
-   MA1    sg13_lv_pmos    160.00  0.13      32   5.00   100.8  0.406  0.361   2185.3   21.7
-   MA2    sg13_lv_pmos    160.00  0.13      32   5.00    94.4  0.403  0.367   2079.2   22.0
+   MA1    sg13_lv_pmos    160.00  0.13      32   5.00   101.2  0.407  0.353   2186.1   21.6
+   MA2    sg13_lv_pmos    160.00  0.13      32   5.00    94.0  0.403  0.359   2068.5   22.0
 
    Passives at tt
-   Cc 1.70 pF, Rz 1193 Ohm, lag 618 Ohm in series with 2.51 pF on each buffer diode node
+   Cc 1.70 pF, Rz 1193 Ohm, lag 1196 Ohm in series with 1.89 pF on each buffer diode node
 
    Predicted figures
    figure                                  tt    ss_hot   ff_cold
-   gain (dB)                             68.3      65.9      71.1
-   UGF (MHz)                            115.5      84.6     181.5
-   phase margin (deg)                    95.3      94.2      93.8
-   Rout at 1 MHz (Ohm)                   28.9      32.6      24.8
+   gain (dB)                             68.3      65.9      71.0
+   UGF (MHz)                            112.0      82.8     171.4
+   phase margin (deg)                    96.5      95.2      96.2
+   Rout at 1 MHz (Ohm)                   32.7      36.8      28.0
    nulling zero (MHz)                     150       136       169
    second pole (MHz)                      434       367       520
-   buffer loop crossing (MHz)             566       504       644
-   buffer local margin (deg)             54.3      55.8      52.2
-   buffer A G (mS)                      36.56     32.88     42.18
-   1/(A G + gds8 + gds9) (Ohm)           26.9      29.9      23.4
-   buffer loaded gain                   0.971     0.968     0.974
-   supply current (mA)                  1.526     1.504     1.549
-   slew, 10 to 90 % (V/us)               63.7      54.1      75.9
+   buffer loop crossing (MHz)             687       615       780
+   buffer local margin (deg)             47.5      48.5      45.4
+   buffer A G (mS)                      32.17     28.92     37.17
+   1/(A G + gds8 + gds9) (Ohm)           30.5      33.9      26.4
+   buffer loaded gain                   0.966     0.963     0.970
+   supply current (mA)                  1.567     1.543     1.591
+   slew, 10 to 90 % (V/us)               63.1      53.7      75.1
    offset, 3 sigma (mV)                  3.11      2.97      3.19
    input noise at 1 MHz (nV/rtHz)         9.5      10.8       7.8
-   least saturation margin (V)          0.135     0.079     0.168
-     at device                             M5       MC2        M5
+   least saturation margin (V)          0.135     0.098     0.168
+     at device                             M5       MAT        M5
 
-The hand model predicts a gain about 12 dB, a UGF about 20 percent and a phase margin about 20 deg above the schematic benches (see Schematic figures), while its supply current and Rout lie within 3 and 9 percent of them. The comparison of the whole op amp per corner is not made yet, so the design is judged by the benches and release1:analysis:versus_ngspice stays in signoff/pending.
+The hand model predicts a gain about 12 dB, a UGF about 20 percent and a phase margin about 20 deg above the schematic benches (see Schematic figures), while its supply current and Rout lie within 3 and 9 percent of them. Its buffer margin lies 6 to 7 deg below the buffer bench's (see Output edges), under the row's 50 deg at every corner, and ``tests/test_sizing.py`` lists that check as a miss. The comparison of the whole op amp per corner is not made yet, so the design is judged by the benches and release1:analysis:versus_ngspice stays in signoff/pending.
 
-The supply current now follows IBIAS. The cascode holds MB2 at MB1's VDS, so MB2 copies 20.0 uA at every corner. The PMOS copies still run at their own VSD (M5 and MAT near 0.29 V, M7 at 0.70 V, against 0.49 V for MB3), which the sizing now carries, so M5 gives 117 uA of its nominal 120 uA. The bleeds take 40 uA of the 100 uA on each side of the error pair, so the diodes carry about 60 uA and the output devices copy them at 17 to about 1.0 mA, with A G raised by the ratio of the pair's current to the diode's. The least saturation margin belongs to the cascode MC2, with 0.08 V at ss_hot.
+The supply current now follows IBIAS. The cascode holds MB2 at MB1's VDS, so MB2 copies 20.0 uA at every corner. The PMOS copies still run at their own VSD (M5 and MAT near 0.29 V, M7 at 0.70 V, against 0.49 V for MB3), which the sizing now carries, so M5 gives 117 uA of its nominal 120 uA. The bleeds take 31 uA of the 100 uA on each side of the error pair, so the diodes carry about 65 uA and the output devices copy them at 15 to about 1.03 mA, with A G raised by the ratio of the pair's current to the diode's. The least saturation margin belongs to the error pair's tail MAT, with 0.10 V at ss_hot.
 
 Comparison with ngspice
 -----------------------
@@ -339,9 +339,9 @@ Supply budget
 A schematic simulation of the earlier sizing drew 2.095 mA at tt, 1.975 mA at ss_hot and 2.225 mA at ff_cold (architecture, section Supply budget), because every mirror copy ran at a VDS unlike its diode's. The design was changed at that cause, through the sizing inputs:
 
 - A cascode in the bias branch holds MB2 at MB1's VDS. MC1 is a diode stacked on MB1, so IBIAS sits two gate-source voltages above VSS, and MC2 on MB2 has the same gate.
-- The output current is about 1.0 mA. A 40 uA bleed beside each error-amplifier diode keeps A G up, because it is gm of the pair times the output copy's ratio to its diode's current.
+- The output current is about 1.0 mA. A bleed beside each error-amplifier diode keeps A G up, because it is gm of the pair times the output copy's ratio to its diode's current. The bleeds were 40 uA with a copy of 1:17, and are 30 uA with a copy of 1:15 since the section Output edges.
 - The diodes are 8 units, so their VGS (0.54 V at tt) lies near M9's VDS of 0.5 V. The PMOS output pair is at L = 0.2 um, where lambda is half that at 0.13 um, because M8 sits at a VSD of 0.70 V against 0.51 V for MP.
-- The lag networks are 618 Ohm in series with 2.51 pF on each diode node (a drop of 2.47 from a pole at 41.5 MHz). The buffer's local margin is measured by the buffer bench, which is not built yet.
+- The lag networks were 618 Ohm in series with 2.51 pF on each diode node (a drop of 2.47 from a pole at 41.5 MHz). Since the section Output edges they are 1233 Ohm in series with 1.90 pF (a drop of 1.7 from the same pole), and the buffer bench measures the buffer's local margin.
 - Rz is one 2 um wide rppd segment of 1198 Ohm, 2.1 times 1/gm6 at tt. The sizing stops unless Rz, with rppd at bcs, stays above 1/gm6 at the corner where gm6 is least (ss_hot). The first-stage tail (120 uA) and Cc (1.7 pF) were traded at a near-fixed UGF.
 
 Each attempt below was run with ``signoff sim`` on the schematic in a copy of commit 5eaa7bf with the named inputs changed. The first two keep every other input of the committed design.
@@ -372,7 +372,7 @@ Each attempt below was run with ``signoff sim`` on the schematic in a copy of co
 
 The 140 uA tail left only 1.2 deg of room at ff_cold with Cc at 1.8 pF. It also put 14 units in M3 and M4, seven two-finger units each, which the mirror generator can't place common-centroid in one row. The 6-unit diodes of the third attempt give MA4 and MN three units each, with the same fault in ``mirror_copy``. The committed design keeps every branch at an even number of units, so every mirror is common-centroid, and it keeps at least 8 deg of phase margin and 7 percent of UGF above the targets.
 
-Between 1.2 V and 1.26 V the PMOS copies gain current through their VSD, and the bleed, which is fixed, leaves the diodes to take all of the rise of the error pair's tail, which the output devices copy 17 times. The supply current therefore rises from 1.547 mA at ff_cold to 1.796 mA at ff, 85 C, 1.26 V.
+Between 1.2 V and 1.26 V the PMOS copies gain current through their VSD, and the bleed, which is fixed, leaves the diodes to take all of the rise of the error pair's tail, which the output devices copy 17 times. The supply current therefore rose from 1.547 mA at ff_cold to 1.796 mA at ff, 85 C, 1.26 V. With the design of the section Output edges it rises from 1.593 mA to 1.823 mA.
 
 Rz was chosen by the same kind of run, in a copy of commit 55bf80f (whose design inputs are those of 5eaa7bf) with only the nulling factor and the segment length of ``res_rz`` changed:
 
@@ -396,3 +396,155 @@ Rz was chosen by the same kind of run, in a copy of commit 55bf80f (whose design
      - 78.2 / 82.6 / 62.6
 
 The hand model puts the second pole, gm6 over the capacitance of both stage outputs with the error pair's gate, at 367 MHz to 520 MHz, and the zero of the committed Rz at 136 MHz to 169 MHz. A zero on that pole misses the margin target at tt and ff_cold and the UGF target at ss_hot, so the zero is kept well below the hand model's second pole. With 1392 Ohm the zero lifts the loop gain near the crossing at ff_cold, the UGF rises to 192 MHz and the margin falls. The comparison of the hand model with the whole op amp per corner is the open item release1:analysis:versus_ngspice.
+
+Output edges
+------------
+
+The loop bench probes the outer loop at the 0.5 V quiescent point, where the buffer's own loop stays closed inside the cell. Three more views of the loops are therefore run on the schematic at every corner:
+
+- ringdown.sp steps 50 uA into OUT of the follower and reads how the output rings down after each edge.
+- buffer.sp breaks the buffer's local loop between OUT and SENSE with a Tian probe, closes the outer loop at DC only, and sweeps the follower from 0.1 V to 0.9 V for its window.
+- loop.sp and ringdown.sp run again with the follower held at 0.2 V and at 0.8 V, as the rows pm_low, pm_high, ring_low and ring_high.
+
+The ring-down figures are magnitudes, because after the step the outer loop holds OUT within a few uV and the residual can take either sign. A ring-down ratio of 0.5 corresponds to a damping of about 0.2 and would pass a loop of about 25 deg, so the buffer's margin and the follower's margins at the edges are rows of their own.
+
+The post-processing is checked against hand calculations in ``tests/test_benches.py``. A parallel RLC in place of the op amp gives the ring-down ratio within 2 percent and the residual within 5 percent of the closed form, an ideal buffer clipped at 0.15 V and 0.85 V gives the margin, the closed-loop bandwidth and both window edges of its analytic loop, and on the schematic at tt the buffer bench's margin lies within 1 deg of the open-loop response of the buffer with its feedback broken at DC only.
+
+Figures of the committed design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the ``signoff run`` in ``make test`` on the design of the commit that introduced these benches. The residuals at the edges are not rows, and were read from the post-processing logs of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Ring-down ratio at 0.5 V
+     - at most 0.5
+     - 0.248
+     - 0.122
+     - 0.439
+   * - Ring-down residual at 0.5 V (uV)
+     - at most 50
+     - 12.1
+     - 24.3
+     - 13.4
+   * - Buffer margin (deg)
+     - at least 50
+     - 54.6
+     - 55.9
+     - 51.8
+   * - Follower window (V)
+     - 0.2 to 0.8
+     - 0.157 to 0.846
+     - 0.162 to 0.823
+     - 0.148 to 0.858
+   * - Phase margin at 0.2 V (deg)
+     - at least 60
+     - 82.5
+     - 82.8
+     - 80.5
+   * - Phase margin at 0.8 V (deg)
+     - at least 60
+     - 74.3
+     - 88.7
+     - 75.7
+   * - Ring-down ratio at 0.2 V
+     - at most 0.5
+     - 0.005
+     - 0.000
+     - 0.181
+   * - Ring-down ratio at 0.8 V
+     - at most 0.5
+     - 0.326
+     - 0.484
+     - 0.344
+   * - Ring-down residual at 0.2 V (uV)
+     - at most 50
+     - 18.8
+     - 42.1
+     - 12.1
+   * - Ring-down residual at 0.8 V (uV)
+     - at most 50
+     - 195 (miss)
+     - 10811 (miss)
+     - 29.9
+
+Every binding row and design target at 0.5 V holds with this design. The least room is in the UGF at ss_hot (68.6 MHz against 66 MHz), the buffer margin at ff_cold (51.8 deg against 50 deg) and the ring-down ratio at 0.8 V at ss_hot (0.484 against 0.5). The supply current at ff, 85 C, 1.26 V with bcs passives is 1.799 mA against 1.90 mA.
+
+The top edge is limited by the two PMOS pairs. With OUT at 0.8 V, the error pair's tail and the first stage's tail sit within 0.04 V of VDD at tt, so both leave saturation. The error pair's current falls, its diodes lose that current to the fixed bleeds, and the output devices copy what is left. In the attempt run of the committed currents (see Attempts) the buffer's margin at 0.8 V falls to 51.9 deg at tt and 41.1 deg at ss_hot, and the follower's UGF at tt to 37 MHz. At ss_hot the window ends at 0.823 V and the follower's UGF at 0.8 V is 7.4 MHz, so OUT has not settled 10 ns before the end of either edge's window and the residual reaches 10.8 mV. The complementary error amplifier of the plan is the designated fix of the top edge, and the residual stays in signoff/pending as release1:target:residual_high until it lands.
+
+A run of the loop and buffer benches at ff, 85 C, 1.26 V with bcs passives, outside CI, finds the bottom edge at its limit. The window starts at 0.196 V and the loop at 0.2 V no longer crosses 0 dB (its gain at 1 Hz is -8.1 dB). The design of commit 78fa288 was already close to that there, with a window from 0.186 V and a loop gain of 10.9 dB at 0.2 V. That crossing is listed in signoff/pending as release1:crossing:pm_low. The error pair leaves saturation at the bottom when its drains sit at the diodes' VGS, and the plan's fix is the error pair's bulk on VDD.
+
+Attempts
+~~~~~~~~
+
+The design of the previous section missed the ring-down ratio at 0.5 V at ff_cold (0.53) and every ring-down target at 0.8 V. Its outer loop at ff_cold had a gain margin of 5.3 dB, and the buffer's closed-loop bandwidth was only 3.8 times the op amp's UGF. Each attempt below was run on the schematic built from designs/opamp.toml with the named inputs changed, in a copy of commit 78fa288 with this issue's benches, through ``sg13blocks.benches`` and ``sg13blocks.post`` outside signoff. Its decks hold the circuits of loop.sp, ringdown.sp and buffer.sp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Ring-down at 0.5 V
+     - Ring-down at 0.8 V
+     - Residual at 0.8 V (uV)
+     - Buffer margin (deg)
+     - idd (mA)
+     - Rout (Ohm)
+   * - lag 2.47, 40 uA bleeds, output 136 units (commit 78fa288)
+     - 0.36 / 0.24 / 0.53
+     - 1.40 / no crossing / 0.70
+     - 11912 / no crossing / 843
+     - 64.6 / 66.2 / 61.8
+     - 1.513 / 1.467 / 1.547
+     - 31.5 / 35.8 / 26.8
+   * - lag 1.7
+     - 0.29 / 0.17 / 0.48
+     - 0.63 / no crossing / 0.54
+     - 2899 / no crossing / 55
+     - 55.8 / 56.9 / 53.2
+     - 1.513 / 1.467 / 1.547
+     - 31.5 / 35.8 / 26.8
+   * - lag 1.7, error pair at gm/Id 24 (56 fingers), MAT 48
+     - 0.41 / 0.26 / 0.62
+     - 0.27 / 0.47 / 0.38
+     - 98 / 1250 / 14
+     - 45.2 / 46.6 / 42.2
+     - 1.880 / 1.823 / 1.925
+     - 25.6 / 29.0 / 21.6
+   * - lag 1.7, 30 uA bleeds (MBL3 and MBL4 6)
+     - 0.24 / 0.12 / 0.42
+     - 0.31 / 0.56 / 0.33
+     - 150 / 13840 / 24
+     - 56.3 / 57.5 / 53.6
+     - 1.693 / 1.640 / 1.733
+     - 31.3 / 35.5 / 26.6
+   * - both of the last two, output 120 units
+     - 0.37 / 0.23 / 0.59
+     - 0.14 / 0.22 / 0.28
+     - 100 / 323 / 18
+     - 44.4 / 46.1 / 41.3
+     - 1.885 / 1.830 / 1.932
+     - 28.8 / 32.6 / 24.3
+   * - lag 1.7, 30 uA bleeds, output 120 units
+     - 0.24 / 0.11 / 0.43
+     - 0.30 / 0.51 / 0.33
+     - 194 / 11749 / 30
+     - 54.7 / 56.0 / 52.0
+     - 1.556 / 1.509 / 1.593
+     - 35.5 / 40.2 / 30.1
+   * - committed: the last, with MB1 and MB2 8, MBL3 and MBL4 12 (signoff run)
+     - 0.25 / 0.12 / 0.44
+     - 0.33 / 0.48 / 0.34
+     - 195 / 10811 / 30
+     - 54.6 / 55.9 / 51.8
+     - 1.533 / 1.485 / 1.570
+     - 35.6 / 40.4 / 30.2
+
+Each cell gives tt / ss_hot / ff_cold. A smaller lag raises the buffer's bandwidth and with it the outer loop's gain margin, at the cost of the buffer's own margin. Smaller bleeds keep the diodes' current as the error pair loses its tail near the top edge, and the output copy of 120 units holds the supply current. A wider error pair on a larger tail reaches 0.8 V at every corner, but its gate and drain capacitance take the buffer's margin below 50 deg, the ring-down at 0.5 V at ff_cold rises to 0.59, and the supply current passes its target. That pair also leaves saturation earlier at the bottom, where its residual at 0.2 V grows to 416 uV at ss_hot.
+
+The attempts draw their 30 uA bleeds as 6 units beside a 4-unit MB1. Three two-finger units can't share the centroid of the other branches in one row, so the committed design doubles MB1, MB2 and both bleeds to 8, 8, 12 and 12 units at the same nominal currents. The bias diode then runs at half the current density and a VGS of 0.365 V in place of 0.405 V at tt, which moved the ring-down at 0.8 V at ss_hot from 0.51 to 0.48 and the residual at 0.2 V there from 57.7 uV to 42.1 uV. No attempt with the single PMOS error pair met the residual at 0.8 V together with the buffer's margin, so that target stays in signoff/pending with its figures.
