@@ -124,6 +124,15 @@ def test_command_line_fails_an_incomplete_record(name, capsys):
     assert out == f"{CASES / name}.json: FAIL {INCOMPLETE[name]}\n"
 
 
+def written_without(folder, name, record, key):
+    """Write a copy of the record without one key and return its path."""
+    del record[key]
+    path = folder / f"{name}.json"
+    path.write_text(json.dumps(record))
+    print(f"{name} without {key}")
+    return path
+
+
 @pytest.mark.parametrize("name, key", [
     ("pair_good", "kind"), ("pair_good", "device"), ("pair_good", "fingers"),
     ("pair_good", "pattern"), ("pair_good", "dummies_per_end"), ("pair_good", "rings"),
@@ -134,10 +143,7 @@ def test_command_line_fails_an_incomplete_record(name, capsys):
 ])
 def test_record_without_a_needed_key_fails(tmp_path, name, key):
     record = json.loads((CASES / f"{name}.json").read_text())
-    del record[key]
-    path = tmp_path / f"{name}.json"
-    path.write_text(json.dumps(record))
-    print(f"{name} without {key}")
+    path = written_without(tmp_path, name, record, key)
     with pytest.raises(geometry.CheckError, match=rf"\b{key}\b"):
         geometry.run(path)
 
@@ -149,10 +155,7 @@ def test_record_without_a_needed_key_fails(tmp_path, name, key):
 ])
 def test_built_record_without_a_needed_key_fails(built, tmp_path, name, cut):
     record = geometry.load(built / "layout" / f"{name}.json")
-    del record[cut]
-    path = tmp_path / f"{name}.json"
-    path.write_text(json.dumps(record))
-    print(f"{name} without {cut}")
+    path = written_without(tmp_path, name, record, cut)
     with pytest.raises(geometry.CheckError, match=f"lacks {cut}"):
         geometry.run(path)
 

@@ -59,11 +59,11 @@ def test_predicted_figures_meet_the_binding_rows(predictions, corner):
     assert figures["least_margin_v"] > 0
 
 
-# The nodal model reads the buffer's margin about 6 deg below the buffer bench, which gives 52.0 deg
+# The nodal model reads the buffer's margin about 6 deg below the buffer bench, which gives 51.8 deg
 # at ff_cold on the schematic; the design is held to the bench, and fitting the model per corner is
 # the open item release1:analysis:versus_ngspice
 @pytest.mark.xfail(strict=True, reason="listed miss: the hand model's buffer margin lies under "
-                   "50 deg while the buffer bench gives 52 deg or more")
+                   "50 deg while the buffer bench gives 51.8 deg or more")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_predicted_buffer_margin_meets_its_row(predictions, corner):
     margin = predictions[1][corner].figures["buffer_pm_deg"]
