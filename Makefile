@@ -6,7 +6,8 @@ export PDK_ROOT ?= /opt/pdk
 
 DESIGN := designs/opamp.toml
 CELLS := pair_input mirror_bias mirror_load cap_cc res_rz guard_ring mirror_nbias cascode_ref \
-	cascode_copy stage_second pair_error mirror_sink mirror_copy mirror_source res_lag cap_lag
+	cascode_copy stage_second pair_error mirror_sink mirror_copy mirror_source res_lag cap_lag \
+	mirror_aux pair_nerror mirror_ntail tail_switch switch_ref mirror_steer mirror_fold
 SOURCES := $(shell find sg13blocks -name '*.py' -o -name '*.j2')
 
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
@@ -15,7 +16,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 # The capacitors hold no Activ, so LU.b has nothing to measure in them and the check would fail them
 LATCHUP_LAYOUTS := $(filter-out build/layout/cap_cc.gds build/layout/cap_lag.gds,$(LAYOUTS))
 
-.PHONY: all test pytest checks signoff buffer analysis process clean
+.PHONY: all test pytest checks signoff buffer tail-switch schematic-crossings analysis process clean
 
 all: $(LAYOUTS) $(NETLISTS) build/netlist/opamp.spice
 
@@ -48,6 +49,24 @@ buffer: all
 		$(PYTHON) -m sg13blocks.post buffer --folder build/buffer/spec/buffer/$$corner > build/buffer/$$corner.txt || exit 1; \
 		sed "s/^/$$corner./" build/buffer/$$corner.txt; \
 	done
+
+# Print the output devices' currents at 0.2 V, 0.5 V and 0.8 V and the steered tail
+tail-switch: all
+	$(PYTHON) -m sg13blocks.analysis.tail_switch --design $(DESIGN) --work build/tail_switch
+
+# Run the schematic at the crossings that the design targets name, outside CI. signoff sim
+# holds every row of a bench at each level and exits 1 when one misses, although only the
+# margins bind at 0.2 V and 0.8 V, so each run goes on and its figures are read from its table.
+SCHEMATIC_CROSSINGS := build/schematic_crossings
+schematic-crossings: all
+	-signoff sim signoff/crossings.toml loop --schematic --corner ss_hot_bcs,ff_cold_wcs \
+		--at level=0.2,0.5,0.8 --out $(SCHEMATIC_CROSSINGS)/loop
+	-signoff sim signoff/crossings.toml loop --schematic --corner ss_cold_low \
+		--at level=0.2,0.8 --out $(SCHEMATIC_CROSSINGS)/loop_low_supply
+	-signoff sim signoff/crossings.toml supply --schematic --corner ff_hot_high \
+		--out $(SCHEMATIC_CROSSINGS)/supply
+	-signoff sim signoff/crossings.toml loop --schematic --corner ff_hot_high \
+		--at level=0.2 --out $(SCHEMATIC_CROSSINGS)/loop_high_supply
 
 # Print the hand analysis and its comparison with ngspice
 analysis:

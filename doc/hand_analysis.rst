@@ -158,63 +158,82 @@ A run of that command on the committed design gives:
 
 ::
 
-   Devices (W and L in um, at tt, each copy at its own VDS)
+   Devices (W and L in um, at tt, each copy at its own VDS; the switch devices idle)
    device type                 W     L fingers finger   Id uA    VGS    VDS    gm uS  gm/Id
    MB1    sg13_lv_nmos      8.00  0.50       8   1.00    20.0  0.365  0.365    406.4   20.3
    MB2    sg13_lv_nmos      8.00  0.50       8   1.00    20.0  0.365  0.365    406.4   20.3
-   MBL3   sg13_lv_nmos     12.00  0.50      12   1.00    31.4  0.365  0.554    638.1   20.3
-   MBL4   sg13_lv_nmos     12.00  0.50      12   1.00    31.4  0.365  0.548    637.2   20.3
+   MBL3   sg13_lv_nmos      8.00  0.50       8   1.00    20.9  0.365  0.550    425.0   20.3
+   MBL4   sg13_lv_nmos      8.00  0.50       8   1.00    20.8  0.365  0.530    423.0   20.3
    MC1    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.405  0.405    288.8   14.4
    MC2    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.407  0.341    286.5   14.3
    MB3    sg13_lv_pmos     12.00  0.50       4   3.00    20.0  0.493  0.493    260.1   13.0
    M5     sg13_lv_pmos     72.00  0.50      24   3.00   117.1  0.493  0.289   1522.3   13.0
-   M7     sg13_lv_pmos     72.00  0.50      24   3.00   123.0  0.493  0.700   1599.4   13.0
-   MAT    sg13_lv_pmos    120.00  0.50      40   3.00   195.2  0.493  0.293   2538.4   13.0
-   M3     sg13_lv_nmos     21.00  1.00      12   1.75    58.5  0.375  0.375    848.5   14.5
-   M4     sg13_lv_nmos     21.00  1.00      12   1.75    58.5  0.375  0.375    848.5   14.5
-   M6     sg13_lv_nmos     42.00  1.00      24   1.75   123.0  0.377  0.500   1760.1   14.3
-   MA3    sg13_lv_nmos      8.00  0.13       8   1.00    69.7  0.554  0.554   1194.8   17.1
-   MA4    sg13_lv_nmos      8.00  0.13       8   1.00    62.7  0.548  0.548   1131.3   18.1
-   MN     sg13_lv_nmos      8.00  0.13       8   1.00    65.5  0.548  0.675   1182.3   18.1
-   M9     sg13_lv_nmos    120.00  0.13     120   1.00  1026.3  0.554  0.500  17580.9   17.1
-   MP     sg13_lv_pmos     16.00  0.20       8   2.00    65.5  0.525  0.525    835.7   12.8
-   M8     sg13_lv_pmos    240.00  0.20     120   2.00  1026.3  0.525  0.700  13096.7   12.8
-   M1     sg13_lv_pmos    120.00  0.50      24   5.00    58.5  0.411  0.536   1072.5   18.3
-   M2     sg13_lv_pmos    120.00  0.50      24   5.00    58.5  0.411  0.536   1072.5   18.3
-   MA1    sg13_lv_pmos    160.00  0.13      32   5.00   101.2  0.407  0.353   2186.1   21.6
-   MA2    sg13_lv_pmos    160.00  0.13      32   5.00    94.0  0.403  0.359   2068.5   22.0
+   M7     sg13_lv_pmos    144.00  0.50      48   3.00   246.0  0.493  0.700   3198.8   13.0
+   MAT    sg13_lv_pmos     54.00  0.50      18   3.00    88.2  0.493  0.325   1146.8   13.0
+   MTB    sg13_lv_pmos      6.00  0.50       2   3.00    10.4  0.493  0.833    135.4   13.0
+   MRB    sg13_lv_pmos      6.00  0.50       2   3.00    10.3  0.493  0.721    133.6   13.0
+   M3     sg13_lv_nmos     21.00  0.75      12   1.75    58.5  0.368  0.368    962.9   16.5
+   M4     sg13_lv_nmos     21.00  0.75      12   1.75    58.5  0.368  0.368    962.9   16.5
+   M6     sg13_lv_nmos     48.00  0.50      24   2.00   246.0  0.400  0.500   3591.1   14.6
+   MA3    sg13_lv_nmos      8.00  0.13       8   1.00    65.2  0.550  0.550   1154.5   17.7
+   MA4    sg13_lv_nmos      4.00  0.13       4   1.00    21.9  0.530  0.530    471.9   21.5
+   MN     sg13_lv_nmos      4.00  0.13       4   1.00    23.1  0.530  0.680    497.1   21.5
+   M9     sg13_lv_nmos    136.00  0.13     136   1.00  1088.8  0.550  0.500  19278.3   17.7
+   MP     sg13_lv_pmos     16.00  0.20       8   2.00    61.2  0.520  0.520    807.6   13.2
+   M8     sg13_lv_pmos    272.00  0.20     136   2.00  1088.8  0.520  0.700  14361.2   13.2
+   MTD    sg13_lv_nmos      4.00  0.50       4   1.00    10.4  0.367  0.367    207.3   19.9
+   MNT    sg13_lv_nmos     32.00  0.50      32   1.00    78.6  0.367  0.142   1565.6   19.9
+   MSW    sg13_lv_nmos     16.00  0.50      16   1.00     0.0  0.405  0.419      0.0    0.0
+   MR     sg13_lv_nmos      2.00  2.00       2   1.00    10.3  0.479  0.479     79.9    7.8
+   MA7    sg13_lv_pmos      8.00  0.50       4   2.00    40.5  0.603  0.603    307.6    7.6
+   MA8    sg13_lv_pmos      8.00  0.50       4   2.00    40.7  0.603  0.650    309.4    7.6
+   MS1    sg13_lv_pmos      8.00  0.50       4   2.00     0.0  0.707  0.707      0.0    0.0
+   MS2    sg13_lv_pmos      8.00  0.50       4   2.00     0.0  0.716  0.325      0.0    0.0
+   M1     sg13_lv_pmos    120.00  0.50      24   5.00    58.5  0.411  0.542   1072.7   18.3
+   M2     sg13_lv_pmos    120.00  0.50      24   5.00    58.5  0.411  0.542   1072.7   18.3
+   MA1    sg13_lv_pmos    160.00  0.13      32   5.00    45.4  0.375  0.325   1098.6   24.2
+   MA2    sg13_lv_pmos    160.00  0.13      32   5.00    42.8  0.371  0.345   1041.6   24.4
+   MA5    sg13_lv_nmos     80.00  0.13      16   5.00    38.1  0.358  0.538    971.1   25.5
+   MA6    sg13_lv_nmos     80.00  0.13      16   5.00    40.5  0.365  0.456   1007.3   24.9
 
    Passives at tt
-   Cc 1.70 pF, Rz 1193 Ohm, lag 1196 Ohm in series with 1.89 pF on each buffer diode node
+   Cc 1.65 pF, Rz 679 Ohm, lag 450 Ohm in series with 4.00 pF on each buffer diode node
 
    Predicted figures
    figure                                  tt    ss_hot   ff_cold
-   gain (dB)                             68.3      65.9      71.0
-   UGF (MHz)                            112.0      82.8     171.4
-   phase margin (deg)                    96.5      95.2      96.2
-   Rout at 1 MHz (Ohm)                   32.7      36.8      28.0
-   nulling zero (MHz)                     150       136       169
-   second pole (MHz)                      434       367       520
-   buffer loop crossing (MHz)             687       615       780
-   buffer local margin (deg)             47.5      48.5      45.4
-   buffer A G (mS)                      32.17     28.92     37.17
-   1/(A G + gds8 + gds9) (Ohm)           30.5      33.9      26.4
-   buffer loaded gain                   0.966     0.963     0.970
-   supply current (mA)                  1.567     1.543     1.591
-   slew, 10 to 90 % (V/us)               63.1      53.7      75.1
-   offset, 3 sigma (mV)                  3.11      2.97      3.19
-   input noise at 1 MHz (nV/rtHz)         9.5      10.8       7.8
-   least saturation margin (V)          0.135     0.098     0.168
-     at device                             M5       MAT        M5
+   gain (dB)                             66.6      64.2      69.3
+   UGF (MHz)                            104.2      79.9     147.5
+   phase margin (deg)                    91.0      90.7      90.9
+   Rout at 1 MHz (Ohm)                   31.2      34.9      26.6
+   nulling zero (MHz)                     241       211       280
+   second pole (MHz)                      849       726      1001
+   buffer loop crossing (MHz)             492       439       567
+   buffer local margin (deg)             53.9      55.9      50.8
+   buffer A G (mS)                      34.56     31.31     40.10
+   1/(A G + gds8 + gds9) (Ohm)           28.4      31.3      24.5
+   buffer loaded gain                   0.968     0.965     0.971
+   supply current (mA)                  1.743     1.711     1.776
+   slew, 10 to 90 % (V/us)               63.1      54.0      74.7
+   offset, 3 sigma (mV)                  3.94      3.77      4.02
+   input noise at 1 MHz (nV/rtHz)         9.9      11.3       8.1
+   least saturation margin (V)          0.041     0.008     0.062
+   buffer margin at 0.2 V (deg)          60.9      62.9      58.3
+   buffer margin at 0.8 V (deg)          65.6      69.3      60.8
+   Rout at 0.2 V (Ohm)                   34.2      38.5      30.1
+   Rout at 0.8 V (Ohm)                   76.4      84.1      64.7
+   output current at 0.2 V (of 0.5 V)     0.976     0.973     0.978
+   output current at 0.8 V (of 0.5 V)     0.519     0.517     0.522
+   steered tail at 0.2 V (uA)            76.1      74.8      77.6
+     at device                            MNT       MNT       MNT
 
-The hand model predicts a gain about 12 dB, a UGF about 20 percent and a phase margin about 20 deg above the schematic benches (see Schematic figures), while its supply current and Rout lie within 3 and 9 percent of them. Its buffer margin lies 6 to 7 deg below the buffer bench's (see Output edges), under the row's 50 deg at every corner, and ``tests/test_sizing.py`` lists that check as a miss. The comparison of the whole op amp per corner is not made yet, so the design is judged by the benches and release1:analysis:versus_ngspice stays in signoff/pending.
+The hand model predicts a gain about 13 dB, a UGF 15 to 18 percent and a phase margin 15 to 20 deg above the schematic benches (see Complementary error amplifier), and a supply current 6 to 9 percent above them, because its square-law copies read high at their own VDS. Its Rout lies 12 to 15 percent below the benches', and its buffer margin lies 7 to 11 deg below the buffer bench's, now above the row's 50 deg at every corner. The comparison of the whole op amp per corner is not made yet, so the design is judged by the benches and release1:analysis:versus_ngspice stays in signoff/pending. The least saturation margin belongs to the NMOS tail MNT, whose drain sits one NMOS gate voltage below OUT, with 8 mV at ss_hot.
 
 The supply current now follows IBIAS. The cascode holds MB2 at MB1's VDS, so MB2 copies 20.0 uA at every corner. The PMOS copies still run at their own VSD (M5 and MAT near 0.29 V, M7 at 0.70 V, against 0.49 V for MB3), which the sizing now carries, so M5 gives 117 uA of its nominal 120 uA. The bleeds take 31 uA of the 100 uA on each side of the error pair, so the diodes carry about 65 uA and the output devices copy them at 15 to about 1.03 mA, with A G raised by the ratio of the pair's current to the diode's. The least saturation margin belongs to the error pair's tail MAT, with 0.10 V at ss_hot.
 
 Comparison with ngspice
 -----------------------
 
-Every sized device is run alone in ngspice at its hand VGS and VDS, and its current and gm are compared with the hand figures. A small deck of one error pair with an ideal 200 uA tail, its diodes with ideal 40 uA bleeds and their lag networks, MN, MP and both output devices measures A G (the output current per volt at the input with OUT held at AC ground) and Rout (the output voltage for 1 A of AC into OUT, without load) at 1 MHz. The ratio of each device figure to its ngspice value, taken either way, must stay under 2, and that of each buffer figure under 1.5. A ratio of exactly 2 or 1.5 counts as a failure, so a doubled gm is caught. You can run the comparison with the following command.
+Every sized device is run alone in ngspice at its hand VGS and VDS, and its current and gm are compared with the hand figures. The switch devices, idle at the quiescent point, are run at their bias at the bottom edge. A small deck of both error pairs with ideal 90 uA and 80 uA tails, the fold, the diodes with ideal 20 uA bleeds and both lag networks, MN, MP and both output devices measures A G (the output current per volt at the input with OUT held at AC ground) and Rout (the output voltage for 1 A of AC into OUT, without load) at 1 MHz. The ratio of each device figure to its ngspice value, taken either way, must stay under 2, and that of each buffer figure under 1.5. A ratio of exactly 2 or 1.5 counts as a failure, so a doubled gm is caught. You can run the comparison with the following command.
 
 .. code-block:: text
 
@@ -224,21 +243,21 @@ A run of that command gives these summary lines:
 
 ::
 
-   tt: widest Id ratio 1.29 at MN
-   tt: widest gm ratio 0.86 at M9
-   tt: buffer ag hand 0.03656 ngspice 0.03224 ok
-   tt: buffer rout hand 28.93 ngspice 29.82 ok
-   ss_hot: widest Id ratio 1.11 at MN
-   ss_hot: widest gm ratio 0.85 at M9
-   ss_hot: buffer ag hand 0.03288 ngspice 0.02852 ok
-   ss_hot: buffer rout hand 32.59 ngspice 33.62 ok
-   ff_cold: widest Id ratio 1.44 at MN
-   ff_cold: widest gm ratio 0.88 at MC2
-   ff_cold: buffer ag hand 0.04218 ngspice 0.03806 ok
-   ff_cold: buffer rout hand 24.85 ngspice 25.4 ok
+   tt: widest Id ratio 1.37 at MN
+   tt: widest gm ratio 0.80 at MNT
+   tt: buffer ag hand 0.03456 ngspice 0.03052 ok
+   tt: buffer rout hand 31.2 ngspice 31.51 ok
+   ss_hot: widest Id ratio 1.29 at MBL3
+   ss_hot: widest gm ratio 0.77 at MNT
+   ss_hot: buffer ag hand 0.03131 ngspice 0.02734 ok
+   ss_hot: buffer rout hand 34.87 ngspice 35.12 ok
+   ff_cold: widest Id ratio 1.55 at MN
+   ff_cold: widest gm ratio 0.79 at MNT
+   ff_cold: buffer ag hand 0.0401 ngspice 0.03626 ok
+   ff_cold: buffer rout hand 26.58 ngspice 26.67 ok
    0 figures off, where the ratio to ngspice must stay under 2 for a device and under 1.5 for the buffer
 
-The budgeted A G is 11 to 15 percent above the simulated one, because the error pair's gds and the diode's own conductance take part of its current. The nodal model holds both, so its Rout agrees with ngspice within 4 percent. The widest device ratio is that of MN's current, 1.29 at tt and 1.44 at ff_cold.
+The budgeted A G is 11 to 15 percent above the simulated one, because the error pairs' gds and the diode's own conductance take part of its current. The nodal model holds both, so its Rout agrees with ngspice within 4 percent. The widest device ratio is that of MN's current, 1.37 at tt and 1.55 at ff_cold.
 
 Schematic figures
 -----------------
@@ -548,3 +567,254 @@ The design of the previous section missed the ring-down ratio at 0.5 V at ff_col
 Each cell gives tt / ss_hot / ff_cold. A smaller lag raises the buffer's bandwidth and with it the outer loop's gain margin, at the cost of the buffer's own margin. Smaller bleeds keep the diodes' current as the error pair loses its tail near the top edge, and the output copy of 120 units holds the supply current. A wider error pair on a larger tail reaches 0.8 V at every corner, but its gate and drain capacitance take the buffer's margin below 50 deg, the ring-down at 0.5 V at ff_cold rises to 0.59, and the supply current passes its target. That pair also leaves saturation earlier at the bottom, where its residual at 0.2 V grows to 416 uV at ss_hot.
 
 The attempts draw their 30 uA bleeds as 6 units beside a 4-unit MB1. Three two-finger units can't share the centroid of the other branches in one row, so the committed design doubles MB1, MB2 and both bleeds to 8, 8, 12 and 12 units at the same nominal currents. The bias diode then runs at half the current density and a VGS of 0.365 V in place of 0.405 V at tt, which moved the ring-down at 0.8 V at ss_hot from 0.51 to 0.48 and the residual at 0.2 V there from 57.7 uV to 42.1 uV. No attempt with the single PMOS error pair met the residual at 0.8 V together with the buffer's margin, so that target stays in signoff/pending with its figures.
+
+Complementary error amplifier
+-----------------------------
+
+A single PMOS error pair can't hold the follower from 0.15 V to 0.85 V, because its input device leaves saturation at the bottom and its tail at the top. The buffer's error amplifier is therefore complementary, with a tail switch that keeps the buffer's current across the range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+   * - MA1, MA2
+     - PMOS error pair on a 90 uA tail (MAT), its n-well on VDD so that the body effect keeps MA1 saturated at a low OUT
+   * - MA5, MA6
+     - NMOS error pair on an 80 uA tail (MNT), which carries the top of the range
+   * - MTB, MTD, MNT
+     - PMOS copy of MB3 into the NMOS diode MTD, and the NMOS tail that copies it
+   * - MA7, MA8
+     - PMOS fold that carries MA6's current into MA3's node, so that both pairs drive M9 in phase
+   * - MRB, MR
+     - PMOS copy of MB3 into the small reference diode MR (L = 2 um)
+   * - MSW
+     - tail switch, its gate on MR and its source on the NMOS tail's drain
+   * - MS1, MS2
+     - 1:1 PMOS mirror that steers the switch's current into the PMOS tail
+
+MA5 pulls on MP, the diode of the PMOS output device, and MA6 reaches MA3's node through the fold. The lag network of the M8 side therefore sits on MP's node, with its capacitor to VDD, so that MA5's path is lagged like the rest of the local loop. With 20 uA bleeds, MA3 carries 45 + 40 - 20 = 65 uA and MP carries 25 + 40 = 65 uA, and M9 and M8 copy them 136/8 times.
+
+Near the bottom of the range the NMOS pair turns off and its tail's drain falls until MSW, whose gate sits one diode voltage of MR above VSS, conducts. The switch then carries the NMOS tail, and MS1/MS2 add it to the PMOS tail. Each side of the PMOS pair gains half of that current, which is what the NMOS side lost, so MA3's node and, through MA4 and MN at 1:1, MP's node keep their current. At the top of the range the PMOS tail runs out of headroom and the NMOS pair carries the buffer alone. No switch covers that edge, so the output devices lose part of their current there.
+
+The sizing predicts the buffer at the quiescent point with both pairs, and near each edge with one pair: the PMOS pair on both tails at 0.2 V, and the NMOS pair alone at 0.8 V. That edge model keeps the first stage and the bias at their quiescent voltages. It takes the PMOS pair as fully off at 0.8 V, so it is pessimistic there (about half of the quiescent output current, against 0.80 to 0.93 of it in the schematic).
+
+Tail switch
+~~~~~~~~~~~
+
+``python3 -m sg13blocks.analysis.tail_switch`` (``make tail-switch``) runs the follower with the full load at 0.2 V, 0.5 V and 0.8 V at tt, ss_hot and ff_cold. It sums the drain currents of the fingers of M8, M9 and MS2, which it finds in the cell netlists, and fails when the output devices' summed current at an edge differs from its value at 0.5 V by more than 30 percent. It also compares the steered current at 0.2 V with the hand model's copy of the NMOS tail, within a factor of 1.5. ``tests/test_tail_switch.py`` runs the same check in pytest. A run on the committed design gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M8 + M9 at 0.2 V, of 0.5 V
+     - M8 + M9 at 0.8 V, of 0.5 V
+     - Steered at 0.2 V, ngspice (uA)
+     - Steered at 0.2 V, hand (uA)
+   * - tt
+     - 0.822
+     - 0.883
+     - 59.8
+     - 76.1
+   * - ss_hot
+     - 0.838
+     - 0.803
+     - 59.6
+     - 74.8
+   * - ff_cold
+     - 0.828
+     - 0.932
+     - 59.8
+     - 77.6
+
+The hand figure takes the NMOS tail in saturation. At 0.2 V the switch holds the tail's drain near 50 mV, where MNT is in triode and carries about a fifth less, which is the gap between the two columns. At 0.5 V the switch already carries 12 uA (ff_cold) to 32 uA (ss_hot) of the NMOS tail, which moves that share of gm from the NMOS pair to the PMOS pair and leaves the diode currents as they are.
+
+Figures of the committed design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from a ``signoff run signoff/opamp.toml`` of the committed design, on the schematic. The residuals at the edges are not rows, and were read from the post-processing logs of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Gain (dB)
+     - at least 50
+     - 53.7
+     - 52.7
+     - 55.1
+   * - UGF (MHz)
+     - at least 66
+     - 89.5
+     - 67.9
+     - 127.7
+   * - Phase margin (deg)
+     - at least 60
+     - 74.1
+     - 75.9
+     - 71.3
+   * - Rout at 1 MHz (Ohm)
+     - at most 45
+     - 35.6
+     - 41.2
+     - 29.4
+   * - Supply current (mA)
+     - at most 1.85
+     - 1.629
+     - 1.572
+     - 1.670
+   * - Buffer margin (deg)
+     - at least 50
+     - 62.7
+     - 66.9
+     - 57.6
+   * - Follower window (V)
+     - 0.15 to 0.85
+     - 0.107 to 0.9
+     - 0.128 to 0.9
+     - 0.100 to 0.9
+   * - Ring-down ratio at 0.5 V
+     - at most 0.3
+     - 0.297
+     - 0.192
+     - 0.452 (miss)
+   * - Ring-down residual at 0.5 V (uV)
+     - at most 50
+     - 11.6
+     - 36.2
+     - 11.5
+   * - Phase margin at 0.2 V (deg)
+     - at least 60
+     - 69.8
+     - 72.5
+     - 66.0
+   * - Phase margin at 0.8 V (deg)
+     - at least 60
+     - 75.3
+     - 74.9
+     - 74.9
+   * - Ring-down ratio at 0.2 V
+     - at most 0.3
+     - 0.226
+     - 0.155
+     - 0.354 (miss)
+   * - Ring-down ratio at 0.8 V
+     - at most 0.3
+     - 0.152
+     - 0.164
+     - 0.244
+   * - Ring-down residual at 0.2 V (uV)
+     - at most 50
+     - 18.3
+     - 83.4 (miss)
+     - 11.6
+   * - Ring-down residual at 0.8 V (uV)
+     - at most 50
+     - 90.3 (miss)
+     - 263.3 (miss)
+     - 11.7
+
+The window reaches the end of the buffer bench's sweep (0.9 V) at every corner. The residual at 0.8 V is no longer set by the buffer. With the follower at 0.8 V the first stage's PMOS input pair runs out of headroom, its UGF falls to 42 MHz at tt and 31 MHz at ss_hot, and OUT has not settled 10 ns before the end of each edge's window. The residual at 0.2 V at ss_hot comes from the lag networks, whose time constant (450 Ohm and 1/gm of the diode in series with 4.4 pF at wcs, about 6 ns) the outer loop corrects slowly at ss_hot's UGF.
+
+Runs outside CI
+~~~~~~~~~~~~~~~
+
+``make schematic-crossings`` runs the loop and supply benches on the schematic at the crossings that the design targets name, through signoff/crossings.toml, which adds those corners to signoff/opamp.toml. Its run on the committed design gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Figure
+     - Target
+     - 0.2 V
+     - 0.5 V
+     - 0.8 V
+   * - ss, 85 C, 1.2 V, bcs passives
+     - phase margin (deg), UGF (MHz)
+     - at least 62
+     - 61.7 (miss), 67.0
+     - 63.7, 82.8
+     - 68.7, 38.8
+   * - ff, -40 C, 1.2 V, wcs passives
+     - phase margin (deg), UGF (MHz)
+     - none yet
+     - 80.6, 95.2
+     - 86.0, 110.3
+     - 83.3, 55.5
+   * - ss, -40 C, 1.14 V, wcs passives
+     - phase margin (deg), UGF (MHz)
+     - at least 55
+     - 77.9, 92.0
+     - not run
+     - 81.9, 1.1 (miss)
+   * - ff, 85 C, 1.26 V, bcs passives
+     - phase margin (deg), UGF (MHz)
+     - at least 55
+     - 64.2, 67.4
+     - not run
+     - not run
+   * - ff, 85 C, 1.26 V, bcs passives
+     - supply current (mA)
+     - at most 1.90
+     - not run
+     - 1.947 (miss)
+     - not run
+
+At ss, -40 C, 1.14 V with the follower at 0.8 V the first stage's input pair has no headroom left, so the loop's UGF falls to 1.1 MHz. Its margin reads high only because the loop has collapsed, so that point is a miss, and 0.8 V lies above the input common-mode range there. The loop at 0.2 V at ff, 85 C, 1.26 V, which never crossed 0 dB with the single PMOS error pair, now crosses at 67.4 MHz with 64.2 deg. The supply current there is 1.947 mA, 47 uA over its target and inside the specification's 2 mA.
+
+Attempts
+~~~~~~~~
+
+The attempts below were run in two ways. The first five used a flat netlist of the same kit devices and passives outside the project, without the cells' dummy fingers, through the project's bench decks and post-processing. The last four were built from designs/opamp.toml with the named inputs changed, in copies of this commit's tree, and run through ``sg13blocks.benches``. Each cell gives tt / ss_hot / ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Ring-down at 0.5 V
+     - Residual at 0.5 V (uV)
+     - Other figures
+   * - NMOS tail copied from MB1, 110 uA PMOS tail, lag 650 Ohm with 3.9 pF, Rz 1198 Ohm
+     - 0.389 / 0.252 / 0.615
+     - 103 / 63 / 753
+     - phase margin at ff_cold 63.9 deg with a gain margin of 1.6 dB; output current at 0.8 V at ss_hot 0.66 of 0.5 V
+   * - the same with Rz 500 Ohm and lag 300 Ohm with 5 pF
+     - 0.347 / 0.281 / 0.457
+     - 12 / 12 / 12
+     - UGF 64 MHz at ss_hot; phase margin at ss, 85 C, bcs 55.6 deg
+   * - NMOS tail from its own diode, switch reference MR, 90 uA PMOS and 80 uA NMOS tails
+     - not run
+     - not run
+     - output current at 0.8 V 0.86 / 0.79 / 0.90 of 0.5 V; Rout 38.3 / 44.5 / 31.7 Ohm
+   * - the same with Rz 680 Ohm, Cc 1.65 pF, lag 450 Ohm with 5 pF and 15 uA bleeds
+     - 0.198 / 0.104 / 0.351
+     - 16 / 71 / 12
+     - 1.935 mA at ff, 85 C, 1.26 V; phase margin at ss, 85 C, bcs 64.9 deg
+   * - 20 uA bleeds, lag 300 to 380 Ohm with 3.9 pF to 4.5 pF
+     - 0.34 to 0.43 / 0.24 to 0.33 / 0.49 to 0.58
+     - 12 / 18 to 26 / 12 to 14
+     - 1.607 mA at ff_cold; Rout 44.6 Ohm at ss_hot
+   * - design inputs, 20 uA bleeds, M8 and M9 136 units, lag 450 Ohm with 5 pF
+     - ss_hot 0.145, ff_cold 0.394
+     - ss_hot 67
+     - Rout 41.2 Ohm at ss_hot
+   * - the same, lag 380 Ohm with 4.3 pF
+     - ss_hot 0.234, ff_cold 0.481
+     - ss_hot 28.5
+     - residual at 0.2 V at ss_hot 64 uV
+   * - the same, lag 350 Ohm with 3.6 pF
+     - ss_hot 0.299, ff_cold 0.556
+     - ss_hot 17.0
+     - fails the ring-down row at ff_cold
+   * - committed: the same, lag 450 Ohm with 4.0 pF
+     - ss_hot 0.192, ff_cold 0.452
+     - ss_hot 36.2
+     - residual at 0.2 V at ss_hot 83 uV
+
+A larger lag capacitor damps the ring-down at ff_cold but lengthens the lag's time constant, which raises the residual at ss_hot. No attempt met the ring-down ratio of 0.3 at ff_cold together with the residual of 50 uV at ss_hot, so the ratio at ff_cold stays in signoff/pending with these figures. The ring-down at ff_cold follows the loop's gain margin there (7.6 dB in the fourth attempt), which the gain-margin work takes up next.

@@ -27,6 +27,13 @@ CELLS = [
     (ROOT / "designs" / "opamp.toml", "mirror_source"),
     (ROOT / "designs" / "opamp.toml", "res_lag"),
     (ROOT / "designs" / "opamp.toml", "cap_lag"),
+    (ROOT / "designs" / "opamp.toml", "mirror_aux"),
+    (ROOT / "designs" / "opamp.toml", "pair_nerror"),
+    (ROOT / "designs" / "opamp.toml", "mirror_ntail"),
+    (ROOT / "designs" / "opamp.toml", "tail_switch"),
+    (ROOT / "designs" / "opamp.toml", "switch_ref"),
+    (ROOT / "designs" / "opamp.toml", "mirror_steer"),
+    (ROOT / "designs" / "opamp.toml", "mirror_fold"),
     (CASES / "designs" / "nmos_small.toml", "pair_nmos"),
     (CASES / "designs" / "nmos_small.toml", "ring_ptap"),
 ]

@@ -5,6 +5,9 @@ import re
 import klayout.db as db
 import pytest
 
+from sg13blocks import kit
+from sg13blocks.layout import pair
+
 # Kit GDS layers
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -18,6 +21,7 @@ PAIRS = {
     # cell: device, fingers per device, finger width and length (um)
     "pair_input": ("sg13_lv_pmos", 24, 5.0, 0.5),
     "pair_error": ("sg13_lv_pmos", 32, 5.0, 0.13),
+    "pair_nerror": ("sg13_lv_nmos", 16, 5.0, 0.13),
     "pair_nmos": ("sg13_lv_nmos", 4, 0.3, 0.13),
 }
 
@@ -71,6 +75,24 @@ def test_input_pair_well_on_source(built):
     assert {row[4] for row in devices.values()} == {"S"}
 
 
+def test_error_pair_well_on_vdd(built):
+    # Every finger, the dummies too, sits in the one n-well, which is tied to VDD
+    devices = netlist_devices(built / "netlist" / "pair_error.spice")
+    print({row[4] for row in devices.values()})
+    assert {row[4] for row in devices.values()} == {"VDD"}
+
+
+@pytest.mark.parametrize("device, well, message", [
+    ("sg13_lv_pmos", "VSS", "well net 'VSS' is not one of S, VDD"),
+    ("sg13_lv_nmos", "VDD", "an NMOS pair sits on the substrate"),
+])
+def test_bad_well_net_is_refused(device, well, message):
+    params = pair.PairParams(name="pair_bad", device=device, finger_width=5.0, length=0.13,
+                             fingers=4, well=well)
+    with pytest.raises(kit.KitError, match=message):
+        pair.draw(params)
+
+
 @pytest.mark.parametrize("name", sorted(PAIRS))
 def test_pair_gates_in_gds(built, name):
     device, fingers, width, length = PAIRS[name]
@@ -87,6 +109,8 @@ def test_pair_gates_in_gds(built, name):
 
 @pytest.mark.parametrize("name, ports", [
     ("pair_input", {"GA", "GB", "DA", "DB", "S", "VSS"}),
+    ("pair_error", {"GA", "GB", "DA", "DB", "S", "VDD", "VSS"}),
+    ("pair_nerror", {"GA", "GB", "DA", "DB", "S", "VSS", "VDD"}),
     ("pair_nmos", {"GA", "GB", "DA", "DB", "S", "VSS", "VDD"}),
     ("cascode_ref", {"G", "S", "DMC1", "VSS", "VDD"}),
     ("mirror_source", {"G", "S", "DM8", "VSS"}),

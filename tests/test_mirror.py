@@ -10,15 +10,26 @@ from sg13blocks.layout import mirror
 
 # Unit fingers per branch in designs/opamp.toml, and the diode branch
 DESIGN_MIRRORS = {
-    "mirror_bias": ({"MB3": 4, "M5": 24, "M7": 24, "MAT": 40}, "MB3"),
+    "mirror_bias": ({"MB3": 4, "M5": 24, "M7": 48, "MAT": 18}, "MB3"),
     "mirror_load": ({"M3": 12, "M4": 12}, "M3"),
-    "mirror_nbias": ({"MB1": 8, "MB2": 8, "MBL3": 12, "MBL4": 12}, "MB1"),
+    "mirror_nbias": ({"MB1": 8, "MB2": 8, "MBL3": 8, "MBL4": 8}, "MB1"),
     "cascode_ref": ({"MC1": 4}, ""),
     "cascode_copy": ({"MC2": 4}, ""),
     "stage_second": ({"M6": 24}, ""),
-    "mirror_sink": ({"MA3": 8, "M9": 120}, "MA3"),
-    "mirror_copy": ({"MA4": 8, "MN": 8}, "MA4"),
-    "mirror_source": ({"MP": 8, "M8": 120}, "MP"),
+    "mirror_sink": ({"MA3": 8, "M9": 136}, "MA3"),
+    "mirror_copy": ({"MA4": 4, "MN": 4}, "MA4"),
+    "mirror_source": ({"MP": 8, "M8": 136}, "MP"),
+    "mirror_ntail": ({"MTD": 4, "MNT": 32}, "MTD"),
+    "tail_switch": ({"MSW": 16}, ""),
+    "switch_ref": ({"MR": 2}, ""),
+    "mirror_fold": ({"MA7": 4, "MA8": 4}, "MA7"),
+    "mirror_steer": ({"MS1": 4, "MS2": 4}, "MS1"),
+}
+
+# The copies that bias the NMOS tail's diode and the switch's reference hold one two-finger
+# unit each, so they can't share a centroid in one row; neither ratio sets a matched current
+UNMATCHED_MIRRORS = {
+    "mirror_aux": ({"MTB": 2, "MRB": 2}, ""),
 }
 
 
@@ -31,9 +42,9 @@ def branch_fingers(path):
     return counts
 
 
-@pytest.mark.parametrize("name", sorted(DESIGN_MIRRORS))
+@pytest.mark.parametrize("name", sorted({**DESIGN_MIRRORS, **UNMATCHED_MIRRORS}))
 def test_design_mirror_follows_the_sizing(built, name):
-    branches, diode = DESIGN_MIRRORS[name]
+    branches, diode = {**DESIGN_MIRRORS, **UNMATCHED_MIRRORS}[name]
     record = geometry.load(built / "layout" / f"{name}.json")
     found = geometry.check_branches(record)
     netlist = branch_fingers(built / "netlist" / f"{name}.spice")

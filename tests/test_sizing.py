@@ -41,10 +41,13 @@ def test_every_device_is_sized(predictions):
         print(f"{name}: {device.device} {device.fingers} x {device.finger_width}/{device.length} um")
         assert device.fingers >= 1 and device.finger_width >= 0.15 and device.length >= 0.13
     assert design.devices["M1"].fingers % 4 == 0
-    # MAT carries 20 uA x 40/4 = 200 uA and MA1 half of it; the bleed takes 20 uA x 12/8, which
-    # leaves 70 uA in MA3 and MP, and M9 and M8 each copy 70 uA x 120/8
-    for name, current in (("MA1", 100e-6), ("MBL3", 30e-6), ("MA3", 70e-6), ("MP", 70e-6),
-                          ("M9", 1.05e-3), ("M8", 1.05e-3)):
+    # MAT carries 5 uA x 18 = 90 uA and MA1 half of it; MNT carries 10 uA x 32/4 = 80 uA and MA5
+    # half of it. The bleed takes 20 uA x 8/8, which leaves 45 + 40 - 20 = 65 uA in MA3 and
+    # 25 + 40 = 65 uA in MP, and M9 and M8 each copy 65 uA x 136/8. The switch devices carry the
+    # NMOS tail that they steer at the bottom edge.
+    for name, current in (("MA1", 45e-6), ("MA5", 40e-6), ("MBL3", 20e-6), ("MA8", 40e-6),
+                          ("MA3", 65e-6), ("MA4", 25e-6), ("MN", 25e-6), ("MP", 65e-6), ("M9", 1105e-6),
+                          ("M8", 1105e-6), ("MS2", 80e-6)):
         print(f"{name}: {design.devices[name].current * 1e6:.1f} uA, expected {current * 1e6:g} uA")
         assert design.devices[name].current == pytest.approx(current, rel=1e-9)
 
@@ -59,11 +62,6 @@ def test_predicted_figures_meet_the_binding_rows(predictions, corner):
     assert figures["least_margin_v"] > 0
 
 
-# The nodal model reads the buffer's margin about 6 deg below the buffer bench, which gives 51.8 deg
-# at ff_cold on the schematic; the design is held to the bench, and fitting the model per corner is
-# the open item release1:analysis:versus_ngspice
-@pytest.mark.xfail(strict=True, reason="listed miss: the hand model's buffer margin lies under "
-                   "50 deg while the buffer bench gives 51.8 deg or more")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_predicted_buffer_margin_meets_its_row(predictions, corner):
     margin = predictions[1][corner].figures["buffer_pm_deg"]
@@ -72,8 +70,8 @@ def test_predicted_buffer_margin_meets_its_row(predictions, corner):
 
 
 def test_buffer_transconductance_of_made_up_devices():
-    # Without a bleed the diode carries MA1's 100 uA: 1 mA x (2 mS / 100 uA) = 20 mS
-    points = {"MA1": SimpleNamespace(gm=2e-3, current=100e-6),
+    # Without a bleed or an NMOS pair the diode carries MA1's 100 uA: 1 mA x (2 mS / 100 uA)
+    points = {"MA1": SimpleNamespace(gm=2e-3, current=100e-6), "MA5": SimpleNamespace(gm=0.0),
               "MA3": SimpleNamespace(current=100e-6), "M9": SimpleNamespace(current=1e-3)}
     ag = sizing.buffer_transconductance(None, points)
     print(f"no bleed: A G = {ag * 1e3:.3f} mS, expected 20 mS")
@@ -84,6 +82,12 @@ def test_buffer_transconductance_of_made_up_devices():
     ag = sizing.buffer_transconductance(None, points)
     print(f"50 uA bleed: A G = {ag * 1e3:.3f} mS, expected 40 mS")
     assert ag == pytest.approx(40e-3, rel=1e-9)
+
+    # The NMOS pair's 1 mS adds to the PMOS pair's: 3 mS x 20 = 60 mS
+    points["MA5"] = SimpleNamespace(gm=1e-3)
+    ag = sizing.buffer_transconductance(None, points)
+    print(f"both pairs: A G = {ag * 1e3:.3f} mS, expected 60 mS")
+    assert ag == pytest.approx(60e-3, rel=1e-9)
 
 
 def test_copy_runs_at_its_own_vds(monkeypatch):
@@ -100,20 +104,49 @@ def test_copy_runs_at_its_own_vds(monkeypatch):
 
 
 def test_pair_split_balances_the_output_copies():
-    # Equal copies split 200 uA evenly; a source path copying 20 against 18 moves current
-    # to MA1 until 18 (MA1 - 40 uA) = 20 (MA2 - 40 uA), at MA1 = 3920/38 uA
+    # The PMOS pair alone: equal copies split 200 uA evenly; a source path copying 20 against
+    # 18 moves current to MA1 until 18 (MA1 - 40 uA) = 20 (MA2 - 40 uA), at MA1 = 3920/38 uA
     for sink, source, first in ((18, 18, 100.0), (18, 20, 103.1579), (20, 18, 96.8421)):
-        one, two = sizing.split_pair(200.0, 40.0, 40.0, sink, source)
+        one, two, five, six = sizing.split_pairs(200.0, 0.0, 40.0, 40.0, sink, source)
         print(f"sink {sink}, source {source}: MA1 {one:.4f} uA, MA2 {two:.4f} uA")
         assert one == pytest.approx(first, rel=1e-5)
         assert one + two == pytest.approx(200.0, rel=1e-12)
+        assert five == six == 0.0
         assert sink * (one - 40) == pytest.approx(source * (two - 40), rel=1e-9)
 
 
+def test_both_pairs_move_together():
+    # 90 uA and 80 uA tails, 20 uA bleeds: a sink of 16 against a source of 15 moves both pairs
+    # by -65/5270 of their tails, where 16 (MA1 + MA6 - 20) = 15 (MA2 - 20 + MA5)
+    for sink, source, share in ((15, 15, 0.0), (16, 15, -65 / 5270), (15, 16, 65 / 5270)):
+        one, two, five, six = sizing.split_pairs(90.0, 80.0, 20.0, 20.0, sink, source)
+        print(f"sink {sink}, source {source}: MA1 {one:.4f}, MA2 {two:.4f}, MA5 {five:.4f}, "
+              f"MA6 {six:.4f} uA")
+        assert one == pytest.approx(90 * (0.5 + share), rel=1e-9)
+        assert six == pytest.approx(80 * (0.5 + share), rel=1e-9)
+        assert sink * (one + six - 20) == pytest.approx(source * (two - 20 + five), rel=1e-9)
+
+
+def test_pmos_side_under_its_bleed_leaves_ma4_idle():
+    # The NMOS pair alone with 20 uA bleeds: 15 (MA6 - 20) = 15 MA5 at MA6 = 50 uA
+    one, two, five, six = sizing.split_pairs(0.0, 80.0, 20.0, 20.0, 15, 15)
+    print(f"MA5 {five:.4f} uA, MA6 {six:.4f} uA")
+    assert (one, two) == (0.0, 0.0)
+    assert (five, six) == (pytest.approx(30.0, rel=1e-9), pytest.approx(50.0, rel=1e-9))
+
+
+def test_a_split_past_the_tail_stops():
+    # Bleeds larger than the NMOS tail leave no split that balances the copies
+    with pytest.raises(sizing.DesignError, match="can't balance"):
+        sizing.split_pairs(0.0, 80.0, 100.0, 20.0, 15, 15)
+
+
 def test_supply_current_sums_the_sources():
-    # IBIAS 20 uA, then MB2 20, M5 140, M7 120, MAT 200, MN 60 and M8 1080 uA, made-up figures
-    currents = {"MB2": 20e-6, "M5": 140e-6, "M7": 120e-6, "MAT": 200e-6, "MN": 60e-6,
-                "M8": 1.08e-3, "M9": 5e-3, "MBL3": 1e-3}
+    # IBIAS 20 uA, then MB2 20, M5 140, M7 120, MAT 90, MTB 10, MRB 10, MP 60, MA7 40, MA8 40,
+    # MS1 5, MS2 5 and M8 1080 uA, made-up figures; M9, MN and MBL3 draw from other sources
+    currents = {"MB2": 20e-6, "M5": 140e-6, "M7": 120e-6, "MAT": 90e-6, "MTB": 10e-6,
+                "MRB": 10e-6, "MP": 60e-6, "MA7": 40e-6, "MA8": 40e-6, "MS1": 5e-6,
+                "MS2": 5e-6, "M8": 1.08e-3, "M9": 5e-3, "MN": 1e-3, "MBL3": 1e-3}
     points = {name: SimpleNamespace(current=value) for name, value in currents.items()}
     total = sizing.supply_current(SimpleNamespace(inputs=SimpleNamespace(ibias=20e-6)), points)
     print(f"idd {total * 1e3:.3f} mA, expected 1.640 mA")
@@ -123,16 +156,18 @@ def test_supply_current_sums_the_sources():
 def test_buffer_budget_follows_the_pair(predictions, monkeypatch):
     design, _ = predictions
 
-    # Replace five values of the tt point by round numbers
+    # Replace six values of the tt point by round numbers
     points = sizing.operate(design, "tt")
-    points["MA1"] = replace(points["MA1"], gm=2.4e-3)
+    points["MA1"] = replace(points["MA1"], gm=1.8e-3)
+    points["MA5"] = replace(points["MA5"], gm=0.6e-3)
     points["MA3"] = replace(points["MA3"], current=60e-6)
     points["M8"] = replace(points["M8"], gds=0.6e-3)
     points["M9"] = replace(points["M9"], gds=0.4e-3, current=1.08e-3)
     monkeypatch.setattr(sizing, "operate", lambda *_: points)
     figures = sizing.predict(design, "tt").figures
 
-    # A G = 2.4 mS x 1.08 mA / 60 uA = 43.2 mS, so Rout = 1 / (43.2 + 0.6 + 0.4 mS) = 22.624 Ohm
+    # A G = (1.8 + 0.6 mS) x 1.08 mA / 60 uA = 43.2 mS, so Rout = 1 / (43.2 + 0.6 + 0.4 mS)
+    # = 22.624 Ohm
     # and the loaded gain is 43.2 / (44.2 + 0.5 mS of the 2 kOhm load) = 0.966443
     print(f"A G = {figures['buffer_ag_ms']:.3f} mS, Rout {figures['rout_dc_ohm']:.3f} Ohm, "
           f"gain {figures['buffer_gain']:.5f}")
@@ -197,10 +232,10 @@ def test_slew_model_limits():
 BAD = {
     "missing_cc": r"missing entry 'cc'",
     "garbled_units": r"M6 = 'forty' is not a whole number",
-    "unbalanced": r"M6 carries 115.0 uA and M7 120.0 uA",
-    "unequal_loads": r"MA3 and MA4 must have equal unit counts \(8 and 10\)",
+    "unbalanced": r"M8 carries 1040.0 uA and M9 1105.0 uA",
+    "unequal_loads": r"MA4 and MN must have equal unit counts \(4 and 6\)",
     "unequal_bleeds": r"MBL3 and MBL4 must have equal unit counts \(8 and 6\)",
-    "bleeds_take_all": r"the bleeds take 100.0 uA of the 100.0 uA on each side",
+    "bleeds_take_all": r"the bleeds take 50.0 uA of the 45.0 uA on each side",
     "unequal_cascodes": r"MC1 and MC2 must have equal unit counts \(4 and 6\)",
     "unbalanced_cascodes": r"MC2 carries 30.0 uA and MC1 20.0 uA",
     "missing_group": r"missing table \[nload\]",
@@ -209,9 +244,9 @@ BAD = {
     "gm_id_too_high": r"gm/Id = 29.0 is outside the sweep",
     "width_not_fitted": r"no gm/Id sweep for sg13_lv_nmos, L = 0.13 um, finger 1.5 um",
     "truncated": r"is not valid TOML",
-    # 1.33 / gm6 = 756 Ohm at tt is 680 Ohm at bcs, under 1/gm6 = 687 Ohm at ss_hot
-    "nulling_under_the_limit": r"Rz of 756 Ohm falls to 680 Ohm with rppd at ff_cold, not above "
-                               r"1/gm6 = 687 Ohm at ss_hot",
+    # 1.31 / gm6 = 365 Ohm at tt is 328 Ohm at bcs, under 1/gm6 = 332 Ohm at ss_hot
+    "nulling_under_the_limit": r"Rz of 365 Ohm falls to 328 Ohm with rppd at ff_cold, not above "
+                               r"1/gm6 = 332 Ohm at ss_hot",
 }
 
 
@@ -240,10 +275,11 @@ def test_zero_and_second_pole_of_round_numbers():
     assert sizing.nulling_zero(2e-12, 500.0, 1e-3) == pytest.approx(-159.155e6, rel=1e-5)
 
     # gm6 of 2 mS over 0.5 pF on the first output and 0.5 pF on the second is 318.31 MHz
-    names = ("M2", "M4", "M6", "M7", "MA1")
+    names = ("M2", "M4", "M6", "M7", "MA1", "MA5")
     points = {name: SimpleNamespace(cjd=0.0, cgd=0.0, cgg=0.0, gm=0.0) for name in names}
     points["M6"] = SimpleNamespace(cjd=0.1e-12, cgd=0.0, cgg=0.5e-12, gm=2e-3)
-    points["MA1"] = SimpleNamespace(cjd=0.0, cgd=0.1e-12, cgg=0.6e-12, gm=0.0)
+    points["MA1"] = SimpleNamespace(cjd=0.0, cgd=0.05e-12, cgg=0.4e-12, gm=0.0)
+    points["MA5"] = SimpleNamespace(cjd=0.0, cgd=0.05e-12, cgg=0.2e-12, gm=0.0)
     pole = sizing.second_pole(points)
     print(f"second pole {pole / 1e6:.2f} MHz, expected 318.31 MHz")
     assert pole == pytest.approx(318.31e6, rel=1e-5)

@@ -8,16 +8,22 @@ from ..design import DesignError, number, read, whole
 GROUPS = {
     "nbias": ("sg13_lv_nmos", ("MB1", "MB2", "MBL3", "MBL4")),
     "ncascode": ("sg13_lv_nmos", ("MC1", "MC2")),
-    "pbias": ("sg13_lv_pmos", ("MB3", "M5", "M7", "MAT")),
-    "nload": ("sg13_lv_nmos", ("M3", "M4", "M6")),
+    "pbias": ("sg13_lv_pmos", ("MB3", "M5", "M7", "MAT", "MTB", "MRB")),
+    "nload": ("sg13_lv_nmos", ("M3", "M4")),
+    "nsecond": ("sg13_lv_nmos", ("M6",)),
     "nbuffer": ("sg13_lv_nmos", ("MA3", "MA4", "MN", "M9")),
     "pbuffer": ("sg13_lv_pmos", ("MP", "M8")),
+    "ntail": ("sg13_lv_nmos", ("MTD", "MNT")),
+    "nswitch": ("sg13_lv_nmos", ("MSW",)),
+    "nref": ("sg13_lv_nmos", ("MR",)),
+    "pfold": ("sg13_lv_pmos", ("MA7", "MA8", "MS1", "MS2")),
 }
 
 # Differential pairs, their devices and their tails
 PAIRS = {
     "input": ("sg13_lv_pmos", ("M1", "M2"), "M5"),
     "error": ("sg13_lv_pmos", ("MA1", "MA2"), "MAT"),
+    "error_n": ("sg13_lv_nmos", ("MA5", "MA6"), "MNT"),
 }
 
 SCALARS = {

@@ -3,7 +3,7 @@
 import argparse
 import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -25,15 +25,33 @@ MIRRORS = {
     "cascode_ref": ("ncascode", ("MC1",), ""),
     "cascode_copy": ("ncascode", ("MC2",), ""),
     "bias": ("pbias", ("MB3", "M5", "M7", "MAT"), "MB3"),
+    "aux": ("pbias", ("MTB", "MRB"), ""),
     "load": ("nload", ("M3", "M4"), "M3"),
-    "second": ("nload", ("M6",), ""),
+    "second": ("nsecond", ("M6",), ""),
     "sink": ("nbuffer", ("MA3", "M9"), "MA3"),
     "copy": ("nbuffer", ("MA4", "MN"), "MA4"),
     "source": ("pbuffer", ("MP", "M8"), "MP"),
+    "ntail": ("ntail", ("MTD", "MNT"), "MTD"),
+    "switch": ("nswitch", ("MSW",), ""),
+    "reference": ("nref", ("MR",), ""),
+    "fold": ("pfold", ("MA7", "MA8"), "MA7"),
+    "steer": ("pfold", ("MS1", "MS2"), "MS1"),
 }
 
 # Drains of a multi-finger device are shared by two fingers
 SHARED_DRAIN = 0.5
+
+# Follower levels of the prediction: both error pairs conduct at the quiescent point, the
+# PMOS pair alone at the bottom edge (the switch steers the NMOS tail into it) and the NMOS
+# pair alone at the top edge
+LEVELS = {"mid": None, "low": 0.2, "high": 0.8}
+
+# M6's VGS may differ from M3's by this much; divided by the first stage's gain of about 40,
+# it leaves about 1 mV of systematic input offset against the offset row's 8 mV
+SECOND_STAGE_VGS = 0.04
+
+# Least VDS at which a table lookup is made for a device pressed against its rail
+LEAST_VDS = 0.05
 
 
 @dataclass
@@ -84,41 +102,54 @@ class Prediction:
 
 
 def currents(inputs):
-    """Design current of every device, from IBIAS and the unit counts."""
+    """Design current of every device at the quiescent point, from IBIAS and the unit counts.
+
+    The switch devices carry the NMOS tail that they steer at the bottom of the range.
+    """
     units = inputs.units
     current = {"MB1": inputs.ibias, "MC1": inputs.ibias}
     for name in ("MB2", "MBL3", "MBL4"):
         current[name] = inputs.ibias * units[name] / units["MB1"]
     current["MC2"] = current["MB3"] = current["MB2"]
-    for name in ("M5", "M7", "MAT"):
+    for name in ("M5", "M7", "MAT", "MTB", "MRB"):
         current[name] = current["MB3"] * units[name] / units["MB3"]
+    current["MTD"] = current["MTB"]
+    current["MNT"] = current["MTD"] * units["MNT"] / units["MTD"]
+    current["MR"] = current["MRB"]
 
     current["M1"] = current["M2"] = current["M5"] / 2
     current["M3"] = current["M4"] = current["M1"]
-    current["M6"] = current["M3"] * units["M6"] / units["M3"]
+    current["M6"] = current["M7"]
 
-    # Each error-amplifier diode takes its half of the tail less its bleed
+    # Both error pairs split evenly; the NMOS sense side reaches MA3's node through the fold
     current["MA1"] = current["MA2"] = current["MAT"] / 2
-    current["MA3"] = current["MA1"] - current["MBL3"]
+    current["MA5"] = current["MA6"] = current["MNT"] / 2
+    current["MA7"] = current["MA6"]
+    current["MA8"] = current["MA7"] * units["MA8"] / units["MA7"]
+    current["MA3"] = current["MA1"] + current["MA8"] - current["MBL3"]
     current["MA4"] = current["MA2"] - current["MBL4"]
     if min(current["MA3"], current["MA4"]) <= 0:
-        raise DesignError(f"the bleeds take {current['MBL3'] * 1e6:.1f} uA of the "
-                          f"{current['MA1'] * 1e6:.1f} uA on each side of the error pair, "
+        raise DesignError(f"the bleeds take {current['MBL4'] * 1e6:.1f} uA of the "
+                          f"{current['MA2'] * 1e6:.1f} uA on each side of the PMOS error pair, "
                           "which leaves the diodes no current")
-    for name in ("MN", "M9"):
-        current[name] = current["MA3"] * units[name] / units["MA3"]
-    current["MP"] = current["MN"]
+    current["MN"] = current["MA4"] * units["MN"] / units["MA4"]
+    current["MP"] = current["MN"] + current["MA5"]
+    current["M9"] = current["MA3"] * units["M9"] / units["MA3"]
     current["M8"] = current["MP"] * units["M8"] / units["MP"]
+    current["MSW"] = current["MS1"] = current["MNT"]
+    current["MS2"] = current["MS1"] * units["MS2"] / units["MS1"]
 
     # Check the balances that the topology needs
     for left, right, why in (("M3", "M4", "the first-stage mirror"),
-                             ("MA3", "MA4", "the error amplifier's loads"),
+                             ("MA4", "MN", "MP's current when the switch steers the tail"),
+                             ("MA7", "MA8", "the fold of the NMOS pair"),
+                             ("MS1", "MS2", "the steered tail"),
                              ("MBL3", "MBL4", "the error amplifier's bleeds"),
                              ("MC1", "MC2", "the bias cascodes")):
         if units[left] != units[right]:
             raise DesignError(f"{left} and {right} must have equal unit counts "
                               f"({units[left]} and {units[right]}) to balance {why}")
-    for left, right, why in (("M6", "M7", "the second stage"), ("M8", "M9", "the output stage"),
+    for left, right, why in (("M8", "M9", "the output stage"),
                              ("MC2", "MC1", "the bias cascodes")):
         if not math.isclose(current[left], current[right], rel_tol=0.01):
             raise DesignError(f"{left} carries {current[left] * 1e6:.1f} uA and {right} "
@@ -148,6 +179,12 @@ def size(inputs):
     # Passives at tt
     bare = Sizing(inputs, devices, 0.0, 0.0, 0.0)
     tt = operate(bare, "tt")
+
+    # M6 must sit at M3's VGS, or the first stage runs unbalanced and offsets the input
+    if abs(tt["M6"].vgs - tt["M3"].vgs) > SECOND_STAGE_VGS:
+        raise DesignError(f"M6 sits at a VGS of {tt['M6'].vgs:.3f} V and M3 at "
+                          f"{tt['M3'].vgs:.3f} V, more than {SECOND_STAGE_VGS * 1e3:.0f} mV apart: "
+                          "resize the second stage so that the first stage stays balanced")
     rz = inputs.nulling / tt["M6"].gm
 
     # Keep the zero in the left half plane with rppd at its lowest and M6 at its weakest
@@ -170,6 +207,12 @@ def size(inputs):
 
 def device_point(device, corner, vds, current=None):
     current = device.current if current is None else current
+    vds = max(vds, LEAST_VDS)
+    if current <= 0:
+        # An idle device keeps its capacitance and loses its gain
+        idle = device_point(device, corner, vds, device.current)
+        return replace(idle, gm=0.0, gds=0.0, thermal=0.0, flicker=0.0, margin=math.inf,
+                       current=0.0)
     table = process.density_point(corner, device.device, device.length, device.finger_width,
                                   device.width, current, vds)
     cjd = table.cjd * (SHARED_DRAIN if device.fingers > 1 else 1.0)
@@ -195,47 +238,76 @@ def copy_factor(sizing, corner, copy, diode, vds):
     return units[copy] / units[diode] * (1 + law.lam * vds[copy]) / (1 + law.lam * vds[diode])
 
 
-def split_pair(tail, bleed3, bleed4, sink, source):
-    """Currents of MA1 and MA2 at which M9 and M8 carry the same current.
+def split_pairs(p_tail, n_tail, bleed3, bleed4, sink, source, fold=1.0, copy=1.0):
+    """Currents of MA1, MA2, MA5 and MA6 at which M9 and M8 carry the same current.
 
-    sink is M9's current per unit of MA3's, source M8's per unit of MA4's through MN and MP.
+    Both pairs move by the same share of their tails. sink is M9's current per unit of MA3's,
+    source M8's per unit of MP's, fold MA8's per unit of MA7's and copy MN's per unit of MA4's.
+    A PMOS side too weak to outrun its bleed leaves MA4 idle.
     """
-    first = (source * (tail - bleed4) + sink * bleed3) / (sink + source)
-    return first, tail - first
+    def balance(with_copy):
+        # sink (MA1 + fold MA6 - bleed3) = source (copy (MA2 - bleed4) + MA5), linear in the share
+        a = sink * (p_tail + fold * n_tail)
+        b = source * ((copy * p_tail if with_copy else 0.0) + n_tail)
+        offset = sink * bleed3 - (source * copy * bleed4 if with_copy else 0.0)
+        return (b / 2 - a / 2 + offset) / (a + b)
+
+    share = balance(True)
+    if p_tail * (0.5 - share) <= bleed4:
+        share = balance(False)
+    if not -0.5 < share < 0.5:
+        raise DesignError("the error pairs can't balance the output devices: one side would "
+                          "take the whole tail")
+    return (p_tail * (0.5 + share), p_tail * (0.5 - share),
+            n_tail * (0.5 - share), n_tail * (0.5 + share))
 
 
-def operate(sizing, corner, passes=6):
-    """Operating point of every device at one corner.
+def operate(sizing, corner, level="mid", passes=6):
+    """Operating point of every device at one corner and follower level.
 
     Node voltages and branch currents are solved together by repeated passes, because each
-    mirror copy carries the current of its diode at its own VDS.
+    mirror copy carries the current of its diode at its own VDS. At the edges only the buffer
+    moves: the first stage and the bias keep their quiescent voltages.
     """
+    if level not in LEVELS:
+        raise DesignError(f"unknown follower level {level!r}")
     inputs, devices = sizing.inputs, sizing.devices
     vdd, vcm = inputs.vdd, inputs.vcm
+    out = LEVELS[level] if LEVELS[level] is not None else vcm
     vds = {name: vdd / 2 for name in devices}
     current = {name: device.current for name, device in devices.items()}
+    if level == "mid":
+        current["MSW"] = current["MS1"] = current["MS2"] = 0.0
     points = {}
     for _ in range(passes):
         points = {name: device_point(devices[name], corner, vds[name], current[name])
                   for name in devices}
         vgs = {name: p.vgs for name, p in points.items()}
         source_input = vcm + vgs["M1"]
-        source_error = vcm + vgs["MA1"]
+        source_error = out + vgs["MA1"]
+        source_n = out - vgs["MA5"]
         gate_p = vdd - vgs["MB3"]
+        switch_source = vgs["MR"] - vgs["MSW"]
 
         # The cascode holds MB2's drain at MB1's VGS
         vds.update({
             "MC1": vgs["MC1"], "MB1": vgs["MB1"], "MB2": vgs["MB1"],
             "MC2": gate_p - vgs["MB1"], "MB3": vgs["MB3"],
+            "MTB": vdd - vgs["MTD"], "MRB": vdd - vgs["MR"], "MTD": vgs["MTD"], "MR": vgs["MR"],
             "MBL3": vgs["MA3"], "MBL4": vgs["MA4"],
             "M3": vgs["M3"], "M4": vgs["M3"],
             "M1": source_input - vgs["M3"], "M2": source_input - vgs["M3"],
             "M5": vdd - source_input,
-            "M6": vcm, "M7": vdd - vcm,
+            "M6": out, "M7": vdd - out,
             "MA1": source_error - vgs["MA3"], "MA2": source_error - vgs["MA4"],
             "MAT": vdd - source_error,
+            "MA5": vdd - vgs["MP"] - source_n, "MA6": vdd - vgs["MA7"] - source_n,
+            "MNT": source_n if level != "low" else switch_source,
+            "MA7": vgs["MA7"], "MA8": vdd - vgs["MA3"],
+            "MSW": vdd - vgs["MS1"] - switch_source, "MS1": vgs["MS1"],
+            "MS2": vdd - source_error,
             "MA3": vgs["MA3"], "MA4": vgs["MA4"], "MP": vgs["MP"], "MN": vdd - vgs["MP"],
-            "M9": vcm, "M8": vdd - vcm,
+            "M9": out, "M8": vdd - out,
         })
 
         # Copy the currents down the mirrors
@@ -246,24 +318,42 @@ def operate(sizing, corner, passes=6):
         for name in ("MB2", "MBL3", "MBL4"):
             current[name] = copied(name, "MB1")
         current["MC2"] = current["MB3"] = current["MB2"]
-        for name in ("M5", "M7", "MAT"):
+        for name in ("M5", "M7", "MAT", "MTB", "MRB"):
             current[name] = copied(name, "MB3")
+        current["MTD"] = current["MTB"]
+        current["MR"] = current["MRB"]
+        current["MNT"] = copied("MNT", "MTD")
         current["M1"] = current["M2"] = current["M3"] = current["M4"] = current["M5"] / 2
         current["M6"] = current["M7"]
 
-        # The buffer's loop sets the pair's split so that M8 and M9 carry the same current
+        # The switch steers the NMOS tail into the PMOS tail at the bottom edge, and the PMOS
+        # tail runs out of headroom at the top
+        p_tail, n_tail = current["MAT"], current["MNT"]
+        if level == "low":
+            current["MSW"] = current["MS1"] = current["MNT"]
+            current["MS2"] = copied("MS2", "MS1")
+            p_tail, n_tail = p_tail + current["MS2"], 0.0
+        elif level == "high":
+            p_tail = 0.0
+
+        # The buffer's loop sets the pairs' split so that M8 and M9 carry the same current
         sink = copy_factor(sizing, corner, "M9", "MA3", vds)
-        source = copy_factor(sizing, corner, "MN", "MA4", vds) * \
-            copy_factor(sizing, corner, "M8", "MP", vds)
-        current["MA1"], current["MA2"] = split_pair(current["MAT"], current["MBL3"],
-                                                    current["MBL4"], sink, source)
-        current["MA3"] = current["MA1"] - current["MBL3"]
-        current["MA4"] = current["MA2"] - current["MBL4"]
-        if min(current["MA3"], current["MA4"]) <= 0:
-            raise DesignError(f"{corner}: the bleeds leave the error amplifier's diodes no current")
-        current["MN"] = current["MP"] = copied("MN", "MA4")
-        current["M8"] = copied("M8", "MP")
-        current["M9"] = copied("M9", "MA3")
+        source = copy_factor(sizing, corner, "M8", "MP", vds)
+        fold = copy_factor(sizing, corner, "MA8", "MA7", vds)
+        copy = copy_factor(sizing, corner, "MN", "MA4", vds)
+        current["MA1"], current["MA2"], current["MA5"], current["MA6"] = split_pairs(
+            p_tail, n_tail, current["MBL3"], current["MBL4"], sink, source, fold, copy)
+        current["MA7"] = current["MA6"]
+        current["MA8"] = current["MA6"] * fold
+        current["MA3"] = current["MA1"] + current["MA8"] - current["MBL3"]
+        current["MA4"] = max(current["MA2"] - current["MBL4"], 0.0)
+        if current["MA3"] <= 0:
+            raise DesignError(f"{corner}: the bleeds leave the error amplifier's diodes no "
+                              f"current at the {level} level")
+        current["MN"] = current["MA4"] * copy
+        current["MP"] = current["MN"] + current["MA5"]
+        current["M8"] = current["MP"] * source
+        current["M9"] = current["MA3"] * sink
     return points
 
 
@@ -276,14 +366,17 @@ def corner_passives(sizing, corner):
             "lag_capacitance": sizing.lag_capacitance * scale}
 
 
-NODES = ("m", "v1", "x", "v2", "d3", "d4", "p", "out")
+NODES = ("m", "v1", "x", "v2", "d3", "d4", "p", "q", "out")
+
+# A leak on every node keeps the matrix regular where an idle pair leaves a node floating
+LEAK = 1e-12
 
 
 def admittance(sizing, points, corner, frequencies, load=True, local=True):
     """Nodal admittance of the small-signal op amp, one matrix per frequency.
 
-    With local=False the error pair's sensing gate is left out, so that the buffer's own loop
-    is open there and can be driven from outside.
+    With local=False the sensing gates of both error pairs are left out, so that the buffer's
+    own loop is open there and can be driven from outside.
     """
     p = points
     passive = corner_passives(sizing, corner)
@@ -291,6 +384,8 @@ def admittance(sizing, points, corner, frequencies, load=True, local=True):
     n = len(NODES)
     index = {name: k for k, name in enumerate(NODES)}
     matrix = np.zeros((len(s), n, n), dtype=complex)
+    for k in range(n):
+        matrix[:, k, k] += LEAK
 
     def add(row, column, value):
         matrix[:, index[row], index[column]] += value
@@ -313,33 +408,45 @@ def admittance(sizing, points, corner, frequencies, load=True, local=True):
     add("x", "v1", -conductance)
     add("x", "v2", -s * passive["cc"])
 
-    # Second stage, loaded by the error pair's gate
+    # Second stage, loaded by the gates of both error pairs
     add("v2", "v1", p["M6"].gm)
     add("v2", "v2", p["M6"].gds + p["M7"].gds + s * passive["cc"] +
-        s * (cap(("d", "M6"), ("d", "M7")) + p["MA1"].cgg / 2 + p["MA1"].cgd))
+        s * (cap(("d", "M6"), ("d", "M7")) + p["MA1"].cgg / 2 + p["MA1"].cgd +
+             p["MA5"].cgg / 2 + p["MA5"].cgd))
     add("v2", "x", -s * passive["cc"])
 
-    # Error pair into its diode loads, shaped by the lag network
-    half = p["MA1"].gm / 2
+    # Lag network: a resistor in series with a capacitor to a rail
     if passive["lag_capacitance"] > 0:
         lag = s * passive["lag_capacitance"] / (1 + s * passive["lag_capacitance"] *
                                                 passive["lag_resistance"])
     else:
         lag = 0
-    add("d3", "d3", p["MA3"].gm + p["MA3"].gds + p["MA1"].gds + p["MBL3"].gds + lag +
-        s * cap(("g", "MA3"), ("g", "M9"), ("d", "MA1"), ("d", "MA3"), ("d", "MBL3")))
+
+    # PMOS pair into the NMOS diodes; the NMOS pair's sense side folds into MA3's node
+    half = p["MA1"].gm / 2
+    half_n = p["MA5"].gm / 2
+    add("d3", "d3", p["MA3"].gm + p["MA3"].gds + p["MA1"].gds + p["MBL3"].gds + p["MA8"].gds +
+        lag + s * cap(("g", "MA3"), ("g", "M9"), ("d", "MA1"), ("d", "MA3"), ("d", "MBL3"),
+                      ("d", "MA8")))
     add("d3", "v2", half)
-    add("d4", "d4", p["MA4"].gm + p["MA4"].gds + p["MA2"].gds + p["MBL4"].gds + lag +
+    add("d3", "q", p["MA8"].gm)
+    add("d4", "d4", p["MA4"].gm + p["MA4"].gds + p["MA2"].gds + p["MBL4"].gds +
         s * cap(("g", "MA4"), ("g", "MN"), ("d", "MA2"), ("d", "MA4"), ("d", "MBL4")))
     add("d4", "v2", -half)
+    add("q", "q", p["MA7"].gm + p["MA7"].gds + p["MA6"].gds +
+        s * cap(("g", "MA7"), ("g", "MA8"), ("d", "MA6"), ("d", "MA7")))
+    add("q", "v2", -half_n)
     if local:
         add("d3", "out", -half)
         add("d4", "out", half)
+        add("q", "out", half_n)
+        add("p", "out", -half_n)
 
-    # PMOS diode fed by the NMOS copy
+    # PMOS diode fed by the NMOS copy and by the NMOS pair's amplifier side
     add("p", "d4", p["MN"].gm)
-    add("p", "p", p["MP"].gm + p["MP"].gds + p["MN"].gds +
-        s * cap(("g", "MP"), ("g", "M8"), ("d", "MN"), ("d", "MP")))
+    add("p", "v2", half_n)
+    add("p", "p", p["MP"].gm + p["MP"].gds + p["MN"].gds + p["MA5"].gds + lag +
+        s * cap(("g", "MP"), ("g", "M8"), ("d", "MN"), ("d", "MP"), ("d", "MA5")))
 
     # Output node
     add("out", "d3", p["M9"].gm)
@@ -360,12 +467,15 @@ def open_loop(sizing, points, corner):
 
 
 def buffer_loop(sizing, points, corner):
-    """Loop gain of the buffer alone, broken at the error pair's sensing gate."""
+    """Loop gain of the buffer alone, broken at the sensing gates of both error pairs."""
     matrix, index = admittance(sizing, points, corner, FREQUENCIES, local=False)
     half = points["MA1"].gm / 2
+    half_n = points["MA5"].gm / 2
     drive = np.zeros((len(FREQUENCIES), len(NODES)), dtype=complex)
     drive[:, index["d3"]] = half
     drive[:, index["d4"]] = -half
+    drive[:, index["q"]] = -half_n
+    drive[:, index["p"]] = half_n
     return -np.linalg.solve(matrix, drive[..., None])[:, index["out"], 0]
 
 
@@ -379,12 +489,12 @@ def output_resistance(sizing, points, corner, frequency=ROUT_FREQUENCY):
 
 
 def buffer_transconductance(sizing, points):
-    """A G of the buffer: gm of the error pair times the output copy's ratio to its diode.
+    """A G of the buffer: gm of both error pairs times the output copy's ratio to its diode.
 
     Without bleeds this is I_out (gm/Id)_A; a bleed beside each diode raises it by the share
-    of the pair's current that the bleed takes.
+    of the pairs' current that the bleed takes.
     """
-    return points["MA1"].gm * points["M9"].current / points["MA3"].current
+    return (points["MA1"].gm + points["MA5"].gm) * points["M9"].current / points["MA3"].current
 
 
 def slew_rate(tail, cc, gm1, ugf, low=SLEW_LOW, high=SLEW_HIGH):
@@ -432,17 +542,17 @@ def nulling_zero(cc, rz, gm6):
 
 
 def second_pole(points):
-    """gm6 over the capacitance of the two stage outputs, the error pair's gate included."""
+    """gm6 over the capacitance of the two stage outputs, the error pairs' gates included."""
     p = points
     first = p["M2"].cjd + p["M2"].cgd + p["M4"].cjd + p["M4"].cgd + p["M6"].cgg
     second = (p["M6"].cjd + p["M6"].cgd + p["M7"].cjd + p["M7"].cgd + p["MA1"].cgg / 2 +
-              p["MA1"].cgd)
+              p["MA1"].cgd + p["MA5"].cgg / 2 + p["MA5"].cgd)
     return p["M6"].gm / (2 * math.pi * (first + second))
 
 
 def supply_current(sizing, points):
     """Current from VDD: IBIAS and every PMOS source at this corner."""
-    branches = ("MB2", "M5", "M7", "MAT", "MN", "M8")
+    branches = ("MB2", "M5", "M7", "MAT", "MTB", "MRB", "MP", "MA7", "MA8", "MS1", "MS2", "M8")
     return sizing.inputs.ibias + sum(points[name].current for name in branches)
 
 
@@ -472,6 +582,16 @@ def predict(sizing, corner):
     name, margin = least_margin(points)
     figures["least_margin_v"] = margin
     figures["least_margin_device"] = name
+
+    # One pair near each edge of the range
+    output = points["M8"].current + points["M9"].current
+    for level in ("low", "high"):
+        edge = operate(sizing, corner, level)
+        local = loop_figures(FREQUENCIES, buffer_loop(sizing, edge, corner))
+        figures[f"{level}_buffer_pm_deg"] = local["pm_deg"]
+        figures[f"{level}_rout_ohm"] = output_resistance(sizing, edge, corner)
+        figures[f"{level}_output_ratio"] = (edge["M8"].current + edge["M9"].current) / output
+    figures["low_steered_ua"] = operate(sizing, corner, "low")["MS2"].current * 1e6
     result.figures = figures
     return result
 
@@ -490,7 +610,7 @@ def worst(predictions, figure, lowest=True):
 
 
 def report(sizing, predictions):
-    lines = ["Devices (W and L in um, at tt, each copy at its own VDS)",
+    lines = ["Devices (W and L in um, at tt, each copy at its own VDS; the switch devices idle)",
              f"{'device':6s} {'type':13s} {'W':>8s} {'L':>5s} {'fingers':>7s} {'finger':>6s} "
              f"{'Id uA':>7s} {'VGS':>6s} {'VDS':>6s} {'gm uS':>8s} {'gm/Id':>6s}"]
     tt = next(p for p in predictions if p.corner == "tt")
@@ -499,7 +619,8 @@ def report(sizing, predictions):
         lines.append(f"{name:6s} {device.device:13s} {device.width:8.2f} {device.length:5.2f} "
                      f"{device.fingers:7d} {device.finger_width:6.2f} "
                      f"{point.current * 1e6:7.1f} {point.vgs:6.3f} {point.vds:6.3f} "
-                     f"{point.gm * 1e6:8.1f} {point.gm / point.current:6.1f}")
+                     f"{point.gm * 1e6:8.1f} "
+                     f"{point.gm / point.current if point.current else 0:6.1f}")
     lines += ["", "Passives at tt",
               f"Cc {sizing.inputs.cc * 1e12:.2f} pF, Rz {sizing.rz:.0f} Ohm, "
               f"lag {sizing.lag_resistance:.0f} Ohm in series with "
@@ -517,7 +638,14 @@ def report(sizing, predictions):
                                                           ".1f"),
               ("vos_3sigma_mv", "offset, 3 sigma", "mV", ".2f"),
               ("vn_nv", "input noise at 1 MHz", "nV/rtHz", ".1f"),
-              ("least_margin_v", "least saturation margin", "V", ".3f"))
+              ("least_margin_v", "least saturation margin", "V", ".3f"),
+              ("low_buffer_pm_deg", "buffer margin at 0.2 V", "deg", ".1f"),
+              ("high_buffer_pm_deg", "buffer margin at 0.8 V", "deg", ".1f"),
+              ("low_rout_ohm", "Rout at 0.2 V", "Ohm", ".1f"),
+              ("high_rout_ohm", "Rout at 0.8 V", "Ohm", ".1f"),
+              ("low_output_ratio", "output current at 0.2 V", "of 0.5 V", ".3f"),
+              ("high_output_ratio", "output current at 0.8 V", "of 0.5 V", ".3f"),
+              ("low_steered_ua", "steered tail at 0.2 V", "uA", ".1f"))
     header = f"{'figure':32s}" + "".join(f"{p.corner:>10s}" for p in predictions)
     lines += ["Predicted figures", header]
     for key, label, unit, spec in labels:

@@ -33,15 +33,23 @@ def widest(pairs):
     return max(pairs, key=lambda entry: (abs(math.log(entry[2] / entry[1])), entry[0]))
 
 
-def instance(name, device, drain, gate, source):
-    return (f"X{name} {drain} {gate} {source} {source} {device.device} "
+def instance(name, device, drain, gate, source, bulk=None):
+    bulk = source if bulk is None else bulk
+    return (f"X{name} {drain} {gate} {source} {bulk} {device.device} "
             f"w={device.width:.4g}u l={device.length:.4g}u ng={device.fingers}")
+
+
+def hand_points(sizing, corner):
+    """Quiescent point of every device; the switch devices, idle there, at the bottom edge."""
+    points = operate(sizing, corner)
+    low = operate(sizing, corner, "low")
+    return {name: point if point.current > 0 else low[name] for name, point in points.items()}
 
 
 def device_deck(sizing, corner):
     """Every sized device alone, at its hand VGS and VDS."""
     process, temp, _ = CORNERS[corner]
-    points = operate(sizing, corner)
+    points = hand_points(sizing, corner)
     lines = [f"* sized devices at their hand bias, {corner}",
              f".lib cornerMOSlv.lib mos_{process}", f".temp {temp}"]
     probes = []
@@ -65,7 +73,7 @@ def device_figures(sizing, corner, folder):
     text = spice.run_deck(device_deck(sizing, corner), Path(folder) / f"devices_{corner}",
                           "devices")
     row = spice.values(text, "device")[0]
-    points = operate(sizing, corner)
+    points = hand_points(sizing, corner)
     rows = []
     for name, device in sizing.devices.items():
         for key in (f"{name}_id", f"{name}_gm"):
@@ -76,7 +84,7 @@ def device_figures(sizing, corner, folder):
 
 
 def buffer_deck(sizing, corner):
-    """One error pair, its diodes and both output paths, with an ideal tail and ideal bleeds.
+    """Both error pairs, the diodes, the fold and both output paths, with ideal tails and bleeds.
 
     Copy a measures A G as the short-circuit output current per volt at the input, with the
     output held at AC ground by a large capacitor. Copy b measures the output resistance with
@@ -89,8 +97,13 @@ def buffer_deck(sizing, corner):
     body = [
         ".subckt buffer in out vdd",
         f"Itail vdd tail {2 * devices['MA1'].current:.6g}",
-        instance("MA1", devices["MA1"], "d3", "in", "tail"),
-        instance("MA2", devices["MA2"], "d4", "out", "tail"),
+        instance("MA1", devices["MA1"], "d3", "in", "tail", "vdd"),
+        instance("MA2", devices["MA2"], "d4", "out", "tail", "vdd"),
+        f"Itailn sn 0 {2 * devices['MA5'].current:.6g}",
+        instance("MA5", devices["MA5"], "p", "in", "sn", "0"),
+        instance("MA6", devices["MA6"], "q", "out", "sn", "0"),
+        instance("MA7", devices["MA7"], "q", "q", "vdd"),
+        instance("MA8", devices["MA8"], "d3", "q", "vdd"),
         instance("MA3", devices["MA3"], "d3", "d3", "0"),
         instance("MA4", devices["MA4"], "d4", "d4", "0"),
         f"Ibleed3 d3 0 {devices['MBL3'].current:.6g}",
@@ -101,9 +114,9 @@ def buffer_deck(sizing, corner):
         instance("M8", devices["M8"], "out", "p", "vdd"),
     ]
     if values["lag_capacitance"] > 0:
-        for node in ("d3", "d4"):
+        for node, rail in (("d3", "0"), ("p", "vdd")):
             body += [f"Rlag{node} {node} lag{node} {values['lag_resistance']:.6g}",
-                     f"Clag{node} lag{node} 0 {values['lag_capacitance']:.6g}"]
+                     f"Clag{node} lag{node} {rail} {values['lag_capacitance']:.6g}"]
     body.append(".ends")
     return "\n".join([
         f"* buffer A G and Rout against the hand figures, {corner}",

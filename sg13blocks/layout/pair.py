@@ -18,12 +18,22 @@ class PairParams:
     finger_width: float = 5.0
     length: float = 0.5
     fingers: int = 20           # per device
+    well: str = "S"             # n-well net of a PMOS pair: its source, or VDD
     kit: str = kit.KIT
+
+
+OPTIONAL = ("well",)
+WELLS = ("S", "VDD")
 
 
 def validate(params):
     kit.check_kit(params.kit)
     kit.device(params.device)
+    if params.well not in WELLS:
+        raise kit.KitError(f"well net {params.well!r} is not one of {', '.join(WELLS)}")
+    if params.well != "S" and kit.device(params.device)["polarity"] != "p":
+        raise kit.KitError(f"an NMOS pair sits on the substrate, so its well can't be "
+                           f"{params.well!r}")
     if not isinstance(params.fingers, int) or params.fingers < 4 or params.fingers % 4:
         raise kit.KitError(
             f"{params.fingers} fingers per device can't be split ABBA: use a multiple of 4")
@@ -74,13 +84,13 @@ def draw(params):
                bus_y["DB"][1] + 100)
     box = grow(box, RING_CLEARANCE)
     if polarity == "p":
-        inner, outer = draw_rings(cell, box, ring_tap, "S", "VSS")
+        inner, outer = draw_rings(cell, box, ring_tap, params.well, "VSS")
     else:
         inner, outer = draw_rings(cell, box, ring_tap, "VSS", "VDD")
 
     # Drain and source buses on Metal2
     ends = bus_ends(row, nets, ("DA", "DB", "S"))
-    if polarity == "p":
+    if polarity == "p" and params.well == "S":
         source_to_well(cell, inner, ends, bus_y)
     for net, (x1, x2) in ends.items():
         y1, y2 = bus_y[net]
@@ -96,7 +106,11 @@ def draw(params):
         y1, y2 = gate_bus[dev]
         cell.label("G" + dev, "m1", Rect(min(xs) - COLUMN_M1 // 2, y1,
                                           min(xs) + COLUMN_M1 // 2, y2))
-    if polarity == "p":
+    if polarity == "p" and params.well == "VDD":
+        label_ring(cell, inner)
+        label_ring(cell, outer)
+        ports = ["GA", "GB", "DA", "DB", "S", "VDD", "VSS"]
+    elif polarity == "p":
         label_ring(cell, outer)
         ports = ["GA", "GB", "DA", "DB", "S", "VSS"]
     else:
@@ -111,6 +125,7 @@ def draw(params):
         "length": row.length,
         "fingers": params.fingers,
         "dummies_per_end": 1,
+        "well": params.well if polarity == "p" else "VSS",
         "pattern": "".join(units),
         "ports": ports,
         "box": box.as_list(),

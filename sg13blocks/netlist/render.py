@@ -32,8 +32,8 @@ def pair(params, record):
         l=f"{params.length:g}",
         gates=gates,
         ports=record["ports"],
-        bulk="S" if polarity == "p" else "VSS",
-        bulk_dummy="S" if polarity == "p" else "VSS",
+        bulk=params.well if polarity == "p" else "VSS",
+        bulk_dummy=params.well if polarity == "p" else "VSS",
     )
 
 

@@ -12,6 +12,15 @@ Lsense out held 1g
 Csense held 0 1
 Vsense sense held dc 0 ac 1
 
+* A second op amp whose SENSE hangs on OUT, so that OUT carries the load of the sensing
+* gates that the broken loop takes away from it
+Rload2 out2 cm 2k
+Cload2 out2 cm 2p
+Xreplica inp inn2 out2 out ibias2 vdd 0 opamp
+Ibias2 vdd ibias2 20u
+Lfb2 out2 inn2 1g
+Cfb2 inn2 0 1
+
 .control
 set noaskquit
 set num_threads=1

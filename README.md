@@ -13,6 +13,8 @@ You need only the first two commands on a fresh machine:
 | `make` | builds every netlist and layout from source into build/ |
 | `make test` | builds, runs pytest and the layout checks, then runs `signoff run signoff/opamp.toml` whole, and fails when any of them fails |
 | `make buffer` | runs the buffer bench at tt, ss_hot and ff_cold and prints its figures |
+| `make tail-switch` | prints the output devices' currents at 0.2 V, 0.5 V and 0.8 V and the steered tail, and fails when an edge moves their sum by more than 30 percent |
+| `make schematic-crossings` | runs the loop and supply benches on the schematic at the crossings that the design targets name, outside CI |
 
 Each step prints the command that it runs. CI runs `.ci/run`, which installs the Python packages, calls `make test`, prints the time of each stage and ends by printing signoff/pending.
 
@@ -41,10 +43,10 @@ The kit is ihp-sg13g2 under $PDK_ROOT (default /opt/pdk). The Makefile sets PDK=
 
 | Cell | Generator | Instance in the sign-off configuration |
 |---|---|---|
-| `pair` | ABBA common-centroid differential pair, one dummy finger at each row end, shared source, inside a guard ring pair | `pair_input`: sg13_lv_pmos, 24 fingers of 5/0.5 um per device (M1/M2); `pair_error`: sg13_lv_pmos, 32 fingers of 5/0.13 um per device (MA1/MA2); n-well tied to S |
-| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, branches spread symmetrically, one dummy at each row end, diode branch tied to G on Metal3, inside a guard ring pair; a single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 24, M7 24, MAT 40; `mirror_load`: sg13_lv_nmos 1.75/1 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 1.75/1 um, M6 24; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 120; `mirror_copy`: the same fingers, MA4 (diode) 8, MN 8; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 120 |
-| `capacitor` | cap_cmim array of square units in parallel, inside a ring of dummy units whose plates are both tied to the bottom plate, top plate (PLUS) named first | `cap_cc`: 22 units of 7.07 x 7.07 um, 1.674 pF at cap_typ for the sizing's Cc of 1.7 pF; `cap_lag`: 25 units, 1.903 pF for the sizing's 1.891 pF |
-| `resistor` | rppd segments in series with 'bar 0' contacts, one dummy segment at each end, inside a P+ substrate ring, EXTBlock added to the GDS with klayout.db | `res_rz`: one segment of 2 x 9 um, 1198 Ohm at res_typ for the sizing's Rz of 1193 Ohm; `res_lag`: two segments of 2 x 4.5 um, 1233 Ohm for the sizing's 1193 Ohm |
+| `pair` | ABBA common-centroid differential pair, one dummy finger at each row end, shared source, inside a guard ring pair; the n-well of a PMOS pair is tied to S or, with `well = "VDD"`, to a VDD port | `pair_input`: sg13_lv_pmos, 24 fingers of 5/0.5 um per device (M1/M2), n-well on S; `pair_error`: sg13_lv_pmos, 32 fingers of 5/0.13 um per device (MA1/MA2), n-well on VDD; `pair_nerror`: sg13_lv_nmos, 16 fingers of 5/0.13 um per device (MA5/MA6) |
+| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, branches spread symmetrically, one dummy at each row end, diode branch tied to G on Metal3, inside a guard ring pair; a single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 24, M7 48, MAT 18; `mirror_aux`: the same fingers without a diode, MTB 2, MRB 2; `mirror_load`: sg13_lv_nmos 1.75/0.75 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 8, MBL4 8; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 2/0.5 um, M6 24; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 136; `mirror_copy`: the same fingers, MA4 (diode) 4, MN 4; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 136; `mirror_ntail`: sg13_lv_nmos 1/0.5 um, MTD (diode) 4, MNT 32; `tail_switch`: sg13_lv_nmos 1/0.5 um, MSW 16; `switch_ref`: sg13_lv_nmos 1/2 um, MR 2; `mirror_fold`: sg13_lv_pmos 2/0.5 um, MA7 (diode) 4, MA8 4; `mirror_steer`: the same fingers, MS1 (diode) 4, MS2 4 |
+| `capacitor` | cap_cmim array of square units in parallel, inside a ring of dummy units whose plates are both tied to the bottom plate, top plate (PLUS) named first | `cap_cc`: 22 units of 7.07 x 7.07 um, 1.674 pF at cap_typ for the sizing's Cc of 1.65 pF; `cap_lag`: 53 units, 4.03 pF for the sizing's 4.00 pF |
+| `resistor` | rppd segments in series with 'bar 0' contacts, one dummy segment at each end, inside a P+ substrate ring, EXTBlock added to the GDS with klayout.db | `res_rz`: one segment of 2 x 5 um, 681 Ohm at res_typ for the sizing's Rz of 679 Ohm; `res_lag`: one segment of 2 x 3.25 um, 455 Ohm for the sizing's 450 Ohm |
 | `guard_ring` | a closed N+ n-well ring and a closed P+ substrate ring around a box | run through `signoff` inside `pair_input` |
 
 Every size in the table comes from the sizing of designs/opamp.toml, and the figures are those of the committed inputs.
@@ -87,7 +89,9 @@ A capacitor target that whole units can't meet within 5 percent, or a resistor t
 
 ## The op amp
 
-The op amp is a PMOS-input Miller two-stage amplifier followed by a shunt-feedback output buffer. `make` renders sg13blocks/netlist/templates/opamp.spice.j2 to build/netlist/opamp.spice, after the cells, and stops with `error:` unless every line of `.subckt opamp` is an instance of a cell of designs/opamp.toml with the cell's own number of ports and no parameter. No kit device sits at its top level, and the two lag networks are two instances each of `res_lag` and `cap_lag`.
+The op amp is a PMOS-input Miller two-stage amplifier followed by a shunt-feedback output buffer. `make` renders sg13blocks/netlist/templates/opamp.spice.j2 to build/netlist/opamp.spice, after the cells, and stops with `error:` unless every line of `.subckt opamp` is an instance of a cell of designs/opamp.toml with the cell's own number of ports and no parameter. No kit device sits at its top level, and the two lag networks are two instances each of `res_lag` and `cap_lag`, one on MA3's node with its capacitor to VSS and one on MP's node with its capacitor to VDD.
+
+The buffer's error amplifier is complementary. The PMOS pair MA1/MA2 (its n-well on VDD) feeds the NMOS diodes MA3 and MA4 beside the bleeds MBL3 and MBL4. The NMOS pair MA5/MA6 runs on its own tail MNT, copied from IBIAS through MTB and the diode MTD. MA5 pulls directly on the PMOS diode MP that drives M8, and MA6 reaches MA3's node through the PMOS fold MA7/MA8, so both pairs drive the output in phase. The NMOS pair carries the top of the output range, where the PMOS pair's tail runs out of headroom. Near the bottom of the range the NMOS pair turns off, and the tail switch MSW, whose gate sits on the small reference diode MR, takes the NMOS tail and the PMOS mirror MS1/MS2 steers it into the PMOS pair's tail. Because MA4 and MN, MA7 and MA8 and MS1 and MS2 are each copied 1:1, the diodes keep their current whichever pair conducts.
 
 | Port | Net |
 |---|---|
@@ -169,7 +173,7 @@ python3 -m sg13blocks.checks.structure build/layout/pair_input.gds
 
 A missing or unreadable GDS, a cell that is not in it, and a missing generator record make a check fail, never pass.
 
-A cell with Activ but without any N+ outside a well (every PMOS cell, both resistors and `guard_ring`) prints that LU.b has nothing to tie, and the seven NMOS cells are measured (at most 3.08 um, in `mirror_load` and `stage_second`, in the `make checks` run of this commit). A cell with no Activ at all fails, because nothing was measured. `cap_cc` and `cap_lag` are such cells, with no N+ of their own to tie, so `make checks` leaves them out of the LU.b run. A layer that holds no shape in a cell prints `no shapes` for its wide-metal rules, but a cell with no shape on any of Metal1 to Metal5 or TopMetal2 fails, because nothing was measured. LU.b is measured by bisecting on the radius of a 256-sided polygon inscribed in the circle, so the reported distance is never short of the true one and is at most 4 nm long at 20 um.
+A cell with Activ but without any N+ outside a well (every PMOS cell, both resistors and `guard_ring`) prints that LU.b has nothing to tie, and the eleven NMOS cells are measured (at most 5.54 um, in `pair_nerror`, in a `make checks` run of the design of this commit). A cell with no Activ at all fails, because nothing was measured. `cap_cc` and `cap_lag` are such cells, with no N+ of their own to tie, so `make checks` leaves them out of the LU.b run. A layer that holds no shape in a cell prints `no shapes` for its wide-metal rules, but a cell with no shape on any of Metal1 to Metal5 or TopMetal2 fails, because nothing was measured. LU.b is measured by bisecting on the radius of a 256-sided polygon inscribed in the circle, so the reported distance is never short of the true one and is at most 4 nm long at 20 um.
 
 Two planted faults in signoff/opamp.toml guard the structure check. Each is a patch under tests/faults that removes a part from a copy of the project (the outer guard ring, or the pair's dummy fingers), and `signoff run` requires the structure check to report it.
 
