@@ -721,7 +721,7 @@ The figures below come from a ``signoff run signoff/opamp.toml`` of the committe
      - 263.3 (miss)
      - 11.7
 
-The window reaches the end of the buffer bench's sweep (0.9 V) at every corner. The residual at 0.8 V is no longer set by the buffer. With the follower at 0.8 V the first stage's PMOS input pair runs out of headroom, its UGF falls to 42 MHz at tt and 31 MHz at ss_hot, and OUT has not settled 10 ns before the end of each edge's window. The residual at 0.2 V at ss_hot comes from the lag networks, whose time constant (450 Ohm and 1/gm of the diode in series with 4.4 pF at wcs, about 6 ns) the outer loop corrects slowly at ss_hot's UGF.
+The window reaches the end of the buffer bench's sweep (0.9 V) at every corner. The residual at 0.8 V is no longer set by the buffer. With the follower at 0.8 V the first stage's PMOS input pair runs out of headroom, its UGF falls to 42 MHz at tt and 32 MHz at ss_hot (the loop runs of the same signoff run), and OUT has not settled 10 ns before the end of each edge's window. The residual at 0.2 V at ss_hot comes from the lag networks, whose time constant (450 Ohm and 1/gm of the diode in series with 4.4 pF at wcs, about 6 ns) the outer loop corrects slowly at ss_hot's UGF.
 
 Runs outside CI
 ~~~~~~~~~~~~~~~
