@@ -217,6 +217,7 @@ A run of that command on the committed design gives:
    offset, 3 sigma (mV)                  3.94      3.77      4.02
    input noise at 1 MHz (nV/rtHz)         9.9      11.3       8.1
    least saturation margin (V)          0.041     0.008     0.062
+     at device                            MNT       MNT       MNT
    buffer margin at 0.2 V (deg)          60.9      62.9      58.3
    buffer margin at 0.8 V (deg)          65.6      69.3      60.8
    Rout at 0.2 V (Ohm)                   34.2      38.5      30.1
@@ -224,7 +225,6 @@ A run of that command on the committed design gives:
    output current at 0.2 V (of 0.5 V)     0.976     0.973     0.978
    output current at 0.8 V (of 0.5 V)     0.519     0.517     0.522
    steered tail at 0.2 V (uA)            76.1      74.8      77.6
-     at device                            MNT       MNT       MNT
 
 The hand model predicts a gain about 13 dB, a UGF 15 to 18 percent and a phase margin 15 to 20 deg above the schematic benches (see Complementary error amplifier), and a supply current 6 to 9 percent above them, because its square-law copies read high at their own VDS. Its Rout lies 12 to 15 percent below the benches', and its buffer margin lies 7 to 11 deg below the buffer bench's, now above the row's 50 deg at every corner. The comparison of the whole op amp per corner is not made yet, so the design is judged by the benches and release1:analysis:versus_ngspice stays in signoff/pending. The least saturation margin belongs to the NMOS tail MNT, whose drain sits one NMOS gate voltage below OUT, with 8 mV at ss_hot.
 

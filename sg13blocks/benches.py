@@ -112,9 +112,14 @@ def runnable(bench, corner, top=TOP, folder=NETLISTS, limits=LIMITS):
     bench = Path(bench)
     if not bench.is_file():
         raise BenchError(f"bench {bench} is missing")
-    title, *body = bench.read_text().splitlines()
+    return assemble(bench.read_text(), corner, top, folder, limits, str(bench))
+
+
+def assemble(text, corner, top=TOP, folder=NETLISTS, limits=LIMITS, name="the bench"):
+    """The text of a deck with the models, corner and cell netlists put after its title."""
+    title, *body = text.splitlines()
     if not title.startswith("*"):
-        raise BenchError(f"bench {bench} does not start with a title line")
+        raise BenchError(f"{name} does not start with a title line")
     includes = [f".include {path.resolve()}" for path in cell_netlists(top, folder)]
     return "\n".join([title, *header(corner, limits), *includes, *body, ""])
 

@@ -591,7 +591,8 @@ def predict(sizing, corner):
         figures[f"{level}_buffer_pm_deg"] = local["pm_deg"]
         figures[f"{level}_rout_ohm"] = output_resistance(sizing, edge, corner)
         figures[f"{level}_output_ratio"] = (edge["M8"].current + edge["M9"].current) / output
-    figures["low_steered_ua"] = operate(sizing, corner, "low")["MS2"].current * 1e6
+        if level == "low":
+            figures["low_steered_ua"] = edge["MS2"].current * 1e6
     result.figures = figures
     return result
 
@@ -639,6 +640,7 @@ def report(sizing, predictions):
               ("vos_3sigma_mv", "offset, 3 sigma", "mV", ".2f"),
               ("vn_nv", "input noise at 1 MHz", "nV/rtHz", ".1f"),
               ("least_margin_v", "least saturation margin", "V", ".3f"),
+              ("least_margin_device", "  at device", "", "s"),
               ("low_buffer_pm_deg", "buffer margin at 0.2 V", "deg", ".1f"),
               ("high_buffer_pm_deg", "buffer margin at 0.8 V", "deg", ".1f"),
               ("low_rout_ohm", "Rout at 0.2 V", "Ohm", ".1f"),
@@ -653,8 +655,6 @@ def report(sizing, predictions):
         text = f"{name:32s}"
         text += "".join(f"{format(p.figures[key], spec):>10s}" for p in predictions)
         lines.append(text)
-    lines.append(f"{'  at device':32s}" + "".join(f"{p.figures['least_margin_device']:>10s}"
-                                                  for p in predictions))
     return "\n".join(lines)
 
 

@@ -92,9 +92,7 @@ def deck(corner, folder=benches.NETLISTS):
     sums, echoes = probe_lines(folder)
     text = BENCH.format(levels=" ".join(f"{level:g}" for level in LEVELS),
                         sums="\n".join(sums), echoes=" ".join(echoes))
-    title, *body = text.splitlines()
-    includes = [f".include {path.resolve()}" for path in benches.cell_netlists(folder=folder)]
-    return "\n".join([title, *benches.header(corner), *includes, *body, ""])
+    return benches.assemble(text, corner, folder=folder, name="the tail-switch bench")
 
 
 def read_levels(stdout):
