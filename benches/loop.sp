@@ -52,6 +52,9 @@ if end_db >= 0
   quit 1
 end
 
+* leave the loop gain for the gain margin and the peaking
+wrdata loop.txt loop
+
 meas ac crossing_hz when mag=0 fall=1
 meas ac crossing_deg find loop_deg at=crossing_hz
 let ugf_mhz=crossing_hz/1e6

@@ -207,3 +207,8 @@ Each case below was found in schematic runs of the op amp built from its cells, 
      - Blocks pm_low at a crossing outside CI
      - Not fixed yet. The error pair's bulk on VDD, part of the complementary error amplifier, is the plan's fix for the bottom edge.
      - release1:crossing:pm_low in signoff/pending, found with ``signoff sim`` outside CI.
+   * - 30
+     - The loop bench judged the outer loop by its phase margin alone. The design of commit 077545c had 71.3 deg at ff_cold with a gain margin of only 7.3 dB there (6.2 dB at ff, -40 C, wcs passives), because the nulling zero flattens the loop above the UGF and the buffer turns its phase by about -70 deg near 400 MHz. Extraction adds poles above the UGF and takes this margin first.
+     - Blocks ringdown_ratio, and a loop close to oscillation passes pm
+     - The loop bench's post prints gm_db (the least -|T| where T crosses the negative real axis, without unwrapping the phase) and peak_db, and the rows gain_margin, gain_margin_low and gain_margin_high hold it to 8 dB. The error pairs are sized for a gm/Id of 22 and M6 is 0.35 um long, which gives at least 10.1 dB at the three corners and levels and 9.2 dB at ff, -40 C, wcs.
+     - ``tests/test_post.py`` and ``tests/test_benches.py`` (ideal loops of known margin, a resonance, a notch, the row at 7.9 dB and 8.1 dB, and the schematic against an open-loop run driven at INN), the items gain_margin/schematic to gain_margin_high/schematic, and ``make schematic-crossings``. The extracted items stand in signoff/pending as opamp:spec:gain_margin and its two edge rows.

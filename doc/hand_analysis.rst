@@ -162,73 +162,73 @@ A run of that command on the committed design gives:
    device type                 W     L fingers finger   Id uA    VGS    VDS    gm uS  gm/Id
    MB1    sg13_lv_nmos      8.00  0.50       8   1.00    20.0  0.365  0.365    406.4   20.3
    MB2    sg13_lv_nmos      8.00  0.50       8   1.00    20.0  0.365  0.365    406.4   20.3
-   MBL3   sg13_lv_nmos      8.00  0.50       8   1.00    20.9  0.365  0.550    425.0   20.3
-   MBL4   sg13_lv_nmos      8.00  0.50       8   1.00    20.8  0.365  0.530    423.0   20.3
+   MBL3   sg13_lv_nmos     12.00  0.50      12   1.00    31.3  0.365  0.540    636.1   20.3
+   MBL4   sg13_lv_nmos     12.00  0.50      12   1.00    31.0  0.365  0.505    630.8   20.3
    MC1    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.405  0.405    288.8   14.4
    MC2    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.407  0.341    286.5   14.3
    MB3    sg13_lv_pmos     12.00  0.50       4   3.00    20.0  0.493  0.493    260.1   13.0
    M5     sg13_lv_pmos     72.00  0.50      24   3.00   117.1  0.493  0.289   1522.3   13.0
    M7     sg13_lv_pmos    144.00  0.50      48   3.00   246.0  0.493  0.700   3198.8   13.0
-   MAT    sg13_lv_pmos     54.00  0.50      18   3.00    88.2  0.493  0.325   1146.8   13.0
-   MTB    sg13_lv_pmos      6.00  0.50       2   3.00    10.4  0.493  0.833    135.4   13.0
+   MAT    sg13_lv_pmos     54.00  0.50      18   3.00    87.8  0.493  0.286   1141.4   13.0
+   MTB    sg13_lv_pmos      6.00  0.50       2   3.00    10.4  0.493  0.862    135.8   13.0
    MRB    sg13_lv_pmos      6.00  0.50       2   3.00    10.3  0.493  0.721    133.6   13.0
    M3     sg13_lv_nmos     21.00  0.75      12   1.75    58.5  0.368  0.368    962.9   16.5
    M4     sg13_lv_nmos     21.00  0.75      12   1.75    58.5  0.368  0.368    962.9   16.5
-   M6     sg13_lv_nmos     48.00  0.50      24   2.00   246.0  0.400  0.500   3591.1   14.6
-   MA3    sg13_lv_nmos      8.00  0.13       8   1.00    65.2  0.550  0.550   1154.5   17.7
-   MA4    sg13_lv_nmos      4.00  0.13       4   1.00    21.9  0.530  0.530    471.9   21.5
-   MN     sg13_lv_nmos      4.00  0.13       4   1.00    23.1  0.530  0.680    497.1   21.5
-   M9     sg13_lv_nmos    136.00  0.13     136   1.00  1088.8  0.550  0.500  19278.3   17.7
-   MP     sg13_lv_pmos     16.00  0.20       8   2.00    61.2  0.520  0.520    807.6   13.2
-   M8     sg13_lv_pmos    272.00  0.20     136   2.00  1088.8  0.520  0.700  14361.2   13.2
-   MTD    sg13_lv_nmos      4.00  0.50       4   1.00    10.4  0.367  0.367    207.3   19.9
-   MNT    sg13_lv_nmos     32.00  0.50      32   1.00    78.6  0.367  0.142   1565.6   19.9
+   M6     sg13_lv_nmos     48.00  0.35      24   2.00   246.0  0.404  0.500   4109.5   16.7
+   MA3    sg13_lv_nmos      8.00  0.13       8   1.00    54.3  0.540  0.540   1052.0   19.4
+   MA4    sg13_lv_nmos      4.00  0.13       4   1.00    11.8  0.505  0.505    343.9   29.3
+   MN     sg13_lv_nmos      4.00  0.13       4   1.00    12.6  0.505  0.693    367.1   29.3
+   M9     sg13_lv_nmos    152.00  0.13     152   1.00  1017.4  0.540  0.500  19701.3   19.4
+   MP     sg13_lv_pmos     16.00  0.20       8   2.00    51.0  0.507  0.507    735.9   14.4
+   M8     sg13_lv_pmos    304.00  0.20     152   2.00  1017.4  0.507  0.700  14676.2   14.4
+   MTD    sg13_lv_nmos      8.00  0.50       8   1.00    10.4  0.338  0.338    292.6   28.0
+   MNT    sg13_lv_nmos     64.00  0.50      64   1.00    78.9  0.338  0.115   2210.3   28.0
    MSW    sg13_lv_nmos     16.00  0.50      16   1.00     0.0  0.405  0.419      0.0    0.0
    MR     sg13_lv_nmos      2.00  2.00       2   1.00    10.3  0.479  0.479     79.9    7.8
-   MA7    sg13_lv_pmos      8.00  0.50       4   2.00    40.5  0.603  0.603    307.6    7.6
-   MA8    sg13_lv_pmos      8.00  0.50       4   2.00    40.7  0.603  0.650    309.4    7.6
+   MA7    sg13_lv_pmos      8.00  0.50       4   2.00    40.4  0.602  0.602    307.4    7.6
+   MA8    sg13_lv_pmos      8.00  0.50       4   2.00    40.7  0.602  0.660    309.4    7.6
    MS1    sg13_lv_pmos      8.00  0.50       4   2.00     0.0  0.707  0.707      0.0    0.0
-   MS2    sg13_lv_pmos      8.00  0.50       4   2.00     0.0  0.716  0.325      0.0    0.0
+   MS2    sg13_lv_pmos      8.00  0.50       4   2.00     0.0  0.716  0.286      0.0    0.0
    M1     sg13_lv_pmos    120.00  0.50      24   5.00    58.5  0.411  0.542   1072.7   18.3
    M2     sg13_lv_pmos    120.00  0.50      24   5.00    58.5  0.411  0.542   1072.7   18.3
-   MA1    sg13_lv_pmos    160.00  0.13      32   5.00    45.4  0.375  0.325   1098.6   24.2
-   MA2    sg13_lv_pmos    160.00  0.13      32   5.00    42.8  0.371  0.345   1041.6   24.4
-   MA5    sg13_lv_nmos     80.00  0.13      16   5.00    38.1  0.358  0.538    971.1   25.5
-   MA6    sg13_lv_nmos     80.00  0.13      16   5.00    40.5  0.365  0.456   1007.3   24.9
+   MA1    sg13_lv_pmos     60.00  0.13      12   5.00    45.0  0.414  0.373    946.6   21.1
+   MA2    sg13_lv_pmos     60.00  0.13      12   5.00    42.8  0.409  0.408    915.4   21.4
+   MA5    sg13_lv_nmos     40.00  0.13       8   5.00    38.5  0.385  0.577    899.9   23.4
+   MA6    sg13_lv_nmos     40.00  0.13       8   5.00    40.4  0.392  0.482    916.3   22.7
 
    Passives at tt
-   Cc 1.65 pF, Rz 679 Ohm, lag 450 Ohm in series with 4.00 pF on each buffer diode node
+   Cc 1.65 pF, Rz 657 Ohm, lag 494 Ohm in series with 3.65 pF on each buffer diode node
 
    Predicted figures
    figure                                  tt    ss_hot   ff_cold
-   gain (dB)                             66.6      64.2      69.3
-   UGF (MHz)                            104.2      79.9     147.5
-   phase margin (deg)                    91.0      90.7      90.9
-   Rout at 1 MHz (Ohm)                   31.2      34.9      26.6
-   nulling zero (MHz)                     241       211       280
-   second pole (MHz)                      849       726      1001
-   buffer loop crossing (MHz)             492       439       567
-   buffer local margin (deg)             53.9      55.9      50.8
-   buffer A G (mS)                      34.56     31.31     40.10
-   1/(A G + gds8 + gds9) (Ohm)           28.4      31.3      24.5
-   buffer loaded gain                   0.968     0.965     0.971
-   supply current (mA)                  1.743     1.711     1.776
-   slew, 10 to 90 % (V/us)               63.1      54.0      74.7
+   gain (dB)                             66.9      64.7      69.6
+   UGF (MHz)                            105.5      81.1     148.9
+   phase margin (deg)                    94.8      94.5      94.8
+   Rout at 1 MHz (Ohm)                   31.4      34.5      26.9
+   nulling zero (MHz)                     233       201       276
+   second pole (MHz)                     1395      1203      1625
+   buffer loop crossing (MHz)             502       454       574
+   buffer local margin (deg)             53.7      55.4      50.7
+   buffer A G (mS)                      34.58     31.82     39.72
+   1/(A G + gds8 + gds9) (Ohm)           28.4      30.9      24.8
+   buffer loaded gain                   0.969     0.967     0.972
+   supply current (mA)                  1.661     1.631     1.693
+   slew, 10 to 90 % (V/us)               63.4      54.3      74.9
    offset, 3 sigma (mV)                  3.94      3.77      4.02
    input noise at 1 MHz (nV/rtHz)         9.9      11.3       8.1
-   least saturation margin (V)          0.041     0.008     0.062
+   least saturation margin (V)          0.044     0.015     0.063
      at device                            MNT       MNT       MNT
-   buffer margin at 0.2 V (deg)          60.9      62.9      58.3
-   buffer margin at 0.8 V (deg)          65.6      69.3      60.8
-   Rout at 0.2 V (Ohm)                   34.2      38.5      30.1
-   Rout at 0.8 V (Ohm)                   76.4      84.1      64.7
-   output current at 0.2 V (of 0.5 V)     0.976     0.973     0.978
-   output current at 0.8 V (of 0.5 V)     0.519     0.517     0.522
-   steered tail at 0.2 V (uA)            76.1      74.8      77.6
+   buffer margin at 0.2 V (deg)          65.0      66.9      62.4
+   buffer margin at 0.8 V (deg)          68.9      72.6      64.2
+   Rout at 0.2 V (Ohm)                   38.0      42.2      33.5
+   Rout at 0.8 V (Ohm)                   85.6      93.9      73.1
+   output current at 0.2 V (of 0.5 V)     0.979     0.976     0.981
+   output current at 0.8 V (of 0.5 V)     0.527     0.524     0.530
+   steered tail at 0.2 V (uA)            76.5      75.3      77.9
 
-The hand model predicts a gain about 13 dB, a UGF 15 to 18 percent and a phase margin 15 to 20 deg above the schematic benches (see Complementary error amplifier), and a supply current 6 to 9 percent above them, because its square-law copies read high at their own VDS. Its Rout lies 12 to 15 percent below the benches', and its buffer margin lies 7 to 11 deg below the buffer bench's, now above the row's 50 deg at every corner. The comparison of the whole op amp per corner is not made yet, so the design is judged by the benches and release1:analysis:versus_ngspice stays in signoff/pending. The least saturation margin belongs to the NMOS tail MNT, whose drain sits one NMOS gate voltage below OUT, with 8 mV at ss_hot.
+The hand model predicts a gain about 14 dB, a UGF 18 to 20 percent and a phase margin 18 to 23 deg above the schematic benches (see Gain margin), and a supply current 10 to 15 percent above them, because its square-law copies read high at their own VDS. Its Rout lies 14 to 22 percent below the benches', and its buffer margin lies 14 to 19 deg below the buffer bench's, and reaches the row's 50 deg at ff_cold. The comparison of the whole op amp per corner is not made yet, so the design is judged by the benches and release1:analysis:versus_ngspice stays in signoff/pending. The least saturation margin belongs to the NMOS tail MNT, whose drain sits one NMOS gate voltage below OUT, with 15 mV at ss_hot.
 
-The supply current now follows IBIAS. The cascode holds MB2 at MB1's VDS, so MB2 copies 20.0 uA at every corner. The PMOS copies still run at their own VSD (M5 and MAT near 0.29 V, M7 at 0.70 V, against 0.49 V for MB3), which the sizing now carries, so M5 gives 117 uA of its nominal 120 uA. The bleeds take 31 uA of the 100 uA on each side of the error pair, so the diodes carry about 65 uA and the output devices copy them at 15 to about 1.03 mA, with A G raised by the ratio of the pair's current to the diode's. The least saturation margin belongs to the error pair's tail MAT, with 0.10 V at ss_hot.
+The supply current now follows IBIAS. The cascode holds MB2 at MB1's VDS, so MB2 copies 20.0 uA at every corner. The PMOS copies still run at their own VSD (M5 and MAT near 0.29 V, M7 at 0.70 V, against 0.49 V for MB3), which the sizing now carries, so M5 gives 117 uA of its nominal 120 uA. The bleeds take 31 uA of the 85 uA that reach each diode node from the two error pairs, so the diodes carry about 54 uA and the output devices copy them 19 times, to about 1.02 mA, with A G raised by the ratio of the pair's current to the diode's.
 
 Comparison with ngspice
 -----------------------
@@ -272,7 +272,7 @@ The op amp's binding figures are measured by three testbenches under benches/, w
      - Prints
    * - loop.sp
      - unity-gain follower with a Tian probe between OUT and INN (a 0 V source and a current injection, one AC run each, 1 Hz to 30 GHz)
-     - gain_db at 1 Hz, ugf_mhz, pm_deg
+     - gain_db at 1 Hz, ugf_mhz, pm_deg, and from its post-processing gm_db and peak_db
    * - rout.sp
      - outer loop closed at DC only (1 GH from OUT to INN, 1 F from INN to ground), 1 A of AC into OUT, the load removed from the admittance
      - rout_ohm, the magnitude of the output impedance at 1 MHz
@@ -282,7 +282,9 @@ The op amp's binding figures are measured by three testbenches under benches/, w
 
 The phase of the loop gain is unwrapped and referred to 0 deg at 1 Hz, and the phase margin is 180 deg plus the phase where the gain first falls through 0 dB. An unstable loop therefore prints a negative margin. The loop bench stops with an error when the phase at 1 Hz is 90 deg or more from 0 (the feedback is not negative) or when the gain does not cross 0 dB between 1 Hz and 30 GHz, so that no made-up figure is printed.
 
-The tests in ``tests/test_benches.py`` run the benches outside signoff with ``sg13blocks.benches``, which adds the corner's model lines and every cell netlist under build/netlist. They check the probe against ideal loops of known gain, one of them unstable, and compare the loop bench with the open-loop response of the same schematic at tt.
+The loop bench also writes the loop gain T to loop.txt, and ``python3 -m sg13blocks.post loop`` prints two more figures from it. The gain margin gm_db is the least of -|T| in dB over every frequency at which Im T changes sign while Re T is negative, which finds the crossings of -180 deg, -540 deg and so on without unwrapping the phase. Between two points of the sweep the crossing is found on cubics of the gain in dB and of the phase through the four nearest points, because a straight chord between the points reads |T| low where the phase moves fast. Without such a crossing below 30 GHz the post prints -|T| at 30 GHz as gm_db, which is a lower bound, and a line starting with "note:" that says so. The peaking peak_db is the largest |T/(1 + T)| in dB from 1 MHz to 10 GHz.
+
+The tests in ``tests/test_benches.py`` run the benches outside signoff with ``sg13blocks.benches``, which adds the corner's model lines and every cell netlist under build/netlist. They check the probe against ideal loops of known gain, one of them unstable, and compare the loop bench with the open-loop response of the same schematic at tt. The gain margin is checked on ideal loops of known shape: three equal poles (20 log(8/A) within 0.05 dB), two poles (the bound at 30 GHz and its note), the unstable loop (a negative margin), a pure delay behind one pole that crosses -180 deg and then -540 deg, the same with a resonance that makes the -540 deg crossing the least, and a notch whose phase steps by more than 150 deg between two points of the sweep. The peaking of three equal poles agrees with a closed-loop AC run of the same loop within 0.2 dB. On the schematic at tt, the gain margin and the peaking agree with the open-loop response driven at INN (tests/cases/inn_open_loop.sp) within 0.5 dB and 0.2 dB. That deck drives INN, because above the UGF the path from INP differs and gives a gain margin 0.8 dB lower.
 
 You can write the table below from the values that the last signoff run left in build/signoff/opamp/spec/values.csv with the following command.
 
@@ -595,7 +597,7 @@ A single PMOS error pair can't hold the follower from 0.15 V to 0.85 V, because 
    * - MS1, MS2
      - 1:1 PMOS mirror that steers the switch's current into the PMOS tail
 
-MA5 pulls on MP, the diode of the PMOS output device, and MA6 reaches MA3's node through the fold. The lag network of the M8 side therefore sits on MP's node, with its capacitor to VDD, so that MA5's path is lagged like the rest of the local loop. With 20 uA bleeds, MA3 carries 45 + 40 - 20 = 65 uA and MP carries 25 + 40 = 65 uA, and M9 and M8 copy them 136/8 times.
+MA5 pulls on MP, the diode of the PMOS output device, and MA6 reaches MA3's node through the fold. The lag network of the M8 side therefore sits on MP's node, with its capacitor to VDD, so that MA5's path is lagged like the rest of the local loop. With 30 uA bleeds, MA3 carries 45 + 40 - 30 = 55 uA and MP carries 15 + 40 = 55 uA, and M9 and M8 copy them 152/8 times. These are the currents after the gain-margin change (see Gain margin). The complementary amplifier was first built with 20 uA bleeds, 65 uA in each diode and 136-unit output devices.
 
 Near the bottom of the range the NMOS pair turns off and its tail's drain falls until MSW, whose gate sits one diode voltage of MR above VSS, conducts. The switch then carries the NMOS tail, and MS1/MS2 add it to the PMOS tail. Each side of the PMOS pair gains half of that current, which is what the NMOS side lost, so MA3's node and, through MA4 and MN at 1:1, MP's node keep their current. At the top of the range the PMOS tail runs out of headroom and the NMOS pair carries the buffer alone. No switch covers that edge, so the output devices lose part of their current there.
 
@@ -615,27 +617,27 @@ Tail switch
      - Steered at 0.2 V, ngspice (uA)
      - Steered at 0.2 V, hand (uA)
    * - tt
-     - 0.822
-     - 0.883
-     - 59.8
-     - 76.1
-   * - ss_hot
-     - 0.838
-     - 0.803
-     - 59.6
-     - 74.8
-   * - ff_cold
      - 0.828
-     - 0.932
-     - 59.8
-     - 77.6
+     - 0.869
+     - 60.4
+     - 76.5
+   * - ss_hot
+     - 0.862
+     - 0.850
+     - 60.1
+     - 75.3
+   * - ff_cold
+     - 0.831
+     - 0.886
+     - 60.4
+     - 77.9
 
-The hand figure takes the NMOS tail in saturation. At 0.2 V the switch holds the tail's drain near 50 mV, where MNT is in triode and carries about a fifth less, which is the gap between the two columns. At 0.5 V the switch already carries 12 uA (ff_cold) to 32 uA (ss_hot) of the NMOS tail, which moves that share of gm from the NMOS pair to the PMOS pair and leaves the diode currents as they are.
+The hand figure takes the NMOS tail in saturation. At 0.2 V the switch holds the tail's drain near 50 mV, where MNT is in triode and carries about a fifth less, which is the gap between the two columns. At 0.5 V the switch already carries 18 uA (ff_cold) to 37 uA (ss_hot) of the NMOS tail, which moves that share of gm from the NMOS pair to the PMOS pair and leaves the diode currents as they are.
 
-Figures of the committed design
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Figures at commit 077545c
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from a ``signoff run signoff/opamp.toml`` of the committed design, on the schematic. The residuals at the edges are not rows, and were read from the post-processing logs of the same run.
+The figures below come from a ``signoff run signoff/opamp.toml`` of the design at commit 077545c, on the schematic, before the gain-margin change. The residuals at the edges are not rows, and were read from the post-processing logs of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -726,7 +728,7 @@ The window reaches the end of the buffer bench's sweep (0.9 V) at every corner. 
 Runs outside CI
 ~~~~~~~~~~~~~~~
 
-``make schematic-crossings`` runs the loop and supply benches on the schematic at the crossings that the design targets name, through signoff/crossings.toml, which adds those corners to signoff/opamp.toml. Its run on the committed design gives:
+``make schematic-crossings`` runs the loop and supply benches on the schematic at the crossings that the design targets name, through signoff/crossings.toml, which adds those corners to signoff/opamp.toml. Its run on the design at commit 077545c gives:
 
 .. list-table::
    :header-rows: 1
@@ -814,9 +816,401 @@ The attempts below were run in two ways. The first five used a flat netlist of t
      - ss_hot 0.299, ff_cold 0.556
      - ss_hot 17.0
      - fails the ring-down row at ff_cold
-   * - committed: the same, lag 450 Ohm with 4.0 pF
+   * - commit 077545c: the same, lag 450 Ohm with 4.0 pF
      - ss_hot 0.192, ff_cold 0.452
      - ss_hot 36.2
      - residual at 0.2 V at ss_hot 83 uV
 
 A larger lag capacitor damps the ring-down at ff_cold but lengthens the lag's time constant, which raises the residual at ss_hot. No attempt met the ring-down ratio of 0.3 at ff_cold together with the residual of 50 uV at ss_hot, so the ratio at ff_cold stays in signoff/pending with these figures. The ring-down at ff_cold follows the loop's gain margin there (7.6 dB in the fourth attempt), which the gain-margin work takes up next.
+
+Gain margin
+-----------
+
+A loop can pass its phase margin and still lie close to oscillation, so the loop bench also prints the gain margin (gm_db) and the closed-loop peaking (peak_db), and the rows gain_margin, gain_margin_low and gain_margin_high hold gm_db to at least 8 dB with the follower at 0.5 V, 0.2 V and 0.8 V. The design targets on the schematic are at least 10 dB at tt, ss_hot and ff_cold at the three levels, with every earlier target kept, and at least 8 dB at ff, -40 C, 1.2 V with wcs passives, outside CI.
+
+The design of commit 077545c had a gain margin of 7.3 dB at ff_cold and 6.2 dB at ff, -40 C, wcs. A scratch AC run of its follower at ff_cold, outside the project, which split the loop at the second stage's output v2, shows why. Above the UGF the nulling zero flattens the second stage's response to a plateau of about gm1 (Rz - 1/gm6), -6 dB to -10 dB from 370 MHz to 1.2 GHz, while the buffer's closed loop, peaking by 0.9 dB near 270 MHz, turns the phase by -69 deg at 370 MHz. The loop therefore crosses -180 deg near 400 MHz, only three times its UGF, with |T| about -7 dB. A lower Rz lowers the plateau but leaves the second pole uncancelled, which takes the phase margin at ss, 85 C with bcs passives below 62 deg. A faster buffer with less lag peaks more and loses gain margin. The lever that moved both margins was the load on the second stage's output, where the error pairs' gates were 268 fF of 395 fF in the hand model. Sizing both error pairs for a gm/Id of 22 in place of 25 takes them from 32 and 16 fingers to 12 and 8 and their load on the second stage from 268 fF to 116 fF, and M6 at 0.35 um in place of 0.5 um cuts its gate capacitance on the first stage's output from 188 fF to 136 fF. The narrower pairs give the buffer a lower A G, which 30 uA bleeds and 152-unit output devices restore at a lower supply current. MNT and MTD are doubled to 64 and 8 units, so that MNT keeps 15 mV of the hand model's saturation margin at ss_hot behind the narrower NMOS pair.
+
+Attempts
+~~~~~~~~
+
+Each attempt was built from designs/opamp.toml with the named inputs changed, in a copy of the tree of commit 077545c with the loop bench's gain margin, and run through ``signoff sim`` on the schematic. Rz and Cc are the built values at tt (whole rppd segments and cap_cmim units). The gain margin is the least over 0.2 V, 0.5 V and 0.8 V, the phase margin at ss, 85 C, 1.2 V with bcs passives the least over the three levels. Attempts 1 to 13 ran with a straight chord between the sweep's points in place of the cubics, which reads the op amp's margin within 0.01 dB of them (9.571 dB against 9.567 dB at tt on the committed design). Attempts 11 to 13 are copied from their printed run, whose tables were not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Rz (Ohm)
+     - Cc (pF)
+     - Gain margin tt / ss_hot / ff_cold (dB)
+     - Gain margin ff, -40 C, wcs (dB)
+     - Phase margin ss, 85 C, bcs (deg)
+     - Other figures
+   * - 1. commit 077545c
+     - 681
+     - 1.67
+     - 9.6 / 11.4 / 7.3
+     - 6.2
+     - 61.7
+     - UGF at ss_hot 67.9 MHz, buffer margin at ff_cold 57.6 deg, Rout at ss_hot 41.2 Ohm, 1.947 mA at ff, 85 C, 1.26 V
+   * - 2. Rz lowered
+     - 505
+     - 1.67
+     - 10.4 / 12.2 / 8.3
+     - 8.9
+     - 56.5
+     - UGF at ss_hot 65.6 MHz, buffer margin at ff_cold 57.8 deg
+   * - 3. Rz lowered further
+     - 394
+     - 1.67
+     - 9.8 / 11.2 / 8.0
+     - 10.1
+     - 53.1
+     - UGF at ss_hot 65.0 MHz, buffer margin at ff_cold 57.8 deg
+   * - 4. Rz lowered, Cc raised
+     - 561
+     - 1.83
+     - 11.0 / 12.9 / 8.7
+     - 8.4
+     - 61.0
+     - UGF at ss_hot 60.9 MHz, buffer margin at ff_cold 57.7 deg
+   * - 5. M7 56 and M6 28 units (280 uA)
+     - 585
+     - 1.67
+     - 10.2 / 12.1 / 7.9
+     - 7.3
+     - 61.2
+     - UGF at ss_hot 66.8 MHz, buffer margin at ff_cold 57.9 deg
+   * - 6. M7 64 and M6 32 units (320 uA)
+     - 513
+     - 1.67
+     - 10.6 / 12.5 / 8.4
+     - 8.2
+     - 60.9
+     - UGF at ss_hot 66.0 MHz, buffer margin at ff_cold 58.2 deg
+   * - 7. lag 2.5
+     - 681
+     - 1.67
+     - 9.0 / 10.8 / 6.8
+     - 5.4
+     - 63.5
+     - UGF at ss_hot 67.6 MHz, buffer margin at ff_cold 55.1 deg
+   * - 8. lag 3.4
+     - 681
+     - 1.67
+     - 9.9 / 11.8 / 7.6
+     - 6.9
+     - 60.1
+     - UGF at ss_hot 68.5 MHz, buffer margin at ff_cold 58.9 deg
+   * - 9. lag pole 20 MHz
+     - 681
+     - 1.67
+     - 10.1 / 11.9 / 7.8
+     - 6.4
+     - 61.2
+     - UGF at ss_hot 65.2 MHz, buffer margin at ff_cold 60.8 deg
+   * - 10. lag pole 45 MHz
+     - 681
+     - 1.67
+     - 8.8 / 10.7 / 6.4
+     - 5.8
+     - 63.5
+     - UGF at ss_hot 70.3 MHz, buffer margin at ff_cold 52.9 deg
+   * - 11. M8 and M9 104 units, MAT 24, MNT 40 (lower mirror ratio, more error-pair current)
+     - 681
+     - 1.67
+     - 9.7 / 11.5 / 7.5
+     - 6.1
+     - 62.2
+     - 57.2 deg buffer margin at ff_cold, 2.054 mA at ff, 85 C, 1.26 V
+   * - 12. as 11, lag 2.2
+     - 681
+     - 1.67
+     - 8.6 / 10.4 / 6.4
+     - 4.5
+     - 65.5
+     - buffer margin 51.3 deg at ff_cold, closed-loop peaking of the buffer
+   * - 13. as 11, lag 1.8 from 40 MHz
+     - 681
+     - 1.67
+     - 7.6 / 9.4 / 5.3
+     - 3.3
+     - 68.0
+     - buffer margin 45.0 deg at ff_cold
+   * - 14. M6 at L = 0.35 um, 24 units
+     - 597
+     - 1.67
+     - 10.5 / 12.4 / 8.2
+     - 7.6
+     - 61.3
+     - UGF at ss_hot 67.4 MHz, buffer margin at ff_cold 57.9 deg
+   * - 15. as 14, Rz lowered
+     - 516
+     - 1.67
+     - 10.9 / 12.8 / 8.6
+     - 8.9
+     - 58.8
+     - UGF at ss_hot 66.4 MHz, buffer margin at ff_cold 58.0 deg
+   * - 16. as 14, lag pole 24 MHz
+     - 597
+     - 1.67
+     - 10.8 / 12.7 / 8.5
+     - 7.8
+     - 60.9
+     - UGF at ss_hot 66.0 MHz, buffer margin at ff_cold 59.8 deg
+   * - 17. as 14, Rz lowered, lag pole 24 MHz
+     - 516
+     - 1.67
+     - 11.2 / 13.1 / 8.9
+     - 9.1
+     - 58.5
+     - UGF at ss_hot 65.0 MHz, buffer margin at ff_cold 59.9 deg
+   * - 18. M6 at 0.35 um, error pairs sized for gm/Id 22 (12 and 8 fingers)
+     - 597
+     - 1.67
+     - 13.6 / 15.7 / 11.1
+     - 10.5
+     - 60.6
+     - UGF at ss_hot 64.9 MHz, buffer margin at ff_cold 66.7 deg, Rout at ss_hot 47.8 Ohm, 1.933 mA at ff, 85 C, 1.26 V
+   * - 19. as 18, Rz lowered
+     - 491
+     - 1.67
+     - 13.8 / 15.8 / 11.5
+     - 12.2
+     - 58.5
+     - UGF at ss_hot 63.9 MHz, buffer margin at ff_cold 66.8 deg, Rout at ss_hot 47.8 Ohm, 1.933 mA at ff, 85 C, 1.26 V
+   * - 20. M6 at 0.35 um, error pairs for gm/Id 20
+     - 597
+     - 1.67
+     - 15.1 / 17.2 / 12.5
+     - 12.1
+     - 59.1
+     - UGF at ss_hot 63.4 MHz, buffer margin at ff_cold 71.9 deg, Rout at ss_hot 53.8 Ohm, 1.922 mA at ff, 85 C, 1.26 V
+   * - 21. as 18, 30 uA bleeds, M8 and M9 160 units
+     - 597
+     - 1.67
+     - 12.9 / 15.0 / 10.5
+     - 10.2
+     - 61.0
+     - UGF at ss_hot 66.6 MHz, buffer margin at ff_cold 64.5 deg, Rout at ss_hot 41.4 Ohm, 1.908 mA at ff, 85 C, 1.26 V
+   * - 22. as 18, M8 and M9 148 units
+     - 597
+     - 1.67
+     - 13.6 / 15.6 / 11.1
+     - 10.4
+     - 60.9
+     - UGF at ss_hot 65.0 MHz, buffer margin at ff_cold 66.5 deg, Rout at ss_hot 44.0 Ohm, 2.042 mA at ff, 85 C, 1.26 V
+   * - 23. as 21, Cc lowered
+     - 597
+     - 1.60
+     - 12.6 / 14.6 / 10.1
+     - 10.0
+     - 59.7
+     - UGF at ss_hot 69.5 MHz, buffer margin at ff_cold 64.5 deg, Rout at ss_hot 41.4 Ohm, 1.908 mA at ff, 85 C, 1.26 V
+   * - 24. as 21, Rz raised
+     - 681
+     - 1.67
+     - 12.3 / 14.4 / 9.9
+     - 8.9
+     - 62.7
+     - UGF at ss_hot 67.9 MHz, buffer margin at ff_cold 64.5 deg, Rout at ss_hot 41.4 Ohm, 1.908 mA at ff, 85 C, 1.26 V
+   * - 25. as 21, lag pole 25 MHz
+     - 597
+     - 1.67
+     - 13.2 / 15.3 / 10.8
+     - 10.3
+     - 60.0
+     - UGF at ss_hot 65.3 MHz, buffer margin at ff_cold 66.4 deg, Rout at ss_hot 41.4 Ohm, 1.908 mA at ff, 85 C, 1.26 V
+   * - 26. as 24, M8 and M9 156 units
+     - 681
+     - 1.67
+     - 12.4 / 14.4 / 9.9
+     - 8.9
+     - 62.7
+     - UGF at ss_hot 68.0 MHz, buffer margin at ff_cold 64.5 deg, Rout at ss_hot 42.4 Ohm, 1.878 mA at ff, 85 C, 1.26 V
+   * - 27. as 24, pairs for gm/Id 21.5, M8 and M9 164 units
+     - 681
+     - 1.67
+     - 12.3 / 14.3 / 9.9
+     - 8.9
+     - 62.8
+     - UGF at ss_hot 67.9 MHz, buffer margin at ff_cold 64.5 deg, Rout at ss_hot 40.4 Ohm, 1.939 mA at ff, 85 C, 1.26 V
+   * - 28. as 26, Rz lowered
+     - 662
+     - 1.67
+     - 12.5 / 14.6 / 10.0
+     - 9.2
+     - 62.3
+     - UGF at ss_hot 67.6 MHz, buffer margin at ff_cold 64.5 deg, Rout at ss_hot 42.4 Ohm, 1.878 mA at ff, 85 C, 1.26 V
+   * - 29. committed: as 28, MNT 64 and MTD 8 units, M8 and M9 152 units
+     - 662
+     - 1.67
+     - 12.5 / 14.6 / 10.1
+     - 9.2
+     - 63.0
+     - UGF at ss_hot 67.5 MHz, buffer margin at ff_cold 64.4 deg, Rout at ss_hot 43.4 Ohm, 1.876 mA at ff, 85 C, 1.26 V
+
+Rz alone moves the gain margin at ff_cold by about 1 dB for 5 deg of phase margin at ss, 85 C, bcs, and below about 500 Ohm the gain margin falls again as the second pole's phase sets in. More second-stage current (attempts 5 and 6) raised the gain margin at ff_cold by up to 1.1 dB and left the phase margin at ss, 85 C, bcs about where it was, for 40 uA to 80 uA more supply current, for which the target at ff, 85 C, 1.26 V had no room. The narrower error pairs (attempt 18) raised the gain margin at ff_cold from 8.2 dB to 11.1 dB and the buffer margin by 9 deg, and the later attempts spent that on Rout, the supply current and the phase margin at ss, 85 C, bcs.
+
+Figures of the committed design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from a ``signoff run signoff/opamp.toml`` of the committed design, on the schematic. The residuals at the edges and the peaking are not rows, and were read from the post-processing logs of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Gain (dB)
+     - at least 50
+     - 53.0
+     - 51.9
+     - 54.5
+   * - UGF (MHz)
+     - at least 66
+     - 88.9
+     - 67.5
+     - 126.1
+   * - Phase margin (deg)
+     - at least 60
+     - 75.1
+     - 76.8
+     - 72.3
+   * - Gain margin at 0.5 V (dB)
+     - at least 10
+     - 12.5
+     - 14.6
+     - 10.1
+   * - Gain margin at 0.2 V (dB)
+     - at least 10
+     - 15.6
+     - 17.7
+     - 13.0
+   * - Gain margin at 0.8 V (dB)
+     - at least 10
+     - 18.3
+     - 20.4
+     - 15.1
+   * - Closed-loop peaking at 0.2 V, 0.5 V, 0.8 V (dB)
+     - none
+     - -0.05, -0.02, 0.01
+     - -0.07, -0.02, -0.02
+     - -0.03, -0.02, 0.08
+   * - Rout at 1 MHz (Ohm)
+     - at most 45
+     - 36.9
+     - 43.4
+     - 30.5
+   * - Supply current (mA)
+     - at most 1.85
+     - 1.507
+     - 1.436
+     - 1.549
+   * - Buffer margin (deg)
+     - at least 50
+     - 69.7
+     - 74.1
+     - 64.4
+   * - Follower window (V)
+     - 0.15 to 0.85
+     - 0.102 to 0.9
+     - 0.123 to 0.9
+     - 0.100 to 0.9
+   * - Phase margin at 0.2 V (deg)
+     - at least 60
+     - 70.8
+     - 73.6
+     - 66.8
+   * - Phase margin at 0.8 V (deg)
+     - at least 60
+     - 69.2
+     - 70.4
+     - 66.3
+   * - Ring-down ratio at 0.5 V
+     - at most 0.3
+     - 0.225
+     - 0.170
+     - 0.336 (miss)
+   * - Ring-down ratio at 0.2 V
+     - at most 0.3
+     - 0.225
+     - 0.174
+     - 0.308 (miss)
+   * - Ring-down ratio at 0.8 V
+     - at most 0.3
+     - 0.235
+     - 0.208
+     - 0.292
+   * - Ring-down residual at 0.5 V (uV)
+     - at most 50
+     - 11.8
+     - 36.3
+     - 11.8
+   * - Ring-down residual at 0.2 V (uV)
+     - at most 50
+     - 18.7
+     - 75.1 (miss)
+     - 11.8
+   * - Ring-down residual at 0.8 V (uV)
+     - at most 50
+     - 49.6
+     - 325.3 (miss)
+     - 12.9
+
+Every gain-margin target holds, the least being 10.1 dB at ff_cold at 0.5 V, and the loop shows no peaking above 0.1 dB. The ring-down at ff_cold falls from 0.452 to 0.336 at 0.5 V and from 0.354 to 0.308 at 0.2 V, which is still over the target of 0.3, and the residuals at ss_hot are as limited as before (see Complementary error amplifier). Those misses stay in signoff/pending with these figures.
+
+Runs outside CI
+~~~~~~~~~~~~~~~
+
+``make schematic-crossings`` on the committed design gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Figure
+     - Target
+     - 0.2 V
+     - 0.5 V
+     - 0.8 V
+   * - ss, 85 C, 1.2 V, bcs passives
+     - phase margin (deg), UGF (MHz)
+     - at least 62
+     - 63.0, 68.6
+     - 65.1, 82.2
+     - 63.0, 43.7
+   * - ff, -40 C, 1.2 V, wcs passives
+     - gain margin (dB)
+     - at least 8
+     - 12.7
+     - 9.2
+     - 15.9
+   * - ff, -40 C, 1.2 V, wcs passives
+     - phase margin (deg), UGF (MHz)
+     - none
+     - 80.8, 93.0
+     - 86.5, 108.9
+     - 76.6, 64.2
+   * - ss, -40 C, 1.14 V, wcs passives
+     - phase margin (deg), UGF (MHz)
+     - at least 55
+     - 76.6, 90.0
+     - not run
+     - 82.0, 1.1 (miss)
+   * - ff, 85 C, 1.26 V, bcs passives
+     - phase margin (deg), UGF (MHz)
+     - at least 55
+     - 66.3, 69.7
+     - not run
+     - not run
+   * - ff, 85 C, 1.26 V, bcs passives
+     - supply current (mA)
+     - at most 1.90
+     - not run
+     - 1.876
+     - not run
+
+The phase margin at ss, 85 C with bcs passives and the supply current at ff, 85 C, 1.26 V now meet their targets. The loop at ss, -40 C, 1.14 V with the follower at 0.8 V still collapses (UGF 1.1 MHz), because 0.8 V lies above the input common-mode range there.

@@ -17,6 +17,13 @@ SETTLE_SECONDS = 10e-9
 TRACK_VOLTS = 10e-3
 QUIESCENT_VOLTS = 0.5
 
+# Top of the gain margin's search, and the band of the closed-loop peaking
+MARGIN_TOP_HZ = 30e9
+PEAK_BAND_HZ = (1e6, 10e9)
+
+# Share of a frequency by which a sweep's computed end may miss its nominal value
+SWEEP_SLACK = 1e-6
+
 
 def read_table(path, columns):
     """The rows of a wrdata file, each of exactly the given number of finite values."""
@@ -163,6 +170,90 @@ def complex_loop(table):
     return same_scale(table, 3), table[:, 1] + 1j * table[:, 2]
 
 
+# Outer loop margins
+
+def polar_fit(frequency, loop, points, index):
+    """Gain in dB and phase in deg as polynomials in log frequency through the points, the
+    phase unwrapped over them and referred to the angle at the index."""
+    x = np.log10(frequency[points]) - math.log10(frequency[index])
+    phase = np.degrees(np.unwrap(np.angle(loop[points])))
+    phase += math.degrees(np.angle(loop[index])) - phase[points == index][0]
+    degree = len(points) - 1
+    return (np.polyfit(x, 20 * np.log10(np.abs(loop[points])), degree),
+            np.polyfit(x, phase, degree), float(x[points == index + 1][0]))
+
+
+def axis_crossing(frequency, loop, index):
+    """-|T| in dB where T crosses the negative real axis between two neighbours, or None
+    where it crosses the positive one.
+
+    The gain and the phase are taken as cubics in log frequency through up to four points
+    around the pair, because a straight chord between the points cuts inside the curve and
+    reads |T| low where the phase moves fast, near a resonance. Where the phase cubic is not
+    monotonic between the pair, as over sparse points, the two points alone are joined.
+    """
+    start, end = (math.degrees(np.angle(loop[index])),
+                  math.degrees(np.angle(loop[index + 1] / loop[index])))
+    end += start
+
+    # Find the multiple of 180 deg between the two points; an even one is the positive axis
+    multiple = math.ceil(min(start, end) / 180)
+    if multiple % 2 == 0:
+        return None
+
+    points = np.arange(max(0, index - 1), min(len(frequency), index + 3))
+    gain, turn, width = polar_fit(frequency, loop, points, index)
+    inside = np.polyval(turn, np.linspace(0, width, 65))
+    if np.any(np.diff(inside) * (end - start) < 0):
+        gain, turn, width = polar_fit(frequency, loop, np.array([index, index + 1]), index)
+
+    # Bisect the phase onto the multiple
+    low, high = 0.0, width
+    for _ in range(60):
+        middle = (low + high) / 2
+        if (np.polyval(turn, middle) - 180 * multiple > 0) == (start > end):
+            low = middle
+        else:
+            high = middle
+    return -float(np.polyval(gain, (low + high) / 2))
+
+
+def gain_margin(frequency, loop, top=MARGIN_TOP_HZ):
+    """Least -|T| in dB where T crosses the negative real axis, and whether it is only a bound.
+
+    A crossing is a sign change of Im T between neighbours, or a point on the axis, with
+    Re T negative there. This finds -180 deg, -540 deg and so on without unwrapping the
+    phase. Without such a crossing the figure is -|T| at the last frequency, which must
+    reach the top of the search.
+    """
+    if frequency[-1] < top * (1 - SWEEP_SLACK):
+        raise BenchError(f"the loop sweep ends at {frequency[-1]:g} Hz, short of {top:g} Hz")
+
+    # Take points on the axis, then sign changes between neighbours
+    on_axis = loop.real[(loop.imag == 0) & (loop.real < 0)]
+    margins = [-20 * math.log10(-value) for value in on_axis]
+    for index in np.flatnonzero(loop.imag[:-1] * loop.imag[1:] < 0):
+        margin = axis_crossing(frequency, loop, index)
+        if margin is not None:
+            margins.append(margin)
+    if not margins:
+        return -20 * math.log10(abs(loop[-1])), True
+    return min(margins), False
+
+
+def closed_loop_peak(frequency, loop, band=PEAK_BAND_HZ):
+    """Largest |T/(1 + T)| in dB over the band."""
+    low, high = band
+    if frequency[0] > low * (1 + SWEEP_SLACK) or frequency[-1] < high * (1 - SWEEP_SLACK):
+        raise BenchError(f"the loop sweep from {frequency[0]:g} Hz to {frequency[-1]:g} Hz "
+                         f"does not cover {low:g} Hz to {high:g} Hz")
+    inside = (frequency >= low * (1 - SWEEP_SLACK)) & (frequency <= high * (1 + SWEEP_SLACK))
+    closed = loop[inside] / (1 + loop[inside])
+    if not np.all(np.isfinite(closed)) or np.any(closed == 0):
+        raise BenchError("the closed loop is not finite in the peaking band")
+    return float(20 * np.log10(np.abs(closed).max()))
+
+
 # Bench figures
 
 def ringdown_bench(folder):
@@ -183,7 +274,20 @@ def buffer_bench(folder):
             "window_low_v": low, "window_high_v": high}
 
 
-BENCHES = {"ringdown": ringdown_bench, "buffer": buffer_bench}
+def loop_bench(folder):
+    frequency, loop = complex_loop(read_table(Path(folder) / "loop.txt", 3))
+
+    # Refuse the loops that the deck voids
+    loop_figures(frequency, loop)
+    margin, bound = gain_margin(frequency, loop)
+    figures = {"gm_db": margin, "peak_db": closed_loop_peak(frequency, loop)}
+    if bound:
+        figures["note"] = (f"T does not cross the negative real axis below {frequency[-1]:g} Hz, "
+                           f"so gm_db is -|T| there, a lower bound")
+    return figures
+
+
+BENCHES = {"ringdown": ringdown_bench, "buffer": buffer_bench, "loop": loop_bench}
 
 
 def main(argv=None):
@@ -201,7 +305,7 @@ def main(argv=None):
         print(f"Error: {args.bench} bench: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"note: {value}" if name == "note" else f"{name} = {value:.6g}")
     return 0
 
 

@@ -2,6 +2,8 @@
 
 import math
 import shutil
+import subprocess
+import sys
 import tomllib
 
 import numpy as np
@@ -14,13 +16,21 @@ from conftest import CASES, ROOT
 BENCHES = ROOT / "benches"
 WORK = ROOT / "build" / "test_benches"
 OPAMP = ROOT / "build" / "netlist" / "opamp.spice"
+SIGNOFF = ROOT / "signoff" / "opamp.toml"
 LOOP_FIGURES = ["gain_db", "ugf_mhz", "pm_deg"]
+MARGIN_FIGURES = ["gm_db", "peak_db"]
 TOYS = {loop["name"]: loop for loop in
         tomllib.loads((CASES / "loops" / "toy_loops.toml").read_text())["loop"]}
 
 # Load of every bench
 LOAD_OHM = 2e3
 LOAD_FARAD = 2e-12
+
+# Impedance level of the toys' resonant stages
+STAGE_OHM = 1e3
+
+# Top of the loop bench's sweep
+SWEEP_TOP_HZ = 30e9
 
 
 def fresh(name):
@@ -190,13 +200,44 @@ def test_bad_loop_responses_fail(frequency, response, message):
 # Ideal loops through the benches
 
 def pole_lines(loop):
-    """Buffered RC poles from node n0, then the series resistance to OUT."""
+    """Buffered stages from node n0: RC poles, then any delay, resonance and notch, then the
+    series resistance to OUT."""
     lines = []
+    node = 0
     for index, pole in enumerate(loop["poles_hz"], 1):
-        lines += [f"Rpole{index} n{index - 1} p{index} 1k",
+        lines += [f"Rpole{index} n{node} p{index} 1k",
                   f"Cpole{index} p{index} vss {1 / (2 * math.pi * 1e3 * pole):.9g}",
-                  f"Ebuffer{index} n{index} vss p{index} vss 1"]
-    return lines + [f"Rout n{len(loop['poles_hz'])} out {loop['ro']:g}"]
+                  f"Ebuffer{index} n{node + 1} vss p{index} vss 1"]
+        node += 1
+
+    # Delay through a line matched at its far end
+    if "delay_s" in loop:
+        lines += [f"Tdelay n{node} vss delayed vss z0=50 td={loop['delay_s']:.9g}",
+                  "Rmatch delayed vss 50",
+                  f"Edelay n{node + 1} vss delayed vss 1"]
+        node += 1
+
+    # Series R-L-C, taken across C
+    if "resonance" in loop:
+        centre, quality = loop["resonance"]
+        inductance, capacitance = tank(centre)
+        lines += [f"Rresonance n{node} tank_r {STAGE_OHM / quality:.9g}",
+                  f"Lresonance tank_r tank_l {inductance:.9g}",
+                  f"Cresonance tank_l vss {capacitance:.9g}",
+                  f"Eresonance n{node + 1} vss tank_l vss 1"]
+        node += 1
+
+    # Series R into r-L-C to ground
+    if "notch" in loop:
+        centre, zero_q, pole_q = loop["notch"]
+        inductance, capacitance = tank(centre)
+        lines += [f"Rnotch n{node} notch {STAGE_OHM / pole_q - STAGE_OHM / zero_q:.9g}",
+                  f"Rzero notch notch_r {STAGE_OHM / zero_q:.9g}",
+                  f"Lnotch notch_r notch_l {inductance:.9g}",
+                  f"Cnotch notch_l vss {capacitance:.9g}",
+                  f"Enotch n{node + 1} vss notch vss 1"]
+        node += 1
+    return lines + [f"Rout n{node} out {loop['ro']:g}"]
 
 
 def toy_netlist(loop):
@@ -213,15 +254,42 @@ def toy_folder(name):
     return folder
 
 
+def tank(centre):
+    """Inductance and capacitance that resonate at the centre with an impedance of STAGE_OHM."""
+    omega = 2 * math.pi * centre
+    return STAGE_OHM / omega, 1 / (STAGE_OHM * omega)
+
+
+def second_order(ratio, quality):
+    """1 - x^2 + jx/Q and its phase, which atan2 keeps continuous through the centre."""
+    return 1 - ratio ** 2 + 1j * ratio / quality, np.degrees(np.arctan2(ratio / quality,
+                                                                          1 - ratio ** 2))
+
+
 def toy_loop_gain(loop, frequency):
-    """Return ratio of the ideal loop with the benches' load, and its unwrapped phase."""
+    """Return ratio of the ideal loop with the benches' load, and its continuous phase."""
+    frequency = np.asarray(frequency, dtype=float)
     admittance = 1 / loop["ri"] + 1 / LOAD_OHM + 2j * math.pi * frequency * LOAD_FARAD
     divider = 1 / (1 + loop["ro"] * admittance)
     gain = loop["a0"] * divider
-    phase = math.degrees(np.angle(divider))
+    phase = np.degrees(np.angle(divider))
     for pole in loop["poles_hz"]:
-        gain /= 1 + 1j * frequency / pole
-        phase -= math.degrees(math.atan(frequency / pole))
+        gain = gain / (1 + 1j * frequency / pole)
+        phase = phase - np.degrees(np.arctan(frequency / pole))
+    if "delay_s" in loop:
+        gain = gain * np.exp(-2j * math.pi * frequency * loop["delay_s"])
+        phase = phase - 360 * frequency * loop["delay_s"]
+    if "resonance" in loop:
+        centre, quality = loop["resonance"]
+        denominator, lag = second_order(frequency / centre, quality)
+        gain = gain / denominator
+        phase = phase - lag
+    if "notch" in loop:
+        centre, zero_q, pole_q = loop["notch"]
+        numerator, lead = second_order(frequency / centre, zero_q)
+        denominator, lag = second_order(frequency / centre, pole_q)
+        gain = gain * numerator / denominator
+        phase = phase + lead - lag
     return gain, phase
 
 
@@ -237,6 +305,37 @@ def toy_figures(loop, start=1.0):
     crossing = 10 ** low
     phase = toy_loop_gain(loop, crossing)[1] - toy_loop_gain(loop, start)[1]
     return {"gain_db": decibels(start), "ugf_mhz": crossing / 1e6, "pm_deg": 180 + phase}
+
+
+def dense_grid(per_decade=2000):
+    decades = math.log10(SWEEP_TOP_HZ)
+    return np.logspace(0, decades, round(per_decade * decades) + 1)
+
+
+def toy_gain_margin(loop):
+    """Least margin of a toy where its loop gain crosses the negative real axis, whether it is
+    only the bound at 30 GHz, and every crossing as (frequency, phase, margin)."""
+    def gain(frequency):
+        return toy_loop_gain(loop, frequency)[0]
+
+    # Bracket each sign change of Im T on a dense grid, then bisect it in log frequency
+    grid = dense_grid()
+    sign = np.sign(gain(grid).imag)
+    crossings = []
+    for index in np.flatnonzero(sign[:-1] != sign[1:]):
+        low, high = math.log10(grid[index]), math.log10(grid[index + 1])
+        for _ in range(60):
+            middle = (low + high) / 2
+            if np.sign(gain(10 ** middle).imag) == sign[index]:
+                low = middle
+            else:
+                high = middle
+        value, phase = toy_loop_gain(loop, 10 ** high)
+        if value.real < 0:
+            crossings.append((10 ** high, float(phase), -20 * math.log10(abs(value))))
+    if not crossings:
+        return -20 * math.log10(abs(gain(SWEEP_TOP_HZ))), True, []
+    return min(margin for _, _, margin in crossings), False, crossings
 
 
 MEASURED = [name for name, loop in TOYS.items() if "fails" not in loop]
@@ -260,11 +359,156 @@ def test_an_unstable_loop_prints_a_negative_margin():
     name = "three_poles_unstable"
     expected = toy_figures(TOYS[name])
     assert expected["pm_deg"] < -10
+    margin, bound, _ = toy_gain_margin(TOYS[name])
     folder = toy_folder(name)
     found = benches.run_bench(BENCHES / "loop.sp", "tt", folder / "loop", LOOP_FIGURES,
                               netlists=folder)
-    print(f"{name}: pm_deg bench {found['pm_deg']:.2f}, known {expected['pm_deg']:.2f}")
+    gain_margin = post.loop_bench(folder / "loop")["gm_db"]
+    print(f"{name}: pm_deg bench {found['pm_deg']:.2f}, known {expected['pm_deg']:.2f}; "
+          f"gm_db bench {gain_margin:.4f}, known {margin:.4f}")
     assert found["pm_deg"] < 0
+    assert not bound
+    assert gain_margin < 0
+    assert gain_margin == pytest.approx(margin, abs=0.05)
+
+
+# Gain margin and peaking
+
+CLOSED_LOOP = """* Closed-loop response of the unity-gain follower
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 20u
+Vinp inp 0 dc 0.5 ac 1
+Vcm cm 0 0.5
+Rload out cm 2k
+Cload out cm 2p
+Xop inp out out out ibias vdd 0 opamp
+
+.control
+set noaskquit
+set num_threads=1
+ac dec 1000 1meg 10g
+let closed_db=db(v(out))
+let peak_db=vecmax(closed_db)
+echo "peak_db = $&peak_db"
+.endc
+.end
+"""
+
+
+def toy_margin_bench(name):
+    """Run the loop bench on a toy in its own folder and return that folder and the post's
+    figures."""
+    folder = toy_folder(name)
+    run_at_tt("loop", folder / "loop", folder)
+    return folder / "loop", post.loop_bench(folder / "loop")
+
+
+def zero_db_crossings(loop):
+    above = np.abs(toy_loop_gain(loop, dense_grid())[0]) > 1
+    return int(np.count_nonzero(above[1:] != above[:-1]))
+
+
+def test_loop_bench_gain_margin_of_three_equal_poles():
+    name = "three_poles_6_db"
+    loop = TOYS[name]
+    dc_gain = loop["a0"] / (1 + loop["ro"] * (1 / loop["ri"] + 1 / LOAD_OHM))
+    hand = 20 * math.log10(8 / dc_gain)
+    margin, bound, _ = toy_gain_margin(loop)
+    _, found = toy_margin_bench(name)
+    print(f"{name}: gm_db bench {found['gm_db']:.4f}, 20 log10(8/A) {hand:.4f}, "
+          f"crossing {margin:.4f}")
+    assert not bound and "note" not in found
+    assert hand == pytest.approx(6.0, abs=0.1)
+    assert found["gm_db"] == pytest.approx(hand, abs=0.05)
+    assert found["gm_db"] == pytest.approx(margin, abs=0.05)
+
+
+def test_loop_bench_notes_a_bound_without_a_crossing():
+    name = "two_poles_low_ro"
+    loop = TOYS[name]
+    margin, bound, _ = toy_gain_margin(loop)
+    top = -20 * math.log10(abs(toy_loop_gain(loop, SWEEP_TOP_HZ)[0]))
+    folder, _ = toy_margin_bench(name)
+
+    # Run the post as signoff does
+    command = [sys.executable, "-m", "sg13blocks.post", "loop", "--folder", str(folder)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(f"{name}: {' '.join(command[1:])} printed\n{result.stdout}{result.stderr}", end="")
+    found = benches.figures(result.stdout, MARGIN_FIGURES)
+    notes = [line for line in result.stdout.splitlines() if line.startswith("note:")]
+    print(f"{name}: gm_db bench {found['gm_db']:.4f}, -|T(30 GHz)| {top:.4f}")
+    assert result.returncode == 0
+    assert bound
+    assert len(notes) == 1
+    assert found["gm_db"] == pytest.approx(top, abs=0.05)
+
+
+@pytest.mark.parametrize("name, least", [("pole_and_delay", -180), ("delay_and_resonance", -540)])
+def test_loop_bench_takes_the_least_of_several_crossings(name, least):
+    loop = TOYS[name]
+    margin, bound, crossings = toy_gain_margin(loop)
+
+    # Name each crossing by its phase, an odd multiple of -180 deg
+    phases = [round(phase / 180) * 180 for _, phase, _ in crossings]
+    margins = dict(zip(phases, (value for _, _, value in crossings)))
+    for (frequency, phase, value), whole in zip(crossings[:3], phases):
+        print(f"{name}: crosses {whole} deg at {frequency / 1e9:.4f} GHz, margin {value:.3f} dB")
+    assert phases[:2] == [-180, -540]
+    assert min(margins[-180], margins[-540]) == margins[least] == margin
+    assert zero_db_crossings(loop) == 1
+
+    _, found = toy_margin_bench(name)
+    print(f"{name}: gm_db bench {found['gm_db']:.4f}, least crossing {margin:.4f} "
+          f"at {least} deg")
+    assert not bound
+    assert found["gm_db"] == pytest.approx(margin, abs=0.1)
+
+
+def test_loop_bench_gain_margin_through_a_sharp_notch():
+    name = "notch_past_crossing"
+    loop = TOYS[name]
+    centre = loop["notch"][0]
+    margin, bound, crossings = toy_gain_margin(loop)
+    folder, found = toy_margin_bench(name)
+
+    # Find the largest phase step between neighbours in the bench's own table
+    frequency, gain = post.complex_loop(post.read_table(folder / "loop.txt", 3))
+    steps = np.abs(np.degrees(np.angle(gain[1:] / gain[:-1])))
+    index = int(np.argmax(steps))
+    print(f"{name}: phase steps {steps[index]:.1f} deg from {frequency[index] / 1e6:.4f} MHz to "
+          f"{frequency[index + 1] / 1e6:.4f} MHz, notch at {centre / 1e6:.4f} MHz")
+    listed = ", ".join(f"{value:.2f} dB at {where / 1e6:.3f} MHz" for where, _, value in crossings)
+    print(f"{name}: gm_db bench {found['gm_db']:.4f}, least crossing {margin:.4f} of {listed}")
+    assert steps[index] > 150
+    assert frequency[index] < centre < frequency[index + 1]
+    assert not bound
+    assert found["gm_db"] == pytest.approx(margin, abs=0.1)
+
+
+def test_loop_bench_peaking_matches_the_closed_loop():
+    name = "three_poles_6_db"
+    folder, found = toy_margin_bench(name)
+    text = benches.assemble(CLOSED_LOOP, "tt", folder=folder.parent, name="closed loop deck")
+    stdout = spice.run_deck(text, folder.parent / "closed_loop", "closed_loop")
+    closed = benches.figures(stdout, ["peak_db"])["peak_db"]
+    print(f"{name}: peak_db loop bench {found['peak_db']:.4f}, closed loop {closed:.4f}")
+    assert found["peak_db"] > 3
+    assert found["peak_db"] == pytest.approx(closed, abs=0.2)
+
+
+@pytest.mark.parametrize("name, designed", [("three_poles_7_9_db", 7.9),
+                                            ("three_poles_8_1_db", 8.1)])
+def test_gain_margin_row_at_its_limit(name, designed):
+    rows = {row["name"]: row for row in tomllib.loads(SIGNOFF.read_text())["spec"]}
+    row = rows["gain_margin"]
+    margin, bound, _ = toy_gain_margin(TOYS[name])
+    _, found = toy_margin_bench(name)
+    print(f"{name}: gm_db bench {found['gm_db']:.4f}, crossing {margin:.4f}, "
+          f"row {row['figure']} min {row['min']}")
+    assert row["figure"] == "loop.gm_db"
+    assert not bound
+    assert margin == pytest.approx(designed, abs=0.01)
+    assert (found["gm_db"] < row["min"]) == (designed < row["min"])
 
 
 @pytest.mark.parametrize("name", REFUSED)
@@ -448,7 +692,7 @@ def test_loop_and_ringdown_benches_at_a_level_on_a_linear_toy(level):
 
 # The op amp's schematic
 
-def open_loop_figures(corner, deck="open_loop"):
+def open_loop_response(corner, deck="open_loop"):
     folder = fresh(f"{deck}_{corner}")
     text = benches.runnable(CASES / f"{deck}.sp", corner)
     stdout = spice.run_deck(text, folder, deck)
@@ -456,7 +700,11 @@ def open_loop_figures(corner, deck="open_loop"):
     data = np.loadtxt(folder / f"{deck}.txt", skiprows=1, ndmin=2)
     if data.shape != (points, 3):
         raise AssertionError(f"{deck}.txt holds {data.shape} values, not {points:g} rows of 3")
-    return benches.loop_figures(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def open_loop_figures(corner, deck="open_loop"):
+    return benches.loop_figures(*open_loop_response(corner, deck))
 
 
 def test_loop_bench_matches_the_open_loop_response():
@@ -482,3 +730,20 @@ def test_buffer_bench_matches_the_open_loop_response_of_the_buffer():
           f"crossing bench {bench['ugf_mhz']:.2f} MHz, open loop {open_loop['ugf_mhz']:.2f} MHz")
     assert bench["pm_deg"] == found["pm_deg"]
     assert found["pm_deg"] == pytest.approx(open_loop["pm_deg"], abs=1.0)
+
+
+# The probe returns the loop through INN, whose path differs from INP's above the UGF (a gain
+# margin 0.8 dB lower from INP at tt), so this deck drives INN, with a replica's INN on OUT
+def test_loop_bench_gain_margin_matches_the_open_loop_response_from_inn():
+    require_opamp()
+    folder = fresh("loop_margin_tt")
+    run_at_tt("loop", folder)
+    found = post.loop_bench(folder)
+    frequency, response = open_loop_response("tt", "inn_open_loop")
+    margin, bound = post.gain_margin(frequency, response)
+    peak = post.closed_loop_peak(frequency, response)
+    print(f"tt: gm_db loop bench {found['gm_db']:.3f}, open loop from INN {margin:.3f}; "
+          f"peak_db loop bench {found['peak_db']:.3f}, open loop from INN {peak:.3f}")
+    assert not bound and "note" not in found
+    assert found["gm_db"] == pytest.approx(margin, abs=0.5)
+    assert found["peak_db"] == pytest.approx(peak, abs=0.2)

@@ -20,8 +20,8 @@ INPUT_WIDTH = 120.0
 PAIRS = {
     # cell: device, fingers per device, finger width and length (um)
     "pair_input": ("sg13_lv_pmos", 24, 5.0, 0.5),
-    "pair_error": ("sg13_lv_pmos", 32, 5.0, 0.13),
-    "pair_nerror": ("sg13_lv_nmos", 16, 5.0, 0.13),
+    "pair_error": ("sg13_lv_pmos", 12, 5.0, 0.13),
+    "pair_nerror": ("sg13_lv_nmos", 8, 5.0, 0.13),
     "pair_nmos": ("sg13_lv_nmos", 4, 0.3, 0.13),
 }
 

@@ -1,4 +1,4 @@
-"""Figures of the ring-down and buffer benches"""
+"""Figures of the ring-down, buffer and loop benches"""
 
 import math
 
@@ -13,6 +13,11 @@ MILLIVOLT = 1e-3
 
 RINGDOWN_FIGURES = ["ratio", "residual_uv"]
 BUFFER_FIGURES = ["pm_deg", "bw_mhz", "window_low_v", "window_high_v"]
+LOOP_FIGURES = ["gm_db", "peak_db"]
+
+# ngspice spreads ac dec 100 1 30g evenly over 1047 steps, so that the last point is exactly
+# 30 GHz and the points drift from 10**(k/100) by up to 0.7 of a step near the top
+GRID = np.geomspace(1.0, 30e9, 1048)
 
 
 def window(seconds=25e-9):
@@ -220,6 +225,212 @@ def test_closed_loop_bandwidth_needs_the_fall_inside_the_sweep(stop, falls):
             post.closed_loop_bandwidth(frequency, loop)
 
 
+# Gain margin
+
+def equal_poles(gain, count=3, pole=1e6):
+    def loop(frequency):
+        return gain / (1 + 1j * frequency / pole) ** count
+    return loop
+
+
+def notched(loop, centre, zero_q, pole_q):
+    # Zero pair over pole pair, both at the centre
+    def with_notch(frequency):
+        ratio = frequency / centre
+        return loop(frequency) * ((1 - ratio ** 2 + 1j * ratio / zero_q) /
+                                  (1 - ratio ** 2 + 1j * ratio / pole_q))
+    return with_notch
+
+
+def polar(magnitude_db, phase_deg):
+    return 10 ** (np.asarray(magnitude_db) / 20) * np.exp(1j * np.radians(phase_deg))
+
+
+def axis_crossings(loop, per_decade=2000):
+    """Frequency and -|T| in dB of every crossing of the negative real axis of an analytic loop,
+    bracketed on a dense grid and bisected in log frequency."""
+    decades = math.log10(30e9)
+    grid = np.logspace(0, decades, round(per_decade * decades) + 1)
+    sign = np.sign(loop(grid).imag)
+    found = []
+    for index in np.flatnonzero(sign[:-1] != sign[1:]):
+        low, high = math.log10(grid[index]), math.log10(grid[index + 1])
+        for _ in range(60):
+            middle = (low + high) / 2
+            if np.sign(loop(10 ** middle).imag) == sign[index]:
+                low = middle
+            else:
+                high = middle
+        value = loop(10 ** high)
+        if value.real < 0:
+            found.append((10 ** high, -20 * math.log10(abs(value))))
+    return found
+
+
+@pytest.mark.parametrize("gain", [2.5, 16.0])
+def test_gain_margin_of_three_equal_poles(gain):
+    margin, bound = post.gain_margin(GRID, equal_poles(gain)(GRID))
+    known = 20 * math.log10(8 / gain)
+    print(f"three poles of gain {gain:g}: gm_db {margin:.4f}, known {known:.4f}, bound {bound}")
+    assert not bound
+    assert margin == pytest.approx(known, abs=0.02)
+    assert (margin < 0) == (gain > 8)
+
+
+def test_gain_margin_of_two_poles_is_the_bound_at_30_ghz():
+    def loop(frequency):
+        return 1000 / ((1 + 1j * frequency / 1e5) * (1 + 1j * frequency / 150e6))
+
+    response = loop(GRID)
+    lowest = np.degrees(np.unwrap(np.angle(response))).min()
+    margin, bound = post.gain_margin(GRID, response)
+    known = -20 * math.log10(abs(loop(30e9)))
+    print(f"two poles, lowest phase {lowest:.2f} deg: gm_db {margin:.4f}, "
+          f"-|T(30 GHz)| {known:.4f}, bound {bound}")
+    assert lowest > -180
+    assert bound
+    assert margin == pytest.approx(known, abs=1e-9)
+
+
+# Points on -180 deg and on -540 deg with flat neighbours, so that the crossings lie on them
+# whatever the interpolation. The pass through -360 deg between them is on the positive side and
+# must not count.
+@pytest.mark.parametrize("margins", [(12.0, 6.0), (6.0, 12.0)])
+def test_gain_margin_takes_the_least_crossing(margins):
+    first, second = margins
+    frequency = np.array([1.0, 1e3, 1e5, 1.1e5, 1.2e5, 1e6, 1e7, 1e8, 1.1e8, 1.2e8, 1e9, 30e9])
+    magnitude = np.array([40.0, 20.0, -first, -first, -first, -10.0, -10.0, -second, -second,
+                          -second, -30.0, -40.0])
+    phase = np.array([0.0, -90.0, -170.0, -180.0, -190.0, -300.0, -420.0, -530.0, -540.0,
+                      -550.0, -600.0, -700.0])
+    margin, bound = post.gain_margin(frequency, polar(magnitude, phase))
+    print(f"-180 deg at {first:g} dB, -540 deg at {second:g} dB: gm_db {margin:.6f}, "
+          f"known {min(margins):g}")
+    assert not bound
+    assert margin == pytest.approx(min(margins), abs=1e-6)
+
+
+@pytest.mark.parametrize("after", [-0.05j, 0.05j])
+def test_a_point_on_the_negative_real_axis_counts(after):
+    # Im T touches zero and turns back, or passes through it, without a sign change between
+    # neighbours
+    response = np.array([100 - 1j, 2 - 5j, -0.5 - 0.5j, -0.25 + 0j, -0.1 + after, -0.02 + after])
+    frequency = np.geomspace(1.0, 30e9, len(response))
+    margin, bound = post.gain_margin(frequency, response)
+    print(f"on the axis at -0.25, then Im T {after.imag:+g}: gm_db {margin:.4f}, "
+          f"known {20 * math.log10(4):.4f}")
+    assert not bound
+    assert margin == pytest.approx(20 * math.log10(4), abs=1e-9)
+
+
+@pytest.mark.parametrize("magnitude, phase, known", [
+    # Through 0 deg both ways and onto the positive axis, never to -180
+    ([20.0, 10.0, 6.0, 3.0, 0.0, -10.0, -20.0, -30.0],
+     [-20.0, 25.0, -25.0, 0.0, -40.0, -100.0, -150.0, -160.0], 30.0),
+    # Through -180 deg at -20 dB, then through -360 deg at +6 dB
+    ([40.0, 20.0, -20.0, -20.0, -20.0, 6.0, 6.0, -30.0, -40.0],
+     [0.0, -90.0, -170.0, -180.0, -190.0, -350.0, -370.0, -400.0, -420.0], 20.0),
+])
+def test_a_sign_change_on_the_positive_side_does_not_count(magnitude, phase, known):
+    frequency = np.geomspace(1.0, 30e9, len(phase))
+    margin, bound = post.gain_margin(frequency, polar(magnitude, phase))
+    print(f"phases {phase}: gm_db {margin:.4f}, known {known:.4f}, bound {bound}")
+    assert bound == (min(phase) > -180)
+    assert margin == pytest.approx(known, abs=1e-6)
+
+
+# Notches midway between two grid points, one below the crossing of the three poles and one above
+@pytest.mark.parametrize("index", [np.searchsorted(GRID, 1.5e6), np.searchsorted(GRID, 3.3e6)])
+def test_gain_margin_through_a_sharp_notch(index):
+    centre = math.sqrt(GRID[index - 1] * GRID[index])
+    loop = notched(equal_poles(4.0), centre, 1000.0, 0.7)
+    response = loop(GRID)
+    steps = np.abs(np.degrees(np.angle(response[1:] / response[:-1])))
+    margin, bound = post.gain_margin(GRID, response)
+    crossings = axis_crossings(loop)
+    known = min(value for _, value in crossings)
+    print(f"notch at {centre / 1e6:.4f} MHz: largest phase step {steps.max():.1f} deg, "
+          f"gm_db {margin:.4f}, known {known:.4f} from crossings "
+          f"{', '.join(f'{value:.2f} dB at {where / 1e6:.3f} MHz' for where, value in crossings)}")
+    assert steps.max() > 150
+    assert not bound
+    assert margin == pytest.approx(known, abs=0.02)
+
+
+# The phase moves about 22 deg a point where the resonance lifts |T| at -540 deg, and a straight
+# chord between the points read this margin 0.21 dB high
+def test_gain_margin_on_a_resonance_follows_the_curve():
+    def loop(frequency):
+        ratio = frequency / 2e9
+        return (1000 / (1 + 1j * frequency / 150e3) * np.exp(-2j * math.pi * frequency * 0.5e-9) /
+                (1 - ratio ** 2 + 1j * ratio / 5.0))
+
+    margin, bound = post.gain_margin(GRID, loop(GRID))
+    crossings = axis_crossings(loop)
+    known = min(value for _, value in crossings)
+    print(f"delay and resonance: gm_db {margin:.4f}, known {known:.4f} from crossings "
+          f"{', '.join(f'{value:.2f} dB at {where / 1e9:.3f} GHz' for where, value in crossings)}")
+    assert not bound
+    assert margin == pytest.approx(known, abs=0.02)
+
+
+@pytest.mark.parametrize("top, fails", [(10e9, True), (30e9 * (1 - 1e-7), False)])
+def test_gain_margin_needs_the_sweep_to_reach_30_ghz(top, fails):
+    frequency = np.geomspace(1.0, top, 1000)
+    response = equal_poles(2.5)(frequency)
+    print(f"sweep to {top:.9g} Hz: expecting {'short of' if fails else 'a margin'}")
+    if fails:
+        with pytest.raises(benches.BenchError, match="short of"):
+            post.gain_margin(frequency, response)
+    else:
+        assert post.gain_margin(frequency, response)[0] == pytest.approx(20 * math.log10(8 / 2.5),
+                                                                         abs=0.02)
+
+
+# Closed-loop peaking
+
+def closing(closed):
+    """The loop gain whose closed loop T/(1 + T) is the given response."""
+    return closed / (1 - closed)
+
+
+# The grid samples a peak of these dampings within 0.01 dB of its top
+@pytest.mark.parametrize("damping", [0.2, 0.4])
+def test_closed_loop_peak_of_a_second_order_loop(damping):
+    omega = 2 * math.pi * 100e6
+    s = 2j * math.pi * GRID
+    loop = omega ** 2 / (s * (s + 2 * damping * omega))
+    found = post.closed_loop_peak(GRID, loop)
+    known = -20 * math.log10(2 * damping * math.sqrt(1 - damping ** 2))
+    print(f"damping {damping:g}: peak_db {found:.4f}, known {known:.4f}")
+    assert found == pytest.approx(known, abs=0.01)
+
+
+# Larger peaks below 1 MHz and above 10 GHz lie outside the band and must be ignored
+@pytest.mark.parametrize("peaks", [(3.0, 6.0), (6.0, 3.0)])
+def test_closed_loop_peak_takes_the_greatest_inside_the_band(peaks):
+    frequency = np.array([1.0, 1e4, 0.99e6, 1e6, 1e7, 1e8, 1e9, 1e10, 1.01e10, 30e9])
+    magnitude = np.array([0.0, 20.0, 12.0, 0.0, peaks[0], 0.0, peaks[1], 0.0, 12.0, -10.0])
+    closed = polar(magnitude, -60.0 * np.ones(len(frequency)))
+    found = post.closed_loop_peak(frequency, closing(closed))
+    print(f"peaks of {peaks[0]:g} dB at 10 MHz and {peaks[1]:g} dB at 1 GHz: peak_db {found:.6f}")
+    assert found == pytest.approx(max(peaks), abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high, fails", [
+    (2e6, 30e9, True), (1.0, 5e9, True), (1e6, 10e9, False)])
+def test_closed_loop_peak_needs_the_band_inside_the_sweep(low, high, fails):
+    frequency = np.geomspace(low, high, 1000)
+    loop = closing(polar(np.zeros(len(frequency)), -60.0 * np.ones(len(frequency))))
+    print(f"sweep from {low:g} Hz to {high:g} Hz: expecting "
+          f"{'does not cover' if fails else 'a peak'}")
+    if fails:
+        with pytest.raises(benches.BenchError, match="does not cover"):
+            post.closed_loop_peak(frequency, loop)
+    else:
+        assert post.closed_loop_peak(frequency, loop) == pytest.approx(0.0, abs=1e-9)
+
+
 # Follower window
 
 SWEEP = np.linspace(0.1, 0.9, 401)
@@ -351,10 +562,12 @@ def write_folder(folder, loop=one_pole):
     write_ringdown(folder / "ringdown.txt")
     write_loop(folder / "buffer_loop.txt", loop)
     write_window(folder / "buffer_window.txt")
+    write_loop(folder / "loop.txt", loop)
 
 
 @pytest.mark.parametrize("bench, names", [("ringdown", RINGDOWN_FIGURES),
-                                          ("buffer", BUFFER_FIGURES)])
+                                          ("buffer", BUFFER_FIGURES),
+                                          ("loop", LOOP_FIGURES)])
 def test_main_prints_figures_that_the_benches_read(tmp_path, capsys, bench, names):
     write_folder(tmp_path)
     assert post.main([bench, "--folder", str(tmp_path)]) == 0
@@ -374,6 +587,20 @@ def test_main_reads_the_signoff_folder_by_default(tmp_path, capsys, monkeypatch)
     printed = capsys.readouterr().out
     print(f"ringdown from $SIGNOFF_DIR: printed\n{printed}", end="")
     assert benches.figures(printed, RINGDOWN_FIGURES)["ratio"] == pytest.approx(0.35, rel=0.01)
+
+
+@pytest.mark.parametrize("loop, noted", [(one_pole, True), (three_poles, False)])
+def test_main_notes_a_gain_margin_that_is_a_bound(tmp_path, capsys, loop, noted):
+    write_folder(tmp_path, loop)
+    assert post.main(["loop", "--folder", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    print(f"{loop.__name__}: printed\n{printed}", end="")
+    notes = [line for line in printed.splitlines() if line.startswith("note:")]
+    frequency, response = post.complex_loop(post.read_table(tmp_path / "loop.txt", 3))
+    margin, bound = post.gain_margin(frequency, response)
+    assert bound == noted
+    assert len(notes) == (1 if noted else 0)
+    assert benches.figures(printed, LOOP_FIGURES)["gm_db"] == pytest.approx(margin, rel=1e-5)
 
 
 def test_figures_of_the_synthetic_folder(tmp_path):
@@ -412,6 +639,20 @@ def drop_column(path):
     path.write_text("\n".join(lines) + "\n")
 
 
+def below_0_db(path):
+    write_loop(path, lambda frequency: single_pole(frequency, 0.5))
+
+
+def positive_feedback(path):
+    write_loop(path, lambda frequency: -one_pole(frequency))
+
+
+def short_sweep(path):
+    frequency = np.logspace(3, 10, 701)
+    response = one_pole(frequency)
+    wrdata(path, [frequency, response.real, response.imag])
+
+
 def poison(path):
     lines = path.read_text().splitlines()
     words = lines[5].split()
@@ -438,6 +679,14 @@ def poison(path):
     ("buffer", "buffer_window.txt", poison, "line 6: a value is not finite"),
     ("buffer", "buffer_window.txt", truncate, "fewer than two rows"),
     ("buffer", "buffer_window.txt", unshared, "share one scale"),
+    ("loop", "loop.txt", lambda path: path.unlink(), "loop.txt is missing"),
+    ("loop", "loop.txt", garble, "line 3: unparsed line"),
+    ("loop", "loop.txt", drop_column, "line 5: 2 columns where 3"),
+    ("loop", "loop.txt", poison, "line 6: a value is not finite"),
+    ("loop", "loop.txt", truncate, "fewer than two rows"),
+    ("loop", "loop.txt", below_0_db, "never crosses 0 dB"),
+    ("loop", "loop.txt", positive_feedback, "feedback is not negative"),
+    ("loop", "loop.txt", short_sweep, "short of 3e+10 Hz"),
 ])
 def test_main_fails_on_a_spoilt_table(tmp_path, capsys, bench, file, spoil, message):
     write_folder(tmp_path)

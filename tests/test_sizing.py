@@ -41,13 +41,13 @@ def test_every_device_is_sized(predictions):
         print(f"{name}: {device.device} {device.fingers} x {device.finger_width}/{device.length} um")
         assert device.fingers >= 1 and device.finger_width >= 0.15 and device.length >= 0.13
     assert design.devices["M1"].fingers % 4 == 0
-    # MAT carries 5 uA x 18 = 90 uA and MA1 half of it; MNT carries 10 uA x 32/4 = 80 uA and MA5
-    # half of it. The bleed takes 20 uA x 8/8, which leaves 45 + 40 - 20 = 65 uA in MA3 and
-    # 25 + 40 = 65 uA in MP, and M9 and M8 each copy 65 uA x 136/8. The switch devices carry the
+    # MAT carries 5 uA x 18 = 90 uA and MA1 half of it; MNT carries 10 uA x 64/8 = 80 uA and MA5
+    # half of it. The bleed takes 20 uA x 12/8, which leaves 45 + 40 - 30 = 55 uA in MA3 and
+    # 15 + 40 = 55 uA in MP, and M9 and M8 each copy 55 uA x 152/8. The switch devices carry the
     # NMOS tail that they steer at the bottom edge.
-    for name, current in (("MA1", 45e-6), ("MA5", 40e-6), ("MBL3", 20e-6), ("MA8", 40e-6),
-                          ("MA3", 65e-6), ("MA4", 25e-6), ("MN", 25e-6), ("MP", 65e-6), ("M9", 1105e-6),
-                          ("M8", 1105e-6), ("MS2", 80e-6)):
+    for name, current in (("MA1", 45e-6), ("MA5", 40e-6), ("MBL3", 30e-6), ("MA8", 40e-6),
+                          ("MA3", 55e-6), ("MA4", 15e-6), ("MN", 15e-6), ("MP", 55e-6), ("M9", 1045e-6),
+                          ("M8", 1045e-6), ("MS2", 80e-6)):
         print(f"{name}: {design.devices[name].current * 1e6:.1f} uA, expected {current * 1e6:g} uA")
         assert design.devices[name].current == pytest.approx(current, rel=1e-9)
 
@@ -232,9 +232,9 @@ def test_slew_model_limits():
 BAD = {
     "missing_cc": r"missing entry 'cc'",
     "garbled_units": r"M6 = 'forty' is not a whole number",
-    "unbalanced": r"M8 carries 1040.0 uA and M9 1105.0 uA",
+    "unbalanced": r"M8 carries 990.0 uA and M9 1045.0 uA",
     "unequal_loads": r"MA4 and MN must have equal unit counts \(4 and 6\)",
-    "unequal_bleeds": r"MBL3 and MBL4 must have equal unit counts \(8 and 6\)",
+    "unequal_bleeds": r"MBL3 and MBL4 must have equal unit counts \(12 and 10\)",
     "bleeds_take_all": r"the bleeds take 50.0 uA of the 45.0 uA on each side",
     "unequal_cascodes": r"MC1 and MC2 must have equal unit counts \(4 and 6\)",
     "unbalanced_cascodes": r"MC2 carries 30.0 uA and MC1 20.0 uA",
@@ -244,9 +244,9 @@ BAD = {
     "gm_id_too_high": r"gm/Id = 29.0 is outside the sweep",
     "width_not_fitted": r"no gm/Id sweep for sg13_lv_nmos, L = 0.13 um, finger 1.5 um",
     "truncated": r"is not valid TOML",
-    # 1.31 / gm6 = 365 Ohm at tt is 328 Ohm at bcs, under 1/gm6 = 332 Ohm at ss_hot
-    "nulling_under_the_limit": r"Rz of 365 Ohm falls to 328 Ohm with rppd at ff_cold, not above "
-                               r"1/gm6 = 332 Ohm at ss_hot",
+    # 1.30 / gm6 = 316 Ohm at tt is 285 Ohm at bcs, under 1/gm6 = 287 Ohm at ss_hot
+    "nulling_under_the_limit": r"Rz of 316 Ohm falls to 285 Ohm with rppd at ff_cold, not above "
+                               r"1/gm6 = 287 Ohm at ss_hot",
 }
 
 
