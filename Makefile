@@ -67,6 +67,8 @@ schematic-crossings: all
 		--out $(SCHEMATIC_CROSSINGS)/supply
 	-signoff sim signoff/crossings.toml loop --schematic --corner ff_hot_high \
 		--at level=0.2 --out $(SCHEMATIC_CROSSINGS)/loop_high_supply
+	-signoff sim signoff/crossings.toml thd --schematic --corner ss_cold_low \
+		--out $(SCHEMATIC_CROSSINGS)/thd
 
 # Print the hand analysis and its comparison with ngspice
 analysis:

@@ -167,20 +167,20 @@ A run of that command on the committed design gives:
    MC1    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.405  0.405    288.8   14.4
    MC2    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.407  0.341    286.5   14.3
    MB3    sg13_lv_pmos     12.00  0.50       4   3.00    20.0  0.493  0.493    260.1   13.0
-   M5     sg13_lv_pmos     72.00  0.50      24   3.00   117.1  0.493  0.289   1522.3   13.0
+   M5     sg13_lv_pmos     96.00  0.50      32   3.00   155.3  0.493  0.248   2019.4   13.0
    M7     sg13_lv_pmos    144.00  0.50      48   3.00   246.0  0.493  0.700   3198.8   13.0
    MAT    sg13_lv_pmos     54.00  0.50      18   3.00    87.8  0.493  0.286   1141.4   13.0
    MTB    sg13_lv_pmos      6.00  0.50       2   3.00    10.4  0.493  0.862    135.8   13.0
    MRB    sg13_lv_pmos      6.00  0.50       2   3.00    10.3  0.493  0.721    133.6   13.0
-   M3     sg13_lv_nmos     21.00  0.75      12   1.75    58.5  0.368  0.368    962.9   16.5
-   M4     sg13_lv_nmos     21.00  0.75      12   1.75    58.5  0.368  0.368    962.9   16.5
+   M3     sg13_lv_nmos     21.00  0.75      12   1.75    77.6  0.387  0.387   1111.2   14.3
+   M4     sg13_lv_nmos     21.00  0.75      12   1.75    77.6  0.387  0.387   1111.2   14.3
    M6     sg13_lv_nmos     48.00  0.35      24   2.00   246.0  0.404  0.500   4109.5   16.7
    MA3    sg13_lv_nmos      8.00  0.13       8   1.00    54.3  0.540  0.540   1052.0   19.4
    MA4    sg13_lv_nmos      4.00  0.13       4   1.00    11.8  0.505  0.505    343.9   29.3
    MN     sg13_lv_nmos      4.00  0.13       4   1.00    12.6  0.505  0.693    367.1   29.3
-   M9     sg13_lv_nmos    152.00  0.13     152   1.00  1017.4  0.540  0.500  19701.3   19.4
+   M9     sg13_lv_nmos    148.00  0.13     148   1.00   990.7  0.540  0.500  19182.8   19.4
    MP     sg13_lv_pmos     16.00  0.20       8   2.00    51.0  0.507  0.507    735.9   14.4
-   M8     sg13_lv_pmos    304.00  0.20     152   2.00  1017.4  0.507  0.700  14676.2   14.4
+   M8     sg13_lv_pmos    296.00  0.20     148   2.00   990.7  0.507  0.700  14290.0   14.4
    MTD    sg13_lv_nmos      8.00  0.50       8   1.00    10.4  0.338  0.338    292.6   28.0
    MNT    sg13_lv_nmos     64.00  0.50      64   1.00    78.9  0.338  0.115   2210.3   28.0
    MSW    sg13_lv_nmos     16.00  0.50      16   1.00     0.0  0.405  0.419      0.0    0.0
@@ -189,46 +189,46 @@ A run of that command on the committed design gives:
    MA8    sg13_lv_pmos      8.00  0.50       4   2.00    40.7  0.602  0.660    309.4    7.6
    MS1    sg13_lv_pmos      8.00  0.50       4   2.00     0.0  0.707  0.707      0.0    0.0
    MS2    sg13_lv_pmos      8.00  0.50       4   2.00     0.0  0.716  0.286      0.0    0.0
-   M1     sg13_lv_pmos    120.00  0.50      24   5.00    58.5  0.411  0.542   1072.7   18.3
-   M2     sg13_lv_pmos    120.00  0.50      24   5.00    58.5  0.411  0.542   1072.7   18.3
+   M1     sg13_lv_pmos     80.00  0.50      16   5.00    77.6  0.452  0.566   1134.3   14.6
+   M2     sg13_lv_pmos     80.00  0.50      16   5.00    77.6  0.452  0.566   1134.3   14.6
    MA1    sg13_lv_pmos     60.00  0.13      12   5.00    45.0  0.414  0.373    946.6   21.1
    MA2    sg13_lv_pmos     60.00  0.13      12   5.00    42.8  0.409  0.408    915.4   21.4
    MA5    sg13_lv_nmos     40.00  0.13       8   5.00    38.5  0.385  0.577    899.9   23.4
    MA6    sg13_lv_nmos     40.00  0.13       8   5.00    40.4  0.392  0.482    916.3   22.7
 
    Passives at tt
-   Cc 1.65 pF, Rz 657 Ohm, lag 494 Ohm in series with 3.65 pF on each buffer diode node
+   Cc 1.75 pF, Rz 657 Ohm, lag 494 Ohm in series with 3.65 pF on each buffer diode node
 
    Predicted figures
    figure                                  tt    ss_hot   ff_cold
-   gain (dB)                             66.9      64.7      69.6
-   UGF (MHz)                            105.5      81.1     148.9
-   phase margin (deg)                    94.8      94.5      94.8
-   Rout at 1 MHz (Ohm)                   31.4      34.5      26.9
-   nulling zero (MHz)                     233       201       276
-   second pole (MHz)                     1395      1203      1625
-   buffer loop crossing (MHz)             502       454       574
-   buffer local margin (deg)             53.7      55.4      50.7
-   buffer A G (mS)                      34.58     31.82     39.72
-   1/(A G + gds8 + gds9) (Ohm)           28.4      30.9      24.8
-   buffer loaded gain                   0.969     0.967     0.972
-   supply current (mA)                  1.661     1.631     1.693
-   slew, 10 to 90 % (V/us)               63.4      54.3      74.9
-   offset, 3 sigma (mV)                  3.94      3.77      4.02
-   input noise at 1 MHz (nV/rtHz)         9.9      11.3       8.1
+   gain (dB)                             64.9      62.7      67.5
+   UGF (MHz)                            106.8      82.1     148.1
+   phase margin (deg)                    97.2      96.8      97.5
+   Rout at 1 MHz (Ohm)                   32.2      35.5      27.7
+   nulling zero (MHz)                     220       190       260
+   second pole (MHz)                     1472      1270      1711
+   buffer loop crossing (MHz)             496       449       568
+   buffer local margin (deg)             54.4      56.1      51.3
+   buffer A G (mS)                      33.67     30.98     38.67
+   1/(A G + gds8 + gds9) (Ohm)           29.2      31.7      25.4
+   buffer loaded gain                   0.968     0.966     0.971
+   supply current (mA)                  1.672     1.642     1.704
+   slew, 10 to 90 % (V/us)               73.6      61.8      88.8
+   offset, 3 sigma (mV)                  4.36      4.16      4.52
+   input noise at 1 MHz (nV/rtHz)        10.7      12.2       8.9
    least saturation margin (V)          0.044     0.015     0.063
      at device                            MNT       MNT       MNT
-   buffer margin at 0.2 V (deg)          65.0      66.9      62.4
-   buffer margin at 0.8 V (deg)          68.9      72.6      64.2
-   Rout at 0.2 V (Ohm)                   38.0      42.2      33.5
-   Rout at 0.8 V (Ohm)                   85.6      93.9      73.1
+   buffer margin at 0.2 V (deg)          65.6      67.5      63.0
+   buffer margin at 0.8 V (deg)          69.3      73.0      64.6
+   Rout at 0.2 V (Ohm)                   39.0      43.4      34.5
+   Rout at 0.8 V (Ohm)                   87.9      96.4      75.1
    output current at 0.2 V (of 0.5 V)     0.979     0.976     0.981
    output current at 0.8 V (of 0.5 V)     0.527     0.524     0.530
    steered tail at 0.2 V (uA)            76.5      75.3      77.9
 
-The hand model predicts a gain about 14 dB, a UGF 18 to 20 percent and a phase margin 18 to 23 deg above the schematic benches (see Gain margin), and a supply current 10 to 15 percent above them, because its square-law copies read high at their own VDS. Its Rout lies 14 to 22 percent below the benches', and its buffer margin lies 14 to 19 deg below the buffer bench's, and reaches the row's 50 deg at ff_cold. The comparison of the whole op amp per corner is not made yet, so the design is judged by the benches and release1:analysis:versus_ngspice stays in signoff/pending. The least saturation margin belongs to the NMOS tail MNT, whose drain sits one NMOS gate voltage below OUT, with 15 mV at ss_hot.
+The hand model predicts a gain about 13 dB, a UGF 17 to 19 percent and a phase margin 17 to 20 deg above the schematic benches (see Slew and distortion), and a supply current 9 to 13 percent above them, because its square-law copies read high at their own VDS. Its Rout lies 12 to 21 percent below the benches', and its buffer margin lies 13 to 18 deg below the buffer bench's, above the row's 50 deg at every corner. The comparison of the whole op amp per corner is not made yet, so the design is judged by the benches and release1:analysis:versus_ngspice stays in signoff/pending. The least saturation margin belongs to the NMOS tail MNT, whose drain sits one NMOS gate voltage below OUT, with 15 mV at ss_hot.
 
-The supply current now follows IBIAS. The cascode holds MB2 at MB1's VDS, so MB2 copies 20.0 uA at every corner. The PMOS copies still run at their own VSD (M5 and MAT near 0.29 V, M7 at 0.70 V, against 0.49 V for MB3), which the sizing now carries, so M5 gives 117 uA of its nominal 120 uA. The bleeds take 31 uA of the 85 uA that reach each diode node from the two error pairs, so the diodes carry about 54 uA and the output devices copy them 19 times, to about 1.02 mA, with A G raised by the ratio of the pair's current to the diode's.
+The supply current now follows IBIAS. The cascode holds MB2 at MB1's VDS, so MB2 copies 20.0 uA at every corner. The PMOS copies still run at their own VSD (M5 and MAT near 0.29 V, M7 at 0.70 V, against 0.49 V for MB3), which the sizing now carries, so M5 gives 117 uA of its nominal 120 uA. The bleeds take 31 uA of the 85 uA that reach each diode node from the two error pairs, so the diodes carry about 54 uA and the output devices copy them 18.5 times, to about 0.99 mA, with A G raised by the ratio of the pair's current to the diode's.
 
 Comparison with ngspice
 -----------------------
@@ -597,7 +597,7 @@ A single PMOS error pair can't hold the follower from 0.15 V to 0.85 V, because 
    * - MS1, MS2
      - 1:1 PMOS mirror that steers the switch's current into the PMOS tail
 
-MA5 pulls on MP, the diode of the PMOS output device, and MA6 reaches MA3's node through the fold. The lag network of the M8 side therefore sits on MP's node, with its capacitor to VDD, so that MA5's path is lagged like the rest of the local loop. With 30 uA bleeds, MA3 carries 45 + 40 - 30 = 55 uA and MP carries 15 + 40 = 55 uA, and M9 and M8 copy them 152/8 times. These are the currents after the gain-margin change (see Gain margin). The complementary amplifier was first built with 20 uA bleeds, 65 uA in each diode and 136-unit output devices.
+MA5 pulls on MP, the diode of the PMOS output device, and MA6 reaches MA3's node through the fold. The lag network of the M8 side therefore sits on MP's node, with its capacitor to VDD, so that MA5's path is lagged like the rest of the local loop. With 30 uA bleeds, MA3 carries 45 + 40 - 30 = 55 uA and MP carries 15 + 40 = 55 uA, and M9 and M8 copy them 148/8 times. These are the currents after the gain-margin and slew changes (see Gain margin and Slew and distortion). The complementary amplifier was first built with 20 uA bleeds, 65 uA in each diode and 136-unit output devices.
 
 Near the bottom of the range the NMOS pair turns off and its tail's drain falls until MSW, whose gate sits one diode voltage of MR above VSS, conducts. The switch then carries the NMOS tail, and MS1/MS2 add it to the PMOS tail. Each side of the PMOS pair gains half of that current, which is what the NMOS side lost, so MA3's node and, through MA4 and MN at 1:1, MP's node keep their current. At the top of the range the PMOS tail runs out of headroom and the NMOS pair carries the buffer alone. No switch covers that edge, so the output devices lose part of their current there.
 
@@ -617,8 +617,8 @@ Tail switch
      - Steered at 0.2 V, ngspice (uA)
      - Steered at 0.2 V, hand (uA)
    * - tt
-     - 0.828
-     - 0.869
+     - 0.827
+     - 0.868
      - 60.4
      - 76.5
    * - ss_hot
@@ -833,7 +833,7 @@ The design of commit 077545c had a gain margin of 7.3 dB at ff_cold and 6.2 dB a
 Attempts
 ~~~~~~~~
 
-Each attempt was built from designs/opamp.toml with the named inputs changed, in a copy of the tree of commit 077545c with the loop bench's gain margin, and run through ``signoff sim`` on the schematic. Rz and Cc are the built values at tt (whole rppd segments and cap_cmim units). The gain margin is the least over 0.2 V, 0.5 V and 0.8 V, the phase margin at ss, 85 C, 1.2 V with bcs passives the least over the three levels. Attempts 1 to 13 ran with a straight chord between the sweep's points in place of the cubics, which reads the op amp's margin within 0.01 dB of them (9.571 dB against 9.567 dB at tt on the committed design). Attempts 11 to 13 are copied from their printed run, whose tables were not kept.
+Each attempt was built from designs/opamp.toml with the named inputs changed, in a copy of the tree of commit 077545c with the loop bench's gain margin, and run through ``signoff sim`` on the schematic. Rz and Cc are the built values at tt (whole rppd segments and cap_cmim units). The gain margin is the least over 0.2 V, 0.5 V and 0.8 V, the phase margin at ss, 85 C, 1.2 V with bcs passives the least over the three levels. Attempts 1 to 13 ran with a straight chord between the sweep's points in place of the cubics, which reads the op amp's margin within 0.01 dB of them (9.571 dB against 9.567 dB at tt on the design of commit a56e95a). Attempts 11 to 13 are copied from their printed run, whose tables were not kept.
 
 .. list-table::
    :header-rows: 1
@@ -1041,7 +1041,7 @@ Each attempt was built from designs/opamp.toml with the named inputs changed, in
      - 9.2
      - 62.3
      - UGF at ss_hot 67.6 MHz, buffer margin at ff_cold 64.5 deg, Rout at ss_hot 42.4 Ohm, 1.878 mA at ff, 85 C, 1.26 V
-   * - 29. committed: as 28, MNT 64 and MTD 8 units, M8 and M9 152 units
+   * - 29. commit a56e95a: as 28, MNT 64 and MTD 8 units, M8 and M9 152 units
      - 662
      - 1.67
      - 12.5 / 14.6 / 10.1
@@ -1051,10 +1051,10 @@ Each attempt was built from designs/opamp.toml with the named inputs changed, in
 
 Rz alone moves the gain margin at ff_cold by about 1 dB for 5 deg of phase margin at ss, 85 C, bcs, and below about 500 Ohm the gain margin falls again as the second pole's phase sets in. More second-stage current (attempts 5 and 6) raised the gain margin at ff_cold by up to 1.1 dB and left the phase margin at ss, 85 C, bcs about where it was, for 40 uA to 80 uA more supply current, for which the target at ff, 85 C, 1.26 V had no room. The narrower error pairs (attempt 18) raised the gain margin at ff_cold from 8.2 dB to 11.1 dB and the buffer margin by 9 deg, and the later attempts spent that on Rout, the supply current and the phase margin at ss, 85 C, bcs.
 
-Figures of the committed design
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Figures at commit a56e95a
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from a ``signoff run signoff/opamp.toml`` of the committed design, on the schematic. The residuals at the edges and the peaking are not rows, and were read from the post-processing logs of the same run.
+The figures below come from a ``signoff run signoff/opamp.toml`` of the design at commit a56e95a, on the schematic, before the slew change (see Slew and distortion). The residuals at the edges and the peaking are not rows, and were read from the post-processing logs of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -1165,7 +1165,7 @@ Every gain-margin target holds, the least being 10.1 dB at ff_cold at 0.5 V, and
 Runs outside CI
 ~~~~~~~~~~~~~~~
 
-``make schematic-crossings`` on the committed design gives:
+``make schematic-crossings`` on the design at commit a56e95a gives:
 
 .. list-table::
    :header-rows: 1
@@ -1214,3 +1214,250 @@ Runs outside CI
      - not run
 
 The phase margin at ss, 85 C with bcs passives and the supply current at ff, 85 C, 1.26 V now meet their targets. The loop at ss, -40 C, 1.14 V with the follower at 0.8 V still collapses (UGF 1.1 MHz), because 0.8 V lies above the input common-mode range there.
+
+Slew and distortion
+-------------------
+
+Two benches measure the stretch rows of the large signal, both with the full load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit
+     - Prints
+   * - slew.sp
+     - unity-gain follower, input stepped from 0.2 V to 0.6 V at 10 ns and back at 110 ns with 10 ps edges, 10 ps steps to 210 ns
+     - rise_vus and fall_vus, 10 to 90 percent of each edge between OUT's own settled levels (its mean over the 5 ns before each edge and before the end)
+   * - thd.sp
+     - inverting amplifier of gain -1 (20 kOhm in, 20 kOhm back, INP at 0.5 V), 0.6 Vpp at OUT at 1 MHz, ten periods in 1 ns steps
+     - thd_db from ngspice's fourier over the last period (ten harmonics), and from its post thd_fft_db
+
+The slew bench stops with an error when OUT moves by less than 0.1 V on either edge. Because the levels are OUT's own, a clipped output is timed over its own swing and can't read faster than it slews. ``python3 -m sg13blocks.post thd`` resamples the last period of OUT on 4096 points and takes the harmonics 2 to 10 over the fundamental in amplitude with numpy. It fails when its figure lies more than 1 dB from ngspice's, which catches a slip between amplitude and power (6 dB) in either computation.
+
+The post is tested on a pure sine, a 1 percent third harmonic (-40 dB within 0.01 dB), a sine clipped at 0.25 V of 0.3 V against its Fourier series (within 0.05 dB), ngspice figures 0.99 dB and 1.01 dB either side of its own, and missing and garbled files. The slew bench is tested on an ideal follower that slews at 50 V/us up and 80 V/us down (both within 1 percent, so a swapped edge is caught), the same clipped at 0.5 V (its own rate, not 62.5 V/us), and one that never moves (the error).
+
+The rising edge of the design of commit a56e95a was slow: 44.2, 38.9 and 50.8 V/us at tt, ss_hot and ff_cold against the target of 45 V/us, with the falling edge at 64.8, 54.2 and 78.5 V/us. A scratch run with the tail current and the drain currents of the pair probed showed M5 giving 107 uA to 120 uA of its 150 uA while OUT rose, and up to 190 uA while it fell. Two effects add up on the rising edge. The tail follows OUT at one source-gate voltage above it, so M5's drain rises to within 0.2 V of VDD. The drains of M7 and MAT and the tail kick the PMOS bias line through their gate-drain capacitance, which lifted it by 20 mV while v2 rose and lowered it by 22 mV while v2 fell. With an ideal 3 pF capacitor from the bias line to VDD in the same scratch netlist, the rising edge gained 8 V/us at tt. No such capacitor is built. The committed design raises the tail instead, and keeps the UGF with a narrower input pair:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Rise tt / ss_hot / ff_cold (V/us)
+     - Fall (V/us)
+     - Other figures
+   * - commit a56e95a
+     - 44.2 / 38.9 / 50.8
+     - 64.8 / 54.2 / 78.5
+     - UGF at ss_hot 67.5 MHz
+   * - M5 32 units (160 uA)
+     - 60.1 / 53.2 / 68.7
+     - 89.7 / 75.5 / 108.2
+     - input pair at gm/Id 18, so the UGF rises with the tail
+   * - M5 30 units, input pair for gm/Id 14
+     - 53.3 / 46.9 / 61.3
+     - 79.9 / 63.0 / 101.9
+     - 1.905 mA at ff, 85 C, 1.26 V
+   * - the same, M8 and M9 148 units
+     - 53.3 / 46.9 / 61.3
+     - 79.9 / 63.0 / 101.8
+     - 1.873 mA there, ring-down at ff_cold 0.297 at 0.5 V; M5's 15 two-finger units can't be common-centroid
+   * - M5 28 units, input pair for gm/Id 15
+     - 49.7 / 43.6 / 57.3
+     - 74.0 / 58.9 / 93.7
+     - misses the rise at ss_hot
+   * - M5 32 units, input pair for gm/Id 14, M8 and M9 148 units
+     - 57.0 / 50.2 / 65.5
+     - 86.3 / 67.2 / 109.1
+     - UGF at ff_cold 132 MHz, ring-down at ff_cold 0.311 at 0.5 V
+   * - committed: the same with Cc 1.75 pF
+     - 54.2 / 47.6 / 62.4
+     - 81.2 / 62.8 / 104.9
+     - ring-down at ff_cold 0.289 at 0.5 V
+   * - the same with Cc 1.83 pF
+     - 51.6 / 45.3 / 59.6
+     - 76.2 / 59.0 / 100.3
+     - UGF at ss_hot 66.3 MHz
+
+The hand model of the sizing slews at M5's quiescent current over Cc and then settles linearly with the UGF. It gives 73.6 V/us at tt, which the falling edge (81.2 V/us) meets within 10 percent. The rising edge (54.2 V/us) lies 26 percent under it, because the model holds M5 at its quiescent current. ``tests/test_benches.py`` compares both edges with the hand figure within 25 percent, and the rising edge stands there as a listed miss (an expected failure), which the hand model of the whole op amp takes up.
+
+The narrower input pair raises the hand offset at 3 sigma from 3.94 mV to 4.36 mV and the input noise at 1 MHz from 9.9 to 10.7 nV/rtHz at tt. The mirror M3/M4 carries 80 uA, so its VGS comes closer to M6's.
+
+Figures of the committed design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from a ``signoff run signoff/opamp.toml`` of the committed design, on the schematic. The residuals at the edges and the peaking are not rows, and were read from the post-processing logs of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Gain (dB)
+     - at least 50
+     - 51.8
+     - 50.7
+     - 53.1
+   * - UGF (MHz)
+     - at least 66
+     - 90.3
+     - 69.0
+     - 126.4
+   * - Phase margin (deg)
+     - at least 60
+     - 79.0
+     - 80.2
+     - 77.2
+   * - Gain margin at 0.5 V (dB)
+     - at least 10
+     - 12.7
+     - 14.6
+     - 10.4
+   * - Gain margin at 0.2 V (dB)
+     - at least 10
+     - 16.2
+     - 18.1
+     - 13.8
+   * - Gain margin at 0.8 V (dB)
+     - at least 10
+     - 19.9
+     - 22.0
+     - 16.7
+   * - Closed-loop peaking at 0.2 V, 0.5 V, 0.8 V (dB)
+     - none
+     - -0.05, -0.02, -0.02
+     - -0.08, -0.03, -0.02
+     - -0.04, -0.02, 0.01
+   * - Rout at 1 MHz (Ohm)
+     - at most 45
+     - 37.9
+     - 44.7
+     - 31.3
+   * - Supply current (mA)
+     - at most 1.85
+     - 1.520
+     - 1.451
+     - 1.561
+   * - Slew, rising (V/us)
+     - at least 45
+     - 54.2
+     - 47.6
+     - 62.4
+   * - Slew, falling (V/us)
+     - at least 45
+     - 81.2
+     - 62.8
+     - 104.9
+   * - THD at 0.6 Vpp, 1 MHz (dB)
+     - at most -53
+     - -58.7
+     - -53.9
+     - -63.9
+   * - Buffer margin (deg)
+     - at least 50
+     - 69.8
+     - 74.2
+     - 64.5
+   * - Follower window (V)
+     - 0.15 to 0.85
+     - 0.100 to 0.9
+     - 0.109 to 0.9
+     - 0.100 to 0.9
+   * - Phase margin at 0.2 V (deg)
+     - at least 60
+     - 74.2
+     - 76.4
+     - 71.2
+   * - Phase margin at 0.8 V (deg)
+     - at least 60
+     - 73.4
+     - 74.2
+     - 71.2
+   * - Ring-down ratio at 0.5 V
+     - at most 0.3
+     - 0.185
+     - 0.136
+     - 0.289
+   * - Ring-down ratio at 0.2 V
+     - at most 0.3
+     - 0.192
+     - 0.154
+     - 0.258
+   * - Ring-down ratio at 0.8 V
+     - at most 0.3
+     - 0.170
+     - 0.140
+     - 0.219
+   * - Ring-down residual at 0.5 V (uV)
+     - at most 50
+     - 12.1
+     - 42.3
+     - 12.1
+   * - Ring-down residual at 0.2 V (uV)
+     - at most 50
+     - 22.1
+     - 86.5 (miss)
+     - 12.1
+   * - Ring-down residual at 0.8 V (uV)
+     - at most 50
+     - 146.8 (miss)
+     - 459.0 (miss)
+     - 12.6
+
+The ngspice and numpy THD agree within 0.03 dB at every corner. The least room is in the THD at ss_hot (0.9 dB), the gain at ss_hot (0.7 dB) and Rout at ss_hot (0.3 Ohm). The ring-down at ff_cold now meets 0.3 at every level. The narrower input pair needs a larger VSG, so the first stage runs out of headroom earlier with the follower at 0.8 V (UGF 29 MHz at ss_hot, against 36 MHz before), and the residual there grew from 49.6 uV to 146.8 uV at tt and from 325 uV to 459 uV at ss_hot. That target was already missed at ss_hot, and it stays in signoff/pending with these figures.
+
+Runs outside CI
+~~~~~~~~~~~~~~~
+
+``make schematic-crossings`` on the committed design gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Figure
+     - Target
+     - 0.2 V
+     - 0.5 V
+     - 0.8 V
+   * - ss, 85 C, 1.2 V, bcs passives
+     - phase margin (deg), UGF (MHz)
+     - at least 62
+     - 65.9, 69.8
+     - 68.5, 84.0
+     - 68.4, 34.9
+   * - ff, -40 C, 1.2 V, wcs passives
+     - gain margin (dB)
+     - at least 8
+     - 12.9
+     - 9.1
+     - 17.0
+   * - ss, -40 C, 1.14 V, wcs passives
+     - phase margin (deg), UGF (MHz)
+     - at least 55
+     - 80.7, 89.8
+     - not run
+     - 83.9, 0.7 (miss)
+   * - ff, 85 C, 1.26 V, bcs passives
+     - phase margin (deg), UGF (MHz)
+     - at least 55
+     - 69.1, 71.2
+     - not run
+     - not run
+   * - ff, 85 C, 1.26 V, bcs passives
+     - supply current (mA)
+     - at most 1.90
+     - not run
+     - 1.883
+     - not run
+   * - ss, -40 C, 1.14 V, wcs passives
+     - THD at 0.6 Vpp, 1 MHz (dB)
+     - at most -50
+     - not run
+     - -52.2 (numpy -52.2)
+     - not run
+
+The THD at ss, -40 C, 1.14 V with wcs passives is -52.2 dB, under its bound of -50 dB. The loop at ss, -40 C, 1.14 V with the follower at 0.8 V still collapses (UGF 0.7 MHz), because 0.8 V lies above the input common-mode range there.

@@ -24,6 +24,14 @@ PEAK_BAND_HZ = (1e6, 10e9)
 # Share of a frequency by which a sweep's computed end may miss its nominal value
 SWEEP_SLACK = 1e-6
 
+# Distortion: the fundamental, the cycles that the run must hold, the harmonics counted, the
+# points of the last period and the largest gap from the ngspice figure
+THD_HZ = 1e6
+THD_CYCLES = 10
+THD_HARMONICS = 10
+THD_POINTS = 4096
+THD_AGREEMENT_DB = 1.0
+
 
 def read_table(path, columns):
     """The rows of a wrdata file, each of exactly the given number of finite values."""
@@ -254,6 +262,46 @@ def closed_loop_peak(frequency, loop, band=PEAK_BAND_HZ):
     return float(20 * np.log10(np.abs(closed).max()))
 
 
+# Distortion
+
+def harmonic_distortion(time, value, fundamental=THD_HZ, harmonics=THD_HARMONICS,
+                        points=THD_POINTS):
+    """THD in dB of the last period: the harmonics 2 to N over the fundamental, in amplitude."""
+    period = 1 / fundamental
+    if time[-1] - time[0] < THD_CYCLES * period * (1 - SWEEP_SLACK):
+        raise BenchError(f"the waveform lasts {(time[-1] - time[0]) * 1e6:.3g} us, less than "
+                         f"{THD_CYCLES} periods of {fundamental / 1e6:g} MHz")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("the time of the waveform does not rise")
+
+    # Resample the last period on a uniform grid and take its harmonics
+    grid = time[-1] - period + np.arange(points) * period / points
+    spectrum = np.fft.rfft(np.interp(grid, time, value)) / points
+    if abs(spectrum[1]) == 0:
+        raise BenchError("the waveform holds no fundamental")
+    distortion = math.sqrt(float(np.sum(np.abs(spectrum[2:harmonics + 1]) ** 2)))
+    if distortion == 0:
+        raise BenchError("the waveform holds no harmonic at all, so its THD has no level")
+    return 20 * math.log10(distortion / abs(spectrum[1]))
+
+
+def read_figure(path):
+    """The one number that a file holds."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    words = path.read_text().split()
+    if len(words) != 1:
+        raise BenchError(f"{path} holds {len(words)} words, not one number")
+    try:
+        value = float(words[0])
+    except ValueError:
+        raise BenchError(f"{path}: unparsed number {words[0]!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{path}: the number is not finite")
+    return value
+
+
 # Bench figures
 
 def ringdown_bench(folder):
@@ -287,7 +335,19 @@ def loop_bench(folder):
     return figures
 
 
-BENCHES = {"ringdown": ringdown_bench, "buffer": buffer_bench, "loop": loop_bench}
+def thd_bench(folder):
+    folder = Path(folder)
+    table = read_table(folder / "thd.txt", 2)
+    own = harmonic_distortion(same_scale(table, 2), table[:, 1])
+    spice = read_figure(folder / "thd_ngspice.txt")
+    if abs(own - spice) > THD_AGREEMENT_DB:
+        raise BenchError(f"the THD from the waveform, {own:.2f} dB, is more than "
+                         f"{THD_AGREEMENT_DB:g} dB from ngspice's {spice:.2f} dB")
+    return {"thd_fft_db": own}
+
+
+BENCHES = {"ringdown": ringdown_bench, "buffer": buffer_bench, "loop": loop_bench,
+           "thd": thd_bench}
 
 
 def main(argv=None):

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from sg13blocks import benches, post, spice
+from sg13blocks.analysis import sizing
 
 from conftest import CASES, ROOT
 
@@ -690,6 +691,58 @@ def test_loop_and_ringdown_benches_at_a_level_on_a_linear_toy(level):
     assert ring["ratio"] == pytest.approx(centre["ratio"], rel=0.01)
 
 
+# Slew on toys
+
+SLEW_FIGURES = ["rise_vus", "fall_vus"]
+
+# An integrator of 2 pF fed by 10 mS of error, its current held to 100 uA charging and 160 uA
+# discharging, so that OUT slews at 50 V/us up and 80 V/us down. The error falls under 16 mV
+# only in the last 4 percent of each 0.4 V edge, after its 90 percent point. Above its top
+# the charging current stops.
+SLEW_TOY = """* ideal slewing follower, {top:g} V top
+.subckt opamp inp inn out sense ibias vdd vss
+Bcharge vss node i=v(node) >= {top:g} ? min(max(min(1e-2*(v(inp)-v(inn)), 100u), -160u), 0) : max(min(1e-2*(v(inp)-v(inn)), 100u), -160u)
+Cnode node vss 2p
+Ebuffer out vss node vss 1
+Rbias ibias vss 10k
+Rsupply vdd vss 1k
+.ends opamp
+"""
+
+
+def slew_toy(name, top):
+    folder = fresh(f"toy_slew_{name}")
+    (folder / "opamp.spice").write_text(SLEW_TOY.format(top=top))
+    return benches.run_bench(BENCHES / "slew.sp", "tt", folder / "slew", SLEW_FIGURES,
+                             netlists=folder)
+
+
+def test_slew_bench_tells_the_edges_apart():
+    found = slew_toy("unequal", 2.0)
+    print(f"50 V/us up and 80 V/us down: rise_vus {found['rise_vus']:.3f}, "
+          f"fall_vus {found['fall_vus']:.3f}")
+    assert found["rise_vus"] == pytest.approx(50.0, rel=0.01)
+    assert found["fall_vus"] == pytest.approx(80.0, rel=0.01)
+
+
+def test_slew_bench_reads_a_clipped_edge_at_its_own_rate():
+    # OUT stops at 0.5 V; 10 to 90 percent of the input's 0.4 V would read 62.5 V/us
+    found = slew_toy("clipped", 0.5)
+    print(f"clipped at 0.5 V: rise_vus {found['rise_vus']:.3f}, fall_vus {found['fall_vus']:.3f}")
+    assert found["rise_vus"] == pytest.approx(50.0, rel=0.01)
+    assert found["fall_vus"] == pytest.approx(80.0, rel=0.01)
+
+
+def test_slew_bench_stops_when_out_does_not_move():
+    # OUT held below 0.21 V never rises by 0.1 V
+    folder = fresh("toy_slew_stuck")
+    (folder / "opamp.spice").write_text(SLEW_TOY.format(top=0.21))
+    print("OUT held at 0.21 V: expecting 'rises by only'")
+    with pytest.raises(spice.SpiceError, match="rises by only"):
+        benches.run_bench(BENCHES / "slew.sp", "tt", folder / "slew", SLEW_FIGURES,
+                          netlists=folder)
+
+
 # The op amp's schematic
 
 def open_loop_response(corner, deck="open_loop"):
@@ -747,3 +800,35 @@ def test_loop_bench_gain_margin_matches_the_open_loop_response_from_inn():
     assert not bound and "note" not in found
     assert found["gm_db"] == pytest.approx(margin, abs=0.5)
     assert found["peak_db"] == pytest.approx(peak, abs=0.2)
+
+
+@pytest.fixture(scope="module")
+def slew_at_tt():
+    require_opamp()
+    return benches.run_bench(BENCHES / "slew.sp", "tt", fresh("slew_tt"), SLEW_FIGURES)
+
+
+# The hand model slews at M5's quiescent current. On the rising edge M7's drain lifts the PMOS
+# bias line and the tail rises towards VDD with OUT, so M5 gives about 110 uA in place of 146 uA
+# and the rise is 28 percent under the hand figure. That edge is a listed miss.
+@pytest.mark.parametrize("edge", [
+    pytest.param("rise_vus", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the hand model holds M5 at its quiescent current")),
+    "fall_vus"])
+def test_slew_bench_against_the_hand_figure(edge, slew_at_tt):
+    design = sizing.sized(ROOT / "designs" / "opamp.toml")
+    hand = sizing.predict(design, "tt").figures["slew_vus"]
+    found = slew_at_tt
+    print(f"tt: {edge} bench {found[edge]:.1f} V/us, hand {hand:.1f} V/us, "
+          f"{found[edge] / hand - 1:+.0%}")
+    assert found[edge] == pytest.approx(hand, rel=0.25)
+
+
+def test_thd_of_the_waveform_agrees_with_ngspice():
+    require_opamp()
+    folder = fresh("thd_tt")
+    stdout = run_at_tt("thd", folder)
+    ngspice = benches.figures(stdout, ["thd_db"])["thd_db"]
+    own = post.thd_bench(folder)["thd_fft_db"]
+    print(f"tt: thd_db ngspice {ngspice:.2f} dB, from the waveform {own:.2f} dB")
+    assert own == pytest.approx(ngspice, abs=1.0)

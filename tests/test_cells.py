@@ -13,13 +13,13 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 PIN_TEXT = {(8, 25): "Metal1", (10, 25): "Metal2"}
 
-# M1 of the sizing: 60 uA at gm/Id 18 needs 111 um of 5 um fingers on the tt sweep,
-# rounded up to 24 fingers (120 um)
-INPUT_WIDTH = 120.0
+# M1 of the sizing: 80 uA at gm/Id 14 needs 72 um of 5 um fingers on the tt sweep,
+# rounded up to 16 fingers (80 um)
+INPUT_WIDTH = 80.0
 
 PAIRS = {
     # cell: device, fingers per device, finger width and length (um)
-    "pair_input": ("sg13_lv_pmos", 24, 5.0, 0.5),
+    "pair_input": ("sg13_lv_pmos", 16, 5.0, 0.5),
     "pair_error": ("sg13_lv_pmos", 12, 5.0, 0.13),
     "pair_nerror": ("sg13_lv_nmos", 8, 5.0, 0.13),
     "pair_nmos": ("sg13_lv_nmos", 4, 0.3, 0.13),

@@ -10,15 +10,15 @@ from sg13blocks.layout import mirror
 
 # Unit fingers per branch in designs/opamp.toml, and the diode branch
 DESIGN_MIRRORS = {
-    "mirror_bias": ({"MB3": 4, "M5": 24, "M7": 48, "MAT": 18}, "MB3"),
+    "mirror_bias": ({"MB3": 4, "M5": 32, "M7": 48, "MAT": 18}, "MB3"),
     "mirror_load": ({"M3": 12, "M4": 12}, "M3"),
     "mirror_nbias": ({"MB1": 8, "MB2": 8, "MBL3": 12, "MBL4": 12}, "MB1"),
     "cascode_ref": ({"MC1": 4}, ""),
     "cascode_copy": ({"MC2": 4}, ""),
     "stage_second": ({"M6": 24}, ""),
-    "mirror_sink": ({"MA3": 8, "M9": 152}, "MA3"),
+    "mirror_sink": ({"MA3": 8, "M9": 148}, "MA3"),
     "mirror_copy": ({"MA4": 4, "MN": 4}, "MA4"),
-    "mirror_source": ({"MP": 8, "M8": 152}, "MP"),
+    "mirror_source": ({"MP": 8, "M8": 148}, "MP"),
     "mirror_ntail": ({"MTD": 8, "MNT": 64}, "MTD"),
     "tail_switch": ({"MSW": 16}, ""),
     "switch_ref": ({"MR": 2}, ""),

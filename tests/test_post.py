@@ -14,6 +14,7 @@ MILLIVOLT = 1e-3
 RINGDOWN_FIGURES = ["ratio", "residual_uv"]
 BUFFER_FIGURES = ["pm_deg", "bw_mhz", "window_low_v", "window_high_v"]
 LOOP_FIGURES = ["gm_db", "peak_db"]
+THD_FIGURES = ["thd_fft_db"]
 
 # ngspice spreads ac dec 100 1 30g evenly over 1047 steps, so that the last point is exactly
 # 30 GHz and the points drift from 10**(k/100) by up to 0.7 of a step near the top
@@ -533,6 +534,62 @@ def test_same_scale(columns, message):
             post.same_scale(table, 2)
 
 
+# Distortion
+
+# The bench's run: ten periods of 1 MHz in 1 ns steps, OUT about 0.5 V
+THD_TIME = np.arange(0, 10e-6 + 0.5e-9, 1e-9)
+
+
+def sine(time, third=0.0, amplitude=0.3):
+    phase = 2 * math.pi * post.THD_HZ * time
+    return 0.5 - amplitude * np.sin(phase) - third * amplitude * np.sin(3 * phase)
+
+
+def clipped_sine(time, level=0.25):
+    return 0.5 + np.clip(-0.3 * np.sin(2 * math.pi * post.THD_HZ * time), -level, level)
+
+
+def fourier_distortion(wave, harmonics=post.THD_HARMONICS, points=2_000_001):
+    """THD of a periodic function by direct integration of its Fourier coefficients over one
+    period on a fine grid."""
+    time = np.linspace(0, 1 / post.THD_HZ, points)
+    value = wave(time)
+    amplitudes = []
+    for k in range(1, harmonics + 1):
+        phase = 2 * math.pi * k * post.THD_HZ * time
+        a = np.trapezoid(value * np.cos(phase), time) * 2 * post.THD_HZ
+        b = np.trapezoid(value * np.sin(phase), time) * 2 * post.THD_HZ
+        amplitudes.append(math.hypot(a, b))
+    return 20 * math.log10(math.sqrt(sum(x * x for x in amplitudes[1:])) / amplitudes[0])
+
+
+def test_thd_of_a_pure_sine_is_at_the_floor():
+    found = post.harmonic_distortion(THD_TIME, sine(THD_TIME))
+    print(f"pure sine: thd {found:.1f} dB")
+    assert found < -100
+
+
+def test_thd_of_a_one_percent_third_harmonic():
+    found = post.harmonic_distortion(THD_TIME, sine(THD_TIME, third=0.01))
+    print(f"1 percent third harmonic: thd {found:.4f} dB, known -40 dB")
+    assert found == pytest.approx(-40.0, abs=0.01)
+
+
+def test_thd_of_a_clipped_sine_matches_its_fourier_series():
+    found = post.harmonic_distortion(THD_TIME, clipped_sine(THD_TIME))
+    known = fourier_distortion(clipped_sine)
+    print(f"sine clipped at 0.25 of 0.3 V: thd {found:.3f} dB, Fourier series {known:.3f} dB")
+    assert -25 < known < -20
+    assert found == pytest.approx(known, abs=0.05)
+
+
+def test_thd_needs_ten_periods():
+    time = THD_TIME[THD_TIME <= 9.9e-6]
+    print("9.9 periods: expecting 'less than 10 periods'")
+    with pytest.raises(benches.BenchError, match="less than 10 periods"):
+        post.harmonic_distortion(time, sine(time))
+
+
 # Bench folders
 
 def one_pole(frequency):
@@ -563,11 +620,19 @@ def write_folder(folder, loop=one_pole):
     write_loop(folder / "buffer_loop.txt", loop)
     write_window(folder / "buffer_window.txt")
     write_loop(folder / "loop.txt", loop)
+    write_thd(folder)
+
+
+def write_thd(folder, third=0.01, ngspice=None):
+    wrdata(folder / "thd.txt", [THD_TIME, sine(THD_TIME, third)])
+    figure = 20 * math.log10(third) if ngspice is None else ngspice
+    (folder / "thd_ngspice.txt").write_text(f"{figure:.6g}\n")
 
 
 @pytest.mark.parametrize("bench, names", [("ringdown", RINGDOWN_FIGURES),
                                           ("buffer", BUFFER_FIGURES),
-                                          ("loop", LOOP_FIGURES)])
+                                          ("loop", LOOP_FIGURES),
+                                          ("thd", THD_FIGURES)])
 def test_main_prints_figures_that_the_benches_read(tmp_path, capsys, bench, names):
     write_folder(tmp_path)
     assert post.main([bench, "--folder", str(tmp_path)]) == 0
@@ -601,6 +666,24 @@ def test_main_notes_a_gain_margin_that_is_a_bound(tmp_path, capsys, loop, noted)
     assert bound == noted
     assert len(notes) == (1 if noted else 0)
     assert benches.figures(printed, LOOP_FIGURES)["gm_db"] == pytest.approx(margin, rel=1e-5)
+
+
+# ngspice's figure 0.99 dB and 1.01 dB from the waveform's -40 dB, above and below it
+@pytest.mark.parametrize("ngspice, agrees", [(-39.01, True), (-40.99, True), (-38.99, False),
+                                             (-41.01, False)])
+def test_thd_must_agree_with_ngspice_within_1_db(tmp_path, capsys, ngspice, agrees):
+    write_thd(tmp_path, ngspice=ngspice)
+    status = post.main(["thd", "--folder", str(tmp_path)])
+    captured = capsys.readouterr()
+    print(f"ngspice {ngspice} dB against -40 dB: status {status}, {captured.out.strip()!r} "
+          f"{captured.err.strip()!r}")
+    if agrees:
+        assert status == 0
+        assert benches.figures(captured.out, THD_FIGURES)["thd_fft_db"] == pytest.approx(
+            -40.0, abs=0.01)
+    else:
+        assert status == 1
+        assert "more than 1 dB from ngspice" in captured.err
 
 
 def test_figures_of_the_synthetic_folder(tmp_path):
@@ -687,6 +770,15 @@ def poison(path):
     ("loop", "loop.txt", below_0_db, "never crosses 0 dB"),
     ("loop", "loop.txt", positive_feedback, "feedback is not negative"),
     ("loop", "loop.txt", short_sweep, "short of 3e+10 Hz"),
+    ("thd", "thd.txt", lambda path: path.unlink(), "thd.txt is missing"),
+    ("thd", "thd.txt", garble, "line 3: unparsed line"),
+    ("thd", "thd.txt", drop_column, "line 5: 1 columns where 2"),
+    ("thd", "thd.txt", poison, "line 6: a value is not finite"),
+    ("thd", "thd.txt", truncate, "fewer than two rows"),
+    ("thd", "thd_ngspice.txt", lambda path: path.unlink(), "thd_ngspice.txt is missing"),
+    ("thd", "thd_ngspice.txt", lambda path: path.write_text("-40 dB\n"), "holds 2 words"),
+    ("thd", "thd_ngspice.txt", lambda path: path.write_text("forty\n"), "unparsed number"),
+    ("thd", "thd_ngspice.txt", lambda path: path.write_text("nan\n"), "not finite"),
 ])
 def test_main_fails_on_a_spoilt_table(tmp_path, capsys, bench, file, spoil, message):
     write_folder(tmp_path)

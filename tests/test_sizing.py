@@ -43,11 +43,11 @@ def test_every_device_is_sized(predictions):
     assert design.devices["M1"].fingers % 4 == 0
     # MAT carries 5 uA x 18 = 90 uA and MA1 half of it; MNT carries 10 uA x 64/8 = 80 uA and MA5
     # half of it. The bleed takes 20 uA x 12/8, which leaves 45 + 40 - 30 = 55 uA in MA3 and
-    # 15 + 40 = 55 uA in MP, and M9 and M8 each copy 55 uA x 152/8. The switch devices carry the
+    # 15 + 40 = 55 uA in MP, and M9 and M8 each copy 55 uA x 148/8. The switch devices carry the
     # NMOS tail that they steer at the bottom edge.
     for name, current in (("MA1", 45e-6), ("MA5", 40e-6), ("MBL3", 30e-6), ("MA8", 40e-6),
-                          ("MA3", 55e-6), ("MA4", 15e-6), ("MN", 15e-6), ("MP", 55e-6), ("M9", 1045e-6),
-                          ("M8", 1045e-6), ("MS2", 80e-6)):
+                          ("MA3", 55e-6), ("MA4", 15e-6), ("MN", 15e-6), ("MP", 55e-6), ("M9", 1017.5e-6),
+                          ("M8", 1017.5e-6), ("MS2", 80e-6)):
         print(f"{name}: {design.devices[name].current * 1e6:.1f} uA, expected {current * 1e6:g} uA")
         assert design.devices[name].current == pytest.approx(current, rel=1e-9)
 
@@ -232,7 +232,7 @@ def test_slew_model_limits():
 BAD = {
     "missing_cc": r"missing entry 'cc'",
     "garbled_units": r"M6 = 'forty' is not a whole number",
-    "unbalanced": r"M8 carries 990.0 uA and M9 1045.0 uA",
+    "unbalanced": r"M8 carries 962.5 uA and M9 1017.5 uA",
     "unequal_loads": r"MA4 and MN must have equal unit counts \(4 and 6\)",
     "unequal_bleeds": r"MBL3 and MBL4 must have equal unit counts \(12 and 10\)",
     "bleeds_take_all": r"the bleeds take 50.0 uA of the 45.0 uA on each side",
@@ -290,10 +290,9 @@ def test_pair_takes_its_size_from_the_sizing():
     params, _ = build.params_for(design, "pair_input", DESIGN)
     device = sizing.sized(DESIGN).devices["M1"]
     print(f"pair_input: {params.fingers} fingers of {params.finger_width}/{params.length} um")
-    # M1 carries 120 uA / 2 = 60 uA. The tt sweep of a 5 um PMOS finger at L = 0.5 um
-    # reaches gm/Id = 18 at 0.54 uA/um (between 0.40 and 0.58 uA/um at VGS = 0.40 and
-    # 0.42 V), so 111 um or 22.3 fingers, rounded up to a multiple of 4
-    expected = ("sg13_lv_pmos", 24, 5.0, 0.5)
+    # M1 carries 160 uA / 2 = 80 uA. The tt sweep of a 5 um PMOS finger at L = 0.5 um
+    # reaches gm/Id = 14 at 1.12 uA/um, so 72 um or 14.3 fingers, rounded up to a multiple of 4
+    expected = ("sg13_lv_pmos", 16, 5.0, 0.5)
     assert (params.device, params.fingers, params.finger_width, params.length) == expected
     assert (device.device, device.fingers, device.finger_width, device.length) == expected
 

@@ -43,8 +43,8 @@ The kit is ihp-sg13g2 under $PDK_ROOT (default /opt/pdk). The Makefile sets PDK=
 
 | Cell | Generator | Instance in the sign-off configuration |
 |---|---|---|
-| `pair` | ABBA common-centroid differential pair, one dummy finger at each row end, shared source, inside a guard ring pair; the n-well of a PMOS pair is tied to S or, with `well = "VDD"`, to a VDD port | `pair_input`: sg13_lv_pmos, 24 fingers of 5/0.5 um per device (M1/M2), n-well on S; `pair_error`: sg13_lv_pmos, 12 fingers of 5/0.13 um per device (MA1/MA2), n-well on VDD; `pair_nerror`: sg13_lv_nmos, 8 fingers of 5/0.13 um per device (MA5/MA6) |
-| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, branches spread symmetrically, one dummy at each row end, diode branch tied to G on Metal3, inside a guard ring pair; a single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 24, M7 48, MAT 18; `mirror_aux`: the same fingers without a diode, MTB 2, MRB 2; `mirror_load`: sg13_lv_nmos 1.75/0.75 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 2/0.35 um, M6 24; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 152; `mirror_copy`: the same fingers, MA4 (diode) 4, MN 4; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 152; `mirror_ntail`: sg13_lv_nmos 1/0.5 um, MTD (diode) 8, MNT 64; `tail_switch`: sg13_lv_nmos 1/0.5 um, MSW 16; `switch_ref`: sg13_lv_nmos 1/2 um, MR 2; `mirror_fold`: sg13_lv_pmos 2/0.5 um, MA7 (diode) 4, MA8 4; `mirror_steer`: the same fingers, MS1 (diode) 4, MS2 4 |
+| `pair` | ABBA common-centroid differential pair, one dummy finger at each row end, shared source, inside a guard ring pair; the n-well of a PMOS pair is tied to S or, with `well = "VDD"`, to a VDD port | `pair_input`: sg13_lv_pmos, 16 fingers of 5/0.5 um per device (M1/M2), n-well on S; `pair_error`: sg13_lv_pmos, 12 fingers of 5/0.13 um per device (MA1/MA2), n-well on VDD; `pair_nerror`: sg13_lv_nmos, 8 fingers of 5/0.13 um per device (MA5/MA6) |
+| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, branches spread symmetrically, one dummy at each row end, diode branch tied to G on Metal3, inside a guard ring pair; a single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 32, M7 48, MAT 18; `mirror_aux`: the same fingers without a diode, MTB 2, MRB 2; `mirror_load`: sg13_lv_nmos 1.75/0.75 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 2/0.35 um, M6 24; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 148; `mirror_copy`: the same fingers, MA4 (diode) 4, MN 4; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 148; `mirror_ntail`: sg13_lv_nmos 1/0.5 um, MTD (diode) 8, MNT 64; `tail_switch`: sg13_lv_nmos 1/0.5 um, MSW 16; `switch_ref`: sg13_lv_nmos 1/2 um, MR 2; `mirror_fold`: sg13_lv_pmos 2/0.5 um, MA7 (diode) 4, MA8 4; `mirror_steer`: the same fingers, MS1 (diode) 4, MS2 4 |
 | `capacitor` | cap_cmim array of square units in parallel, inside a ring of dummy units whose plates are both tied to the bottom plate, top plate (PLUS) named first | `cap_cc`: 22 units of 7.07 x 7.07 um, 1.674 pF at cap_typ for the sizing's Cc of 1.65 pF; `cap_lag`: 53 units, 4.03 pF for the sizing's 4.00 pF |
 | `resistor` | rppd segments in series with 'bar 0' contacts, one dummy segment at each end, inside a P+ substrate ring, EXTBlock added to the GDS with klayout.db | `res_rz`: one segment of 2 x 5 um, 681 Ohm at res_typ for the sizing's Rz of 679 Ohm; `res_lag`: one segment of 2 x 3.25 um, 455 Ohm for the sizing's 450 Ohm |
 | `guard_ring` | a closed N+ n-well ring and a closed P+ substrate ring around a box | run through `signoff` inside `pair_input` |
@@ -116,10 +116,12 @@ The benches under benches/ are plain ngspice decks that signoff runs at every co
 | supply.sp | operating point of the follower | idd_ma, IBIAS included |
 | ringdown.sp | follower, 50 uA step into OUT rising at 1 ns and falling at 26 ns, 5 ps steps to 51 ns | ratio, residual_uv |
 | buffer.sp | outer loop closed at DC only, Tian probe between OUT and SENSE, then a DC sweep of the follower from 0.1 V to 0.9 V | pm_deg, bw_mhz, window_low_v, window_high_v |
+| slew.sp | follower, input stepped from 0.2 V to 0.6 V and back with 10 ps edges | rise_vus, fall_vus, 10 to 90 percent of OUT's own settled levels |
+| thd.sp | inverting amplifier of gain -1 (20 kOhm and 20 kOhm), 0.6 Vpp at OUT at 1 MHz, ten periods | thd_db from ngspice's fourier over the last period, thd_fft_db from its post |
 
-Each bench loads OUT with 2 kOhm || 2 pF returned to VCM = 0.5 V and draws IBIAS from VDD. Every bench but buffer.sp ties SENSE to OUT. The follower's input is the parameter `level`, 0.5 V unless a row sets it, and the rows pm_low, pm_high, ring_low and ring_high run loop.sp and ringdown.sp again with it at 0.2 V and 0.8 V.
+Each bench loads OUT with 2 kOhm || 2 pF returned to VCM = 0.5 V and draws IBIAS from VDD. Every bench but buffer.sp ties SENSE to OUT, and thd.sp holds INP at 0.5 V. The follower's input is the parameter `level`, 0.5 V unless a row sets it, and the rows pm_low, pm_high, ring_low and ring_high run loop.sp and ringdown.sp again with it at 0.2 V and 0.8 V.
 
-The ring-down and buffer decks write their waveforms to files in the run folder, and `python3 -m sg13blocks.post ringdown` or `buffer`, which signoff runs after each deck, prints the figures. The loop deck writes its loop gain T, and `python3 -m sg13blocks.post loop` prints the gain margin gm_db, the least -|T| in dB where T crosses the negative real axis (or -|T| at 30 GHz with a `note:` line when it never does), and the peaking peak_db, the largest |T/(1 + T)| from 1 MHz to 10 GHz. The ring-down ratio is the second extremum over the first, both taken about the value at the end of the edge's window, and the residual is the peak-to-peak of OUT over the last 10 ns of that window. Both are the worse of the two edges. The buffer's window is the span around 0.5 V over which OUT stays within 10 mV of the input, and bw_mhz is the 3 dB bandwidth of loop/(1 + loop). Besides the specification's rows, signoff/opamp.toml holds the project's own rows on these benches.
+The ring-down and buffer decks write their waveforms to files in the run folder, and `python3 -m sg13blocks.post ringdown` or `buffer`, which signoff runs after each deck, prints the figures. The THD deck also writes OUT, and `python3 -m sg13blocks.post thd` computes its THD with numpy and fails when that lies more than 1 dB from ngspice's. The loop deck writes its loop gain T, and `python3 -m sg13blocks.post loop` prints the gain margin gm_db, the least -|T| in dB where T crosses the negative real axis (or -|T| at 30 GHz with a `note:` line when it never does), and the peaking peak_db, the largest |T/(1 + T)| from 1 MHz to 10 GHz. The ring-down ratio is the second extremum over the first, both taken about the value at the end of the edge's window, and the residual is the peak-to-peak of OUT over the last 10 ns of that window. Both are the worse of the two edges. The buffer's window is the span around 0.5 V over which OUT stays within 10 mV of the input, and bw_mhz is the 3 dB bandwidth of loop/(1 + loop). Besides the specification's rows, signoff/opamp.toml holds the project's own rows on these benches.
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -134,7 +136,7 @@ The ring-down and buffer decks write their waveforms to files in the run folder,
 
 `make buffer` runs the buffer bench at the three corners and prints one line a figure, such as `tt.pm_deg = 54.7`.
 
-The schematic must meet design targets inside the specification's limits, so that extraction has room: gain at least 50 dB, UGF at least 66 MHz, phase margin at least 60 deg, Rout at most 45 Ohm, idd at most 1.85 mA, a buffer margin of at least 50 deg and a ring-down ratio of at most 0.3 with a residual of at most 50 uV at tt, ss_hot and ff_cold, and idd at most 1.90 mA at ff, 85 C, 1.26 V with bcs passives. The phase margin must be at least 62 deg at ss, 85 C, 1.2 V with bcs passives at 0.2 V, 0.5 V and 0.8 V. The gain margin must be at least 10 dB at the three corners with the follower at 0.2 V, 0.5 V and 0.8 V, and at least 8 dB at ff, -40 C, 1.2 V with wcs passives. With the follower at 0.2 V and at 0.8 V the targets are a phase margin of at least 60 deg and the same ring-down, and the window must reach from 0.15 V or below to 0.85 V or above. doc/hand_analysis.rst holds the figures. You can run one bench while designing, for example the supply at that last point:
+The schematic must meet design targets inside the specification's limits, so that extraction has room: gain at least 50 dB, UGF at least 66 MHz, phase margin at least 60 deg, Rout at most 45 Ohm, idd at most 1.85 mA, a buffer margin of at least 50 deg and a ring-down ratio of at most 0.3 with a residual of at most 50 uV at tt, ss_hot and ff_cold, and idd at most 1.90 mA at ff, 85 C, 1.26 V with bcs passives. The phase margin must be at least 62 deg at ss, 85 C, 1.2 V with bcs passives at 0.2 V, 0.5 V and 0.8 V. THD must be at most -53 dB and the slew at least 45 V/us on both edges at the three corners, and the THD at most -50 dB at ss, -40 C, 1.14 V with wcs passives. The gain margin must be at least 10 dB at the three corners with the follower at 0.2 V, 0.5 V and 0.8 V, and at least 8 dB at ff, -40 C, 1.2 V with wcs passives. With the follower at 0.2 V and at 0.8 V the targets are a phase margin of at least 60 deg and the same ring-down, and the window must reach from 0.15 V or below to 0.85 V or above. doc/hand_analysis.rst holds the figures. You can run one bench while designing, for example the supply at that last point:
 
 ```
 signoff sim signoff/opamp.toml supply --corner ff_cold --schematic --at temp=85 --at vdd=1.26
