@@ -41,17 +41,17 @@ Findings of the first review
      - Slew bench. At a gain of -1 the feedback factor is 1/2, so a 0.4 V step is mostly linear settling. The 10 to 90 percent slope is 32 V/us at tt and 26 V/us at ss_hot, and at most 41 V/us with unlimited slew current.
      - Degrades slew_rise and slew_fall
      - The slew bench is a unity-gain follower stepping between 0.2 V and 0.6 V, and the sizing module predicts that bench's own figure.
-     - The sizing predicts the bench's figure (55.6 V/us at ss_hot). The slew bench on both edges against that prediction is not built yet (``release1:bench:slew``, ``release1:analysis:versus_ngspice``).
+     - The slew bench on both edges (slew.sp) and ``tests/test_benches.py``, which compares both edges at tt with the sizing's figure within 25 percent. The falling edge meets it, and the rising edge is a listed miss (``release1:analysis:versus_ngspice``).
    * - 6
      - Halve-W fault. Halving one output transistor lets the loop rebalance the mirrors, so Rout rises only 1.4 to 1.5 times and passes at tt.
      - The named fault is caught only by chance
      - The patch halves both transistors of the push-pull pair, which halves I_out and doubles Rout.
-     - The fault ``halve_output_w``, which must fail the rout row (``release1:fault:halve_output_w``).
+     - The fault ``halve_output_w`` in ``signoff run``, which fails the rout row (75.8, 89.3 and 62.7 Ohm at tt, ss_hot and ff_cold with ``signoff sim`` on the patched schematic).
    * - 7
      - Delete-Cc fault. Without Cc the loop crosses near 3 GHz with more than 200 degrees of lag. A sweep that ends at 1 GHz finds no crossing and voids the run, and a wrapped phase reads about 330 degrees, which meets the row.
      - The named fault is missed silently
      - The loop bench sweeps to 30 GHz with unwrapped phase and prints a negative margin when the loop is unstable. The patched schematic is tried with ``signoff sim`` before the fault entry is added.
-     - The fault ``delete_cc``, which must fail the pm row (``release1:fault:delete_cc``).
+     - The fault ``delete_cc`` in ``signoff run``, which fails the pm row (-120.4, -113.4 and -128.2 deg at tt, ss_hot and ff_cold, crossing near 600 MHz, with ``signoff sim`` on the patched schematic).
    * - 8
      - Supply current. With the load returned to ground, the output sources 250 uA at 0.5 V, so idd depends on the bench rather than the block.
      - Makes the idd row ambiguous
