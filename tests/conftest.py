@@ -1,7 +1,9 @@
 """Shared test fixtures"""
 
+import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from sg13blocks import build
@@ -46,3 +48,23 @@ def built(tmp_path_factory):
         print(f"building {name} from {design.name}")
         build.build(design, name, out)
     return out
+
+
+def negative_axis_crossings(loop, per_decade=2000, top=30e9):
+    """Frequencies at which an analytic loop crosses the negative real axis, bracketed on a
+    dense grid from 1 Hz and bisected in log frequency."""
+    decades = math.log10(top)
+    grid = np.logspace(0, decades, round(per_decade * decades) + 1)
+    sign = np.sign(loop(grid).imag)
+    found = []
+    for index in np.flatnonzero(sign[:-1] != sign[1:]):
+        low, high = math.log10(grid[index]), math.log10(grid[index + 1])
+        for _ in range(60):
+            middle = (low + high) / 2
+            if np.sign(loop(10 ** middle).imag) == sign[index]:
+                low = middle
+            else:
+                high = middle
+        if loop(10 ** high).real < 0:
+            found.append(10 ** high)
+    return found

@@ -12,7 +12,7 @@ import pytest
 from sg13blocks import benches, post, spice
 from sg13blocks.analysis import sizing
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, negative_axis_crossings
 
 BENCHES = ROOT / "benches"
 WORK = ROOT / "build" / "test_benches"
@@ -319,21 +319,10 @@ def toy_gain_margin(loop):
     def gain(frequency):
         return toy_loop_gain(loop, frequency)[0]
 
-    # Bracket each sign change of Im T on a dense grid, then bisect it in log frequency
-    grid = dense_grid()
-    sign = np.sign(gain(grid).imag)
     crossings = []
-    for index in np.flatnonzero(sign[:-1] != sign[1:]):
-        low, high = math.log10(grid[index]), math.log10(grid[index + 1])
-        for _ in range(60):
-            middle = (low + high) / 2
-            if np.sign(gain(10 ** middle).imag) == sign[index]:
-                low = middle
-            else:
-                high = middle
-        value, phase = toy_loop_gain(loop, 10 ** high)
-        if value.real < 0:
-            crossings.append((10 ** high, float(phase), -20 * math.log10(abs(value))))
+    for where in negative_axis_crossings(gain):
+        value, phase = toy_loop_gain(loop, where)
+        crossings.append((where, float(phase), -20 * math.log10(abs(value))))
     if not crossings:
         return -20 * math.log10(abs(gain(SWEEP_TOP_HZ))), True, []
     return min(margin for _, _, margin in crossings), False, crossings

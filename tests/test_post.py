@@ -7,6 +7,8 @@ import pytest
 
 from sg13blocks import benches, post
 
+from conftest import negative_axis_crossings
+
 STEP_SECONDS = 5e-12
 RING_HZ = 500e6
 MILLIVOLT = 1e-3
@@ -247,25 +249,9 @@ def polar(magnitude_db, phase_deg):
     return 10 ** (np.asarray(magnitude_db) / 20) * np.exp(1j * np.radians(phase_deg))
 
 
-def axis_crossings(loop, per_decade=2000):
-    """Frequency and -|T| in dB of every crossing of the negative real axis of an analytic loop,
-    bracketed on a dense grid and bisected in log frequency."""
-    decades = math.log10(30e9)
-    grid = np.logspace(0, decades, round(per_decade * decades) + 1)
-    sign = np.sign(loop(grid).imag)
-    found = []
-    for index in np.flatnonzero(sign[:-1] != sign[1:]):
-        low, high = math.log10(grid[index]), math.log10(grid[index + 1])
-        for _ in range(60):
-            middle = (low + high) / 2
-            if np.sign(loop(10 ** middle).imag) == sign[index]:
-                low = middle
-            else:
-                high = middle
-        value = loop(10 ** high)
-        if value.real < 0:
-            found.append((10 ** high, -20 * math.log10(abs(value))))
-    return found
+def axis_crossings(loop):
+    """Frequency and -|T| in dB of every crossing of the negative real axis of an analytic loop."""
+    return [(where, -20 * math.log10(abs(loop(where)))) for where in negative_axis_crossings(loop)]
 
 
 @pytest.mark.parametrize("gain", [2.5, 16.0])
