@@ -217,3 +217,118 @@ Each case below was found in schematic runs of the op amp built from its cells, 
      - Blocks slew_rise at ss_hot (40 V/us), and the hand figure misses the rise
      - M5 has 32 units (160 uA) and the input pair is sized for a gm/Id of 14, which keeps the UGF, and Cc is 1.75 pF. The rise is 54.2, 47.6 and 62.4 V/us.
      - ``tests/test_benches.py`` (ideal slewing followers with unequal edges and a clipped one, and the hand figure against both edges at tt, where the rise stands as a listed miss), the stretch rows slew_rise and slew_fall, and release1:analysis:versus_ngspice in signoff/pending.
+
+Findings of the later reviews
+-----------------------------
+
+The changed plan, the work order, the complementary error amplifier and the work order's consistency were each reviewed before their work began (Design review of the plan, the sections on the changed plan, the work order, the complementary error amplifier and the work order's consistency). Each row gives what covers the finding in this project now, or the pending row that keeps it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its pending row
+   * - 32
+     - Ring-down sign. After the step the outer loop holds OUT within a few uV, so a signed ratio comes out negative on a healthy block, and signoff fails a lone max met only by a negative figure.
+     - SIGNOFF FAIL on a good design
+     - Both ring-down figures are magnitudes about the final value.
+     - The ring-down tests in ``tests/test_post.py``, which take damped rings of each sign, and the ring-down rows on the schematic.
+   * - 33
+     - Hand model optimistic. A comparison within a factor of 2 lets the bleed and the Cc trade be sized 20 to 50 percent wrong.
+     - Blocks rout and ugf at ss_hot after extraction
+     - The whole op amp compared per corner within 10 percent for idd, Rout and UGF, 2 dB for the gain and 5 deg for the margins, with a fitted per-corner factor.
+     - Not built yet (``release1:analysis:versus_ngspice``). The hand model today reads 13 dB high on the gain and 17 to 19 percent high on the UGF (doc/hand_analysis.rst, Sizing).
+   * - 34
+     - OUT wiring. The metal and vias between the output drains and the pin add about 4 Ohm (7 Ohm at the high end) to Rout unless the error pair senses OUT at the pin on its own line.
+     - Blocks rout after extraction
+     - The ``sense`` port, tied to OUT at the pin, feeds both error pairs, and the OUT, VDD and VSS vias are sized under 0.5 Ohm a path.
+     - Rout on the extracted netlist, once the layout exists (``release1:cell:opamp``, ``opamp:spec:rout``).
+   * - 35
+     - Rz must follow gm6. At 120 uA in the second stage 1/gm6 passes Rz and the zero moves into the right half plane (51.6 deg at ff_cold in a hand model).
+     - Blocks pm at ff_cold
+     - Rz is a multiple of 1/gm6 at tt, and the sizing stops unless Rz with rppd at bcs stays above 1/gm6 at ss_hot.
+     - ``tests/test_sizing.py`` on the nulling cases either side of the limit, and the pm row on the schematic at every corner.
+   * - 36
+     - The crossings miss ss at 85 C and 1.14 V, and tt at 1.14 V, where Rout rose from 48.7 to 50.3 Ohm in a hand estimate.
+     - Rout and ugf fail inside the stated range, unseen
+     - The crossings study adds both cases.
+     - Not run yet (``release1:study:crossings``, whose reason names both cases).
+   * - 37
+     - Netlist faults that patch only the template lose their reach on the extracted netlist, because the layout keeps the part.
+     - A named fault silently uncaught
+     - Each netlist fault patches the design input that both views are built from.
+     - ``halve_output_w`` (designs/opamp.toml) and ``delete_cc`` (the netlist template, and the layout generator once it exists) in ``signoff run``. The layout re-run is open (``release1:cell:opamp``) and ``buffer_unstable`` is not built (``release1:fault:buffer_unstable``).
+   * - 38
+     - A stale pending row fails signoff, and a wildcard row hides a regression of the schematic.
+     - CI red on a good design, or a regression hidden
+     - Each row names only the extracted item, and a row is removed when its item passes.
+     - Every ``signoff run`` in CI.
+   * - 39
+     - The buffer margin was ungated, while a ring-down ratio of 0.5 alone allows about 25 deg.
+     - A marginal buffer passes every gate
+     - The buffer_pm row holds the local margin to 50 deg.
+     - The buffer bench in ``signoff run`` (64.5 deg at ff_cold on the schematic).
+   * - 40
+     - The buffer bench could not see the op amp without a port for the error pair's input.
+     - Fault and margin judged on a copy
+     - The op amp has a ``sense`` port, and the buffer bench breaks the loop between OUT and SENSE.
+     - The buffer bench in ``signoff run``, and ``buffer_unstable`` once built (``release1:fault:buffer_unstable``).
+   * - 41
+     - The noise shares are read by device name and would fail on the renumbered extracted netlist.
+     - Noise row voided after extraction
+     - The deck that signoff runs prints vn_nv alone.
+     - Not built yet (``release1:bench:noise``).
+   * - 42
+     - Near OUT = 0.2 V the NMOS error pair starves and the follower's margin collapses, while the buffer's own margin still reads well.
+     - Blocks pm near the bottom of the window
+     - The tail switch keeps the diode currents, and the loop and ring-down benches also run at 0.2 V and 0.8 V.
+     - The rows pm_low, pm_high, ring_low and ring_high on the schematic, and ``make tail-switch`` with ``tests/test_tail_switch.py``.
+   * - 43
+     - The supply current peaks at ff, 85 C, 1.26 V, which no corner combines.
+     - Fails idd inside the stated ranges, unseen
+     - A supply run at that crossing, held to 1.90 mA.
+     - ``make schematic-crossings`` (1.883 mA on the committed design, doc/hand_analysis.rst, Slew and distortion).
+   * - 44
+     - The assembly rule tied every pair's n-well to its tail, while the error pair needs its bulk on VDD.
+     - Window and THD lost without a failing row
+     - The pair generator takes the well net as a parameter.
+     - ``tests/test_cells.py`` (the input pair's well on its source, the error pair's on VDD) and the window rows.
+   * - 45
+     - Two supply targets were given for ff, 85 C, 1.26 V.
+     - Developer guesses
+     - 1.90 mA everywhere.
+     - The supply run at that crossing in ``make schematic-crossings``.
+   * - 46
+     - A re-size from the fitted hand model could break targets that earlier work set.
+     - Earlier targets broken unseen
+     - A re-size stands only if every earlier target and crossing run still holds, run again.
+     - The gain-margin and slew changes were held to every earlier target and run again (doc/hand_analysis.rst, Gain margin and Slew and distortion). The fitted model is not built yet (``release1:analysis:versus_ngspice``).
+   * - 47
+     - No item held the edge rows on the extracted netlist.
+     - Edge ringing after layout unseen
+     - The extracted op amp is held to pm_low, pm_high, ring_low and ring_high.
+     - Open until the layout exists (``opamp:spec:pm_low`` and the other three edge rows).
+   * - 48
+     - The netlist faults must be caught on the extracted netlist, and a fault must turn a passing item into a failing one.
+     - Item cannot finish
+     - The faults are shown caught on the schematic now and on the extracted netlist once it exists.
+     - ``halve_output_w`` and ``delete_cc`` are caught on the schematic rows. The extracted run is open (``release1:cell:opamp``).
+   * - 49
+     - buffer_unstable named no row, and removing the lag networks may leave a stable loop of about 45 deg.
+     - Fault never caught
+     - The patch is chosen by what the buffer bench prints on the patched copy.
+     - Not built (``release1:fault:buffer_unstable``). Removing the lag networks left 41.1 deg at ff_cold, and three other patches also left the margin positive.
+   * - 50
+     - Target misses and new rows would be pending rows missing from the locked list.
+     - CI red on an honest miss
+     - The locked list holds the edge rows, release1:target:* and release1:crossing:*.
+     - ``signoff lock`` in every run.
+   * - 51
+     - The offset work wrote into a datasheet that nothing built.
+     - Dangling instruction
+     - The offset note goes into the README's bench table.
+     - Not built yet (``opamp:spec:offset``).
