@@ -213,7 +213,7 @@ Each case below was found in schematic runs of the op amp built from its cells, 
      - The loop bench's post prints gm_db (the least -|T| where T crosses the negative real axis, without unwrapping the phase) and peak_db, and the rows gain_margin, gain_margin_low and gain_margin_high hold it to 8 dB. The error pairs are sized for a gm/Id of 22 and M6 is 0.35 um long, which gives at least 10.1 dB at the three corners and levels and 9.2 dB at ff, -40 C, wcs.
      - ``tests/test_post.py`` and ``tests/test_benches.py`` (ideal loops of known margin, a resonance, a notch, the row at 7.9 dB and 8.1 dB, and the schematic against an open-loop run driven at INN), the items gain_margin/schematic to gain_margin_high/schematic, and ``make schematic-crossings``. The extracted items stand in signoff/pending as opamp:spec:gain_margin and its two edge rows.
    * - 31
-     - The rising slew of the follower was 44.2, 38.9 and 50.8 V/us at tt, ss_hot and ff_cold, against a hand figure of 63 V/us. On the rising edge the first stage's tail follows OUT to within 0.2 V of VDD, and the drains of M7, MAT and M5 lift the PMOS bias line by 20 mV through their gate-drain capacitance, so M5 gives about 110 uA of its 150 uA.
+     - The rising slew of the follower was 44.2, 38.9 and 50.8 V/us at tt, ss_hot and ff_cold, against a hand figure of 63 V/us. On the rising edge the first stage's tail follows OUT to within 0.2 V of VDD, and the drains of M7, MAT and M5 lift the PMOS bias line by 20 mV through their gate-drain capacitance. In a scratch run of a design with a 150 uA tail, M5 gave 107 uA to 120 uA while OUT rose.
      - Blocks slew_rise at ss_hot (40 V/us), and the hand figure misses the rise
      - M5 has 32 units (160 uA) and the input pair is sized for a gm/Id of 14, which keeps the UGF, and Cc is 1.75 pF. The rise is 54.2, 47.6 and 62.4 V/us.
      - ``tests/test_benches.py`` (ideal slewing followers with unequal edges and a clipped one, and the hand figure against both edges at tt, where the rise stands as a listed miss), the stretch rows slew_rise and slew_fall, and release1:analysis:versus_ngspice in signoff/pending.
@@ -221,7 +221,7 @@ Each case below was found in schematic runs of the op amp built from its cells, 
 Findings of the later reviews
 -----------------------------
 
-The changed plan, the work order, the complementary error amplifier and the work order's consistency were each reviewed before their work began (Design review of the plan, the sections on the changed plan, the work order, the complementary error amplifier and the work order's consistency). Each row gives what covers the finding in this project now, or the pending row that keeps it open.
+Design review of the plan holds four more tables of findings, in its sections on the changed plan, the work order, the complementary error amplifier and the work order's consistency. Each row below takes one finding from them and gives what covers it in this project now, or the pending row that keeps it open.
 
 .. list-table::
    :header-rows: 1

@@ -1237,7 +1237,7 @@ The slew bench stops with an error when OUT moves by less than 0.1 V on either e
 
 The post is tested on a pure sine, a 1 percent third harmonic (-40 dB within 0.01 dB), a sine clipped at 0.25 V of 0.3 V against its Fourier series (within 0.05 dB), ngspice figures 0.99 dB and 1.01 dB either side of its own, and missing and garbled files. The slew bench is tested on an ideal follower that slews at 50 V/us up and 80 V/us down (both within 1 percent, so a swapped edge is caught), the same clipped at 0.5 V (its own rate, not 62.5 V/us), and one that never moves (the error).
 
-The rising edge of the design of commit a56e95a was slow: 44.2, 38.9 and 50.8 V/us at tt, ss_hot and ff_cold against the target of 45 V/us, with the falling edge at 64.8, 54.2 and 78.5 V/us. A scratch run with the tail current and the drain currents of the pair probed showed M5 giving 107 uA to 120 uA of its 150 uA while OUT rose, and up to 190 uA while it fell. Two effects add up on the rising edge. The tail follows OUT at one source-gate voltage above it, so M5's drain rises to within 0.2 V of VDD. The drains of M7 and MAT and the tail kick the PMOS bias line through their gate-drain capacitance, which lifted it by 20 mV while v2 rose and lowered it by 22 mV while v2 fell. With an ideal 3 pF capacitor from the bias line to VDD in the same scratch netlist, the rising edge gained 8 V/us at tt. No such capacitor is built. The committed design raises the tail instead, and keeps the UGF with a narrower input pair:
+The rising edge of the design of commit a56e95a was slow: 44.2, 38.9 and 50.8 V/us at tt, ss_hot and ff_cold against the target of 45 V/us, with the falling edge at 64.8, 54.2 and 78.5 V/us. A scratch run of an intermediate design (M5 at 30 units, 150 uA, with the input pair for gm/Id 14), with the tail current and the drain currents of the pair probed, showed M5 giving 107 uA to 120 uA while OUT rose, and up to 190 uA while it fell. Two effects add up on the rising edge. The tail follows OUT at one source-gate voltage above it, so M5's drain rises to within 0.2 V of VDD. The drains of M7 and MAT and the tail kick the PMOS bias line through their gate-drain capacitance, which lifted it by 20 mV while v2 rose and lowered it by 22 mV while v2 fell. With an ideal 3 pF capacitor from the bias line to VDD in the same scratch netlist, the rising edge gained 8 V/us at tt (53.3 V/us to 61.2 V/us). No such capacitor is built. The committed design raises the tail instead, and keeps the UGF with a narrower input pair:
 
 .. list-table::
    :header-rows: 1

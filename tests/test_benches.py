@@ -798,8 +798,8 @@ def slew_at_tt():
 
 
 # The hand model slews at M5's quiescent current. On the rising edge M7's drain lifts the PMOS
-# bias line and the tail rises towards VDD with OUT, so M5 gives about 110 uA in place of 146 uA
-# and the rise is 28 percent under the hand figure. That edge is a listed miss.
+# bias line and the tail rises towards VDD with OUT, so M5 gives less, and the rise lies about
+# 26 percent under the hand figure. That edge is a listed miss.
 @pytest.mark.parametrize("edge", [
     pytest.param("rise_vus", marks=pytest.mark.xfail(
         strict=True, reason="listed miss: the hand model holds M5 at its quiescent current")),
