@@ -70,11 +70,20 @@ schematic-crossings: all
 	-signoff sim signoff/crossings.toml thd --schematic --corner ss_cold_low \
 		--out $(SCHEMATIC_CROSSINGS)/thd
 
-# Print the hand analysis and its comparison with ngspice
-analysis:
+# Print the hand analysis and its comparison with ngspice: each device and the buffer alone,
+# then the whole op amp against the schematic benches, whose table goes into the document
+ANALYSIS := build/analysis
+ANALYSIS_BENCHES := loop rout supply buffer
+analysis: all
 	$(PYTHON) -m sg13blocks.analysis.examples
 	$(PYTHON) -m sg13blocks.analysis.sizing --design $(DESIGN)
 	$(PYTHON) -m sg13blocks.analysis.versus --design $(DESIGN) --work build/versus
+	for bench in $(ANALYSIS_BENCHES); do \
+		signoff sim signoff/opamp.toml $$bench --schematic --corner tt,ss_hot,ff_cold \
+			--out $(ANALYSIS)/$$bench || exit 1; \
+	done
+	$(PYTHON) -m sg13blocks.analysis.versus --design $(DESIGN) \
+		--values $(ANALYSIS_BENCHES:%=$(ANALYSIS)/%/spec/values.csv) --document doc/hand_analysis.rst
 
 # Refit the square law, resweep gm/Id for the geometries in the design and rewrite the table of the document
 process:

@@ -111,7 +111,9 @@ The fits at tt are listed below. The table is generated from process_fit.toml by
 
 .. include:: process_fit_table.rst
 
-The input pair and the error pair run in weak or moderate inversion, where the square law has no gm/Id ceiling. Their gm, gds, capacitances and noise are therefore read from the swept table at their current density. The table holds one VDS, so the density is first referred to 0.6 V through gds/Id. This matters for the error pair at L = 0.13 um, which sits at a VSD of about 0.26 V, because DIBL cuts its current by about a third between 0.6 V and 0.3 V.
+Every device's VGS, gm, gds, capacitances and noise are read from the swept tables at its current density and its own VDS; the square law is kept for VT, which sets the saturation margin of the unit devices. The same command sweeps every geometry again at VDS = 0.1, 0.2, 0.3 and 0.45 V, at every other gate step and for the current, gm and gds only, into sg13blocks/analysis/data/gds_vds.csv. Under 0.6 V, the current at each gate step runs in VDS as a parabola in log Id through the three nearest sweeps, and gds is the slope of that parabola, so a device near the edge of saturation (M5 and MAT at about 0.25 V, the NMOS tail MNT at 0.13 V) carries the current and gds that the kit's model gives there. Above 0.6 V the density is referred to 0.6 V through gds/Id. A mirror copy carries its diode's current times the unit ratio times the ratio of the two devices' currents at the diode's VGS, each at its own VDS.
+
+The body effect is fitted as well: each geometry is swept once more with its source 0.3 V above its bulk, and the rise of VGS at equal current, taken as the median over the points with gm/Id from 10 to 20, is stored as body_shift in process_fit.toml (31 to 37 mV for the NMOS and 43 to 52 mV for the PMOS geometries at tt). Other source voltages follow the law gamma (sqrt(0.8 V + VSB) - sqrt(0.8 V)). It matters for the PMOS error pair in its VDD well (source 0.25 V under VDD, VSG up by 31 mV), for the NMOS pair and the switch on the NMOS tail node, and for the cascodes. The tests in ``tests/test_process.py`` compare the low-VDS current and gds at two points, and the body shift at one, with ngspice.
 
 Sizing
 ------
@@ -148,7 +150,7 @@ The sizing module turns the inputs in the ``[sizing]`` table of designs/opamp.to
    * - M9, M8
      - NMOS and PMOS output devices
 
-The figures come from a nodal model of the whole amplifier with the small-signal values of every device at its corner. The model holds the mirror pole, the nulling resistor and Cc, the error pair's gate on the second-stage output, both gate nodes of the buffer with their lag networks, and the load. Tails are ideal in the small-signal model. The currents at each corner are solved together with the node voltages: every mirror copy carries its diode's current times the unit ratio and (1 + lambda VDS) over (1 + lambda VDS) of the diode, with lambda from the process fit, and the error pair splits its tail so that M8 and M9 carry the same current. The open-loop gain, UGF and phase margin are read from the response at M2's gate, and the buffer's local margin from its own loop broken at MA2's gate. Rout is the output impedance at 1 MHz with the inputs grounded and the load removed. The slew figure is that of the follower bench (0.2 V to 0.6 V, 10 to 90 percent), which slews at I5/Cc until the error falls to I5/gm1 and then settles with the UGF. Offset counts the VT and mobility mismatch of the pair and of the mirror load, and noise counts the thermal and flicker noise of M1 to M4 at 1 MHz. You can print the report with the following command.
+The figures come from a nodal model of the whole amplifier with the small-signal values of every device at its corner. Every device is a transconductance from gate to source with gds from drain to source, cgd between gate and drain, the rest of cgg between gate and source, and its drain junction (and the source junction of a device on an inner node) to AC ground; the input pair's drain junctions lie in its own well, on the tail. The model holds the mirror pole, the nulling resistor and Cc, the tails of all three pairs as nodes, the switch and its PMOS mirror, the bias gates of MB3 and MB1 (whose copies M7, MBL3 and MBL4 couple back through their cgd), both gate nodes of the buffer with their lag networks, the fold, the body transconductance of the error pairs and the switch, and the load. The open-loop response is driven at M2's gate, through its gm and its gate capacitance. The currents at each corner are solved together with the node voltages: every mirror copy carries its diode's current at its own VDS, the NMOS tail's node settles where MNT's current (which falls with its VDS) meets what the NMOS pair and the switch take at their VGS, the switch's share is steered into the PMOS tail, and the error pairs split their tails so that M8 and M9 carry the same current. The open-loop gain, UGF and phase margin are read from the response at M2's gate, and the buffer's local margin from its own loop broken at the sense gates of MA2 and MA6. Rout is the output impedance at 1 MHz with the inputs grounded and the load removed. The slew figure is that of the follower bench (0.2 V to 0.6 V, 10 to 90 percent), which slews at I5/Cc until the error falls to I5/gm1 and then settles with the UGF. Offset counts the VT and mobility mismatch of the pair and of the mirror load, and noise counts the thermal and flicker noise of M1 to M4 at 1 MHz. You can print the report with the following command.
 
 .. code-block:: text
 
@@ -158,82 +160,84 @@ A run of that command on the committed design gives:
 
 ::
 
-   Devices (W and L in um, at tt, each copy at its own VDS; the switch devices idle)
+   Devices (W and L in um, at tt, each copy at its own VDS; the switch takes part of the NMOS tail)
    device type                 W     L fingers finger   Id uA    VGS    VDS    gm uS  gm/Id
-   MB1    sg13_lv_nmos      8.00  0.50       8   1.00    20.0  0.365  0.365    406.4   20.3
-   MB2    sg13_lv_nmos      8.00  0.50       8   1.00    20.0  0.365  0.365    406.4   20.3
-   MBL3   sg13_lv_nmos     12.00  0.50      12   1.00    31.3  0.365  0.540    636.1   20.3
-   MBL4   sg13_lv_nmos     12.00  0.50      12   1.00    31.0  0.365  0.505    630.8   20.3
-   MC1    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.405  0.405    288.8   14.4
-   MC2    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.407  0.341    286.5   14.3
-   MB3    sg13_lv_pmos     12.00  0.50       4   3.00    20.0  0.493  0.493    260.1   13.0
-   M5     sg13_lv_pmos     96.00  0.50      32   3.00   155.3  0.493  0.248   2019.4   13.0
-   M7     sg13_lv_pmos    144.00  0.50      48   3.00   246.0  0.493  0.700   3198.8   13.0
-   MAT    sg13_lv_pmos     54.00  0.50      18   3.00    87.8  0.493  0.286   1141.4   13.0
-   MTB    sg13_lv_pmos      6.00  0.50       2   3.00    10.4  0.493  0.862    135.8   13.0
-   MRB    sg13_lv_pmos      6.00  0.50       2   3.00    10.3  0.493  0.721    133.6   13.0
-   M3     sg13_lv_nmos     21.00  0.75      12   1.75    77.6  0.387  0.387   1111.2   14.3
-   M4     sg13_lv_nmos     21.00  0.75      12   1.75    77.6  0.387  0.387   1111.2   14.3
-   M6     sg13_lv_nmos     48.00  0.35      24   2.00   246.0  0.404  0.500   4109.5   16.7
-   MA3    sg13_lv_nmos      8.00  0.13       8   1.00    54.3  0.540  0.540   1052.0   19.4
-   MA4    sg13_lv_nmos      4.00  0.13       4   1.00    11.8  0.505  0.505    343.9   29.3
-   MN     sg13_lv_nmos      4.00  0.13       4   1.00    12.6  0.505  0.693    367.1   29.3
-   M9     sg13_lv_nmos    148.00  0.13     148   1.00   990.7  0.540  0.500  19182.8   19.4
-   MP     sg13_lv_pmos     16.00  0.20       8   2.00    51.0  0.507  0.507    735.9   14.4
-   M8     sg13_lv_pmos    296.00  0.20     148   2.00   990.7  0.507  0.700  14290.0   14.4
-   MTD    sg13_lv_nmos      8.00  0.50       8   1.00    10.4  0.338  0.338    292.6   28.0
-   MNT    sg13_lv_nmos     64.00  0.50      64   1.00    78.9  0.338  0.115   2210.3   28.0
-   MSW    sg13_lv_nmos     16.00  0.50      16   1.00     0.0  0.405  0.419      0.0    0.0
-   MR     sg13_lv_nmos      2.00  2.00       2   1.00    10.3  0.479  0.479     79.9    7.8
-   MA7    sg13_lv_pmos      8.00  0.50       4   2.00    40.4  0.602  0.602    307.4    7.6
-   MA8    sg13_lv_pmos      8.00  0.50       4   2.00    40.7  0.602  0.660    309.4    7.6
-   MS1    sg13_lv_pmos      8.00  0.50       4   2.00     0.0  0.707  0.707      0.0    0.0
-   MS2    sg13_lv_pmos      8.00  0.50       4   2.00     0.0  0.716  0.286      0.0    0.0
-   M1     sg13_lv_pmos     80.00  0.50      16   5.00    77.6  0.452  0.566   1134.3   14.6
-   M2     sg13_lv_pmos     80.00  0.50      16   5.00    77.6  0.452  0.566   1134.3   14.6
-   MA1    sg13_lv_pmos     60.00  0.13      12   5.00    45.0  0.414  0.373    946.6   21.1
-   MA2    sg13_lv_pmos     60.00  0.13      12   5.00    42.8  0.409  0.408    915.4   21.4
-   MA5    sg13_lv_nmos     40.00  0.13       8   5.00    38.5  0.385  0.577    899.9   23.4
-   MA6    sg13_lv_nmos     40.00  0.13       8   5.00    40.4  0.392  0.482    916.3   22.7
+   MB1    sg13_lv_nmos      8.00  0.50       8   1.00    20.0  0.357  0.357    327.3   16.4
+   MB2    sg13_lv_nmos      8.00  0.50       8   1.00    20.0  0.357  0.357    327.3   16.4
+   MBL3   sg13_lv_nmos     12.00  0.50      12   1.00    33.4  0.357  0.512    527.6   15.8
+   MBL4   sg13_lv_nmos     12.00  0.50      12   1.00    33.3  0.357  0.506    526.3   15.8
+   MC1    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.445  0.445    257.0   12.9
+   MC2    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.449  0.351    256.7   12.8
+   MB3    sg13_lv_pmos     12.00  0.50       4   3.00    20.0  0.492  0.492    242.3   12.1
+   M5     sg13_lv_pmos     96.00  0.50      32   3.00   153.2  0.492  0.248   1860.4   12.1
+   M7     sg13_lv_pmos    144.00  0.50      48   3.00   247.7  0.492  0.700   2959.4   11.9
+   MAT    sg13_lv_pmos     54.00  0.50      18   3.00    85.9  0.492  0.242   1042.7   12.1
+   MTB    sg13_lv_pmos      6.00  0.50       2   3.00    10.5  0.492  0.877    126.0   11.9
+   MRB    sg13_lv_pmos      6.00  0.50       2   3.00    10.3  0.492  0.718    123.6   11.9
+   M3     sg13_lv_nmos     21.00  0.75      12   1.75    76.6  0.382  0.382    971.1   12.7
+   M4     sg13_lv_nmos     21.00  0.75      12   1.75    76.6  0.382  0.382    971.1   12.7
+   M6     sg13_lv_nmos     48.00  0.35      24   2.00   247.7  0.398  0.500   3487.9   14.1
+   MA3    sg13_lv_nmos      8.00  0.13       8   1.00    46.1  0.512  0.512    688.1   14.9
+   MA4    sg13_lv_nmos      4.00  0.13       4   1.00    21.1  0.506  0.506    320.7   15.2
+   MN     sg13_lv_nmos      4.00  0.13       4   1.00    26.0  0.508  0.710    375.0   14.4
+   M9     sg13_lv_nmos    148.00  0.13     148   1.00   843.8  0.512  0.500  12637.4   15.0
+   MP     sg13_lv_pmos     16.00  0.20       8   2.00    42.4  0.490  0.490    586.3   13.8
+   M8     sg13_lv_pmos    296.00  0.20     148   2.00   843.8  0.490  0.700  11408.1   13.5
+   MTD    sg13_lv_nmos      8.00  0.50       8   1.00    10.5  0.323  0.323    211.0   20.0
+   MNT    sg13_lv_nmos     64.00  0.50      64   1.00    67.2  0.322  0.128   1401.7   20.9
+   MSW    sg13_lv_nmos     16.00  0.50      16   1.00    32.3  0.354  0.496    558.2   17.3
+   MR     sg13_lv_nmos      2.00  2.00       2   1.00    10.3  0.482  0.482     79.0    7.6
+   MA7    sg13_lv_pmos      8.00  0.50       4   2.00    18.4  0.518  0.518    197.8   10.8
+   MA8    sg13_lv_pmos      8.00  0.50       4   2.00    18.8  0.518  0.688    200.3   10.6
+   MS1    sg13_lv_pmos      8.00  0.50       4   2.00    32.3  0.576  0.576    272.5    8.4
+   MS2    sg13_lv_pmos      8.00  0.50       4   2.00    29.1  0.571  0.242    246.3    8.5
+   M1     sg13_lv_pmos     80.00  0.50      16   5.00    76.6  0.452  0.570   1144.3   14.9
+   M2     sg13_lv_pmos     80.00  0.50      16   5.00    76.6  0.452  0.570   1144.3   14.9
+   MA1    sg13_lv_pmos     60.00  0.13      12   5.00    60.7  0.458  0.447   1268.4   20.9
+   MA2    sg13_lv_pmos     60.00  0.13      12   5.00    54.3  0.453  0.452   1159.4   21.3
+   MA5    sg13_lv_nmos     40.00  0.13       8   5.00    16.5  0.364  0.582    465.1   28.2
+   MA6    sg13_lv_nmos     40.00  0.13       8   5.00    18.4  0.370  0.554    519.0   28.2
 
    Passives at tt
-   Cc 1.75 pF, Rz 657 Ohm, lag 494 Ohm in series with 3.65 pF on each buffer diode node
+   Cc 1.75 pF, Rz 662 Ohm, lag 456 Ohm in series with 3.65 pF on each buffer diode node
 
    Predicted figures
    figure                                  tt    ss_hot   ff_cold
-   gain (dB)                             64.9      62.7      67.5
-   UGF (MHz)                            106.8      82.1     148.1
-   phase margin (deg)                    97.2      96.8      97.5
-   Rout at 1 MHz (Ohm)                   32.2      35.5      27.7
-   nulling zero (MHz)                     220       190       260
-   second pole (MHz)                     1472      1270      1711
-   buffer loop crossing (MHz)             496       449       568
-   buffer local margin (deg)             54.4      56.1      51.3
-   buffer A G (mS)                      33.67     30.98     38.67
-   1/(A G + gds8 + gds9) (Ohm)           29.2      31.7      25.4
-   buffer loaded gain                   0.968     0.966     0.971
-   supply current (mA)                  1.672     1.642     1.704
-   slew, 10 to 90 % (V/us)               73.6      61.8      88.8
-   offset, 3 sigma (mV)                  4.36      4.16      4.52
-   input noise at 1 MHz (nV/rtHz)        10.7      12.2       8.9
-   least saturation margin (V)          0.044     0.015     0.063
-     at device                            MNT       MNT       MNT
-   buffer margin at 0.2 V (deg)          65.6      67.5      63.0
-   buffer margin at 0.8 V (deg)          69.3      73.0      64.6
-   Rout at 0.2 V (Ohm)                   39.0      43.4      34.5
-   Rout at 0.8 V (Ohm)                   87.9      96.4      75.1
-   output current at 0.2 V (of 0.5 V)     0.979     0.976     0.981
-   output current at 0.8 V (of 0.5 V)     0.527     0.524     0.530
-   steered tail at 0.2 V (uA)            76.5      75.3      77.9
+   gain (dB)                             51.6      50.4      52.7
+   UGF (MHz)                             90.8      69.6     124.8
+   phase margin (deg)                    82.6      82.7      81.8
+   Rout at 1 MHz (Ohm)                   36.7      43.3      29.9
+   nulling zero (MHz)                     242       212       286
+   second pole (MHz)                     1134       967      1318
+   buffer loop crossing (MHz)             264       218       325
+   buffer local margin (deg)             71.5      75.7      66.5
+   buffer A G (mS)                      31.72     26.59     38.42
+   1/(A G + gds8 + gds9) (Ohm)           30.5      36.3      25.3
+   buffer loaded gain                   0.952     0.947     0.959
+   supply current (mA)                  1.533     1.441     1.575
+   slew, 10 to 90 % (V/us)               68.1      56.4      82.8
+   offset, 3 sigma (mV)                  3.85      3.74      4.03
+   input noise at 1 MHz (nV/rtHz)        10.6      12.1       8.8
+   least saturation margin (V)          0.010    -0.074     0.073
+     at device                            MS2       MS2       MNT
+   buffer margin at 0.2 V (deg)          88.2      92.4      81.8
+   buffer margin at 0.8 V (deg)          82.1      85.2      77.6
+   Rout at 0.2 V (Ohm)                   47.0      53.9      39.1
+   Rout at 0.8 V (Ohm)                   63.5      72.0      53.5
+   output current at 0.2 V (of 0.5 V)     0.859     0.907     0.866
+   output current at 0.8 V (of 0.5 V)     0.668     0.692     0.665
+   steered tail at 0.2 V (uA)            61.5      60.3      62.3
 
-The hand model predicts a gain about 13 dB, a UGF 17 to 19 percent and a phase margin 17 to 20 deg above the schematic benches (see Slew and distortion), and a supply current 9 to 13 percent above them, because its square-law copies read high at their own VDS. Its Rout lies 12 to 21 percent below the benches', and its buffer margin lies 13 to 18 deg below the buffer bench's, above the row's 50 deg at every corner. The comparison of the whole op amp per corner is not made yet, so the design is judged by the benches and release1:analysis:versus_ngspice stays in signoff/pending. The least saturation margin belongs to the NMOS tail MNT, whose drain sits one NMOS gate voltage below OUT, with 15 mV at ss_hot.
+The model now predicts the whole op amp within the bounds of the comparison below at every corner (see Whole op amp against its benches). The sizing used to read the unit devices from the square law fitted at gm/Id 3 to 8, with lambda at 0.6 V, and to hold the switch idle at the quiescent point. That model put the gain 13 dB, the UGF 17 to 19 percent and the phase margin 17 to 20 deg above the schematic benches, the supply current 9 to 13 percent above and Rout 12 to 21 percent below them, and the buffer's margin 13 to 18 deg below the buffer bench's. The square law gave M9 a gm 1.55 times and MA3's diode a gm 1.56 times too high and their gds 2.3 times too low, in moderate inversion at L = 0.13 um; the gds at 0.6 V read M3, M4 and M6 2.4 times too low, where they sit at 0.38 V and 0.5 V; and the switch, idle in that model, takes 31 uA of the 67 uA NMOS tail at tt in ngspice (42 uA at ss_hot), because its source sits on the NMOS pair's tail node only 0.13 V above VSS. In the small-signal model, cgd between gate and drain (it was to ground), the tails as nodes and the input's drive through M2's gate capacitance moved the margins by 5 to 15 deg.
 
-The supply current now follows IBIAS. The cascode holds MB2 at MB1's VDS, so MB2 copies 20.0 uA at every corner. The PMOS copies still run at their own VSD (M5 and MAT near 0.29 V, M7 at 0.70 V, against 0.49 V for MB3), which the sizing now carries, so M5 gives 117 uA of its nominal 120 uA. The bleeds take 31 uA of the 85 uA that reach each diode node from the two error pairs, so the diodes carry about 54 uA and the output devices copy them 18.5 times, to about 0.99 mA, with A G raised by the ratio of the pair's current to the diode's.
+The design inputs that depend on the model were restated so that every cell stays as drawn. Rz is nulling / gm6 at tt, and gm6 from the sweep at M6's own VDS is 3.49 mS, where the square law gave 4.11 mS, so the nulling factor is 2.31 where it was 2.70, for the same 662 Ohm segment. The lag networks follow MA3's gm (0.69 mS from the sweep, 1.05 mS from the square law), so lag = 4.19 and the lag pole 22.83 MHz give the same 455 Ohm segment and 48 capacitor units as lag = 2.925 and 30.23 MHz did. The rendered netlists are the same as before but for the target named in cap_lag's comment line. The model suggested no other bleed, Cc or tail, so those were left alone.
+
+The least saturation margin belongs to MS2, which carries the switch's share of the NMOS tail into the PMOS tail's node. That node sits at VDD minus 0.24 V (tt) and 0.22 V (ss_hot), and MS2 has a VSG of 0.57 V and 0.64 V, so it is at the edge of saturation at tt (10 mV) and 74 mV into the triode region at ss_hot, where ngspice puts its VSD at 0.217 V with a gds/Id of 1.2 /V. Its current then follows the tail node's voltage. The loop, Rout and supply benches meet their rows with it, and ``test_every_device_is_saturated`` lists ss_hot as a strict expected failure with this reason.
 
 Comparison with ngspice
 -----------------------
 
-Every sized device is run alone in ngspice at its hand VGS and VDS, and its current and gm are compared with the hand figures. The switch devices, idle at the quiescent point, are run at their bias at the bottom edge. A small deck of both error pairs with ideal 90 uA and 80 uA tails, the fold, the diodes with ideal 20 uA bleeds and both lag networks, MN, MP and both output devices measures A G (the output current per volt at the input with OUT held at AC ground) and Rout (the output voltage for 1 A of AC into OUT, without load) at 1 MHz. The ratio of each device figure to its ngspice value, taken either way, must stay under 2, and that of each buffer figure under 1.5. A ratio of exactly 2 or 1.5 counts as a failure, so a doubled gm is caught. You can run the comparison with the following command.
+Every sized device is run alone in ngspice at its hand VGS, VDS and VSB, and its current and gm are compared with the hand figures at the quiescent point; a device idle there would be run at its bias at the bottom edge. A small deck of both error pairs with ideal 90 uA and 80 uA tails, the fold, the diodes with ideal 20 uA bleeds and both lag networks, MN, MP and both output devices measures A G (the output current per volt at the input with OUT held at AC ground) and Rout (the output voltage for 1 A of AC into OUT, without load) at 1 MHz. The ratio of each device figure to its ngspice value, taken either way, must stay under 2, and that of each buffer figure under 1.5. A ratio of exactly 2 or 1.5 counts as a failure, so a doubled gm is caught. You can run the comparison with the following command.
 
 .. code-block:: text
 
@@ -243,21 +247,32 @@ A run of that command gives these summary lines:
 
 ::
 
-   tt: widest Id ratio 1.37 at MN
-   tt: widest gm ratio 0.80 at MNT
-   tt: buffer ag hand 0.03456 ngspice 0.03052 ok
-   tt: buffer rout hand 31.2 ngspice 31.51 ok
-   ss_hot: widest Id ratio 1.29 at MBL3
-   ss_hot: widest gm ratio 0.77 at MNT
-   ss_hot: buffer ag hand 0.03131 ngspice 0.02734 ok
-   ss_hot: buffer rout hand 34.87 ngspice 35.12 ok
-   ff_cold: widest Id ratio 1.55 at MN
-   ff_cold: widest gm ratio 0.79 at MNT
-   ff_cold: buffer ag hand 0.0401 ngspice 0.03626 ok
-   ff_cold: buffer rout hand 26.58 ngspice 26.67 ok
+   tt: widest Id ratio 1.03 at MNT
+   tt: widest gm ratio 0.92 at MA6
+   tt: buffer ag hand 0.03172 ngspice 0.03026 ok
+   tt: buffer rout hand 36.72 ngspice 31.81 ok
+   ss_hot: widest Id ratio 1.02 at MNT
+   ss_hot: widest gm ratio 0.91 at MA6
+   ss_hot: buffer ag hand 0.02659 ngspice 0.02723 ok
+   ss_hot: buffer rout hand 43.28 ngspice 35.29 ok
+   ff_cold: widest Id ratio 1.04 at MA6
+   ff_cold: widest gm ratio 0.95 at MA6
+   ff_cold: buffer ag hand 0.03842 ngspice 0.0353 ok
+   ff_cold: buffer rout hand 29.91 ngspice 27.39 ok
    0 figures off, where the ratio to ngspice must stay under 2 for a device and under 1.5 for the buffer
 
-The budgeted A G is 11 to 15 percent above the simulated one, because the error pairs' gds and the diode's own conductance take part of its current. The nodal model holds both, so its Rout agrees with ngspice within 4 percent. The widest device ratio is that of MN's current, 1.37 at tt and 1.55 at ff_cold.
+The device decks run each device at its hand VGS, VDS and VSB, and the widest ratio of current is now 1.04 (MA6 at ff_cold) and of gm 0.91 (MA6 at ss_hot). The buffer deck holds ideal tails and bleeds, so its Rout lies 9 to 23 percent under the whole model's, which holds them as devices; the whole op amp is compared with its benches below.
+
+Whole op amp against its benches
+--------------------------------
+
+``make analysis`` runs the loop, rout, supply and buffer benches on the schematic at tt, ss_hot and ff_cold with ``signoff sim`` into build/analysis, then compares the model of the op amp as built with them: the sizing with each passive as its cell draws it (whole rppd segments and whole cap_cmim units at the typical corner). The bound is 10 percent for the supply current, Rout and the UGF, 2 dB for the gain and 5 deg for both phase margins, and ``test_whole_op_amp_against_its_benches`` in ``tests/test_versus.py`` fails when a figure lies past it. The same script writes the table below.
+
+.. whole op amp begin
+
+.. whole op amp end
+
+Every figure lies within its bound without a fitted factor, so no per-corner factor was fitted. The phase margin reads 2.5 to 4.6 deg high, the largest part of the bounds used; the first stage's output lags by 2 to 5 deg more in ngspice than in the model from 100 to 200 MHz, which the model does not explain yet.
 
 Schematic figures
 -----------------
@@ -418,7 +433,7 @@ Rz was chosen by the same kind of run, in a copy of commit 55bf80f (whose design
      - 112.5 / 79.1 / 192.4
      - 78.2 / 82.6 / 62.6
 
-The hand model puts the second pole, gm6 over the capacitance of both stage outputs with the error pair's gate, at 367 MHz to 520 MHz, and the zero of the committed Rz at 136 MHz to 169 MHz. A zero on that pole misses the margin target at tt and ff_cold and the UGF target at ss_hot, so the zero is kept well below the hand model's second pole. With 1392 Ohm the zero lifts the loop gain near the crossing at ff_cold, the UGF rises to 192 MHz and the margin falls. The comparison of the hand model with the whole op amp per corner is the open item release1:analysis:versus_ngspice.
+The hand model puts the second pole, gm6 over the capacitance of both stage outputs with the error pair's gate, at 367 MHz to 520 MHz, and the zero of the committed Rz at 136 MHz to 169 MHz. A zero on that pole misses the margin target at tt and ff_cold and the UGF target at ss_hot, so the zero is kept well below the hand model's second pole. With 1392 Ohm the zero lifts the loop gain near the crossing at ff_cold, the UGF rises to 192 MHz and the margin falls. The comparison of the hand model with the whole op amp per corner was then an open item; it is made in the section Whole op amp against its benches.
 
 Output edges
 ------------
@@ -1279,7 +1294,7 @@ The rising edge of the design of commit a56e95a was slow: 44.2, 38.9 and 50.8 V/
      - 76.2 / 59.0 / 100.3
      - UGF at ss_hot 66.3 MHz
 
-The hand model of the sizing slews at M5's quiescent current over Cc and then settles linearly with the UGF. It gives 73.6 V/us at tt, which the falling edge (81.2 V/us) meets within 10 percent. The rising edge (54.2 V/us) lies 26 percent under it, because the model holds M5 at its quiescent current. ``tests/test_benches.py`` compares both edges with the hand figure within 25 percent, and the rising edge stands there as a listed miss (an expected failure), which the hand model of the whole op amp takes up.
+The hand model of the sizing slews at M5's quiescent current over Cc and then settles linearly with the UGF. It gives 73.6 V/us at tt, which the falling edge (81.2 V/us) meets within 10 percent. The rising edge (54.2 V/us) lies 26 percent under it, because the model holds M5 at its quiescent current. ``tests/test_benches.py`` compares both edges with the hand figure within 25 percent, and the rising edge stood there as a listed miss (an expected failure). The hand model of the whole op amp (see Whole op amp against its benches) runs M5 at its own VSD of 0.25 V, where it gives 151 uA of its nominal 160 uA, and slews at 68.1 V/us at tt, so the rising edge now lies 20 percent under it and the falling edge 19 percent over it, both inside the test's bound.
 
 The narrower input pair raises the hand offset at 3 sigma from 3.94 mV to 4.36 mV and the input noise at 1 MHz from 9.9 to 10.7 nV/rtHz at tt. The mirror M3/M4 carries 80 uA, so its VGS comes closer to M6's.
 

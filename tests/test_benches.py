@@ -797,13 +797,11 @@ def slew_at_tt():
     return benches.run_bench(BENCHES / "slew.sp", "tt", fresh("slew_tt"), SLEW_FIGURES)
 
 
-# The hand model slews at M5's quiescent current. On the rising edge M7's drain lifts the PMOS
-# bias line and the tail rises towards VDD with OUT, so M5 gives less, and the rise lies about
-# 26 percent under the hand figure. That edge is a listed miss.
-@pytest.mark.parametrize("edge", [
-    pytest.param("rise_vus", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: the hand model holds M5 at its quiescent current")),
-    "fall_vus"])
+# The hand model slews at M5's quiescent current, 151 uA at tt with M5 at its own VDS. On the
+# rising edge M7's drain lifts the PMOS bias line and the tail rises towards VDD with OUT, so
+# M5 gives less, and the rise lies 20 percent under the hand figure; the fall lies 19 percent
+# over it.
+@pytest.mark.parametrize("edge", ["rise_vus", "fall_vus"])
 def test_slew_bench_against_the_hand_figure(edge, slew_at_tt):
     design = sizing.sized(ROOT / "designs" / "opamp.toml")
     hand = sizing.predict(design, "tt").figures["slew_vus"]

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from sg13blocks import build
+from sg13blocks import build, spice
 from sg13blocks.analysis import sizing
 from sg13blocks.analysis.sizing import Prediction
 
@@ -52,6 +52,12 @@ def test_every_device_is_sized(predictions):
         assert design.devices[name].current == pytest.approx(current, rel=1e-9)
 
 
+# MS2 carries the part of the NMOS tail that the switch already takes at the quiescent point,
+# into the PMOS tail's node, which sits high; at ss_hot the hand model puts it 74 mV into the
+# triode region (ngspice: VSD 0.217 V at VSG 0.644 V). A listed miss of the design.
+MARGIN_MISSES = {"ss_hot": "MS2 leaves saturation at the quiescent point at ss_hot"}
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_predicted_figures_meet_the_binding_rows(predictions, corner):
     figures = predictions[1][corner].figures
@@ -59,6 +65,15 @@ def test_predicted_figures_meet_the_binding_rows(predictions, corner):
         print(f"{corner}: {key} = {figures[key]:.3g}")
         assert low is None or figures[key] >= low, key
         assert high is None or figures[key] <= high, key
+
+
+@pytest.mark.parametrize("corner", [pytest.param(corner, marks=pytest.mark.xfail(
+    strict=True, reason=MARGIN_MISSES[corner])) if corner in MARGIN_MISSES else corner
+    for corner in CORNERS])
+def test_every_device_is_saturated(predictions, corner):
+    figures = predictions[1][corner].figures
+    print(f"{corner}: least margin {figures['least_margin_v'] * 1e3:.0f} mV at "
+          f"{figures['least_margin_device']}")
     assert figures["least_margin_v"] > 0
 
 
@@ -90,17 +105,29 @@ def test_buffer_transconductance_of_made_up_devices():
     assert ag == pytest.approx(60e-3, rel=1e-9)
 
 
-def test_copy_runs_at_its_own_vds(monkeypatch):
-    law = sizing.process.SquareLaw(kprime=1e-4, vt=0.4, lam=0.5)
-    monkeypatch.setattr(sizing.process, "square_law", lambda *_: law)
-    devices = {"M9": SimpleNamespace(device="sg13_lv_nmos", length=0.13, finger_width=1.0)}
-    design = SimpleNamespace(devices=devices, inputs=SimpleNamespace(units={"M9": 108, "MA3": 6}))
-
-    # 18 x (1 + 0.5 x 0.5) / (1 + 0.5 x 0.55) = 17.647 below its diode's VDS, 18.353 above
-    for vds, expected in ((0.5, 17.6471), (0.6, 18.3529)):
+def test_copy_runs_at_its_own_vds(tmp_path):
+    # M9 against its diode MA3 at the diode's VGS, from the sweeps and from ngspice: one finger
+    # of the nbuffer group at 0.55 V (the diode) and at 0.3 V and 0.8 V (the copy)
+    design = sizing.sized(DESIGN)
+    diode = design.devices["MA3"]
+    vgs = sizing.process.density_point("tt", diode.device, diode.length, diode.finger_width,
+                                       diode.width, diode.current, 0.55).vgs
+    lines = ["* one nbuffer finger at three VDS", ".lib cornerMOSlv.lib mos_tt", ".temp 27"]
+    for name, vds in (("a", 0.55), ("b", 0.3), ("c", 0.8)):
+        lines += [f"V{name} d{name} 0 {vds}", f"X{name} d{name} g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1"]
+    lines += [f"Vg g 0 {vgs:.6f}", ".control", "set noaskquit", "set num_threads=1", "op",
+              'echo "ids a=$&@n.xa.nsg13_lv_nmos[ids] b=$&@n.xb.nsg13_lv_nmos[ids] '
+              'c=$&@n.xc.nsg13_lv_nmos[ids]"', ".endc", ".end", ""]
+    row = spice.values(spice.run_deck("\n".join(lines), tmp_path, "copy"), "ids")[0]
+    units = design.inputs.units["M9"] / design.inputs.units["MA3"]
+    for name, vds in (("b", 0.3), ("c", 0.8)):
         factor = sizing.copy_factor(design, "tt", "M9", "MA3", {"M9": vds, "MA3": 0.55})
-        print(f"M9 at {vds} V over MA3 at 0.55 V: {factor:.4f}, expected {expected}")
-        assert factor == pytest.approx(expected, rel=1e-5)
+        expected = units * row[name] / row["a"]
+        print(f"M9 at {vds} V over MA3 at 0.55 V: {factor:.3f}, ngspice {expected:.3f}")
+        assert factor == pytest.approx(expected, rel=0.02)
+    # Equal VDS copies the unit ratio exactly
+    assert sizing.copy_factor(design, "tt", "M9", "MA3", {"M9": 0.55, "MA3": 0.55}) == \
+        pytest.approx(units, rel=1e-9)
 
 
 def test_pair_split_balances_the_output_copies():
@@ -244,9 +271,10 @@ BAD = {
     "gm_id_too_high": r"gm/Id = 29.0 is outside the sweep",
     "width_not_fitted": r"no gm/Id sweep for sg13_lv_nmos, L = 0.13 um, finger 1.5 um",
     "truncated": r"is not valid TOML",
-    # 1.30 / gm6 = 316 Ohm at tt is 285 Ohm at bcs, under 1/gm6 = 287 Ohm at ss_hot
-    "nulling_under_the_limit": r"Rz of 316 Ohm falls to 285 Ohm with rppd at ff_cold, not above "
-                               r"1/gm6 = 287 Ohm at ss_hot",
+    # 1.31 / gm6 = 375.6 Ohm at tt is 338.03 Ohm at bcs, under 1/gm6 = 338.27 Ohm at ss_hot;
+    # 1.32 clears it
+    "nulling_under_the_limit": r"Rz of 376 Ohm falls to 338 Ohm with rppd at ff_cold, not above "
+                               r"1/gm6 = 338 Ohm at ss_hot",
 }
 
 

@@ -8,7 +8,7 @@ from functools import cache
 
 import numpy as np
 
-from .process_fit import FIT_TABLE, SWEEP_TABLE, SWEEP_VDS
+from .process_fit import BODY_VSB, FIT_TABLE, SWEEP_TABLE, SWEEP_VDS, VDS_TABLE
 
 
 class ProcessError(ValueError):
@@ -55,6 +55,63 @@ def tables():
     return fits, arrays
 
 
+@cache
+def low_tables():
+    """The sweeps at lower VDS, by geometry: VDS, VGS and the current, gm and gds."""
+    if not VDS_TABLE.is_file():
+        raise ProcessError(f"process table {VDS_TABLE} is missing: run "
+                           "python3 -m sg13blocks.analysis.process_fit")
+    found = {}
+    with VDS_TABLE.open() as handle:
+        rows = csv.DictReader(line for line in handle if not line.startswith("#"))
+        for row in rows:
+            key = (row["corner"], row["device"], float(row["length"]), float(row["width"]))
+            found.setdefault(key, {}).setdefault(float(row["vds"]), []).append(
+                {q: float(row[q]) for q in ("vgs", "ids", "gm", "gds")})
+    return {key: {vds: {q: np.array([p[q] for p in points]) for q in points[0]}
+                  for vds, points in by_vds.items()} for key, by_vds in found.items()}
+
+
+def curves_at(corner, device, length, width, vds):
+    """log Id, gm and gds of one finger against VGS at a VDS under the sweep's.
+
+    Each runs in VDS, gate step by gate step, as the parabola through the three nearest of
+    the lower sweeps and the main sweep, carried on below the lowest.
+    """
+    key = (corner, device, float(length), float(width))
+    lows = low_tables().get(key)
+    if lows is None:
+        raise ProcessError(f"no low-VDS sweep for {device}, L = {length} um, finger {width} um "
+                           f"at {corner}: rerun python3 -m sg13blocks.analysis.process_fit")
+    main = sweep(corner, device, length, width)
+    gates = next(iter(lows.values()))["vgs"]
+    steps = {SWEEP_VDS: {q: np.interp(gates, main["vgs"], main[q]) for q in ("ids", "gm", "gds")}}
+    steps.update(lows)
+    levels = sorted(steps)
+    # The three levels nearest VDS, through which each quantity runs as a parabola
+    nearest = sorted(sorted(levels, key=lambda level: (abs(level - vds), level))[:3])
+
+    def weights(at):
+        """Lagrange weights of the three levels at VDS, and their slopes in VDS."""
+        values, slopes = [], []
+        for k, a in enumerate(nearest):
+            others = nearest[:k] + nearest[k + 1:]
+            denominator = math.prod(a - b for b in others)
+            values.append(math.prod(at - b for b in others) / denominator)
+            slopes.append(sum(at - b for b in others) / denominator)
+        return values, slopes
+
+    values, slopes = weights(vds)
+
+    def blend(q, given=values):
+        return sum(w * (np.log(steps[a][q]) if q == "ids" else steps[a][q])
+                   for w, a in zip(given, nearest))
+
+    # gds is the slope in VDS of the same parabola that gives the current
+    log_ids = blend("ids")
+    return gates, log_ids, blend("gm"), np.exp(log_ids) * blend("ids", slopes)
+
+
 def square_law(corner, device, length, width):
     fits, _ = tables()
     for fit in fits.get("fit", []):
@@ -62,6 +119,30 @@ def square_law(corner, device, length, width):
                 math.isclose(fit["length"], length) and math.isclose(fit["width"], width):
             return SquareLaw(fit["kprime"], fit["vt"], fit["lambda"])
     raise ProcessError(f"no square-law fit for {device}, L = {length} um, finger {width} um at "
+                       f"{corner}: rerun python3 -m sg13blocks.analysis.process_fit")
+
+
+# Surface potential 2 phi_F of the body-effect law, V
+SURFACE = 0.8
+
+
+def body_shift(corner, device, length, width, vsb):
+    """Rise of VGS at equal current with the source vsb above the bulk.
+
+    The fit holds the shift at one VSB; the law gamma (sqrt(2 phi + VSB) - sqrt(2 phi)) carries
+    it to others.
+    """
+    if vsb == 0:
+        return 0.0
+    fits, _ = tables()
+    for fit in fits.get("fit", []):
+        if (fit["corner"], fit["device"]) == (corner, device) and \
+                math.isclose(fit["length"], length) and math.isclose(fit["width"], width):
+            if "body_shift" not in fit:
+                break
+            law = math.sqrt(SURFACE + max(vsb, -SURFACE / 2)) - math.sqrt(SURFACE)
+            return fit["body_shift"] * law / (math.sqrt(SURFACE + BODY_VSB) - math.sqrt(SURFACE))
+    raise ProcessError(f"no body-effect fit for {device}, L = {length} um, finger {width} um at "
                        f"{corner}: rerun python3 -m sg13blocks.analysis.process_fit")
 
 
@@ -111,6 +192,8 @@ def density_point(corner, device, length, finger_width, width, current, vds=SWEE
     data = sweep(corner, device, length, finger_width)
     density = data["ids"] / finger_width
     logs = np.log(density)
+    if vds < SWEEP_VDS:
+        return low_point(corner, device, length, finger_width, width, current, vds, data)
     target = current / width
     for _ in range(3):
         slope = float(np.interp(np.log(target), logs, data["gds"] / data["ids"]))
@@ -136,6 +219,55 @@ def density_point(corner, device, length, finger_width, width, current, vds=SWEE
         thermal=at("sid"),
         flicker=at("sfl"),
     )
+
+
+def low_point(corner, device, length, finger_width, width, current, vds, data):
+    """density_point under the sweep's VDS, from the lower sweeps; capacitance and noise come
+    from the main sweep at the same VGS."""
+    gates, log_ids, gm, gds = curves_at(corner, device, length, finger_width, vds)
+    target = math.log(current * finger_width / width)
+    if not log_ids[0] < target < log_ids[-1]:
+        raise ProcessError(f"{device} L = {length} um at {corner}: Id/W = "
+                           f"{current / width * 1e6:.3g} uA/um at VDS = {vds:.3f} V is outside "
+                           "the sweep")
+    vgs = float(np.interp(target, log_ids, gates))
+    scale = width / finger_width
+    per_finger = math.exp(target)
+
+    def at(name, per_width=True):
+        value = float(np.interp(vgs, data["vgs"], data[name]))
+        return value * scale if per_width else value
+
+    return TablePoint(
+        vgs=vgs,
+        gm=float(np.interp(vgs, gates, gm)) / per_finger * current,
+        gds=float(np.interp(vgs, gates, gds)) / per_finger * current,
+        cgg=at("cgg") + at("cgsol") + at("cgdol"),
+        cgd=at("cgdol") + abs(at("cgd")),
+        cjd=at("cjd"),
+        thermal=at("sid"),
+        flicker=at("sfl"),
+    )
+
+
+def current_for_vgs(corner, device, length, finger_width, width, vgs, vds=SWEEP_VDS):
+    """Drain current at this VGS, read from the sweep and moved to this VDS by gds/Id.
+
+    A VGS under the sweep gives no current, and one over it stops. The sweep ties source and
+    bulk, so a device whose source sits above its bulk carries somewhat less than this.
+    """
+    data = sweep(corner, device, length, finger_width)
+    if vgs < data["vgs"][0]:
+        return 0.0
+    if vgs > data["vgs"][-1]:
+        raise ProcessError(f"{device} L = {length} um at {corner}: VGS = {vgs:.3f} V is over "
+                           "the sweep")
+    if vds < SWEEP_VDS:
+        gates, log_ids, _, _ = curves_at(corner, device, length, finger_width, vds)
+        return math.exp(float(np.interp(vgs, gates, log_ids))) * width / finger_width
+    where = float(np.interp(vgs, data["vgs"], np.log(data["ids"])))
+    slope = float(np.interp(where, np.log(data["ids"]), data["gds"] / data["ids"]))
+    return math.exp(where) * width / finger_width * max(1 + slope * (vds - SWEEP_VDS), 0.0)
 
 
 def density_for_gm_id(corner, device, length, finger_width, gm_id):

@@ -32,8 +32,10 @@ class TableError(ValueError):
     """A values file or document that can't give the table."""
 
 
-def read_values(path):
-    """Schematic figures by (row, corner)."""
+def read_values(path, units=None, every=True):
+    """Schematic figures by (row, corner), of the rows in units (name: unit; FIGURES' rows
+    unless given). Each row must be there at every corner; with every=False, a row that is
+    not there at all may be left out."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"values file {path} is missing: run signoff run signoff/opamp.toml")
@@ -43,7 +45,8 @@ def read_values(path):
         raise TableError(f"values file {path} does not start with the header {','.join(COLUMNS)}")
 
     found = {}
-    units = {name: unit for name, _, unit, _, _ in FIGURES}
+    if units is None:
+        units = {name: unit for name, _, unit, _, _ in FIGURES}
     for number, row in enumerate(rows[1:], 2):
         if not row:
             continue
@@ -68,8 +71,9 @@ def read_values(path):
                              f"{found[name, corner]:g} and {value:g}")
         found[name, corner] = value
 
-    missing = [f"{name} at {corner}" for name, _, _, _, _ in FIGURES for corner in CORNERS
-               if (name, corner) not in found]
+    present = {name for name, _ in found}
+    missing = [f"{name} at {corner}" for name in units for corner in CORNERS
+               if (name, corner) not in found and (every or name in present)]
     if missing:
         raise TableError(f"values file {path} holds no schematic figure for "
                          f"{', '.join(missing)}")
@@ -140,14 +144,14 @@ def table(values, limits, source, revision):
     return "\n".join(lines) + "\n"
 
 
-def replace_between_markers(text, block):
-    """The document with the lines from BEGIN to END replaced by the block."""
+def replace_between_markers(text, block, begin=BEGIN, end=END):
+    """The document with the lines from begin to end replaced by the block."""
     lines = text.splitlines(keepends=True)
-    starts = [index for index, line in enumerate(lines) if line.startswith(BEGIN)]
-    ends = [index for index, line in enumerate(lines) if line.rstrip() == END]
+    starts = [index for index, line in enumerate(lines) if line.startswith(begin)]
+    ends = [index for index, line in enumerate(lines) if line.rstrip() == end]
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        raise TableError(f"the document needs exactly one {BEGIN!r} line followed by one "
-                         f"{END!r} line")
+        raise TableError(f"the document needs exactly one {begin!r} line followed by one "
+                         f"{end!r} line")
     return "".join(lines[:starts[0]]) + block + "".join(lines[ends[0] + 1:])
 
 

@@ -39,7 +39,7 @@ MIRRORS = {
 }
 
 # Drains of a multi-finger device are shared by two fingers
-SHARED_DRAIN = 0.5
+SHARED_DRAIN = 1.0
 
 # Follower levels of the prediction: both error pairs conduct at the quiescent point, the
 # PMOS pair alone at the bottom edge (the switch steers the NMOS tail into it) and the NMOS
@@ -52,6 +52,9 @@ SECOND_STAGE_VGS = 0.04
 
 # Least VDS at which a table lookup is made for a device pressed against its rail
 LEAST_VDS = 0.05
+
+# A device carrying less than this many times the sweep's least current counts as idle
+IDLE = 2.0
 
 
 @dataclass
@@ -92,6 +95,7 @@ class Point:
     flicker: float
     margin: float           # VDS beyond the saturation voltage
     current: float          # at this corner, each copy at its own VDS
+    vsb: float = 0.0        # source above bulk
 
 
 @dataclass
@@ -205,37 +209,54 @@ def size(inputs):
     return Sizing(inputs, devices, rz, lag_resistance, lag_capacitance)
 
 
-def device_point(device, corner, vds, current=None):
+def device_point(device, corner, vds, current=None, vsb=0.0):
+    """Small-signal values of a device from the gm/Id sweep at its current and its own VDS.
+
+    A source vsb above the bulk raises VGS by the fitted body effect.
+    """
     current = device.current if current is None else current
     vds = max(vds, LEAST_VDS)
-    if current <= 0:
+    data = process.sweep(corner, device.device, device.length, device.finger_width)
+    if current < IDLE * data["ids"][0] * device.width / device.finger_width:
         # An idle device keeps its capacitance and loses its gain
-        idle = device_point(device, corner, vds, device.current)
+        idle = device_point(device, corner, process.SWEEP_VDS, device.current, vsb)
         return replace(idle, gm=0.0, gds=0.0, thermal=0.0, flicker=0.0, margin=math.inf,
                        current=0.0)
     table = process.density_point(corner, device.device, device.length, device.finger_width,
                                   device.width, current, vds)
+    table = replace(table, vgs=table.vgs + process.body_shift(
+        corner, device.device, device.length, device.finger_width, vsb))
     cjd = table.cjd * (SHARED_DRAIN if device.fingers > 1 else 1.0)
     if device.kind == "unit":
+        # Strong inversion saturates at VGS - VT, with VT from the square-law fit
         law = process.square_law(corner, device.device, device.length, device.finger_width)
-        vgs = law.vgs(device.width, device.length, current, vds)
-        gm = law.gm(device.width, device.length, current, vds)
-        gds = law.gds(current, vds)
-        margin = vds - (vgs - law.vt)
+        margin = vds - (table.vgs - law.vt)
     else:
-        vgs, gm, gds = table.vgs, table.gm, table.gds
         # Weak inversion saturates at a few thermal voltages, strong at 2 Id/gm
-        margin = vds - max(2 / (gm / current), 0.1)
-    return Point(vgs, vds, gm, gds, table.cgg, table.cgd, cjd, table.thermal, table.flicker,
-                 margin, current)
+        margin = vds - max(2 / (table.gm / current), 0.1)
+    return Point(table.vgs, vds, table.gm, table.gds, table.cgg, table.cgd, cjd, table.thermal,
+                 table.flicker, margin, current, vsb)
 
 
 def copy_factor(sizing, corner, copy, diode, vds):
-    """Current of a mirror copy per unit of its diode's, each at its own VDS."""
+    """Current of a mirror copy per unit of its diode's, each at its own VDS.
+
+    Both share the diode's VGS, at which the sweeps give each device's current at its VDS;
+    the sweeps hold the current per length, down into the triode region.
+    """
     devices, units = sizing.devices, sizing.inputs.units
-    device = devices[copy]
-    law = process.square_law(corner, device.device, device.length, device.finger_width)
-    return units[copy] / units[diode] * (1 + law.lam * vds[copy]) / (1 + law.lam * vds[diode])
+    reference = devices[diode]
+    vgs = process.density_point(corner, reference.device, reference.length,
+                                reference.finger_width, reference.width, reference.current,
+                                max(vds[diode], LEAST_VDS)).vgs
+
+    def unit_current(name):
+        device = devices[name]
+        return process.current_for_vgs(corner, device.device, device.length,
+                                       device.finger_width, device.finger_width, vgs,
+                                       max(vds[name], LEAST_VDS))
+
+    return units[copy] / units[diode] * unit_current(copy) / unit_current(diode)
 
 
 def split_pairs(p_tail, n_tail, bleed3, bleed4, sink, source, fold=1.0, copy=1.0):
@@ -262,6 +283,51 @@ def split_pairs(p_tail, n_tail, bleed3, bleed4, sink, source, fold=1.0, copy=1.0
             n_tail * (0.5 - share), n_tail * (0.5 + share))
 
 
+def tail_node(sizing, corner, out, reference, drain, tail_copy):
+    """Voltage of the NMOS pair's tail node and the currents of the switch and of the pair.
+
+    MNT pulls the node down with its copied current, which falls as its VDS (the node) falls;
+    the pair, with its gates at OUT, and the switch, with its gate at the reference diode's
+    VGS, each take the current that their VGS gives. The node settles where the three meet.
+    tail_copy(vds) is MNT's current at that VDS; drain is the switch's drain voltage.
+    """
+    devices = sizing.devices
+    pair, switch = devices["MA5"], devices["MSW"]
+
+    def taken(node):
+        def current(device, vgs, vds):
+            # The node lifts the sources of the switch and the pair above the bulk
+            shift = process.body_shift(corner, device.device, device.length,
+                                       device.finger_width, node)
+            return process.current_for_vgs(corner, device.device, device.length,
+                                           device.finger_width, device.width, vgs - shift,
+                                           max(vds, LEAST_VDS))
+        steered = current(switch, reference - node, drain - node)
+        # Both halves of the pair at the quiescent split, their drains near the diodes
+        paired = 2 * current(pair, out - node, sizing.inputs.vdd / 2 - node) \
+            if out > node else 0.0
+        return steered, paired
+
+    def excess(node):
+        steered, paired = taken(node)
+        return steered + paired - tail_copy(node)
+
+    low, high = 0.0, out
+    if excess(high) >= 0:
+        low = high
+    for _ in range(40):
+        if high - low < 1e-5:
+            break
+        middle = (low + high) / 2
+        low, high = (middle, high) if excess(middle) > 0 else (low, middle)
+    node = (low + high) / 2
+    steered, paired = taken(node)
+    # The pair and the switch share what MNT carries at this node
+    total = tail_copy(node)
+    share = total / (steered + paired) if steered + paired > 0 else 0.0
+    return node, steered * share, paired * share
+
+
 def operate(sizing, corner, level="mid", passes=6):
     """Operating point of every device at one corner and follower level.
 
@@ -279,15 +345,29 @@ def operate(sizing, corner, level="mid", passes=6):
     if level == "mid":
         current["MSW"] = current["MS1"] = current["MS2"] = 0.0
     points = {}
+    vsb = dict.fromkeys(devices, 0.0)
     for _ in range(passes):
-        points = {name: device_point(devices[name], corner, vds[name], current[name])
+        points = {name: device_point(devices[name], corner, vds[name], current[name], vsb[name])
                   for name in devices}
         vgs = {name: p.vgs for name, p in points.items()}
         source_input = vcm + vgs["M1"]
         source_error = out + vgs["MA1"]
-        source_n = out - vgs["MA5"]
         gate_p = vdd - vgs["MB3"]
-        switch_source = vgs["MR"] - vgs["MSW"]
+        switch_drain = vdd - vgs["MS1"]
+
+        def tail_copy(node):
+            vds["MNT"] = node
+            return current["MTD"] * copy_factor(sizing, corner, "MNT", "MTD", vds)
+
+        vds["MTD"] = vgs["MTD"]
+        source_n, steered, paired = tail_node(sizing, corner, out, vgs["MR"], switch_drain,
+                                              tail_copy)
+
+        # Sources above their bulk: the PMOS error pair in its VDD well, the NMOS pair and the
+        # switch on the NMOS tail node, and the cascodes on MB1's and MB2's drains
+        vsb.update({"MA1": vdd - source_error, "MA2": vdd - source_error,
+                    "MA5": source_n, "MA6": source_n, "MSW": source_n,
+                    "MC1": vgs["MB1"], "MC2": vgs["MB1"]})
 
         # The cascode holds MB2's drain at MB1's VGS
         vds.update({
@@ -302,9 +382,9 @@ def operate(sizing, corner, level="mid", passes=6):
             "MA1": source_error - vgs["MA3"], "MA2": source_error - vgs["MA4"],
             "MAT": vdd - source_error,
             "MA5": vdd - vgs["MP"] - source_n, "MA6": vdd - vgs["MA7"] - source_n,
-            "MNT": source_n if level != "low" else switch_source,
+            "MNT": source_n,
             "MA7": vgs["MA7"], "MA8": vdd - vgs["MA3"],
-            "MSW": vdd - vgs["MS1"] - switch_source, "MS1": vgs["MS1"],
+            "MSW": switch_drain - source_n, "MS1": vgs["MS1"],
             "MS2": vdd - source_error,
             "MA3": vgs["MA3"], "MA4": vgs["MA4"], "MP": vgs["MP"], "MN": vdd - vgs["MP"],
             "M9": out, "M8": vdd - out,
@@ -322,18 +402,17 @@ def operate(sizing, corner, level="mid", passes=6):
             current[name] = copied(name, "MB3")
         current["MTD"] = current["MTB"]
         current["MR"] = current["MRB"]
-        current["MNT"] = copied("MNT", "MTD")
         current["M1"] = current["M2"] = current["M3"] = current["M4"] = current["M5"] / 2
         current["M6"] = current["M7"]
 
-        # The switch steers the NMOS tail into the PMOS tail at the bottom edge, and the PMOS
-        # tail runs out of headroom at the top
-        p_tail, n_tail = current["MAT"], current["MNT"]
-        if level == "low":
-            current["MSW"] = current["MS1"] = current["MNT"]
-            current["MS2"] = copied("MS2", "MS1")
-            p_tail, n_tail = p_tail + current["MS2"], 0.0
-        elif level == "high":
+        # The switch steers what it takes of the NMOS tail into the PMOS tail, all of it at the
+        # bottom edge and a part at the quiescent point; the PMOS tail runs out of headroom at
+        # the top
+        current["MNT"] = steered + paired
+        current["MSW"] = current["MS1"] = steered
+        current["MS2"] = copied("MS2", "MS1")
+        p_tail, n_tail = current["MAT"] + current["MS2"], paired
+        if level == "high":
             p_tail = 0.0
 
         # The buffer's loop sets the pairs' split so that M8 and M9 carry the same current
@@ -366,17 +445,55 @@ def corner_passives(sizing, corner):
             "lag_capacitance": sizing.lag_capacitance * scale}
 
 
-NODES = ("m", "v1", "x", "v2", "d3", "d4", "p", "q", "out")
+NODES = ("m", "v1", "x", "v2", "d3", "d4", "p", "q", "out", "pb", "nb", "tail", "ta", "sn", "w")
 
 # A leak on every node keeps the matrix regular where an idle pair leaves a node floating
 LEAK = 1e-12
+
+# Each device as (gate, drain, source); None is a rail or an input, both AC ground. MA2 and
+# MA6 sense OUT through the sense node, which the buffer's own loop breaks.
+WIRING = {
+    "M1": (None, "m", "tail"), "M2": (None, "v1", "tail"),
+    "M3": ("m", "m", None), "M4": ("m", "v1", None),
+    "M5": ("pb", "tail", None), "M7": ("pb", "v2", None), "MAT": ("pb", "ta", None),
+    "MTB": ("pb", None, None), "MRB": ("pb", None, None), "MB3": ("pb", "pb", None),
+    "MB1": ("nb", "nb", None), "MB2": ("nb", None, None),
+    "MBL3": ("nb", "d3", None), "MBL4": ("nb", "d4", None),
+    "M6": ("v1", "v2", None),
+    "MA1": ("v2", "d3", "ta"), "MA2": ("sense", "d4", "ta"),
+    "MA5": ("v2", "p", "sn"), "MA6": ("sense", "q", "sn"),
+    "MNT": (None, "sn", None), "MTD": (None, None, None),
+    "MSW": (None, "w", "sn"), "MS1": ("w", "w", None), "MS2": ("w", "ta", None),
+    "MR": (None, None, None), "MC1": (None, None, None), "MC2": (None, None, None),
+    "MA3": ("d3", "d3", None), "MA8": ("q", "d3", None), "MA7": ("q", "q", None),
+    "MA4": ("d4", "d4", None), "MN": ("d4", "p", None), "MP": ("p", "p", None),
+    "M9": ("d3", "out", None), "M8": ("p", "out", None),
+}
+
+# The input pair sits in a well of its own, tied to its sources
+OWN_WELL = ("M1", "M2")
+
+# Devices whose source sits above their bulk, which adds a body transconductance
+BODIED = ("MA1", "MA2", "MA5", "MA6", "MSW")
+
+
+def body_transconductance(sizing, points, corner, name):
+    """gmb from the slope of the fitted body effect at the device's source voltage."""
+    device, point = sizing.devices[name], points[name]
+    step = 0.01
+    rise = process.body_shift(corner, device.device, device.length, device.finger_width,
+                              point.vsb + step) - \
+        process.body_shift(corner, device.device, device.length, device.finger_width, point.vsb)
+    return point.gm * rise / step
 
 
 def admittance(sizing, points, corner, frequencies, load=True, local=True):
     """Nodal admittance of the small-signal op amp, one matrix per frequency.
 
-    With local=False the sensing gates of both error pairs are left out, so that the buffer's
-    own loop is open there and can be driven from outside.
+    Every device is a transconductance from gate to source with gds from drain to source,
+    cgd from gate to drain and the rest of cgg from gate to source; the junction of each
+    drain and of each source on an inner node go to AC ground. With local=False the sense
+    gates of both error pairs are left undriven, so that the buffer's own loop is open there.
     """
     p = points
     passive = corner_passives(sizing, corner)
@@ -388,104 +505,84 @@ def admittance(sizing, points, corner, frequencies, load=True, local=True):
         matrix[:, k, k] += LEAK
 
     def add(row, column, value):
-        matrix[:, index[row], index[column]] += value
+        if row is not None and column is not None:
+            matrix[:, index[row], index[column]] += value
 
-    def cap(*names):
-        return sum(p[name].cgg if kind == "g" else p[name].cjd + p[name].cgd
-                   for kind, name in names)
+    def branch(a, b, value):
+        add(a, a, value)
+        add(b, b, value)
+        add(a, b, -value)
+        add(b, a, -value)
 
-    # Diode node of the first-stage mirror and the first-stage output
-    add("m", "m", p["M3"].gm + p["M3"].gds + p["M1"].gds + s * cap(("g", "M3"), ("g", "M4"),
-                                                                  ("d", "M1"), ("d", "M3")))
-    add("v1", "m", p["M4"].gm)
-    add("v1", "v1", p["M4"].gds + p["M2"].gds + s * cap(("d", "M2"), ("d", "M4"), ("g", "M6")))
+    for name, (gate, drain, source) in WIRING.items():
+        point = p[name]
+        if gate == "sense":
+            gate = "out" if local else None
+        gmb = body_transconductance(sizing, points, corner, name) if name in BODIED else 0.0
+        # Current leaving the drain: gm (vg - vs) + gds (vd - vs) - gmb vs
+        add(drain, gate, point.gm)
+        add(drain, drain, point.gds)
+        add(drain, source, -(point.gm + point.gds + gmb))
+        add(source, gate, -point.gm)
+        add(source, drain, -point.gds)
+        add(source, source, point.gm + point.gds + gmb)
+        branch(gate, drain, s * point.cgd)
+        branch(gate, source, s * (point.cgg - point.cgd))
+        if name in OWN_WELL:
+            # The drain junction lies in the well, which the source holds
+            branch(drain, source, s * point.cjd)
+        else:
+            add(drain, drain, s * point.cjd)
+            add(source, source, s * point.cjd)
 
     # Nulling resistor and Miller capacitor
-    conductance = 1 / passive["rz"]
-    add("v1", "v1", conductance)
-    add("v1", "x", -conductance)
-    add("x", "x", conductance + s * passive["cc"])
-    add("x", "v1", -conductance)
-    add("x", "v2", -s * passive["cc"])
+    branch("v1", "x", 1 / passive["rz"])
+    branch("x", "v2", s * passive["cc"])
 
-    # Second stage, loaded by the gates of both error pairs
-    add("v2", "v1", p["M6"].gm)
-    add("v2", "v2", p["M6"].gds + p["M7"].gds + s * passive["cc"] +
-        s * (cap(("d", "M6"), ("d", "M7")) + p["MA1"].cgg / 2 + p["MA1"].cgd +
-             p["MA5"].cgg / 2 + p["MA5"].cgd))
-    add("v2", "x", -s * passive["cc"])
-
-    # Lag network: a resistor in series with a capacitor to a rail
+    # Lag network on each diode node: a resistor in series with a capacitor to a rail
     if passive["lag_capacitance"] > 0:
         lag = s * passive["lag_capacitance"] / (1 + s * passive["lag_capacitance"] *
                                                 passive["lag_resistance"])
-    else:
-        lag = 0
+        add("d3", "d3", lag)
+        add("p", "p", lag)
 
-    # PMOS pair into the NMOS diodes; the NMOS pair's sense side folds into MA3's node
-    half = p["MA1"].gm / 2
-    half_n = p["MA5"].gm / 2
-    add("d3", "d3", p["MA3"].gm + p["MA3"].gds + p["MA1"].gds + p["MBL3"].gds + p["MA8"].gds +
-        lag + s * cap(("g", "MA3"), ("g", "M9"), ("d", "MA1"), ("d", "MA3"), ("d", "MBL3"),
-                      ("d", "MA8")))
-    add("d3", "v2", half)
-    add("d3", "q", p["MA8"].gm)
-    add("d4", "d4", p["MA4"].gm + p["MA4"].gds + p["MA2"].gds + p["MBL4"].gds +
-        s * cap(("g", "MA4"), ("g", "MN"), ("d", "MA2"), ("d", "MA4"), ("d", "MBL4")))
-    add("d4", "v2", -half)
-    add("q", "q", p["MA7"].gm + p["MA7"].gds + p["MA6"].gds +
-        s * cap(("g", "MA7"), ("g", "MA8"), ("d", "MA6"), ("d", "MA7")))
-    add("q", "v2", -half_n)
-    if local:
-        add("d3", "out", -half)
-        add("d4", "out", half)
-        add("q", "out", half_n)
-        add("p", "out", -half_n)
-
-    # PMOS diode fed by the NMOS copy and by the NMOS pair's amplifier side
-    add("p", "d4", p["MN"].gm)
-    add("p", "v2", half_n)
-    add("p", "p", p["MP"].gm + p["MP"].gds + p["MN"].gds + p["MA5"].gds + lag +
-        s * cap(("g", "MP"), ("g", "M8"), ("d", "MN"), ("d", "MP"), ("d", "MA5")))
-
-    # Output node
-    add("out", "d3", p["M9"].gm)
-    add("out", "p", p["M8"].gm)
-    add("out", "out", p["M8"].gds + p["M9"].gds + s * cap(("d", "M8"), ("d", "M9")))
     if load:
         add("out", "out", 1 / sizing.inputs.load_resistance + s * sizing.inputs.load_capacitance)
     return matrix, index
 
 
+def solve(matrix, index, drive, node):
+    """Voltage at a node for currents injected at nodes, one set per frequency."""
+    vector = np.zeros((matrix.shape[0], len(NODES)), dtype=complex)
+    for name, value in drive.items():
+        vector[:, index[name]] += value
+    return np.linalg.solve(matrix, vector[..., None])[:, index[node], 0]
+
+
 def open_loop(sizing, points, corner):
     """Output per volt at the non-inverting input (M2's gate), the inverting one grounded."""
     matrix, index = admittance(sizing, points, corner, FREQUENCIES)
-    drive = np.zeros((len(FREQUENCIES), len(NODES)), dtype=complex)
-    drive[:, index["v1"]] = -points["M2"].gm / 2
-    drive[:, index["m"]] = points["M1"].gm / 2
-    return np.linalg.solve(matrix, drive[..., None])[:, index["out"], 0]
+    two = points["M2"]
+    # The input drives M2's transconductance and, through its gate's capacitance, its drain
+    # and the tail
+    s = 2j * np.pi * FREQUENCIES
+    drive = {"v1": -two.gm + s * two.cgd, "tail": two.gm + s * (two.cgg - two.cgd)}
+    return solve(matrix, index, drive, "out")
 
 
 def buffer_loop(sizing, points, corner):
     """Loop gain of the buffer alone, broken at the sensing gates of both error pairs."""
     matrix, index = admittance(sizing, points, corner, FREQUENCIES, local=False)
-    half = points["MA1"].gm / 2
-    half_n = points["MA5"].gm / 2
-    drive = np.zeros((len(FREQUENCIES), len(NODES)), dtype=complex)
-    drive[:, index["d3"]] = half
-    drive[:, index["d4"]] = -half
-    drive[:, index["q"]] = -half_n
-    drive[:, index["p"]] = half_n
-    return -np.linalg.solve(matrix, drive[..., None])[:, index["out"], 0]
+    two, six = points["MA2"].gm, points["MA6"].gm
+    drive = {"d4": -two, "ta": two, "q": -six, "sn": six}
+    return -solve(matrix, index, drive, "out")
 
 
 def output_resistance(sizing, points, corner, frequency=ROUT_FREQUENCY):
     """Open-loop output resistance with the load removed, inputs grounded."""
     frequencies = np.array([frequency])
     matrix, index = admittance(sizing, points, corner, frequencies, load=False)
-    drive = np.zeros((1, len(NODES), 1), dtype=complex)
-    drive[0, index["out"], 0] = 1.0
-    return float(abs(np.linalg.solve(matrix, drive)[0, index["out"], 0]))
+    return float(abs(solve(matrix, index, {"out": 1.0}, "out")[0]))
 
 
 def buffer_transconductance(sizing, points):
@@ -611,7 +708,8 @@ def worst(predictions, figure, lowest=True):
 
 
 def report(sizing, predictions):
-    lines = ["Devices (W and L in um, at tt, each copy at its own VDS; the switch devices idle)",
+    lines = ["Devices (W and L in um, at tt, each copy at its own VDS; the switch takes part of "
+             "the NMOS tail)",
              f"{'device':6s} {'type':13s} {'W':>8s} {'L':>5s} {'fingers':>7s} {'finger':>6s} "
              f"{'Id uA':>7s} {'VGS':>6s} {'VDS':>6s} {'gm uS':>8s} {'gm/Id':>6s}"]
     tt = next(p for p in predictions if p.corner == "tt")

@@ -3,15 +3,39 @@
 import argparse
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
-from .. import spice
+from .. import build, kit, spice
+from ..design import DesignError
+from ..layout import capacitor, resistor
+from . import process, schematic_table
 from .process_fit import CORNERS
+from .schematic_table import TableError
 from .sizing import (buffer_transconductance, corner_passives, operate, output_resistance,
-                     sized)
+                     predict, sized)
 
 FACTOR = 2.0
 BUFFER_FACTOR = 1.5
+
+# The whole op amp against its schematic benches: specification row, predicted figure, unit,
+# how the two are compared and the bound. A ratio bound is the largest |hand / ngspice - 1|,
+# a difference bound the largest |hand - ngspice|; a figure past its bound fails.
+WHOLE = (
+    ("idd", "idd_ma", "mA", "ratio", 0.10),
+    ("gain", "gain_db", "dB", "difference", 2.0),
+    ("ugf", "ugf_mhz", "MHz", "ratio", 0.10),
+    ("pm", "pm_deg", "deg", "difference", 5.0),
+    ("rout", "rout_ohm", "Ohm", "ratio", 0.10),
+    ("buffer_pm", "buffer_pm_deg", "deg", "difference", 5.0),
+)
+WHOLE_COMMAND = "python3 -m sg13blocks.analysis.versus"
+WHOLE_BEGIN = ".. whole op amp begin"
+WHOLE_END = ".. whole op amp end"
+
+# Cells drawn from the passives of the sizing, and the field of the Sizing each one sets
+PASSIVES = (("res_rz", "rz"), ("cap_cc", "cc"), ("res_lag", "lag_resistance"),
+            ("cap_lag", "lag_capacitance"))
 
 
 def within(hand, simulated, factor):
@@ -47,7 +71,7 @@ def hand_points(sizing, corner):
 
 
 def device_deck(sizing, corner):
-    """Every sized device alone, at its hand VGS and VDS."""
+    """Every sized device alone, at its hand VGS, VDS and VSB."""
     process, temp, _ = CORNERS[corner]
     points = hand_points(sizing, corner)
     lines = [f"* sized devices at their hand bias, {corner}",
@@ -56,9 +80,11 @@ def device_deck(sizing, corner):
     for name, device in sizing.devices.items():
         point = points[name]
         sign = 1 if device.device.endswith("nmos") else -1
+        # A source above its bulk in the op amp has its bulk below the source here
         lines += [f"Vd{name} d{name} 0 {sign * point.vds:.6g}",
                   f"Vg{name} g{name} 0 {sign * point.vgs:.6g}",
-                  instance(name, device, f"d{name}", f"g{name}", "0")]
+                  f"Vb{name} b{name} 0 {-sign * point.vsb:.6g}",
+                  instance(name, device, f"d{name}", f"g{name}", "0", f"b{name}")]
         probes.append(f"{name}_id=$&{name}_id {name}_gm=$&{name}_gm")
     lets = []
     for name, device in sizing.devices.items():
@@ -79,7 +105,8 @@ def device_figures(sizing, corner, folder):
         for key in (f"{name}_id", f"{name}_gm"):
             if not isinstance(row.get(key), float):
                 raise spice.SpiceError(f"{corner}: no number for {key} in the operating point")
-        rows.append((name, device.current, row[f"{name}_id"], points[name].gm, row[f"{name}_gm"]))
+        rows.append((name, points[name].current, row[f"{name}_id"], points[name].gm,
+                     row[f"{name}_gm"]))
     return rows
 
 
@@ -151,11 +178,151 @@ def buffer_figures(sizing, corner, folder):
             "rout": (output_resistance(sizing, points, corner), row["rout"])}
 
 
+def built(path="designs/opamp.toml"):
+    """The sizing with each passive as its cell draws it: whole rppd segments and whole
+    cap_cmim units, at the typical corner."""
+    sizing = sized(path)
+    design = build.load_design(path)
+    values = {}
+    for cell, field in PASSIVES:
+        params, module = build.params_for(design, cell, path)
+        if module is resistor:
+            _, _, total = resistor.validate(params)
+        elif module is capacitor:
+            count, _, _, _, _, each = capacitor.validate(params)
+            total = count * each
+        else:
+            raise DesignError(f"cell {cell} is drawn by {module.__name__}, not by the resistor "
+                              "or the capacitor generator")
+        values[field] = total
+    inputs = replace(sizing.inputs, cc=values.pop("cc"))
+    return replace(sizing, inputs=inputs, **values)
+
+
+def agrees(kind, bound, hand, simulated):
+    """True when the hand figure lies within the bound of the simulated one."""
+    for value in (hand, simulated):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or \
+                not math.isfinite(value):
+            raise ValueError(f"{value!r} is not a finite number")
+    if kind == "ratio":
+        if simulated <= 0 or hand <= 0:
+            raise ValueError(f"a ratio needs positive figures, got {hand!r} and {simulated!r}")
+        return abs(hand / simulated - 1) <= bound
+    if kind == "difference":
+        return abs(hand - simulated) <= bound
+    raise ValueError(f"unknown comparison {kind!r}")
+
+
+def read_benches(paths):
+    """Schematic figures of the WHOLE rows by (row, corner), from one or more values.csv."""
+    found = {}
+    units = {row: unit for row, _, unit, _, _ in WHOLE}
+    for path in paths:
+        # Each file holds the rows of its bench, each at every corner
+        for key, value in schematic_table.read_values(path, units, every=False).items():
+            if key in found and found[key] != value:
+                raise TableError(f"{key[0]} at {key[1]} is given twice, as {found[key]:g} and "
+                                 f"{value:g}")
+            found[key] = value
+    missing = [f"{row} at {corner}" for row in units for corner in CORNERS
+               if (row, corner) not in found]
+    if missing:
+        raise TableError(f"the values files hold no schematic figure for {', '.join(missing)}")
+    return found
+
+
+def whole_rows(predictions, benches):
+    """(corner, row, unit, hand, ngspice, ratio or difference, kind, bound, agrees) per figure."""
+    rows = []
+    for corner in CORNERS:
+        figures = predictions[corner]
+        for row, key, unit, kind, bound in WHOLE:
+            hand, simulated = figures[key], benches[row, corner]
+            good = agrees(kind, bound, hand, simulated)
+            measure = hand / simulated if kind == "ratio" else hand - simulated
+            rows.append((corner, row, unit, hand, simulated, measure, kind, bound, good))
+    return rows
+
+
+def bound_text(kind, bound):
+    return f"within {bound * 100:g} %" if kind == "ratio" else f"within {bound:g}"
+
+
+def whole_table(rows):
+    """The comparison as plain text, one block per corner."""
+    lines = []
+    for corner in CORNERS:
+        lines.append(f"{corner}: {'figure':10s} {'unit':4s} {'hand':>9s} {'ngspice':>9s} "
+                     f"{'hand/ngspice or hand-ngspice':>29s}  bound")
+        for where, row, unit, hand, simulated, measure, kind, bound, good in rows:
+            if where != corner:
+                continue
+            shown = f"ratio {measure:.3f}" if kind == "ratio" else f"difference {measure:+.2f}"
+            lines.append(f"{corner}: {row:10s} {unit:4s} {hand:9.4g} {simulated:9.4g} "
+                         f"{shown:>29s}  {bound_text(kind, bound)}{'' if good else '  OFF'}")
+    return "\n".join(lines)
+
+
+def whole_block(rows, source, revision):
+    """The comparison as the document's generated block."""
+    lines = [f"{WHOLE_BEGIN} (generated by {WHOLE_COMMAND} --document, do not edit)", "",
+             f"Hand figures of the op amp as built against the schematic benches of {source}, "
+             f"in the checkout at commit {revision}. A figure marked (off) lies past its bound.",
+             ""]
+    for corner in CORNERS:
+        lines += [f"{corner}:", "", ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Figure", "     - Unit", "     - Hand", "     - ngspice",
+                  "     - Hand / ngspice or hand - ngspice", "     - Bound"]
+        for where, row, unit, hand, simulated, measure, kind, bound, good in rows:
+            if where != corner:
+                continue
+            shown = f"{measure:.3f}" if kind == "ratio" else f"{measure:+.2f}"
+            lines += [f"   * - {row}", f"     - {unit}", f"     - {hand:.4g}",
+                      f"     - {simulated:.4g}", f"     - {shown}{'' if good else ' (off)'}",
+                      f"     - {bound_text(kind, bound)}"]
+        lines.append("")
+    lines.append(WHOLE_END)
+    return "\n".join(lines) + "\n"
+
+
+def whole(design, values, document=None):
+    """Compare the op amp as built with its benches; print the table and, when asked, write it
+    into the document. Returns the number of figures past their bounds."""
+    sizing = built(design)
+    predictions = {corner: predict(sizing, corner).figures for corner in CORNERS}
+    rows = whole_rows(predictions, read_benches(values))
+    print(whole_table(rows), flush=True)
+    off = sum(not row[-1] for row in rows)
+    if document is not None:
+        document = Path(document)
+        if not document.is_file():
+            raise TableError(f"document {document} is missing")
+        source = ", ".join(str(Path(path).parent.parent) for path in values)
+        block = whole_block(rows, source, schematic_table.commit())
+        document.write_text(schematic_table.replace_between_markers(
+            document.read_text(), block, WHOLE_BEGIN, WHOLE_END))
+        print(f"wrote the comparison into {document}", flush=True)
+    return off
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compare hand figures with ngspice")
     parser.add_argument("--design", default="designs/opamp.toml")
     parser.add_argument("--work", default="build/versus")
+    parser.add_argument("--values", nargs="+", help="values.csv of signoff sim runs of the "
+                        "loop, rout, supply and buffer benches on the schematic; with it, the "
+                        "whole op amp is compared with them")
+    parser.add_argument("--document", help="rst document whose generated comparison to rewrite")
     args = parser.parse_args(argv)
+    if args.values:
+        try:
+            off = whole(args.design, args.values, args.document)
+        except (TableError, DesignError, kit.KitError, process.ProcessError, ValueError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        print(f"{off} figures of the whole op amp past their bounds")
+        return 1 if off else 0
     sizing = sized(args.design)
     failures = 0
     for corner in CORNERS:

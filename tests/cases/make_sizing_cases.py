@@ -23,8 +23,8 @@ EDITS = {
                        "error = { length = 0.13, gm_id = 29.0,"),
     "width_not_fitted": ("nbuffer = { length = 0.13, finger_width = 1.0 }",
                          "nbuffer = { length = 0.13, finger_width = 1.5 }"),
-    "nulling_under_the_limit": ("nulling = 2.70\n", "nulling = 1.30\n"),
-    "nulling_over_the_limit": ("nulling = 2.70\n", "nulling = 1.31\n"),
+    "nulling_under_the_limit": ("nulling = 2.31\n", "nulling = 1.31\n"),
+    "nulling_over_the_limit": ("nulling = 2.31\n", "nulling = 1.32\n"),
     "size_clash": ('size = "M1"\n', 'size = "M1"\nfingers = 20\n'),
     "size_unknown": ('size = "M1"\n', 'size = "M99"\n'),
 }
