@@ -14,6 +14,11 @@ from .benches import BenchError, loop_figures
 EXTREMUM_FLOOR = 0.1
 
 SETTLE_SECONDS = 10e-9
+
+# An output whose swing over the last SETTLE_SECONDS is at least this share of its whole
+# swing after the step has not rung down
+UNSETTLED = 0.5
+
 TRACK_VOLTS = 10e-3
 QUIESCENT_VOLTS = 0.5
 
@@ -82,7 +87,13 @@ def step_edges(current):
 
 def ring_down(time, value):
     """Second extremum over the first, about the final value, and the peak-to-peak
-    deviation over the last 10 ns of one edge's window."""
+    deviation over the last 10 ns of one edge's window.
+
+    An output that has not rung down, still swinging over the last 10 ns by half its whole
+    swing, has no final value to measure about: its ratio is also taken as the second swing
+    between turning points over the first, from the first extremum on, and the larger of the
+    two is reported, so that an oscillation that does not decay reads 1 or more.
+    """
     if time[-1] - time[0] < SETTLE_SECONDS:
         raise BenchError(f"the window after the step lasts {(time[-1] - time[0]) * 1e9:.3g} ns, "
                          f"less than the {SETTLE_SECONDS * 1e9:g} ns of the residual")
@@ -95,8 +106,8 @@ def ring_down(time, value):
     # are skipped, because wrdata's nine digits can hold a peak over two equal samples.
     slope = np.sign(np.diff(deviation))
     moving = np.flatnonzero(slope)
-    turns = moving[1:][slope[moving[1:]] != slope[moving[:-1]]]
-    turns = [index for index in turns if size[index] >= EXTREMUM_FLOOR * size.max()]
+    every = moving[1:][slope[moving[1:]] != slope[moving[:-1]]]
+    turns = [index for index in every if size[index] >= EXTREMUM_FLOOR * size.max()]
     if not turns:
         raise BenchError("OUT has no extremum after the step, so it was not settled before it")
     first = turns[0]
@@ -111,8 +122,19 @@ def ring_down(time, value):
         end = start + back[0] if len(back) else len(deviation)
         second = float(np.max(-sense * deviation[start:end]))
 
+    # An output that still swings over the last 10 ns by half its whole swing has not rung
+    # down; the swings between its first three turning points from the first extremum on
+    # then give the ratio too
+    ratio = second / float(size[first])
     settled = value[time >= time[-1] - SETTLE_SECONDS]
-    return {"ratio": second / float(size[first]),
+    unsettled = settled.max() - settled.min() >= UNSETTLED * (value.max() - value.min())
+    later = [index for index in every if index >= first][:3]
+    if unsettled and len(later) == 3:
+        one, two = (abs(float(value[b] - value[a])) for a, b in zip(later, later[1:]))
+        if one > 0:
+            ratio = max(ratio, two / one)
+
+    return {"ratio": ratio,
             "residual_uv": float(settled.max() - settled.min()) * 1e6}
 
 

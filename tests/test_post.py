@@ -66,6 +66,54 @@ def test_ring_down_of_an_undamped_sine_is_near_one():
     assert found["ratio"] > 0.5
 
 
+def test_ring_down_of_a_sine_ending_on_its_crest_is_near_one():
+    # End a quarter period past a whole number, on the crest: the final value is then the
+    # sine's centre only when it is taken as the average over the last 10 ns
+    period = 1 / RING_HZ
+    time = window(20e-9 + period / 4)
+    value = 0.5 + MILLIVOLT * np.sin(2 * math.pi * RING_HZ * time)
+    found = post.ring_down(time, value)
+    print(f"sine ending on its crest: ratio {found['ratio']:.5f}")
+    assert found["ratio"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_ring_down_of_a_growing_oscillation_exceeds_one():
+    # An unstable follower: each extremum 1.2 times the one before, a quarter period past a
+    # whole number at the end, as the buffer_unstable fault was seen to ring in ngspice
+    period = 1 / RING_HZ
+    time = window(20e-9 + period / 4)
+    grow = math.log(1.2) * 2 * RING_HZ
+    value = 0.5 + MILLIVOLT * np.exp(grow * time) * np.sin(2 * math.pi * RING_HZ * time)
+    found = post.ring_down(time, value)
+    print(f"growing oscillation: ratio {found['ratio']:.5f}")
+    assert found["ratio"] > 1.0
+
+
+def extrema(step):
+    return lambda k: 1 - step * k
+
+
+@pytest.mark.parametrize("step, unsettled", [(0.0233, True), (0.0238, False)])
+def test_ring_down_switches_to_swings_at_half_the_whole_swing(step, unsettled):
+    # Extrema +-e_k, e_k = 1 - step k, 1.1 ns apart, k = 0 to 30, ending on +e_30. The last
+    # 10 ns hold k = 21 to 30, which swing e_21 + e_22 = 2 - 43 step against e_0 + e_1 =
+    # 2 - step in all: half at step = 1/42.5 = 0.02353. Under it the swings from the first
+    # extremum, (e_2 + e_3) / (e_1 + e_2), give the ratio; over it, the second extremum over
+    # the first about the last sample, (e_2 - e_30) / (e_1 + e_30), the smaller of the two.
+    e = extrema(step)
+    k = np.arange(31)
+    time = k * 1.1e-9
+    value = 0.5 + MILLIVOLT * (-1.0) ** k * e(k)
+    swings = (e(2) + e(3)) / (e(1) + e(2))
+    about = (e(2) - e(30)) / (e(1) + e(30))
+    known = swings if unsettled else about
+    found = post.ring_down(time, value)
+    print(f"step {step}: ratio {found['ratio']:.5f}, known {known:.5f} (swings {swings:.5f}, "
+          f"about the last sample {about:.5f})")
+    assert swings > about
+    assert found["ratio"] == pytest.approx(known, rel=1e-6)
+
+
 def test_ring_down_without_an_opposite_lobe_is_zero():
     time = window()
     tau = 1e-9
