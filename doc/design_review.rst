@@ -26,7 +26,7 @@ Findings of the first review
      - UGF at ss_hot. gm1 falls to 0.79 mS at ss and 85 C, Cc is 10 percent high at wcs and the buffer's loaded gain is 0.92, so the UGF is about 66 MHz. A pair of 20 um2 would give 53 MHz.
      - Blocks the ugf row at ss_hot
      - The first-stage tail is 120 uA (the plan had 125 uA, and the mirror array needs even counts) and the input pair 120/0.5 um per device. The UGF is budgeted at ss_hot with Cc at wcs and the buffer's gain.
-     - ``pair_input`` takes its size from the sizing (24 fingers of 5/0.5 um per device for a gm/Id of 18 at tt), and pytest checks that A totals the sized width. The sizing predicts 78.5 MHz at ss_hot, and ``tests/test_sizing.py`` fails below 60 MHz. The stage-level comparison with ngspice (``release1:analysis:versus_ngspice``) and the ugf row (``opamp:spec:ugf*``) are not built yet.
+     - ``pair_input`` takes its size from the sizing (24 fingers of 5/0.5 um per device for a gm/Id of 18 at tt), and pytest checks that A totals the sized width. The sizing predicts 78.5 MHz at ss_hot, and ``tests/test_sizing.py`` fails below 60 MHz. The whole op amp is compared with its benches in ``tests/test_versus.py`` (UGF within 10 percent at every corner), and the ugf row judges the schematic; its extracted item waits for the layout (``opamp:spec:ugf``).
    * - 3
      - Buffer gate poles. The error pair's drain junction (about 80 fF) loads each diode node, so the poles sit at 1.4 GHz to 1.8 GHz rather than fT/(k+1). Unshaped, the local loop crosses near 1.4 GHz with 43 to 49 degrees. Deep shaping (a lag of 3 from 5 MHz to 10 MHz) drops the op amp UGF at ss_hot to 58 MHz.
      - Blocks the pm row, or the ugf row if over-shaped
@@ -41,7 +41,7 @@ Findings of the first review
      - Slew bench. At a gain of -1 the feedback factor is 1/2, so a 0.4 V step is mostly linear settling. The 10 to 90 percent slope is 32 V/us at tt and 26 V/us at ss_hot, and at most 41 V/us with unlimited slew current.
      - Degrades slew_rise and slew_fall
      - The slew bench is a unity-gain follower stepping between 0.2 V and 0.6 V, and the sizing module predicts that bench's own figure.
-     - The slew bench on both edges (slew.sp) and ``tests/test_benches.py``, which compares both edges at tt with the sizing's figure within 25 percent. The falling edge meets it, and the rising edge is a listed miss (``release1:analysis:versus_ngspice``).
+     - The slew bench on both edges (slew.sp) and ``tests/test_benches.py``, which compares both edges at tt with the sizing's figure within 25 percent. Both edges meet it since the hand model runs M5 at its own VSD (20 percent under on the rise, 19 percent over on the fall).
    * - 6
      - Halve-W fault. Halving one output transistor lets the loop rebalance the mirrors, so Rout rises only 1.4 to 1.5 times and passes at tt.
      - The named fault is caught only by chance
@@ -216,7 +216,7 @@ Each case below was found in schematic runs of the op amp built from its cells, 
      - The rising slew of the follower was 44.2, 38.9 and 50.8 V/us at tt, ss_hot and ff_cold, against a hand figure of 63 V/us. On the rising edge the first stage's tail follows OUT to within 0.2 V of VDD, and the drains of M7, MAT and M5 lift the PMOS bias line by 20 mV through their gate-drain capacitance. In a scratch run of a design with a 150 uA tail, M5 gave 107 uA to 120 uA while OUT rose.
      - Blocks slew_rise at ss_hot (40 V/us), and the hand figure misses the rise
      - M5 has 32 units (160 uA) and the input pair is sized for a gm/Id of 14, which keeps the UGF, and Cc is 1.75 pF. The rise is 54.2, 47.6 and 62.4 V/us.
-     - ``tests/test_benches.py`` (ideal slewing followers with unequal edges and a clipped one, and the hand figure against both edges at tt, where the rise stands as a listed miss), the stretch rows slew_rise and slew_fall, and release1:analysis:versus_ngspice in signoff/pending.
+     - ``tests/test_benches.py`` (ideal slewing followers with unequal edges and a clipped one, and the hand figure against both edges at tt, which both meet since the hand model of the whole op amp), and the stretch rows slew_rise and slew_fall.
 
 Findings of the later reviews
 -----------------------------
@@ -241,7 +241,7 @@ Design review of the plan holds four more tables of findings, in its sections on
      - Hand model optimistic. A comparison within a factor of 2 lets the bleed and the Cc trade be sized 20 to 50 percent wrong.
      - Blocks rout and ugf at ss_hot after extraction
      - The whole op amp compared per corner within 10 percent for idd, Rout and UGF, 2 dB for the gain and 5 deg for the margins, with a fitted per-corner factor.
-     - Not built yet (``release1:analysis:versus_ngspice``). The hand model today reads 13 dB high on the gain and 17 to 19 percent high on the UGF (doc/hand_analysis.rst, Sizing).
+     - ``test_whole_op_amp_against_its_benches`` in ``tests/test_versus.py`` and ``make analysis``: supply current, gain, UGF, both margins and Rout at tt, ss_hot and ff_cold within 10 percent, 2 dB and 5 deg of the schematic benches (doc/hand_analysis.rst, Whole op amp against its benches). The model had read 13 dB high on the gain and 17 to 19 percent high on the UGF.
    * - 34
      - OUT wiring. The metal and vias between the output drains and the pin add about 4 Ohm (7 Ohm at the high end) to Rout unless the error pair senses OUT at the pin on its own line.
      - Blocks rout after extraction
@@ -261,7 +261,7 @@ Design review of the plan holds four more tables of findings, in its sections on
      - Netlist faults that patch only the template lose their reach on the extracted netlist, because the layout keeps the part.
      - A named fault silently uncaught
      - Each netlist fault patches the design input that both views are built from.
-     - ``halve_output_w`` (designs/opamp.toml) and ``delete_cc`` (the netlist template, and the layout generator once it exists) in ``signoff run``. The layout re-run is open (``release1:cell:opamp``) and ``buffer_unstable`` is not built (``release1:fault:buffer_unstable``).
+     - ``halve_output_w`` (designs/opamp.toml) and ``delete_cc`` (the netlist template, and the layout generator once it exists) in ``signoff run``. ``buffer_unstable`` (the netlist template) is caught by buffer_pm and ringdown_ratio. The layout re-run is open (``release1:cell:opamp``).
    * - 38
      - A stale pending row fails signoff, and a wildcard row hides a regression of the schematic.
      - CI red on a good design, or a regression hidden
@@ -276,7 +276,7 @@ Design review of the plan holds four more tables of findings, in its sections on
      - The buffer bench could not see the op amp without a port for the error pair's input.
      - Fault and margin judged on a copy
      - The op amp has a ``sense`` port, and the buffer bench breaks the loop between OUT and SENSE.
-     - The buffer bench in ``signoff run``, and ``buffer_unstable`` once built (``release1:fault:buffer_unstable``).
+     - The buffer bench in ``signoff run``, and the ``buffer_unstable`` fault, which buffer_pm catches.
    * - 41
      - The noise shares are read by device name and would fail on the renumbered extracted netlist.
      - Noise row voided after extraction
@@ -306,7 +306,7 @@ Design review of the plan holds four more tables of findings, in its sections on
      - A re-size from the fitted hand model could break targets that earlier work set.
      - Earlier targets broken unseen
      - A re-size stands only if every earlier target and crossing run still holds, run again.
-     - The gain-margin and slew changes were held to every earlier target and run again (doc/hand_analysis.rst, Gain margin and Slew and distortion). The fitted model is not built yet (``release1:analysis:versus_ngspice``).
+     - The gain-margin and slew changes were held to every earlier target and run again (doc/hand_analysis.rst, Gain margin and Slew and distortion). The model of the whole op amp now meets the comparison's bounds without a fitted factor, and suggested no other bleed, Cc or tail.
    * - 47
      - No item held the edge rows on the extracted netlist.
      - Edge ringing after layout unseen
@@ -321,7 +321,7 @@ Design review of the plan holds four more tables of findings, in its sections on
      - buffer_unstable named no row, and removing the lag networks may leave a stable loop of about 45 deg.
      - Fault never caught
      - The patch is chosen by what the buffer bench prints on the patched copy.
-     - Not built (``release1:fault:buffer_unstable``). Removing the lag networks left 41.1 deg at ff_cold, and three other patches also left the margin positive.
+     - ``buffer_unstable`` wires both lag networks in series with the sense line; ``make buffer`` on the patched netlist printed 4.8, 8.5 and -0.4 deg at tt, ss_hot and ff_cold, and the entries fail buffer_pm and ringdown_ratio. Removing the lag networks had left 41.1 deg at ff_cold, and five other patches also left the margin positive. The ring-down ratio read 0.04 to 0.08 on the first patched run, because it measured the growing oscillation about its last sample; it now takes the swings between turning points when the output has not rung down, and reads 1.1 to 1.6.
    * - 50
      - Target misses and new rows would be pending rows missing from the locked list.
      - CI red on an honest miss
