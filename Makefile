@@ -16,7 +16,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 # The capacitors hold no Activ, so LU.b has nothing to measure in them and the check would fail them
 LATCHUP_LAYOUTS := $(filter-out build/layout/cap_cc.gds build/layout/cap_lag.gds,$(LAYOUTS))
 
-.PHONY: all test pytest checks signoff buffer tail-switch schematic-crossings analysis process clean
+.PHONY: all test pytest checks signoff buffer tail-switch schematic-crossings analysis process mc noise \
+	clean
 
 all: $(LAYOUTS) $(NETLISTS) build/netlist/opamp.spice
 
@@ -73,7 +74,7 @@ schematic-crossings: all
 # Print the hand analysis and its comparison with ngspice: each device and the buffer alone,
 # then the whole op amp against the schematic benches, whose table goes into the document
 ANALYSIS := build/analysis
-ANALYSIS_BENCHES := loop rout supply buffer
+ANALYSIS_BENCHES := loop rout supply buffer noise psrr
 analysis: all
 	$(PYTHON) -m sg13blocks.analysis.examples
 	$(PYTHON) -m sg13blocks.analysis.sizing --design $(DESIGN)
@@ -85,9 +86,23 @@ analysis: all
 	$(PYTHON) -m sg13blocks.analysis.versus --design $(DESIGN) \
 		--values $(ANALYSIS_BENCHES:%=$(ANALYSIS)/%/spec/values.csv) --document doc/hand_analysis.rst
 
+# Noise at 1 MHz at the three corners with the shares of the input pair and the first-stage
+# load, which only the schematic's device names give
+noise: all
+	signoff sim signoff/opamp.toml noise_shares --schematic --corner tt,ss_hot,ff_cold \
+		--out build/noise
+
+# Mismatch Monte Carlo of the offset at tt: 300 fixed-seed samples of the offset bench on the
+# schematic, their statistics against the hand model, a histogram in build/mc and the table
+# in the document
+mc: all
+	$(PYTHON) -m sg13blocks.analysis.mc --samples 300 --out build/mc --design $(DESIGN) \
+		--document doc/hand_analysis.rst
+
 # Refit the square law, resweep gm/Id for the geometries in the design and rewrite the table of the document
 process:
 	$(PYTHON) -m sg13blocks.analysis.process_fit --design $(DESIGN) --work build/process_fit
+	$(PYTHON) -m sg13blocks.analysis.noise_fit --design $(DESIGN) --work build/noise_fit
 	$(PYTHON) -m sg13blocks.analysis.doc_tables
 
 # Write the document's process-fit table from the committed fit

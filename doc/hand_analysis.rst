@@ -111,7 +111,7 @@ The fits at tt are listed below. The table is generated from process_fit.toml by
 
 .. include:: process_fit_table.rst
 
-Every device's VGS, gm, gds, capacitances and noise are read from the swept tables at its current density and its own VDS; the square law is kept for VT, which sets the saturation margin of the unit devices. The same command sweeps every geometry again at VDS = 0.1, 0.2, 0.3 and 0.45 V, at every other gate step and for the current, gm and gds only, into sg13blocks/analysis/data/gds_vds.csv. Under 0.6 V, the current at each gate step runs in VDS as a parabola in log Id through the three nearest sweeps, and gds is the slope of that parabola, so a device near the edge of saturation (M5 and MAT at about 0.25 V, the NMOS tail MNT at 0.13 V) carries the current and gds that the kit's model gives there. Above 0.6 V the density is referred to 0.6 V through gds/Id. A mirror copy carries its diode's current times the unit ratio times the ratio of the two devices' currents at the diode's VGS, each at its own VDS.
+Every device's VGS, gm, gds, capacitances and noise are read from the swept tables at its current density and its own VDS; the square law is kept for VT, which sets the saturation margin of the unit devices. The same command sweeps every geometry again at VDS = 0.1, 0.2, 0.3 and 0.45 V, at every other gate step and for the current, gm and gds only, into sg13blocks/analysis/data/gds_vds.csv. Under 0.6 V, log Id at each gate step runs in VDS as a monotone cubic (PCHIP) through the four lower sweeps and the main one, and gds is its slope, so a device near the edge of saturation (M5 and MAT at about 0.25 V, the NMOS tail MNT at 0.13 V) carries the current and gds that the kit's model gives there. A parabola through the three nearest sweeps, used first, read M5's gds 70 percent high at ss_hot (105 uS against 62 uS in ngspice at a VSD of 0.23 V), and with it the supply rejection 6.7 dB low; the cubic reads 67 uS. Above 0.6 V the density is referred to 0.6 V through gds/Id. A mirror copy carries its diode's current times the unit ratio times the ratio of the two devices' currents at the diode's VGS, each at its own VDS.
 
 The body effect is fitted as well: each geometry is swept once more with its source 0.3 V above its bulk, and the rise of VGS at equal current, taken as the median over the points with gm/Id from 10 to 20, is stored as body_shift in process_fit.toml (31 to 37 mV for the NMOS and 43 to 52 mV for the PMOS geometries at tt). Other source voltages follow the law gamma (sqrt(0.8 V + VSB) - sqrt(0.8 V)). It matters for the PMOS error pair in its VDD well (source 0.25 V under VDD, VSG up by 31 mV), for the NMOS pair and the switch on the NMOS tail node, and for the cascodes. The tests in ``tests/test_process.py`` compare the low-VDS current and gds at two points, and the body shift at one, with ngspice.
 
@@ -164,75 +164,76 @@ A run of that command on the committed design gives:
    device type                 W     L fingers finger   Id uA    VGS    VDS    gm uS  gm/Id
    MB1    sg13_lv_nmos      8.00  0.50       8   1.00    20.0  0.357  0.357    327.3   16.4
    MB2    sg13_lv_nmos      8.00  0.50       8   1.00    20.0  0.357  0.357    327.3   16.4
-   MBL3   sg13_lv_nmos     12.00  0.50      12   1.00    33.4  0.357  0.512    527.6   15.8
-   MBL4   sg13_lv_nmos     12.00  0.50      12   1.00    33.3  0.357  0.506    526.3   15.8
+   MBL3   sg13_lv_nmos     12.00  0.50      12   1.00    33.4  0.357  0.511    527.6   15.8
+   MBL4   sg13_lv_nmos     12.00  0.50      12   1.00    33.2  0.357  0.504    526.1   15.8
    MC1    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.445  0.445    257.0   12.9
-   MC2    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.449  0.351    256.7   12.8
-   MB3    sg13_lv_pmos     12.00  0.50       4   3.00    20.0  0.492  0.492    242.3   12.1
-   M5     sg13_lv_pmos     96.00  0.50      32   3.00   153.2  0.492  0.248   1860.4   12.1
-   M7     sg13_lv_pmos    144.00  0.50      48   3.00   247.7  0.492  0.700   2959.4   11.9
-   MAT    sg13_lv_pmos     54.00  0.50      18   3.00    85.9  0.492  0.242   1042.7   12.1
+   MC2    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.449  0.351    256.6   12.8
+   MB3    sg13_lv_pmos     12.00  0.50       4   3.00    20.0  0.492  0.492    242.2   12.1
+   M5     sg13_lv_pmos     96.00  0.50      32   3.00   151.6  0.492  0.249   1830.3   12.1
+   M7     sg13_lv_pmos    144.00  0.50      48   3.00   247.7  0.492  0.700   2959.6   11.9
+   MAT    sg13_lv_pmos     54.00  0.50      18   3.00    85.1  0.492  0.242   1026.5   12.1
    MTB    sg13_lv_pmos      6.00  0.50       2   3.00    10.5  0.492  0.877    126.0   11.9
    MRB    sg13_lv_pmos      6.00  0.50       2   3.00    10.3  0.492  0.718    123.6   11.9
-   M3     sg13_lv_nmos     21.00  0.75      12   1.75    76.6  0.382  0.382    971.1   12.7
-   M4     sg13_lv_nmos     21.00  0.75      12   1.75    76.6  0.382  0.382    971.1   12.7
-   M6     sg13_lv_nmos     48.00  0.35      24   2.00   247.7  0.398  0.500   3487.9   14.1
-   MA3    sg13_lv_nmos      8.00  0.13       8   1.00    46.1  0.512  0.512    688.1   14.9
-   MA4    sg13_lv_nmos      4.00  0.13       4   1.00    21.1  0.506  0.506    320.7   15.2
-   MN     sg13_lv_nmos      4.00  0.13       4   1.00    26.0  0.508  0.710    375.0   14.4
-   M9     sg13_lv_nmos    148.00  0.13     148   1.00   843.8  0.512  0.500  12637.4   15.0
-   MP     sg13_lv_pmos     16.00  0.20       8   2.00    42.4  0.490  0.490    586.3   13.8
-   M8     sg13_lv_pmos    296.00  0.20     148   2.00   843.8  0.490  0.700  11408.1   13.5
+   M3     sg13_lv_nmos     21.00  0.90      12   1.75    75.8  0.388  0.388    911.5   12.0
+   M4     sg13_lv_nmos     21.00  0.90      12   1.75    75.8  0.388  0.388    911.5   12.0
+   M6     sg13_lv_nmos     56.00  0.35      28   2.00   247.7  0.387  0.500   3650.1   14.7
+   MA3    sg13_lv_nmos      8.00  0.13       8   1.00    45.4  0.511  0.511    679.7   15.0
+   MA4    sg13_lv_nmos      4.00  0.13       4   1.00    20.5  0.504  0.504    313.1   15.3
+   MN     sg13_lv_nmos      4.00  0.13       4   1.00    25.3  0.506  0.711    368.4   14.6
+   M9     sg13_lv_nmos    148.00  0.13     148   1.00   831.1  0.511  0.500  12491.7   15.0
+   MP     sg13_lv_pmos     16.00  0.20       8   2.00    41.8  0.489  0.489    580.8   13.9
+   M8     sg13_lv_pmos    296.00  0.20     148   2.00   831.1  0.489  0.700  11298.7   13.6
    MTD    sg13_lv_nmos      8.00  0.50       8   1.00    10.5  0.323  0.323    211.0   20.0
-   MNT    sg13_lv_nmos     64.00  0.50      64   1.00    67.2  0.322  0.128   1401.7   20.9
-   MSW    sg13_lv_nmos     16.00  0.50      16   1.00    32.3  0.354  0.496    558.2   17.3
+   MNT    sg13_lv_nmos     64.00  0.50      64   1.00    67.2  0.322  0.128   1402.5   20.9
+   MSW    sg13_lv_nmos     16.00  0.50      16   1.00    32.3  0.354  0.496    558.5   17.3
    MR     sg13_lv_nmos      2.00  2.00       2   1.00    10.3  0.482  0.482     79.0    7.6
    MA7    sg13_lv_pmos      8.00  0.50       4   2.00    18.4  0.518  0.518    197.8   10.8
-   MA8    sg13_lv_pmos      8.00  0.50       4   2.00    18.8  0.518  0.688    200.3   10.6
-   MS1    sg13_lv_pmos      8.00  0.50       4   2.00    32.3  0.576  0.576    272.5    8.4
-   MS2    sg13_lv_pmos      8.00  0.50       4   2.00    29.1  0.571  0.242    246.3    8.5
-   M1     sg13_lv_pmos     80.00  0.50      16   5.00    76.6  0.452  0.570   1144.3   14.9
-   M2     sg13_lv_pmos     80.00  0.50      16   5.00    76.6  0.452  0.570   1144.3   14.9
-   MA1    sg13_lv_pmos     60.00  0.13      12   5.00    60.7  0.458  0.447   1268.4   20.9
-   MA2    sg13_lv_pmos     60.00  0.13      12   5.00    54.3  0.453  0.452   1159.4   21.3
-   MA5    sg13_lv_nmos     40.00  0.13       8   5.00    16.5  0.364  0.582    465.1   28.2
-   MA6    sg13_lv_nmos     40.00  0.13       8   5.00    18.4  0.370  0.554    519.0   28.2
+   MA8    sg13_lv_pmos      8.00  0.50       4   2.00    18.8  0.518  0.689    200.4   10.6
+   MS1    sg13_lv_pmos      8.00  0.50       4   2.00    32.3  0.576  0.576    272.7    8.4
+   MS2    sg13_lv_pmos      8.00  0.50       4   2.00    28.5  0.571  0.242    241.7    8.5
+   M1     sg13_lv_pmos     80.00  0.50      16   5.00    75.8  0.451  0.564   1137.2   15.0
+   M2     sg13_lv_pmos     80.00  0.50      16   5.00    75.8  0.451  0.564   1137.2   15.0
+   MA1    sg13_lv_pmos     60.00  0.13      12   5.00    59.9  0.458  0.447   1253.2   20.9
+   MA2    sg13_lv_pmos     60.00  0.13      12   5.00    53.7  0.452  0.454   1151.6   21.4
+   MA5    sg13_lv_nmos     40.00  0.13       8   5.00    16.5  0.364  0.583    465.4   28.2
+   MA6    sg13_lv_nmos     40.00  0.13       8   5.00    18.4  0.370  0.554    519.2   28.2
 
    Passives at tt
-   Cc 1.75 pF, Rz 662 Ohm, lag 456 Ohm in series with 3.65 pF on each buffer diode node
+   Cc 1.75 pF, Rz 663 Ohm, lag 455 Ohm in series with 3.65 pF on each buffer diode node
 
    Predicted figures
    figure                                  tt    ss_hot   ff_cold
-   gain (dB)                             51.6      50.4      52.7
-   UGF (MHz)                             90.8      69.6     124.8
-   phase margin (deg)                    82.6      82.7      81.8
-   Rout at 1 MHz (Ohm)                   36.7      43.3      29.9
-   nulling zero (MHz)                     242       212       286
-   second pole (MHz)                     1134       967      1318
-   buffer loop crossing (MHz)             264       218       325
-   buffer local margin (deg)             71.5      75.7      66.5
-   buffer A G (mS)                      31.72     26.59     38.42
-   1/(A G + gds8 + gds9) (Ohm)           30.5      36.3      25.3
+   gain (dB)                             52.4      51.4      53.5
+   UGF (MHz)                             90.4      69.2     125.4
+   phase margin (deg)                    82.0      82.4      81.4
+   Rout at 1 MHz (Ohm)                   36.9      43.4      30.0
+   nulling zero (MHz)                     234       201       273
+   second pole (MHz)                     1126       975      1336
+   buffer loop crossing (MHz)             262       217       322
+   buffer local margin (deg)             71.5      75.8      66.5
+   buffer A G (mS)                      31.48     26.51     38.27
+   1/(A G + gds8 + gds9) (Ohm)           30.7      36.4      25.4
    buffer loaded gain                   0.952     0.947     0.959
-   supply current (mA)                  1.533     1.441     1.575
-   slew, 10 to 90 % (V/us)               68.1      56.4      82.8
-   offset, 3 sigma (mV)                  3.85      3.74      4.03
-   input noise at 1 MHz (nV/rtHz)        10.6      12.1       8.8
-   least saturation margin (V)          0.010    -0.074     0.073
+   supply current (mA)                  1.516     1.431     1.564
+   slew, 10 to 90 % (V/us)               67.6      55.9      82.6
+   offset, 3 sigma (mV)                  3.43      3.32      3.57
+   input noise at 1 MHz (nV/rtHz)         9.5      10.8       8.0
+   supply rejection at 1 MHz (dB)        57.8      54.4      60.3
+   least saturation margin (V)          0.011    -0.074     0.073
      at device                            MS2       MS2       MNT
-   buffer margin at 0.2 V (deg)          88.2      92.4      81.8
-   buffer margin at 0.8 V (deg)          82.1      85.2      77.6
-   Rout at 0.2 V (Ohm)                   47.0      53.9      39.1
-   Rout at 0.8 V (Ohm)                   63.5      72.0      53.5
-   output current at 0.2 V (of 0.5 V)     0.859     0.907     0.866
-   output current at 0.8 V (of 0.5 V)     0.668     0.692     0.665
+   buffer margin at 0.2 V (deg)          87.0      91.0      81.0
+   buffer margin at 0.8 V (deg)          82.1      85.3      77.6
+   Rout at 0.2 V (Ohm)                   46.8      53.5      39.0
+   Rout at 0.8 V (Ohm)                   63.2      71.9      53.4
+   output current at 0.2 V (of 0.5 V)     0.872     0.916     0.875
+   output current at 0.8 V (of 0.5 V)     0.677     0.698     0.671
    steered tail at 0.2 V (uA)            61.5      60.3      62.3
 
 The model now predicts the whole op amp within the bounds of the comparison below at every corner (see Whole op amp against its benches). The sizing used to read the unit devices from the square law fitted at gm/Id 3 to 8, with lambda at 0.6 V, and to hold the switch idle at the quiescent point. That model put the gain 13 dB, the UGF 17 to 19 percent and the phase margin 17 to 20 deg above the schematic benches, the supply current 9 to 13 percent above and Rout 12 to 21 percent below them, and the buffer's margin 13 to 18 deg below the buffer bench's. The square law gave M9 a gm 1.55 times and MA3's diode a gm 1.56 times too high and their gds 2.3 times too low, in moderate inversion at L = 0.13 um; the gds at 0.6 V read M3, M4 and M6 2.4 times too low, where they sit at 0.38 V and 0.5 V; and the switch, idle in that model, takes 31 uA of the 67 uA NMOS tail at tt in ngspice (42 uA at ss_hot), because its source sits on the NMOS pair's tail node only 0.13 V above VSS. In the small-signal model, cgd between gate and drain (it was to ground), the tails as nodes and the input's drive through M2's gate capacitance moved the margins by 5 to 15 deg.
 
-The design inputs that depend on the model were restated so that every cell stays as drawn. Rz is nulling / gm6 at tt, and gm6 from the sweep at M6's own VDS is 3.49 mS, where the square law gave 4.11 mS, so the nulling factor is 2.31 where it was 2.70, for the same 662 Ohm segment. The lag networks follow MA3's gm (0.69 mS from the sweep, 1.05 mS from the square law), so lag = 4.19 and the lag pole 22.83 MHz give the same 455 Ohm segment and 48 capacitor units as lag = 2.925 and 30.23 MHz did. The rendered netlists are the same as before but for the target named in cap_lag's comment line. The model suggested no other bleed, Cc or tail, so those were left alone.
+The design inputs that depend on the model were restated so that every cell stays as drawn. Rz is nulling / gm6 at tt, and gm6 from the sweep at M6's own VDS was 3.49 mS with 24 units, where the square law gave 4.11 mS, so the nulling factor became 2.31 where it was 2.70, for the same 662 Ohm segment; with the 28 units of M6 that the offset work chose later (see Offset, noise and supply rejection) gm6 is 3.65 mS and the factor 2.42. The lag networks follow MA3's gm (0.68 mS from the sweep, 1.05 mS from the square law), so lag = 4.23 and the lag pole 22.62 MHz give the same 455 Ohm segment and 48 capacitor units as lag = 2.925 and 30.23 MHz did. The rendered netlists of the passives are the same as before but for the target named in cap_lag's comment line. The model suggested no other bleed, Cc or tail, so those were left alone.
 
-The least saturation margin belongs to MS2, which carries the switch's share of the NMOS tail into the PMOS tail's node. That node sits at VDD minus 0.24 V (tt) and 0.22 V (ss_hot), and MS2 has a VSG of 0.57 V and 0.64 V, so it is at the edge of saturation at tt (10 mV) and 74 mV into the triode region at ss_hot, where ngspice puts its VSD at 0.217 V with a gds/Id of 1.2 /V. Its current then follows the tail node's voltage. The loop, Rout and supply benches meet their rows with it, and ``test_every_device_is_saturated`` lists ss_hot as a strict expected failure with this reason.
+The least saturation margin belongs to MS2, which carries the switch's share of the NMOS tail into the PMOS tail's node. That node sits at VDD minus 0.24 V (tt) and 0.22 V (ss_hot), and MS2 has a VSG of 0.57 V and 0.64 V, so it is at the edge of saturation at tt (11 mV) and 74 mV into the triode region at ss_hot, where ngspice puts its VSD at 0.217 V with a gds/Id of 1.2 /V. Its current then follows the tail node's voltage. The loop, Rout and supply benches meet their rows with it, and ``test_every_device_is_saturated`` lists ss_hot as a strict expected failure with this reason.
 
 Comparison with ngspice
 -----------------------
@@ -1622,3 +1623,64 @@ Runs outside CI
      - not run
 
 The THD at ss, -40 C, 1.14 V with wcs passives is -52.2 dB, under its bound of -50 dB. The loop at ss, -40 C, 1.14 V with the follower at 0.8 V still collapses (UGF 0.7 MHz), because 0.8 V lies above the input common-mode range there.
+
+Offset, noise and supply rejection
+----------------------------------
+
+Three benches join the op amp's: offset.sp prints OUT minus INP of the follower at 0.5 V as vos_mv, one mismatch sample a run; psrr.sp puts 1 V of AC on VDD and prints minus 20 log of OUT at 1 MHz, with IBIAS an ideal current source, so the figure holds no coupling through the user's bias generator; and noise.sp prints the input-referred density at 1 MHz. The offset row runs offset.sp on 30 fixed seeds in ``signoff run``, and the kit draws the mismatch while ngspice reads the netlist, so the seed reaches the deck through signoff's ``.option seed``. ``make mc`` runs it on 300 seeds at tt and ``make noise`` runs noise_shares.sp, the same noise run with every device's contribution, which only the schematic's device names let its post group.
+
+The hand figures:
+
+- Offset. The section mos_tt_mismatch of the kit's low-voltage MOS corner library draws, for every instance, VT with a sigma of 3.9 mV um (NMOS) or 2.2 mV um (PMOS) over sqrt(W L), the mobility factor with 0.5 or 0.33 percent um over sqrt(W L), and the drawn W and L with 4 nm and 2 nm. Every unit of a device is an instance of its own, so a device of N units averages N draws. A current-factor error reaches the input as itself times Id/gm1, the load's VT error as gm3/gm1 of it, and both sides of the pair and of the load count. The systematic part is (VGS6 - VGS3) over the first stage's gain, because M4's drain sits at M6's VGS and M3's at its own.
+- Noise. ``python3 -m sg13blocks.analysis.noise_fit`` runs ``.noise`` on one instance of M1 and of M3 at the sizing's quiescent VGS and VDS at each corner, its drain loaded by a noiseless 1 kOhm, and fits the input-referred density: white at 1 GHz, and a straight line in log-log through what remains from 1 Hz to 10 kHz (exponents 0.99976 to 0.99996). It writes sg13blocks/analysis/data/noise_fit.toml, which says that it is generated, and ``make process`` runs it after the process fit. N instances divide the density by N, the load reaches the input through gm3/gm1, and both sides count.
+- Supply rejection. The bias gates follow VDD through the diode MB3, so each PMOS source's current moves by its gds times VDD. M5's share splits evenly in the pair as a common-mode current, which the mirror passes to v1 short by (gds1 + gds3)/gm3: 1/PSRR = gds5 (gds1 + gds3) / (2 gm1 gm3). M7's goes into v2, where the Miller loop refers it to the input as 2 pi f Cc gds7 / (gm1 gm6). The two add: at 1 MHz at tt the tail's path alone gives 58.4 dB and the second stage's 81.9 dB, 57.8 dB together.
+
+``sg13blocks.analysis.versus`` holds the noise within 20 percent and the PSRR within 6 dB of the benches at every corner (in the table of Whole op amp against its benches, from ``make analysis``), and ``make mc`` and ``test_offset_sigma_against_300_samples`` hold the offset sigma within 25 percent of the 300 samples'.
+
+The design targets are the offset's mean plus and minus three sigma inside 4 mV at tt, the noise at most 12 nV/rtHz and the PSRR at least 40 dB at the three corners. The design at the start of this work missed the offset target: 300 samples (``signoff sim signoff/opamp.toml offset --schematic --samples 300`` at commit 58f95fd) gave a mean of +0.734 mV and a sigma of 1.29 mV, so mean plus three sigma was 4.60 mV. The hand model gave the same sigma, and 1.19 mV of it came from the load's VT (M3 and M4, 12 units of 1.75/0.75 um), and the mean from M6 sitting 16 mV above M3's VGS. Three attempts were run on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Hand sigma x 3 and mean (mV)
+     - ngspice
+     - Verdict
+   * - M3 and M4 at L = 1.0 um
+     - 3.21 and +0.19
+     - ring-down ratio 0.303 at ff_cold, phase margin 77.1 / 78.4 / 75.1 deg
+     - misses the ring-down target of 0.3, because the mirror's pole falls from 696 to 487 MHz at ff_cold
+   * - M3 and M4 at L = 0.9 um
+     - 3.43 and +0.38
+     - ring-down ratio 0.298 at ff_cold
+     - 3.81 mV predicted, too close to 4 mV
+   * - M3 and M4 at L = 0.9 um, M6 at 28 units (committed)
+     - 3.43 and -0.07
+     - ring-down ratio 0.298 at ff_cold; 300 samples in the table below
+     - meets every target
+
+M6's four more units lower its VGS onto M3's, and raise gm6 from 3.49 to 3.65 mS; Rz keeps its segment (nulling 2.42). On the schematic (``signoff run signoff/opamp.toml --only spec`` and ``make schematic-crossings`` on the committed design's netlists before the commit, whose passives differ only in the comment line of cap_lag) every earlier target holds: gain 52.5 / 51.5 / 53.9 dB, UGF 90.4 / 69.1 / 126.6 MHz, phase margin 78.4 / 79.7 / 76.4 deg, gain margin 12.7 / 14.7 / 10.4 dB, ring-down ratio 0.194 / 0.143 / 0.298, Rout 37.9 / 44.7 / 31.4 Ohm, slew 54.2 / 47.6 / 62.4 V/us rising, THD -58.8 / -54.0 / -64.1 dB at tt / ss_hot / ff_cold; at the crossings the phase margin at ss, 85 C with bcs passives is at least 65.3 deg, the gain margin at ff, -40 C with wcs passives at least 9.2 dB, the supply current at ff, 85 C, 1.26 V 1.882 mA and the THD at ss, -40 C, 1.14 V -52.1 dB. The residuals at the edges, already misses, read 140.1 uV at tt and 474 uV at ss_hot at 0.8 V (146.8 uV and 459 uV before), and 84.8 uV at ss_hot at 0.2 V (86.5 uV before).
+
+The noise is 10.13 / 11.64 / 8.39 nV/rtHz in that spec run, against 9.50 / 10.79 / 7.98 from the hand model, and ``make noise`` gives the pair 66.4 / 67.5 / 65.3 percent of it and the load 33.5 / 32.3 / 34.6 percent (the hand model: 64.4 and 35.6 percent at tt). The PSRR is 60.7 / 57.4 / 63.6 dB, against 57.8 / 54.4 / 60.3 dB from the hand model. The offset over 300 samples of the committed design:
+
+.. offset monte carlo begin (generated by python3 -m sg13blocks.analysis.mc --document, do not edit)
+
+300 mismatch samples of the offset bench at tt on the schematic, fixed seeds 1 to 300, run by ``make mc`` in the checkout at commit 58f95fd with uncommitted changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - mV
+   * - mean
+     - -0.029
+   * - sigma
+     - 1.143
+   * - mean minus three sigma
+     - -3.459
+   * - mean plus three sigma
+     - 3.401
+   * - sigma of the hand model
+     - 1.145
+
+.. offset monte carlo end

@@ -368,8 +368,86 @@ def thd_bench(folder):
     return {"thd_fft_db": own}
 
 
+# Noise shares
+
+def read_raw(path):
+    """The first point of every vector in an ngspice ASCII raw file, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        start = lines.index("Variables:")
+        values = lines.index("Values:")
+    except ValueError:
+        raise BenchError(f"{path} is not an ngspice ASCII raw file") from None
+    names = []
+    for line in lines[start + 1:values]:
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(len(names)):
+            raise BenchError(f"{path}: unparsed variable line {line!r}")
+        names.append(fields[1])
+    numbers = [line.split()[-1] for line in lines[values + 1:values + 1 + len(names)]]
+    if len(numbers) != len(names):
+        raise BenchError(f"{path} holds {len(numbers)} values for {len(names)} vectors")
+    found = {}
+    for name, text in zip(names, numbers):
+        try:
+            value = float(text.split(",")[0])
+        except ValueError:
+            raise BenchError(f"{path}: {name} = {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{path}: {name} = {text!r} is not a number")
+        found[name] = value
+    return found
+
+
+# Instances of the first stage whose devices make a share; their dummies (D*) carry no current
+SHARE_GROUPS = {"pair": "xop.xpair.", "load": "xop.xload."}
+
+# The devices' parts must add up to the total within this fraction
+SHARE_AGREEMENT = 0.01
+
+
+def noise_shares(vectors):
+    """Share (percent of the output noise power) of the input pair, of the first-stage load and
+    of the rest, and the input-referred density, from a .noise run's vectors."""
+    for name in ("onoise_spectrum", "inoise_spectrum"):
+        if name not in vectors:
+            raise BenchError(f"the noise run holds no {name}")
+    total = vectors["onoise_spectrum"] ** 2
+    # A device's total is the vector named after it alone; its parts carry a suffix
+    devices = {name[len("onoise_"):]: value ** 2 for name, value in vectors.items()
+               if name.startswith("onoise_") and name != "onoise_spectrum" and
+               not name.endswith(PART_SUFFIXES)}
+    if not devices:
+        raise BenchError("the noise run holds no device's contribution")
+    if abs(sum(devices.values()) / total - 1) > SHARE_AGREEMENT:
+        raise BenchError(f"the devices' contributions add to {sum(devices.values()) / total:.4f} "
+                         "of the output noise, not 1")
+    shares = {}
+    for group, prefix in SHARE_GROUPS.items():
+        members = [power for name, power in devices.items() if name.startswith("n." + prefix)
+                   and not name[len("n." + prefix):].startswith("xd")]
+        if not members:
+            raise BenchError(f"the noise run holds no device of the {group}")
+        shares[f"share_{group}_pct"] = 100 * sum(members) / total
+    shares["share_rest_pct"] = 100 - sum(shares.values())
+    shares["vn_nv"] = vectors["inoise_spectrum"] * 1e9
+    return shares
+
+
+# Suffixes of the parts of one device's noise in ngspice's vectors
+PART_SUFFIXES = ("_flicker", "_ibd", "_ibs", "_idid", "_ididedge", "_igd", "_igig", "_igs",
+                 "_rbulk", "_rdrain", "_rgate", "_rjund", "_rjuns", "_rsource", "_rwell")
+
+
+def noise_shares_bench(folder):
+    return noise_shares(read_raw(Path(folder) / "noise_shares.raw"))
+
+
 BENCHES = {"ringdown": ringdown_bench, "buffer": buffer_bench, "loop": loop_bench,
-           "thd": thd_bench}
+           "thd": thd_bench, "noise_shares": noise_shares_bench}
 
 
 def main(argv=None):

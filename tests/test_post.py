@@ -857,3 +857,89 @@ def test_buffer_bench_prints_a_negative_margin_for_an_unstable_loop(tmp_path, ca
     print(f"pm_deg {found['pm_deg']:.2f}, known {margin:.2f}")
     assert margin < -10
     assert found["pm_deg"] == pytest.approx(margin, abs=0.1)
+
+
+# Noise shares
+
+def raw_text(vectors):
+    """An ngspice ASCII raw file of one point holding the vectors."""
+    lines = ["Title: made-up noise run", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(vectors) + 1}", "No. Points: 1", "Variables:",
+             "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(vectors, 1)]
+    lines += ["Values:", " 0\t1.000000000000000e+06"]
+    lines += [f"\t{value:.15e}" for value in vectors.values()]
+    return "\n".join(lines) + "\n"
+
+
+# Output noise power 10: the pair 5 (two devices), the load 3, the rest 2; each device's parts
+# and a dummy stand beside them
+SHARES = {
+    "onoise_spectrum": math.sqrt(10.0),
+    "inoise_spectrum": 9.5e-9,
+    "onoise_n.xop.xpair.xa2.nsg13_lv_pmos": math.sqrt(3.0),
+    "onoise_n.xop.xpair.xa2.nsg13_lv_pmos_flicker": math.sqrt(1.0),
+    "onoise_n.xop.xpair.xb4.nsg13_lv_pmos": math.sqrt(2.0),
+    "onoise_n.xop.xpair.xd1.nsg13_lv_pmos": 0.0,
+    "onoise_n.xop.xload.xm3_2.nsg13_lv_nmos": math.sqrt(1.5),
+    "onoise_n.xop.xload.xm4_5.nsg13_lv_nmos": math.sqrt(1.5),
+    "onoise_n.xop.xload.xm4_5.nsg13_lv_nmos_idid": math.sqrt(1.2),
+    "onoise_n.xop.xbias.xm5_4.nsg13_lv_pmos": math.sqrt(2.0),
+}
+
+
+def test_noise_shares_of_made_up_devices(tmp_path):
+    (tmp_path / "noise_shares.raw").write_text(raw_text(SHARES))
+    found = post.noise_shares_bench(tmp_path)
+    print(found)
+    assert found["share_pair_pct"] == pytest.approx(50.0)
+    assert found["share_load_pct"] == pytest.approx(30.0)
+    assert found["share_rest_pct"] == pytest.approx(20.0)
+    assert found["vn_nv"] == pytest.approx(9.5)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("parts_short", "add to 0.9800"),
+    ("parts_over", "add to 1.0120"),
+    ("no_load", "no device of the load"),
+    ("no_input", "no inoise_spectrum"),
+])
+def test_noise_shares_refuse_a_run_that_does_not_add_up(tmp_path, case, message):
+    vectors = dict(SHARES)
+    if case == "parts_short":
+        # 9.8 of 10 is just past the 1 percent that the parts may miss by
+        vectors["onoise_n.xop.xbias.xm5_4.nsg13_lv_pmos"] = math.sqrt(1.8)
+    elif case == "parts_over":
+        vectors["onoise_n.xop.xbias.xm5_4.nsg13_lv_pmos"] = math.sqrt(2.12)
+    elif case == "no_load":
+        vectors = {name: value for name, value in vectors.items() if "xload" not in name}
+        vectors["onoise_n.xop.xbias.xm5_4.nsg13_lv_pmos"] = math.sqrt(5.0)
+    elif case == "no_input":
+        del vectors["inoise_spectrum"]
+    (tmp_path / "noise_shares.raw").write_text(raw_text(vectors))
+    with pytest.raises(post.BenchError, match=message):
+        post.noise_shares_bench(tmp_path)
+
+
+def test_noise_shares_within_one_percent_pass(tmp_path):
+    vectors = dict(SHARES)
+    vectors["onoise_n.xop.xbias.xm5_4.nsg13_lv_pmos"] = math.sqrt(1.91)
+    (tmp_path / "noise_shares.raw").write_text(raw_text(vectors))
+    found = post.noise_shares_bench(tmp_path)
+    print(found)
+    assert found["share_pair_pct"] == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    ("Title: x\nNo. Points: 1\n", "not an ngspice ASCII raw file"),
+    (raw_text(SHARES).replace(f"\t{math.sqrt(10.0):.15e}", "\tthree"), "is not a number"),
+    (raw_text(SHARES).rsplit("\n", 2)[0] + "\n", "holds 10 values for 11 vectors"),
+    (raw_text(SHARES).replace("\t2\tinoise_spectrum", "\t7\tinoise_spectrum"),
+     "unparsed variable line"),
+])
+def test_read_raw_refuses_missing_or_garbled_files(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "noise_shares.raw").write_text(text)
+    with pytest.raises(post.BenchError, match=message):
+        post.read_raw(tmp_path / "noise_shares.raw")

@@ -80,10 +80,11 @@ def test_missing_table_fails(tmp_path, monkeypatch):
         process.tables.cache_clear()
 
 
-def ngspice_currents(tmp_path, devices, name="devices"):
+def ngspice_currents(tmp_path, devices, name="devices", corner="tt"):
     """Drain current and gds of each (device, length, width, vgs, vds, vsb) in one ngspice op
-    at tt, the bulk at ground and the source vsb above it."""
-    lines = [f"* {name}", ".lib cornerMOSlv.lib mos_tt", ".temp 27"]
+    at a corner, the bulk at ground and the source vsb above it."""
+    model, temp, _ = process_fit.CORNERS[corner]
+    lines = [f"* {name}", f".lib cornerMOSlv.lib mos_{model}", f".temp {temp}"]
     probes = []
     for index, (device, length, width, vgs, vds, vsb) in enumerate(devices):
         sign = 1 if device == "sg13_lv_nmos" else -1
@@ -98,22 +99,28 @@ def ngspice_currents(tmp_path, devices, name="devices"):
     return spice.values(spice.run_deck("\n".join(lines), tmp_path, name), "op")[0]
 
 
-def test_low_vds_current_and_gds_against_ngspice(tmp_path):
-    # MAT's geometry at VSG 0.49 V and VSD 0.25 V, where it sits at tt, and the NMOS tail's at
-    # VGS 0.32 V and VDS 0.13 V, in the triode region
-    cases = [("sg13_lv_pmos", 0.5, 3.0, 0.49, 0.25), ("sg13_lv_nmos", 0.5, 1.0, 0.32, 0.13)]
-    row = ngspice_currents(tmp_path, [(d, l, w, vgs, vds, 0.0) for d, l, w, vgs, vds in cases])
-    for index, (device, length, width, vgs, vds) in enumerate(cases):
-        current = process.current_for_vgs("tt", device, length, width, width, vgs, vds)
-        point = process.density_point("tt", device, length, width, width, current, vds)
-        simulated, gds = abs(row[f"i{index}"]), row[f"g{index}"]
-        print(f"{device} {length}/{width} at {vgs} V, VDS {vds} V: {current * 1e6:.3f} uA "
-              f"against {simulated * 1e6:.3f} uA, gds {point.gds * 1e6:.2f} against "
-              f"{gds * 1e6:.2f} uS, VGS back {point.vgs:.4f} V")
-        assert current == pytest.approx(simulated, rel=0.05)
-        # gds is the slope of a parabola through three sweeps 0.1 to 0.15 V apart
-        assert point.gds == pytest.approx(gds, rel=0.10)
-        assert point.vgs == pytest.approx(vgs, abs=1e-3)
+# MAT's geometry at VSG 0.49 V and VSD 0.25 V, where it sits at tt; the NMOS tail's at VGS
+# 0.32 V and VDS 0.13 V, in the triode region; and M5's at ss_hot at VSG 0.513 V and VSD
+# 0.232 V, where a parabola through the three nearest sweeps read gds 70 percent high
+LOW_VDS_CASES = [("tt", "sg13_lv_pmos", 0.5, 3.0, 0.49, 0.25),
+                 ("tt", "sg13_lv_nmos", 0.5, 1.0, 0.32, 0.13),
+                 ("ss_hot", "sg13_lv_pmos", 0.5, 3.0, 0.513, 0.232)]
+
+
+@pytest.mark.parametrize("corner, device, length, width, vgs, vds", LOW_VDS_CASES)
+def test_low_vds_current_and_gds_against_ngspice(tmp_path, corner, device, length, width, vgs,
+                                                 vds):
+    row = ngspice_currents(tmp_path, [(device, length, width, vgs, vds, 0.0)], corner=corner)
+    current = process.current_for_vgs(corner, device, length, width, width, vgs, vds)
+    point = process.density_point(corner, device, length, width, width, current, vds)
+    simulated, gds = abs(row["i0"]), row["g0"]
+    print(f"{corner} {device} {length}/{width} at {vgs} V, VDS {vds} V: {current * 1e6:.3f} uA "
+          f"against {simulated * 1e6:.3f} uA, gds {point.gds * 1e6:.3f} against "
+          f"{gds * 1e6:.3f} uS, VGS back {point.vgs:.4f} V")
+    assert current == pytest.approx(simulated, rel=0.05)
+    # gds is the slope in VDS of a monotone cubic through sweeps 0.1 to 0.15 V apart
+    assert point.gds == pytest.approx(gds, rel=0.10)
+    assert point.vgs == pytest.approx(vgs, abs=1e-3)
 
 
 def test_body_shift_against_ngspice(tmp_path):

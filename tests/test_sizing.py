@@ -271,10 +271,10 @@ BAD = {
     "gm_id_too_high": r"gm/Id = 29.0 is outside the sweep",
     "width_not_fitted": r"no gm/Id sweep for sg13_lv_nmos, L = 0.13 um, finger 1.5 um",
     "truncated": r"is not valid TOML",
-    # 1.31 / gm6 = 375.6 Ohm at tt is 338.03 Ohm at bcs, under 1/gm6 = 338.27 Ohm at ss_hot;
-    # 1.32 clears it
-    "nulling_under_the_limit": r"Rz of 376 Ohm falls to 338 Ohm with rppd at ff_cold, not above "
-                               r"1/gm6 = 338 Ohm at ss_hot",
+    # 1.29 / gm6 = 353.5 Ohm at tt is 318.13 Ohm at bcs, under 1/gm6 = 318.37 Ohm at ss_hot;
+    # 1.30 clears it
+    "nulling_under_the_limit": r"Rz of 353 Ohm falls to 318 Ohm with rppd at ff_cold, not above "
+                               r"1/gm6 = 318 Ohm at ss_hot",
 }
 
 
@@ -339,3 +339,32 @@ def test_sized_cell_with_bad_input_writes_nothing(name, message, tmp_path, capsy
     assert status == 2
     assert re.search(message, error)
     assert not out.exists()
+
+
+def test_supply_rejection_of_round_numbers():
+    # Tail path: gds5 (gds1 + gds3) / (2 gm1 gm3) = 50 uS x 50 uS / (2 x 1 mS x 1 mS) = 1.25e-3.
+    # Second stage: gds7 2 pi f Cc / (gm1 gm6) = 20 uS x 2 pi x 1 MHz x 2 pF / (1 mS x 4 mS)
+    # = 6.2832e-5. Together 1.31283e-3, a rejection of 761.71 (57.635 dB)
+    points = {"M5": SimpleNamespace(gds=50e-6), "M1": SimpleNamespace(gm=1e-3, gds=10e-6),
+              "M3": SimpleNamespace(gm=1e-3, gds=40e-6), "M7": SimpleNamespace(gds=20e-6),
+              "M6": SimpleNamespace(gm=4e-3)}
+    found = sizing.supply_rejection(points, 2e-12)
+    print(f"rejection {found:.2f}, expected 761.71")
+    assert found == pytest.approx(761.71, rel=1e-4)
+    points["M7"] = SimpleNamespace(gds=0.0)
+    assert sizing.supply_rejection(points, 2e-12) == pytest.approx(800.0, rel=1e-9)
+
+
+def test_input_noise_of_a_made_up_table(monkeypatch):
+    # M1: 4e-16 white and 1e-10 / f flicker, 5e-16 V2/Hz at 1 MHz, over 16 instances and on
+    # both sides: 6.25e-17. M3: 2e-16 white, no flicker to speak of, over 12 instances, times
+    # (gm3/gm1)^2 = 0.25, on both sides: 8.3333e-18. Together 7.0833e-17, 8.4163 nV/rtHz
+    table = {"tt": {"M1": {"white": 4e-16, "flicker": 1e-10, "exponent": 1.0},
+                    "M3": {"white": 2e-16, "flicker": 1e-30, "exponent": 1.0}}}
+    monkeypatch.setattr(sizing.noise_fit, "read_table", lambda: table)
+    design = SimpleNamespace(devices={"M1": SimpleNamespace(fingers=16),
+                                      "M3": SimpleNamespace(fingers=12)})
+    points = {"M1": SimpleNamespace(gm=2e-3), "M3": SimpleNamespace(gm=1e-3)}
+    found = sizing.input_noise(design, points, "tt")
+    print(f"noise {found * 1e9:.4f} nV/rtHz, expected 8.4163")
+    assert found == pytest.approx(8.4163e-9, rel=1e-4)

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from sg13blocks.analysis import sizing, versus
+from sg13blocks.analysis import mc, sizing, versus
 from sg13blocks.analysis.process_fit import CORNERS
 from sg13blocks.analysis.schematic_table import TableError
 
@@ -95,7 +95,7 @@ def test_widest_picks_in_both_orders():
 
 # The whole op amp against its schematic benches
 
-BENCHES = ("loop", "rout", "supply", "buffer")
+BENCHES = ("loop", "rout", "supply", "buffer", "noise", "psrr")
 
 
 @pytest.fixture(scope="module")
@@ -128,7 +128,9 @@ def test_bounds_are_those_of_the_issue():
     print(bounds)
     assert bounds == {"idd": ("ratio", 0.10), "rout": ("ratio", 0.10), "ugf": ("ratio", 0.10),
                       "gain": ("difference", 2.0), "pm": ("difference", 5.0),
-                      "buffer_pm": ("difference", 5.0)}
+                      "buffer_pm": ("difference", 5.0), "noise": ("ratio", 0.20),
+                      "psrr": ("difference", 6.0)}
+    assert versus.OFFSET[3:] == ("ratio", 0.25)
 
 
 # Kind, bound, hand and simulated figure, and whether the pair agrees: just inside and just
@@ -146,6 +148,18 @@ WHOLE_EDGES = {
     "margin_past_above": ("difference", 5.0, 85.01, 80.0, False),
     "margin_inside_below": ("difference", 5.0, 75.01, 80.0, True),
     "margin_past_below": ("difference", 5.0, 74.99, 80.0, False),
+    "noise_inside_above": ("ratio", 0.20, 12.479, 10.4, True),
+    "noise_past_above": ("ratio", 0.20, 12.481, 10.4, False),
+    "noise_inside_below": ("ratio", 0.20, 8.321, 10.4, True),
+    "noise_past_below": ("ratio", 0.20, 8.319, 10.4, False),
+    "psrr_inside_above": ("difference", 6.0, 66.89, 60.9, True),
+    "psrr_past_above": ("difference", 6.0, 66.91, 60.9, False),
+    "psrr_inside_below": ("difference", 6.0, 54.91, 60.9, True),
+    "psrr_past_below": ("difference", 6.0, 54.89, 60.9, False),
+    "offset_inside_above": ("ratio", 0.25, 4.8374, 3.87, True),
+    "offset_past_above": ("ratio", 0.25, 4.8376, 3.87, False),
+    "offset_inside_below": ("ratio", 0.25, 2.9026, 3.87, True),
+    "offset_past_below": ("ratio", 0.25, 2.9024, 3.87, False),
 }
 
 
@@ -173,6 +187,8 @@ GOOD = {
     "rout": "".join(f"rout,{corner},37.9,Ohm,schematic\n" for corner in CORNERS),
     "supply": "".join(f"idd,{corner},1.52,mA,schematic\n" for corner in CORNERS),
     "buffer": "".join(f"buffer_pm,{corner},69.8,deg,schematic\n" for corner in CORNERS),
+    "noise": "".join(f"noise,{corner},10.4,nV/rtHz,schematic\n" for corner in CORNERS),
+    "psrr": "".join(f"psrr,{corner},60.9,dB,schematic\n" for corner in CORNERS),
 }
 
 
@@ -263,3 +279,44 @@ def test_document_without_markers_fails(tmp_path, capsys):
     print(error)
     assert status == 2 and "exactly one" in error
     assert document.read_text() == "Title\n"
+
+
+# Offset under mismatch: 300 fixed-seed samples at tt
+
+# Design targets of the schematic: the offset's mean plus and minus three sigma inside 4 mV at
+# tt, the noise at most 12 nV/rtHz and the PSRR at least 40 dB at every corner
+OFFSET_TARGET_MV = 4.0
+NOISE_TARGET_NV = 12.0
+PSRR_TARGET_DB = 40.0
+
+
+@pytest.fixture(scope="module")
+def offset_samples(tmp_path_factory):
+    return mc.run(mc.SAMPLES, tmp_path_factory.mktemp("mc"))
+
+
+def test_offset_sigma_against_300_samples(offset_samples):
+    stats = mc.statistics(offset_samples)
+    design = sizing.sized(DESIGN)
+    hand = sizing.offset_sigma(design, sizing.operate(design, "tt")) * 1e3
+    _, _, _, kind, bound = versus.OFFSET
+    print(f"{len(offset_samples)} samples: mean {stats['mean']:.3f} mV, sigma "
+          f"{stats['sigma']:.3f} mV; hand sigma {hand:.3f} mV")
+    assert len(offset_samples) == 300
+    assert versus.agrees(kind, bound, hand, stats["sigma"])
+
+
+def test_offset_meets_its_design_target(offset_samples):
+    stats = mc.statistics(offset_samples)
+    print(f"mean - 3 sigma {stats['low']:.3f} mV, mean + 3 sigma {stats['high']:.3f} mV, "
+          f"target within {OFFSET_TARGET_MV:g} mV")
+    assert -OFFSET_TARGET_MV <= stats["low"] and stats["high"] <= OFFSET_TARGET_MV
+
+
+def test_noise_and_psrr_meet_their_design_targets(bench_values):
+    found = versus.read_benches(bench_values)
+    for corner in CORNERS:
+        print(f"{corner}: noise {found['noise', corner]:.2f} nV/rtHz, psrr "
+              f"{found['psrr', corner]:.1f} dB")
+        assert found["noise", corner] <= NOISE_TARGET_NV
+        assert found["psrr", corner] >= PSRR_TARGET_DB

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from functools import cache
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from .process_fit import BODY_VSB, FIT_TABLE, SWEEP_TABLE, SWEEP_VDS, VDS_TABLE
 
@@ -75,8 +76,8 @@ def low_tables():
 def curves_at(corner, device, length, width, vds):
     """log Id, gm and gds of one finger against VGS at a VDS under the sweep's.
 
-    Each runs in VDS, gate step by gate step, as the parabola through the three nearest of
-    the lower sweeps and the main sweep, carried on below the lowest.
+    Each runs in VDS, gate step by gate step, through the lower sweeps and the main sweep,
+    carried on below the lowest.
     """
     key = (corner, device, float(length), float(width))
     lows = low_tables().get(key)
@@ -88,28 +89,12 @@ def curves_at(corner, device, length, width, vds):
     steps = {SWEEP_VDS: {q: np.interp(gates, main["vgs"], main[q]) for q in ("ids", "gm", "gds")}}
     steps.update(lows)
     levels = sorted(steps)
-    # The three levels nearest VDS, through which each quantity runs as a parabola
-    nearest = sorted(sorted(levels, key=lambda level: (abs(level - vds), level))[:3])
-
-    def weights(at):
-        """Lagrange weights of the three levels at VDS, and their slopes in VDS."""
-        values, slopes = [], []
-        for k, a in enumerate(nearest):
-            others = nearest[:k] + nearest[k + 1:]
-            denominator = math.prod(a - b for b in others)
-            values.append(math.prod(at - b for b in others) / denominator)
-            slopes.append(sum(at - b for b in others) / denominator)
-        return values, slopes
-
-    values, slopes = weights(vds)
-
-    def blend(q, given=values):
-        return sum(w * (np.log(steps[a][q]) if q == "ids" else steps[a][q])
-                   for w, a in zip(given, nearest))
-
-    # gds is the slope in VDS of the same parabola that gives the current
-    log_ids = blend("ids")
-    return gates, log_ids, blend("gm"), np.exp(log_ids) * blend("ids", slopes)
+    # Each quantity runs through the levels as a monotone cubic (PCHIP) in VDS, gate step by
+    # gate step; gds is the slope of the one that gives log Id
+    log_ids = PchipInterpolator(levels, np.log([steps[level]["ids"] for level in levels]))
+    gm = PchipInterpolator(levels, [steps[level]["gm"] for level in levels])
+    at = np.exp(log_ids(vds))
+    return gates, np.log(at), gm(vds), at * log_ids(vds, 1)
 
 
 def square_law(corner, device, length, width):
@@ -156,11 +141,17 @@ def sweep(corner, device, length, width):
 
 
 def mismatch(device):
+    """The kit's mismatch coefficients of one device type: avt (V um) and abeta (um) over
+    sqrt(W L) of one instance, and dw and dl (m), the sigma of its drawn width and length."""
     fits, _ = tables()
     entry = fits["mismatch"].get(device)
     if entry is None:
         raise ProcessError(f"no mismatch coefficients for {device}")
-    return entry["avt"], entry["abeta"]
+    missing = [key for key in ("avt", "abeta", "dw", "dl") if key not in entry]
+    if missing:
+        raise ProcessError(f"the mismatch coefficients of {device} lack {', '.join(missing)}: "
+                           "rerun python3 -m sg13blocks.analysis.process_fit")
+    return entry
 
 
 def passives(corner):

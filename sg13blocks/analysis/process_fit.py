@@ -146,7 +146,7 @@ def kit_parameters():
     found = {}
     for device in DEVICES:
         short = device.replace("sg13_", "sg13g2_")
-        for key in ("delvto", "factuo"):
+        for key in ("delvto", "factuo", "dw", "dl"):
             match = re.search(rf"\.param\s+{short}_{key}_mm\s*=\s*([0-9.eE+-]+)", text)
             if not match:
                 raise RuntimeError(f"no {short}_{key}_mm in {models}")
@@ -173,10 +173,14 @@ def write_tables(sweeps, fits, mismatch, passives, out=DATA, low=()):
     out.mkdir(parents=True, exist_ok=True)
     fit_table, sweep_table = out / FIT_TABLE.name, out / SWEEP_TABLE.name
     lines = [HEADER]
-    lines.append("[mismatch]\n# sigma of VT (V um) and of the mobility factor (um), one device\n")
+    lines.append("[mismatch]\n# The kit's mismatch parameters, which the section mos_tt_mismatch "
+                 "of its low-voltage MOS corner library\n# applies to every instance: sigma "
+                 "of VT (V um) and of the mobility factor (um), both over sqrt(W L),\n# and "
+                 "of the drawn W and L (m)\n")
     for device, coefficients in mismatch.items():
         lines.append(f'{device} = {{ avt = {coefficients["delvto"]}, '
-                     f'abeta = {coefficients["factuo"]} }}\n')
+                     f'abeta = {coefficients["factuo"]}, dw = {coefficients["dw"]}, '
+                     f'dl = {coefficients["dl"]} }}\n')
     lines.append("\n[passives]\n")
     for corner, entry in passives.items():
         lines.append(f'{corner} = {{ cap_scale = {entry["cap_scale"]}, '

@@ -10,7 +10,7 @@ import numpy as np
 from .. import kit
 from ..benches import BenchError, loop_figures
 from ..design import DesignError
-from . import process
+from . import noise_fit, process
 from .inputs import GROUPS, PAIRS, load, parse
 from .process_fit import CORNERS
 
@@ -18,6 +18,7 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.6
 FREQUENCIES = np.logspace(2, np.log10(30e9), 4000)
 ROUT_FREQUENCY = 1e6
 NOISE_FREQUENCY = 1e6
+PSRR_FREQUENCY = 1e6
 
 # Mirror arrays drawn as one cell: group, branches and the diode branch
 MIRRORS = {
@@ -611,26 +612,58 @@ def slew_rate(tail, cc, gm1, ugf, low=SLEW_LOW, high=SLEW_HIGH):
 
 
 def offset_sigma(sizing, points):
-    """Input offset, one sigma, of the pair and the mirror load referred through gm3/gm1."""
+    """Input offset, one sigma, of the pair and the mirror load.
+
+    The kit draws each instance's VT, mobility factor, W and L with the sigmas of its
+    mismatch section; a device of N unit instances averages N such draws. A current-factor
+    error dI/I reaches the input as dI/I times Id/gm1, and the load's VT error as gm3/gm1
+    of it; both sides of the pair and of the load count.
+    """
     devices = sizing.devices
     total = 0.0
-    for name, weight in (("M1", 1.0), ("M3", points["M3"].gm / points["M1"].gm)):
-        device = devices[name]
-        avt, abeta = process.mismatch(device.device)
+    for name in ("M1", "M3"):
+        device, point = devices[name], points[name]
+        kit = process.mismatch(device.device)
+        units = device.fingers
         area = device.width * device.length
-        vt = avt / math.sqrt(area)
-        beta = abeta / math.sqrt(area) * points[name].current / points[name].gm
-        total += 2 * weight ** 2 * (vt ** 2 + beta ** 2)
+        vt = kit["avt"] / math.sqrt(area) * point.gm / points["M1"].gm
+        beta = math.sqrt(kit["abeta"] ** 2 / area +
+                         (kit["dw"] * 1e6 / device.finger_width) ** 2 / units +
+                         (kit["dl"] * 1e6 / device.length) ** 2 / units)
+        current = beta * point.current / points["M1"].gm
+        total += 2 * (vt ** 2 + current ** 2)
     return math.sqrt(total)
 
 
-def input_noise(points, frequency=NOISE_FREQUENCY):
-    """Input-referred voltage noise density (V/rtHz) of the first stage."""
-    density = 0.0
-    for name in ("M1", "M2", "M3", "M4"):
-        point = points[name]
-        density += point.thermal + point.flicker / frequency
-    return math.sqrt(density) / points["M1"].gm
+def input_noise(sizing, points, corner, frequency=NOISE_FREQUENCY):
+    """Input-referred voltage noise density (V/rtHz) of the first stage.
+
+    Each device's instance noise, white and flicker, comes from the fit of a one-device
+    .noise run at the quiescent bias; N instances in parallel divide it by N, and the load's
+    reaches the input through gm3/gm1. Both sides of the pair and of the load count.
+    """
+    table = noise_fit.read_table()
+    total = 0.0
+    for name in noise_fit.DEVICES:
+        entry = table[corner][name]
+        weight = points[name].gm / points["M1"].gm
+        total += 2 * weight ** 2 * noise_fit.density(entry, frequency) / \
+            sizing.devices[name].fingers
+    return math.sqrt(total)
+
+
+def supply_rejection(points, cc, frequency=PSRR_FREQUENCY):
+    """Rejection of VDD at the follower's output (V/V), from the two paths that VDD drives.
+
+    The bias gates follow VDD, so each PMOS source's current moves by its gds times VDD.
+    M5's share splits evenly in the pair as a common-mode current, which the mirror passes
+    to v1 short by (gds1 + gds3) / gm3; M7's goes into v2, where the Miller loop refers it
+    to the input as 2 pi f Cc / (gm1 gm6). The two input-referred parts add.
+    """
+    p = points
+    tail = p["M5"].gds * (p["M1"].gds + p["M3"].gds) / (2 * p["M1"].gm * p["M3"].gm)
+    second = p["M7"].gds * 2 * math.pi * frequency * cc / (p["M1"].gm * p["M6"].gm)
+    return 1 / (tail + second)
 
 
 def nulling_zero(cc, rz, gm6):
@@ -674,7 +707,8 @@ def predict(sizing, corner):
         "slew_vus": slew_rate(points["M5"].current, passive["cc"], points["M1"].gm,
                               figures["ugf_mhz"] * 1e6) / 1e6,
         "vos_3sigma_mv": 3 * offset_sigma(sizing, points) * 1e3,
-        "vn_nv": input_noise(points) * 1e9,
+        "vn_nv": input_noise(sizing, points, corner) * 1e9,
+        "psrr_db": 20 * math.log10(supply_rejection(points, passive["cc"])),
     })
     name, margin = least_margin(points)
     figures["least_margin_v"] = margin
@@ -737,6 +771,7 @@ def report(sizing, predictions):
                                                           ".1f"),
               ("vos_3sigma_mv", "offset, 3 sigma", "mV", ".2f"),
               ("vn_nv", "input noise at 1 MHz", "nV/rtHz", ".1f"),
+              ("psrr_db", "supply rejection at 1 MHz", "dB", ".1f"),
               ("least_margin_v", "least saturation margin", "V", ".3f"),
               ("least_margin_device", "  at device", "", "s"),
               ("low_buffer_pm_deg", "buffer margin at 0.2 V", "deg", ".1f"),

@@ -28,7 +28,13 @@ WHOLE = (
     ("pm", "pm_deg", "deg", "difference", 5.0),
     ("rout", "rout_ohm", "Ohm", "ratio", 0.10),
     ("buffer_pm", "buffer_pm_deg", "deg", "difference", 5.0),
+    ("noise", "vn_nv", "nV/rtHz", "ratio", 0.20),
+    ("psrr", "psrr_db", "dB", "difference", 6.0),
 )
+
+# The offset sigma against that of the 300-sample mismatch run at tt; 30 samples alone carry
+# about 13 percent of sampling error
+OFFSET = ("offset", "vos_3sigma_mv", "mV", "ratio", 0.25)
 WHOLE_COMMAND = "python3 -m sg13blocks.analysis.versus"
 WHOLE_BEGIN = ".. whole op amp begin"
 WHOLE_END = ".. whole op amp end"

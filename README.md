@@ -15,6 +15,8 @@ You need only the first two commands on a fresh machine:
 | `make buffer` | runs the buffer bench at tt, ss_hot and ff_cold and prints its figures |
 | `make tail-switch` | prints the output devices' currents at 0.2 V, 0.5 V and 0.8 V and the steered tail, and fails when an edge moves their sum by more than 30 percent |
 | `make schematic-crossings` | runs the loop and supply benches on the schematic at the crossings that the design targets name, outside CI |
+| `make noise` | runs the noise bench on the schematic at tt, ss_hot and ff_cold and prints the density with the shares of the input pair, the first-stage load and the rest |
+| `make mc` | runs the offset bench on 300 fixed-seed mismatch samples at tt on the schematic with a progress line every 50, prints the mean, sigma and mean plus and minus three sigma against the hand model, writes a histogram to build/mc/offset_histogram.png and the table into doc/hand_analysis.rst |
 
 Each step prints the command that it runs. CI runs `.ci/run`, which installs the Python packages, calls `make test`, prints the time of each stage and ends by printing signoff/pending.
 
@@ -118,6 +120,10 @@ The benches under benches/ are plain ngspice decks that signoff runs at every co
 | buffer.sp | outer loop closed at DC only, Tian probe between OUT and SENSE, then a DC sweep of the follower from 0.1 V to 0.9 V | pm_deg, bw_mhz, window_low_v, window_high_v |
 | slew.sp | follower, input stepped from 0.2 V to 0.6 V and back with 10 ps edges | rise_vus, fall_vus, 10 to 90 percent of OUT's own settled levels |
 | thd.sp | inverting amplifier of gain -1 (20 kOhm and 20 kOhm), 0.6 Vpp at OUT at 1 MHz, ten periods | thd_db from ngspice's fourier over the last period, thd_fft_db from its post |
+| offset.sp | operating point of the follower at 0.5 V, one mismatch sample a run; the offset row runs it on 30 fixed seeds | vos_mv, OUT minus INP |
+| psrr.sp | follower, 1 V of AC on VDD at 1 MHz; the bias reference IBIAS is an ideal current source, so the figure holds no coupling through the user's bias generator | psrr_db, minus 20 log of OUT over VDD |
+| noise.sp | follower, .noise from the input source to OUT at 1 MHz | vn_nv, input-referred |
+| noise_shares.sp | the same noise run, with every device's contribution written for its post; `make noise` alone runs it, on the schematic | vn_nv, share_pair_pct, share_load_pct, share_rest_pct |
 
 Each bench loads OUT with 2 kOhm || 2 pF returned to VCM = 0.5 V and draws IBIAS from VDD. Every bench but buffer.sp ties SENSE to OUT, and thd.sp holds INP at 0.5 V. The follower's input is the parameter `level`, 0.5 V unless a row sets it, and the rows pm_low, pm_high, ring_low and ring_high run loop.sp and ringdown.sp again with it at 0.2 V and 0.8 V.
 
@@ -136,7 +142,7 @@ The ring-down and buffer decks write their waveforms to files in the run folder,
 
 `make buffer` runs the buffer bench at the three corners and prints one line a figure, such as `tt.pm_deg = 54.7`.
 
-The schematic must meet design targets inside the specification's limits, so that extraction has room: gain at least 50 dB, UGF at least 66 MHz, phase margin at least 60 deg, Rout at most 45 Ohm, idd at most 1.85 mA, a buffer margin of at least 50 deg and a ring-down ratio of at most 0.3 with a residual of at most 50 uV at tt, ss_hot and ff_cold, and idd at most 1.90 mA at ff, 85 C, 1.26 V with bcs passives. The phase margin must be at least 62 deg at ss, 85 C, 1.2 V with bcs passives at 0.2 V, 0.5 V and 0.8 V. THD must be at most -53 dB and the slew at least 45 V/us on both edges at the three corners, and the THD at most -50 dB at ss, -40 C, 1.14 V with wcs passives. The gain margin must be at least 10 dB at the three corners with the follower at 0.2 V, 0.5 V and 0.8 V, and at least 8 dB at ff, -40 C, 1.2 V with wcs passives. With the follower at 0.2 V and at 0.8 V the targets are a phase margin of at least 60 deg and the same ring-down, and the window must reach from 0.15 V or below to 0.85 V or above. doc/hand_analysis.rst holds the figures. You can run one bench while designing, for example the supply at that last point:
+The schematic must meet design targets inside the specification's limits, so that extraction has room: gain at least 50 dB, UGF at least 66 MHz, phase margin at least 60 deg, Rout at most 45 Ohm, idd at most 1.85 mA, a buffer margin of at least 50 deg and a ring-down ratio of at most 0.3 with a residual of at most 50 uV at tt, ss_hot and ff_cold, and idd at most 1.90 mA at ff, 85 C, 1.26 V with bcs passives. The phase margin must be at least 62 deg at ss, 85 C, 1.2 V with bcs passives at 0.2 V, 0.5 V and 0.8 V. THD must be at most -53 dB and the slew at least 45 V/us on both edges at the three corners, and the THD at most -50 dB at ss, -40 C, 1.14 V with wcs passives. The gain margin must be at least 10 dB at the three corners with the follower at 0.2 V, 0.5 V and 0.8 V, and at least 8 dB at ff, -40 C, 1.2 V with wcs passives. With the follower at 0.2 V and at 0.8 V the targets are a phase margin of at least 60 deg and the same ring-down, and the window must reach from 0.15 V or below to 0.85 V or above. The offset's mean plus and minus three sigma over 300 mismatch samples must lie inside 4 mV at tt, the noise must be at most 12 nV/rtHz and the PSRR at least 40 dB at the three corners. doc/hand_analysis.rst holds the figures. You can run one bench while designing, for example the supply at that last point:
 
 ```
 signoff sim signoff/opamp.toml supply --corner ff_cold --schematic --at temp=85 --at vdd=1.26
