@@ -133,7 +133,7 @@ def read_table(path=NOISE_TABLE):
                             "sg13blocks.analysis.noise_fit")
     try:
         table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise NoiseFitError(f"noise table {path} is not valid TOML: {error}") from None
     for corner in CORNERS:
         for name in DEVICES:
