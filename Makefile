@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LATCHUP_LAYOUTS := $(filter-out build/layout/cap_cc.gds build/layout/cap_lag.gds,$(LAYOUTS))
 
 .PHONY: all test pytest checks signoff buffer tail-switch schematic-crossings analysis process mc noise \
-	clean
+	matched clean
 
 all: $(LAYOUTS) $(NETLISTS) build/netlist/opamp.spice
 
@@ -42,6 +42,11 @@ checks: all
 
 signoff: all
 	signoff run signoff/opamp.toml
+
+# Compare the total extracted capacitance of each matched net pair in the netlists of the last
+# signoff run; outside make test until the cells are redrawn for assembly (signoff/pending)
+matched:
+	$(PYTHON) -m sg13blocks.checks.matched --netlists build/signoff/opamp/netlists
 
 # Run the buffer bench at the three corners and print its figures, one line each
 buffer: all

@@ -169,6 +169,7 @@ class TablePoint:
     gds: float
     cgg: float          # intrinsic and overlap
     cgd: float          # overlap and intrinsic gate-drain
+    cdg: float          # intrinsic drain-gate transcapacitance beyond the intrinsic gate-drain
     cjd: float          # drain junction of one unshared finger
     thermal: float      # drain noise current density, A2/Hz
     flicker: float      # drain flicker density at 1 Hz, A2/Hz
@@ -206,6 +207,7 @@ def density_point(corner, device, length, finger_width, width, current, vds=SWEE
         gds=at("gds", False) / at("ids", False) * current,
         cgg=at("cgg") + at("cgsol") + at("cgdol"),
         cgd=at("cgdol") + abs(at("cgd")),
+        cdg=abs(at("cdg")) - abs(at("cgd")),
         cjd=at("cjd"),
         thermal=at("sid"),
         flicker=at("sfl"),
@@ -235,6 +237,7 @@ def low_point(corner, device, length, finger_width, width, current, vds, data):
         gds=float(np.interp(vgs, gates, gds)) / per_finger * current,
         cgg=at("cgg") + at("cgsol") + at("cgdol"),
         cgd=at("cgdol") + abs(at("cgd")),
+        cdg=abs(at("cdg")) - abs(at("cgd")),
         cjd=at("cjd"),
         thermal=at("sid"),
         flicker=at("sfl"),

@@ -42,7 +42,7 @@ BODY_GM_ID = (10.0, 20.0)
 # Strong-inversion window of the square-law fit, by gm/Id
 FIT_GM_ID = (3.0, 8.0)
 
-QUANTITIES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgd", "cjd", "sid", "sfl")
+QUANTITIES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cgd", "cdg", "cjd", "sid", "sfl")
 
 
 def label(index):

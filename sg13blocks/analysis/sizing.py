@@ -91,6 +91,7 @@ class Point:
     gds: float
     cgg: float
     cgd: float
+    cdg: float              # drain-gate transcapacitance beyond cgd
     cjd: float
     thermal: float
     flicker: float
@@ -235,8 +236,8 @@ def device_point(device, corner, vds, current=None, vsb=0.0):
     else:
         # Weak inversion saturates at a few thermal voltages, strong at 2 Id/gm
         margin = vds - max(2 / (table.gm / current), 0.1)
-    return Point(table.vgs, vds, table.gm, table.gds, table.cgg, table.cgd, cjd, table.thermal,
-                 table.flicker, margin, current, vsb)
+    return Point(table.vgs, vds, table.gm, table.gds, table.cgg, table.cgd, table.cdg, cjd,
+                 table.thermal, table.flicker, margin, current, vsb)
 
 
 def copy_factor(sizing, corner, copy, diode, vds):
@@ -529,6 +530,9 @@ def admittance(sizing, points, corner, frequencies, load=True, local=True):
         add(source, source, point.gm + point.gds + gmb)
         branch(gate, drain, s * point.cgd)
         branch(gate, source, s * (point.cgg - point.cgd))
+        # The channel's charge moves to the drain by cdg more than cgd, taken from the source
+        add(drain, gate, -s * point.cdg)
+        add(source, gate, s * point.cdg)
         if name in OWN_WELL:
             # The drain junction lies in the well, which the source holds
             branch(drain, source, s * point.cjd)
@@ -567,15 +571,21 @@ def open_loop(sizing, points, corner):
     # The input drives M2's transconductance and, through its gate's capacitance, its drain
     # and the tail
     s = 2j * np.pi * FREQUENCIES
-    drive = {"v1": -two.gm + s * two.cgd, "tail": two.gm + s * (two.cgg - two.cgd)}
+    drive = {"v1": -two.gm + s * (two.cgd + two.cdg),
+             "tail": two.gm + s * (two.cgg - two.cgd - two.cdg)}
     return solve(matrix, index, drive, "out")
 
 
 def buffer_loop(sizing, points, corner):
     """Loop gain of the buffer alone, broken at the sensing gates of both error pairs."""
     matrix, index = admittance(sizing, points, corner, FREQUENCIES, local=False)
-    two, six = points["MA2"].gm, points["MA6"].gm
-    drive = {"d4": -two, "ta": two, "q": -six, "sn": six}
+    # The test source drives both sense gates: their transconductance and their capacitance
+    s = 2j * np.pi * FREQUENCIES
+    drive = {}
+    for name, drain, source in (("MA2", "d4", "ta"), ("MA6", "q", "sn")):
+        point = points[name]
+        drive[drain] = -point.gm + s * (point.cgd + point.cdg)
+        drive[source] = point.gm + s * (point.cgg - point.cgd - point.cdg)
     return -solve(matrix, index, drive, "out")
 
 

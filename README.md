@@ -16,6 +16,7 @@ You need only the first two commands on a fresh machine:
 | `make tail-switch` | prints the output devices' currents at 0.2 V, 0.5 V and 0.8 V and the steered tail, and fails when an edge moves their sum by more than 30 percent |
 | `make schematic-crossings` | runs the loop and supply benches on the schematic at the crossings that the design targets name, outside CI |
 | `make noise` | runs the noise bench on the schematic at tt, ss_hot and ff_cold and prints the density with the shares of the input pair, the first-stage load and the rest |
+| `make matched` | compares the total extracted wiring capacitance of each matched net pair (DA and DB of the pairs, the bleeds' drains of mirror_nbias) in the netlists of the last signoff run, and fails past 2 percent; outside `make test` until the cells are redrawn for assembly |
 | `make mc` | runs the offset bench on 300 fixed-seed mismatch samples at tt on the schematic with a progress line every 50, prints the mean, sigma and mean plus and minus three sigma against the hand model, writes a histogram to build/mc/offset_histogram.png and the table into doc/hand_analysis.rst |
 
 Each step prints the command that it runs. CI runs `.ci/run`, which installs the Python packages, calls `make test`, prints the time of each stage and ends by printing signoff/pending.
