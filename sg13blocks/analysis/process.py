@@ -175,6 +175,14 @@ class TablePoint:
     flicker: float      # drain flicker density at 1 Hz, A2/Hz
 
 
+def charges(at):
+    """Capacitances and noise of a TablePoint, from a lookup of the main sweep's columns."""
+    return {"cgg": at("cgg") + at("cgsol") + at("cgdol"),
+            "cgd": at("cgdol") + abs(at("cgd")),
+            "cdg": abs(at("cdg")) - abs(at("cgd")),
+            "cjd": at("cjd"), "thermal": at("sid"), "flicker": at("sfl")}
+
+
 def density_point(corner, device, length, finger_width, width, current, vds=SWEEP_VDS):
     """Look up the sweep at the device's current density, moved to the sweep's VDS.
 
@@ -201,17 +209,8 @@ def density_point(corner, device, length, finger_width, width, current, vds=SWEE
         return value * scale if per_width else value
 
     ratio = at("gm", False) / at("ids", False)
-    return TablePoint(
-        vgs=at("vgs", False),
-        gm=ratio * current,
-        gds=at("gds", False) / at("ids", False) * current,
-        cgg=at("cgg") + at("cgsol") + at("cgdol"),
-        cgd=at("cgdol") + abs(at("cgd")),
-        cdg=abs(at("cdg")) - abs(at("cgd")),
-        cjd=at("cjd"),
-        thermal=at("sid"),
-        flicker=at("sfl"),
-    )
+    return TablePoint(vgs=at("vgs", False), gm=ratio * current,
+                      gds=at("gds", False) / at("ids", False) * current, **charges(at))
 
 
 def low_point(corner, device, length, finger_width, width, current, vds, data):
@@ -231,17 +230,8 @@ def low_point(corner, device, length, finger_width, width, current, vds, data):
         value = float(np.interp(vgs, data["vgs"], data[name]))
         return value * scale if per_width else value
 
-    return TablePoint(
-        vgs=vgs,
-        gm=float(np.interp(vgs, gates, gm)) / per_finger * current,
-        gds=float(np.interp(vgs, gates, gds)) / per_finger * current,
-        cgg=at("cgg") + at("cgsol") + at("cgdol"),
-        cgd=at("cgdol") + abs(at("cgd")),
-        cdg=abs(at("cdg")) - abs(at("cgd")),
-        cjd=at("cjd"),
-        thermal=at("sid"),
-        flicker=at("sfl"),
-    )
+    return TablePoint(vgs=vgs, gm=float(np.interp(vgs, gates, gm)) / per_finger * current,
+                      gds=float(np.interp(vgs, gates, gds)) / per_finger * current, **charges(at))
 
 
 def current_for_vgs(corner, device, length, finger_width, width, vgs, vds=SWEEP_VDS):

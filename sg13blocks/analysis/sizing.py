@@ -493,8 +493,10 @@ def admittance(sizing, points, corner, frequencies, load=True, local=True):
     """Nodal admittance of the small-signal op amp, one matrix per frequency.
 
     Every device is a transconductance from gate to source with gds from drain to source,
-    cgd from gate to drain and the rest of cgg from gate to source; the junction of each
-    drain and of each source on an inner node go to AC ground. With local=False the sense
+    cgd from gate to drain, the rest of cgg from gate to source and its drain-gate
+    transcapacitance beyond cgd from gate to drain; the junction of each drain and of each
+    source on an inner node go to AC ground, but the input pair's drains lie in its well,
+    which its source holds. With local=False the sense
     gates of both error pairs are left undriven, so that the buffer's own loop is open there.
     """
     p = points
