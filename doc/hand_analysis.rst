@@ -99,13 +99,13 @@ Process fit
 
 The square-law parameters K', VT and lambda of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` are fitted to ngspice sweeps of the kit's models. One finger of every geometry that the design uses (device type, length and finger width) is swept in VGS at VDS = 0.6 V, with source and bulk tied, at tt (27 C), ss_hot (ss, 85 C) and ff_cold (ff, -40 C). The square law is fitted to sqrt(Id) over the points where gm/Id lies between 3 and 8, and lambda is taken from gds/Id there. The sweep is made at each finger width in use, because narrow NMOS fingers at L = 0.13 um carry noticeably less current per micron than wide ones.
 
-You can regenerate both tables with the following command. It reads the geometries from designs/opamp.toml and needs ngspice and the kit.
+You can regenerate the tables with the following command. It reads the geometries from designs/opamp.toml and needs ngspice and the kit.
 
 .. code-block:: text
 
    python3 -m sg13blocks.analysis.process_fit
 
-It writes sg13blocks/analysis/data/process_fit.toml (the fits, the kit's mismatch coefficients and the passive corner values) and sg13blocks/analysis/data/gm_id.csv (the sweeps). Both say in their first line that they are generated. The test ``test_committed_tables_match_a_new_run`` reruns the generator and fails when either table differs from the committed one.
+It writes sg13blocks/analysis/data/process_fit.toml (the fits, the body-effect shifts, the kit's mismatch coefficients and the passive corner values), sg13blocks/analysis/data/gm_id.csv (the sweeps at 0.6 V) and sg13blocks/analysis/data/gds_vds.csv (the sweeps at lower VDS). Each says in its first line that it is generated. The test ``test_committed_tables_match_a_new_run`` reruns the generator and fails when any table differs from the committed one.
 
 The fits at tt are listed below. The table is generated from process_fit.toml by ``python3 -m sg13blocks.analysis.doc_tables``, which writes doc/process_fit_table.rst. ``make process`` runs it after the refit, and ``make doc`` runs it alone. The tests in ``tests/test_doc_tables.py`` fail when the committed table differs from a new run or from the fit at its printed digits.
 

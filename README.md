@@ -194,4 +194,4 @@ Every size comes from the sizing inputs in designs/opamp.toml, through `sg13bloc
 | Command | Prints or writes |
 |---|---|
 | `make analysis` | the lecture examples, the sizing report, each device and the buffer against ngspice, then the loop, rout, supply and buffer benches on the schematic at the three corners and the whole op amp's hand figures against them, whose table it writes into doc/hand_analysis.rst |
-| `make process` | regenerates the process fit tables under sg13blocks/analysis/data (runs ngspice) |
+| `make process` | regenerates the process fit tables and the noise fit of the first stage under sg13blocks/analysis/data (runs ngspice) |
