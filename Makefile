@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LATCHUP_LAYOUTS := $(filter-out build/layout/cap_cc.gds build/layout/cap_lag.gds,$(LAYOUTS))
 
 .PHONY: all test pytest checks signoff buffer tail-switch schematic-crossings analysis process mc noise \
-	matched clean
+	matched ports clean
 
 all: $(LAYOUTS) $(NETLISTS) build/netlist/opamp.spice
 
@@ -42,6 +42,11 @@ checks: all
 
 signoff: all
 	signoff run signoff/opamp.toml
+
+# Check every cell's origin and ports against the assembly rules and write the README's port
+# table; outside make test until the cells are redrawn for assembly (signoff/pending)
+ports: all
+	$(PYTHON) -m sg13blocks.checks.ports $(LAYOUTS) --readme README.md
 
 # Compare the total extracted capacitance of each matched net pair in the netlists of the last
 # signoff run; outside make test until the cells are redrawn for assembly (signoff/pending)

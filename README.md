@@ -16,6 +16,7 @@ You need only the first two commands on a fresh machine:
 | `make tail-switch` | prints the output devices' currents at 0.2 V, 0.5 V and 0.8 V and the steered tail, and fails when an edge moves their sum by more than 30 percent |
 | `make schematic-crossings` | runs the loop and supply benches on the schematic at the crossings that the design targets name, outside CI |
 | `make noise` | runs the noise bench on the schematic at tt, ss_hot and ff_cold and prints the density with the shares of the input pair, the first-stage load and the rest |
+| `make ports` | checks every built cell's origin and ports against the assembly rules, fails while one breaks them, and writes the port table of each cell into this README |
 | `make matched` | compares the total extracted wiring capacitance of each matched net pair (DA and DB of the pairs, the bleeds' drains of mirror_nbias) in the netlists of the last signoff run, and fails past 2 percent; outside `make test` until the cells are redrawn for assembly |
 | `make mc` | runs the offset bench on 300 fixed-seed mismatch samples at tt on the schematic with a progress line every 50, prints the mean, sigma and mean plus and minus three sigma against the hand model, writes a histogram to build/mc/offset_histogram.png and the table into doc/hand_analysis.rst |
 
@@ -47,9 +48,9 @@ The kit is ihp-sg13g2 under $PDK_ROOT (default /opt/pdk). The Makefile sets PDK=
 | Cell | Generator | Instance in the sign-off configuration |
 |---|---|---|
 | `pair` | ABBA common-centroid differential pair, one dummy finger at each row end, shared source, inside a guard ring pair; the n-well of a PMOS pair is tied to S or, with `well = "VDD"`, to a VDD port | `pair_input`: sg13_lv_pmos, 16 fingers of 5/0.5 um per device (M1/M2), n-well on S; `pair_error`: sg13_lv_pmos, 12 fingers of 5/0.13 um per device (MA1/MA2), n-well on VDD; `pair_nerror`: sg13_lv_nmos, 8 fingers of 5/0.13 um per device (MA5/MA6) |
-| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, branches spread symmetrically, one dummy at each row end, diode branch tied to G on Metal3, inside a guard ring pair; a single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 32, M7 48, MAT 18; `mirror_aux`: the same fingers without a diode, MTB 2, MRB 2; `mirror_load`: sg13_lv_nmos 1.75/0.75 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 2/0.35 um, M6 24; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 148; `mirror_copy`: the same fingers, MA4 (diode) 4, MN 4; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 148; `mirror_ntail`: sg13_lv_nmos 1/0.5 um, MTD (diode) 8, MNT 64; `tail_switch`: sg13_lv_nmos 1/0.5 um, MSW 16; `switch_ref`: sg13_lv_nmos 1/2 um, MR 2; `mirror_fold`: sg13_lv_pmos 2/0.5 um, MA7 (diode) 4, MA8 4; `mirror_steer`: the same fingers, MS1 (diode) 4, MS2 4 |
-| `capacitor` | cap_cmim array of square units in parallel, inside a ring of dummy units whose plates are both tied to the bottom plate, top plate (PLUS) named first | `cap_cc`: 22 units of 7.07 x 7.07 um, 1.674 pF at cap_typ for the sizing's Cc of 1.65 pF; `cap_lag`: 53 units, 4.03 pF for the sizing's 4.00 pF |
-| `resistor` | rppd segments in series with 'bar 0' contacts, one dummy segment at each end, inside a P+ substrate ring, EXTBlock added to the GDS with klayout.db | `res_rz`: one segment of 2 x 5 um, 681 Ohm at res_typ for the sizing's Rz of 679 Ohm; `res_lag`: one segment of 2 x 3.25 um, 455 Ohm for the sizing's 450 Ohm |
+| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, branches spread symmetrically, one dummy at each row end, diode branch tied to G on Metal3, inside a guard ring pair; a single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 32, M7 48, MAT 18; `mirror_aux`: the same fingers without a diode, MTB 2, MRB 2; `mirror_load`: sg13_lv_nmos 1.75/0.9 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 2/0.35 um, M6 28; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 148; `mirror_copy`: the same fingers, MA4 (diode) 4, MN 4; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 148; `mirror_ntail`: sg13_lv_nmos 1/0.5 um, MTD (diode) 8, MNT 64; `tail_switch`: sg13_lv_nmos 1/0.5 um, MSW 16; `switch_ref`: sg13_lv_nmos 1/2 um, MR 2; `mirror_fold`: sg13_lv_pmos 2/0.5 um, MA7 (diode) 4, MA8 4; `mirror_steer`: the same fingers, MS1 (diode) 4, MS2 4 |
+| `capacitor` | cap_cmim array of square units in parallel, inside a ring of dummy units whose plates are both tied to the bottom plate, top plate (PLUS) named first | `cap_cc`: 23 units of 7.07 x 7.07 um, 1.750 pF at cap_typ for the sizing's Cc of 1.75 pF; `cap_lag`: 48 units, 3.653 pF for the sizing's 3.652 pF |
+| `resistor` | rppd segments in series with 'bar 0' contacts, one dummy segment at each end, inside a P+ substrate ring, EXTBlock added to the GDS with klayout.db | `res_rz`: one segment of 2 x 4.85 um, 662 Ohm at res_typ for the sizing's Rz of 663 Ohm; `res_lag`: one segment of 2 x 3.25 um, 455 Ohm for the sizing's 455 Ohm |
 | `guard_ring` | a closed N+ n-well ring and a closed P+ substrate ring around a box | run through `signoff` inside `pair_input` |
 
 Every size in the table comes from the sizing of designs/opamp.toml, and the figures are those of the committed inputs.
@@ -87,6 +88,236 @@ An NMOS pair puts a P+ ring (VSS) inside and an N+ ring (VDD) outside, so it has
 | `cap_cc` | MINUS | bottom plate sheet on Metal5, and both plates of every dummy |
 | `res_rz` | P, N | ends of the series chain, on Metal1 |
 | `res_rz` | VSS | P+ substrate ring and the dummy segments |
+
+### Ports at the cell boundary
+
+The assembly of the op amp needs every cell with its origin at the lower left and every signal port on Metal2 or Metal3 within 1 um of its boundary, matched ports (DA and DB, GA and GB) mirror-symmetric about its centre line; supply ports are the rings, which abut. `make ports` checks every built cell against these rules, fails while one breaks them, and writes the table below from the GDS and each cell's record: each port's label layer, the nearest side of the cell and its distance from that side, and the cell's width, height and area. No cell keeps the rules yet, and `release1:cell:assembly` in signoff/pending keeps them open.
+
+<!-- ports begin generated by python3 -m sg13blocks.checks.ports --readme, do not edit -->
+
+pair_input: 37.08 um x 13.83 um, 512.8 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| GA | Metal1 | bottom | 2.20 um |
+| GB | Metal1 | bottom | 2.76 um |
+| DA | Metal2 | top | 3.37 um |
+| DB | Metal2 | top | 2.37 um |
+| S | Metal2 | left | 1.27 um |
+| VSS | Metal1 | bottom | 0.23 um |
+
+mirror_bias: 101.93 um x 13.27 um, 1352.6 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal1 | bottom | 2.20 um |
+| S | Metal2 | left | 1.27 um |
+| DM5 | Metal2 | top | 4.37 um |
+| DM7 | Metal2 | top | 3.37 um |
+| DMAT | Metal2 | top | 2.37 um |
+| VSS | Metal1 | bottom | 0.23 um |
+
+mirror_load: 40.99 um x 10.44 um, 427.9 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal1 | bottom | 2.41 um |
+| S | Metal2 | left | 3.73 um |
+| DM4 | Metal2 | top | 2.58 um |
+| VSS | Metal1 | bottom | 1.38 um |
+| VDD | Metal1 | bottom | 0.44 um |
+
+cap_cc: 61.89 um x 61.89 um, 3830.4 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| PLUS | TopMetal2 | left | 2.00 um |
+| MINUS | Metal5 | right | 1.00 um |
+
+res_rz: 10.26 um x 8.17 um, 83.8 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| P | Metal1 | bottom | 1.38 um |
+| N | Metal1 | top | 1.38 um |
+| VSS | Metal1 | bottom | 0.23 um |
+
+guard_ring: 48.74 um x 14.74 um, 718.4 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| WELL | Metal1 | bottom | 1.17 um |
+| SUB | Metal1 | bottom | 0.23 um |
+
+mirror_nbias: 45.31 um x 11.69 um, 529.7 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal1 | bottom | 2.41 um |
+| S | Metal2 | left | 3.73 um |
+| DMB2 | Metal2 | top | 4.58 um |
+| DMBL3 | Metal2 | top | 3.58 um |
+| DMBL4 | Metal2 | top | 2.58 um |
+| VSS | Metal1 | bottom | 1.38 um |
+| VDD | Metal1 | bottom | 0.44 um |
+
+cascode_ref: 11.74 um x 8.69 um, 102.0 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal1 | bottom | 2.41 um |
+| S | Metal2 | left | 3.28 um |
+| DMC1 | Metal2 | top | 2.58 um |
+| VSS | Metal1 | bottom | 1.38 um |
+| VDD | Metal1 | bottom | 0.44 um |
+
+cascode_copy: 11.74 um x 8.69 um, 102.0 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal1 | bottom | 2.41 um |
+| S | Metal2 | left | 3.28 um |
+| DMC2 | Metal2 | top | 2.58 um |
+| VSS | Metal1 | bottom | 1.38 um |
+| VDD | Metal1 | bottom | 0.44 um |
+
+stage_second: 29.32 um x 9.69 um, 284.1 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal1 | bottom | 2.41 um |
+| S | Metal2 | left | 3.28 um |
+| DM6 | Metal2 | top | 2.58 um |
+| VSS | Metal1 | bottom | 1.38 um |
+| VDD | Metal1 | bottom | 0.44 um |
+
+pair_error: 20.10 um x 13.83 um, 278.0 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| GA | Metal1 | bottom | 2.20 um |
+| GB | Metal1 | bottom | 2.76 um |
+| DA | Metal2 | top | 3.37 um |
+| DB | Metal2 | top | 2.37 um |
+| S | Metal2 | left | 3.07 um |
+| VDD | Metal1 | bottom | 1.17 um |
+| VSS | Metal1 | bottom | 0.23 um |
+
+mirror_sink: 93.57 um x 9.69 um, 906.7 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal1 | bottom | 2.41 um |
+| S | Metal2 | left | 3.73 um |
+| DM9 | Metal2 | top | 2.58 um |
+| VSS | Metal1 | bottom | 1.38 um |
+| VDD | Metal1 | bottom | 0.44 um |
+
+mirror_copy: 12.17 um x 9.69 um, 117.9 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal1 | bottom | 2.41 um |
+| S | Metal2 | left | 3.73 um |
+| DMN | Metal2 | top | 2.58 um |
+| VSS | Metal1 | bottom | 1.38 um |
+| VDD | Metal1 | bottom | 0.44 um |
+
+mirror_source: 104.21 um x 10.27 um, 1070.2 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal1 | bottom | 2.20 um |
+| S | Metal2 | left | 1.27 um |
+| DM8 | Metal2 | top | 2.37 um |
+| VSS | Metal1 | bottom | 0.23 um |
+
+res_lag: 10.26 um x 6.57 um, 67.4 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| P | Metal1 | bottom | 1.38 um |
+| N | Metal1 | top | 1.38 um |
+| VSS | Metal1 | bottom | 0.23 um |
+
+cap_lag: 78.83 um x 78.83 um, 6214.2 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| PLUS | TopMetal2 | left | 2.00 um |
+| MINUS | Metal5 | right | 1.00 um |
+
+mirror_aux: 11.32 um x 11.27 um, 127.6 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal1 | bottom | 2.20 um |
+| S | Metal2 | left | 1.27 um |
+| DMTB | Metal2 | top | 3.37 um |
+| DMRB | Metal2 | top | 2.37 um |
+| VSS | Metal1 | bottom | 0.23 um |
+
+pair_nerror: 16.12 um x 14.25 um, 229.7 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| GA | Metal1 | bottom | 2.41 um |
+| GB | Metal1 | bottom | 2.97 um |
+| DA | Metal2 | top | 3.58 um |
+| DB | Metal2 | top | 2.58 um |
+| S | Metal2 | left | 3.28 um |
+| VSS | Metal1 | bottom | 1.38 um |
+| VDD | Metal1 | bottom | 0.44 um |
+
+mirror_ntail: 74.75 um x 9.69 um, 724.3 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal1 | bottom | 2.41 um |
+| S | Metal2 | left | 3.73 um |
+| DMNT | Metal2 | top | 2.58 um |
+| VSS | Metal1 | bottom | 1.38 um |
+| VDD | Metal1 | bottom | 0.44 um |
+
+tail_switch: 22.78 um x 8.69 um, 198.0 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal1 | bottom | 2.41 um |
+| S | Metal2 | left | 3.28 um |
+| DMSW | Metal2 | top | 2.58 um |
+| VSS | Metal1 | bottom | 1.38 um |
+| VDD | Metal1 | bottom | 0.44 um |
+
+switch_ref: 15.90 um x 8.69 um, 138.2 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal1 | bottom | 2.41 um |
+| S | Metal2 | left | 3.28 um |
+| DMR | Metal2 | top | 2.58 um |
+| VSS | Metal1 | bottom | 1.38 um |
+| VDD | Metal1 | bottom | 0.44 um |
+
+mirror_steer: 15.45 um x 10.27 um, 158.7 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal1 | bottom | 2.20 um |
+| S | Metal2 | left | 1.27 um |
+| DMS2 | Metal2 | top | 2.37 um |
+| VSS | Metal1 | bottom | 0.23 um |
+
+mirror_fold: 15.45 um x 10.27 um, 158.7 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal1 | bottom | 2.20 um |
+| S | Metal2 | left | 1.27 um |
+| DMA8 | Metal2 | top | 2.37 um |
+| VSS | Metal1 | bottom | 0.23 um |
+
+<!-- ports end -->
 
 A capacitor target that whole units can't meet within 5 percent, or a resistor target that whole segments can't meet within 10 percent, stops the build with `error:`. Change the unit side or the segment length in designs/opamp.toml, never the sizing's value.
 
