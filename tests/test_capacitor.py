@@ -55,16 +55,31 @@ def test_active_count_follows_the_target(drawn):
     assert capacitor.check_count(record) == []
 
 
-def test_dummy_ring_is_full(drawn):
+def test_units_fill_the_grid_without_dummies(drawn):
     _, record = drawn
     rows, columns = record["array_rows"], record["array_columns"]
-    kinds = {(s["row"], s["column"]): s["kind"] for s in record["sites"]}
-    edge = [kinds[(r, c)] for r in range(rows) for c in range(columns)
-            if r in (0, rows - 1) or c in (0, columns - 1)]
-    print(f"{rows} x {columns} sites, {len(edge)} on the edge, {record['dummies']} dummies")
-    assert len(kinds) == rows * columns
-    assert edge == ["dummy"] * (2 * rows + 2 * columns - 4)
-    assert capacitor.check_ring(record) == []
+    places = sorted((s["row"], s["column"]) for s in record["sites"])
+    print(f"{rows} x {columns} grid, {len(places)} units, {record['dummies']} dummies")
+    # 21 units on a 5-column grid: four full rows and one unit at the left of the top row
+    assert (rows, columns) == (5, 5)
+    assert places == [(r, c) for r in range(4) for c in range(5)] + [(4, 0)]
+    assert record["dummies"] == 0 and all(s["kind"] == "active" for s in record["sites"])
+    assert capacitor.check_grid(record) == []
+
+
+def test_bottom_plate_lies_under_the_units(drawn):
+    params, record = drawn
+    cell, _ = capacitor.draw(params)
+    # Metal5 covers the four full rows and, from the top row's bottom edge, its one unit,
+    # 0.6 um beyond their MIM: two rects, the second overlapping the first by 0.6 um
+    pitch, side = record["pitch"], record["unit_side"]
+    plates = [shape["rect"] for shape in cell.shapes if shape["role"].get("kind") == "bottom"]
+    full = [0, 0, 2 * 600 + 5 * pitch - 1400, 600 + 4 * pitch]
+    top = [0, 4 * pitch, 2 * 600 + pitch - 1400, 2 * 600 + 5 * pitch - 1400]
+    print(f"Metal5 rects {plates}, expected {[full, top]}")
+    assert plates == [full, top]
+    assert record["box"] == [0, 0, 2 * 600 + 5 * pitch - 1400, 2 * 600 + 5 * pitch - 1400]
+    assert side == 7000
 
 
 def test_capacitance_is_near_the_target(drawn):
@@ -104,7 +119,7 @@ def test_capacitance_agrees_with_ngspice(drawn, tmp_path):
 
 
 @pytest.mark.parametrize("units, columns", [(1, 0), (2, 0), (3, 0), (10, 0), (10, 3), (7, 7)])
-def test_other_shapes_keep_the_ring_and_count(units, columns):
+def test_other_shapes_keep_the_grid_and_count(units, columns):
     params = capacitor.Params(name="cap_shape", capacitance=units * UNIT_7, columns=columns)
     _, record = capacitor.draw(params)
     print(f"{units} units, columns {columns}: {record['rows']} x {record['columns']} block, "
@@ -115,50 +130,45 @@ def test_other_shapes_keep_the_ring_and_count(units, columns):
 
 # Cases past each limit, on copies of the good record
 
-def without_ring_dummy(record):
+def without_unit(record, row=0, column=2):
     broken = copy.deepcopy(record)
     index = next(i for i, s in enumerate(broken["sites"])
-                 if s["row"] == 0 and s["column"] == 2)
+                 if s["row"] == row and s["column"] == column)
     del broken["sites"][index]
-    broken["dummies"] -= 1
-    return broken
-
-
-def one_active_short(record):
-    broken = copy.deepcopy(record)
-    last = [s for s in broken["sites"] if s["kind"] == "active"][-1]
-    last["kind"] = "dummy"
     broken["active"] -= 1
-    broken["dummies"] += 1
     broken["capacitance"] = broken["active"] * broken["unit_capacitance"]
     return broken
 
 
-def test_missing_ring_dummy_fails_the_ring_check(drawn):
+def test_missing_unit_fails_the_grid_check(drawn):
     _, record = drawn
-    problems = capacitor.check_ring(without_ring_dummy(record))
+    problems = capacitor.check_grid(without_unit(record))
     print(problems)
-    assert any("ring site at row 0, column 2 is missing" in p for p in problems)
-    assert capacitor.check_record(without_ring_dummy(record))
+    assert problems == ["grid: site at row 0, column 2 is missing"]
+    assert capacitor.check_record(without_unit(record))
 
 
-def test_active_ring_site_fails_the_ring_check(drawn):
+def test_dummy_site_fails_the_grid_check(drawn):
     _, record = drawn
     broken = copy.deepcopy(record)
-    broken["sites"][0]["kind"] = "active"
-    problems = capacitor.check_ring(broken)
+    broken["sites"][0]["kind"] = "dummy"
+    x1, y1 = broken["sites"][0]["rect"][:2]
+    problems = capacitor.check_grid(broken)
     print(problems)
-    assert problems == ["ring: edge site at row 0, column 0 is active"]
+    assert problems == [f"grid: site at ({x1}, {y1}) is a dummy; the capacitor is one device "
+                        "and draws no dummy"]
 
 
 def test_one_unit_short_fails_the_count_check(drawn):
     _, record = drawn
-    broken = one_active_short(record)
+    # Take the top row's last unit away, which keeps the grid filled from the left
+    last = max(record["sites"], key=lambda s: (s["row"], s["column"]))
+    broken = without_unit(record, last["row"], last["column"])
     problems = capacitor.check_count(broken)
     print(problems)
     assert problems == [f"count: {record['active'] - 1} active units, "
                         f"the target needs {record['active']}"]
-    assert capacitor.check_ring(broken) == []
+    assert capacitor.check_grid(broken) == []
 
 
 @pytest.mark.parametrize("text, message", [

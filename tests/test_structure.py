@@ -85,16 +85,17 @@ def test_fewer_dummies_than_the_record_fails(built, tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (cases.mim_missing, "MIM site at row 0, column 2 is missing"),
-    (cases.mim_untied, "MIM unit at row 0, column 2 is on the edge but not a dummy"),
+    (cases.mim_shorted, "MIM unit at row 0, column 2 has both plates on one net"),
 ])
-def test_broken_capacitor_ring_fails(built, tmp_path, change, message):
+def test_broken_capacitor_array_fails(built, tmp_path, change, message):
     broken = change(layout(built, "cap_cc"), tmp_path / "cap_cc.gds")
     found = run(broken)
+    print(found.problems)
     assert message in found.problems
-    # Either change takes one dummy away from the count in the generator's record
-    drawn = json.loads(layout(built, "cap_cc").with_suffix(".json").read_text())["dummies"]
-    print(f"cap_cc record: {drawn} dummies")
-    assert f"{drawn - 1} dummy MIM units, the generator drew {drawn}" in found.problems
+    # Either change takes at least one unit away from the count in the generator's record
+    drawn = json.loads(layout(built, "cap_cc").with_suffix(".json").read_text())["active"]
+    assert any(problem.endswith(f"MIM units, the generator drew {drawn}")
+               for problem in found.problems)
 
 
 # Inputs that can't be read

@@ -147,7 +147,9 @@ def check_rows(cell, gates, found):
 
 
 def check_array(cell, record, found):
-    """A full grid of MIM units whose every edge unit is a dummy, both plates on one net."""
+    """A grid of MIM units filled row by row from the lower left, each with its top plate on
+    a net of its own; a dummy, whose plates share one net, is a fault, since the capacitor is
+    one device."""
     l2n, layers = connectivity(cell)
     units = list(cell.region("MIM").each())
     xs = sorted({unit.bbox().left for unit in units})
@@ -160,19 +162,20 @@ def check_array(cell, record, found):
         placed[(ys.index(b.bottom), xs.index(b.left))] = top is not None and top == bottom
     dummies = sum(placed.values())
     found.array = (len(ys), len(xs), dummies)
+    last = len(ys) - 1
     for row in range(len(ys)):
-        for column in range(len(xs)):
-            edge = row in (0, len(ys) - 1) or column in (0, len(xs) - 1)
+        reach = len(xs) if row < last else len([key for key in placed if key[0] == last])
+        for column in range(reach):
             if (row, column) not in placed:
                 found.problems.append(f"MIM site at row {row}, column {column} is missing")
-            elif edge and not placed[(row, column)]:
-                found.problems.append(f"MIM unit at row {row}, column {column} is on the "
-                                      "edge but not a dummy")
-    expected = record.get("dummies")
+            elif placed[(row, column)]:
+                found.problems.append(f"MIM unit at row {row}, column {column} has both plates "
+                                      "on one net")
+    expected = record.get("active")
     if not isinstance(expected, int) or isinstance(expected, bool):
-        raise CheckError(f"{cell.name}: the generator record gives no dummy count")
-    if dummies < expected:
-        found.problems.append(f"{dummies} dummy MIM units, the generator drew {expected}")
+        raise CheckError(f"{cell.name}: the generator record gives no unit count")
+    if len(units) - dummies != expected:
+        found.problems.append(f"{len(units) - dummies} MIM units, the generator drew {expected}")
 
 
 def check(path, name=None):

@@ -24,11 +24,8 @@ VMIM_SURROUND = 200         # MIM around the Vmim region, as the kit's generator
 TM1_WIDTH = 1640            # TM1.a
 TM1_SPACE = 1640            # TM1.b
 GAP = 1400                  # MIM to MIM; keeps the TopMetal1 pads of two sites TM1.b apart
-STRAP = 3000                # TopMetal1 strap between sites and dummy tabs
-TIE_GAP = 1000              # MIM edge to the TopVia1 row of a dummy tab
-VIA5_DEPTH = 620            # one row of TopVia1 cuts in Magic's via5 area
-VIA5_IN_TM1 = 320           # TV1.d less the 100 nm cut border of Magic's via5 area
-MARGIN = 2000               # Metal5 beyond the outer MIM edges, over the dummy tabs' TopVia1
+STRAP = 3000                # TopMetal1 strap between sites
+MARGIN = 600                # Metal5 beyond the outer MIM edges, MIM.c
 VIA6_SIZES = (3860, 1900)   # 2 x 2 or one TopVia2 cut in Magic's via6 area
 EXIT_WIDTH = 4000           # TopMetal2 strap of PLUS, under the 5 um of TM2.bR
 
@@ -145,25 +142,23 @@ def validate(params):
         raise kit.KitError(f"{params.columns} columns are more than the {count} units")
     columns = params.columns or math.ceil(math.sqrt(count))
     rows = math.ceil(count / columns)
-    if (rows + 2) * (columns + 2) > MAX_SITES:
+    if count > MAX_SITES:
         raise kit.KitError(
-            f"{count} units make an array of {(rows + 2) * (columns + 2)} sites, over the "
-            f"{MAX_SITES} that the flow extracts in reasonable time: use a larger unit")
+            f"{count} units are over the {MAX_SITES} that the flow extracts in reasonable "
+            "time: use a larger unit")
     return count, rows, columns, carea, cperi, each
 
 
 def layout_sites(count, rows, columns, side):
-    """Every site of the array, ring included: (row, column, kind, MIM rect)."""
+    """Every unit of the array, filled row by row from the lower left: (row, column, kind,
+    MIM rect). Cc is one capacitor, so no dummy unit surrounds it."""
     pitch = side + GAP
     top_actives = count - (rows - 1) * columns
     sites = []
-    for row in range(rows + 2):
-        for column in range(columns + 2):
-            inside = 1 <= row <= rows and 1 <= column <= columns
-            active = inside and (row < rows or column <= top_actives)
+    for row in range(rows):
+        for column in range(columns if row < rows - 1 else top_actives):
             x, y = MARGIN + column * pitch, MARGIN + row * pitch
-            sites.append((row, column, "active" if active else "dummy",
-                          Rect(x, y, x + side, y + side)))
+            sites.append((row, column, "active", Rect(x, y, x + side, y + side)))
     return sites
 
 
@@ -175,77 +170,52 @@ def shrink(rect, d):
     return Rect(rect.x1 + d, rect.y1 + d, rect.x2 - d, rect.y2 - d)
 
 
+def bottom_plate(count, rows, columns, side):
+    """Metal5 under the units only: the full rows, and the top row as far as it reaches."""
+    pitch = side + GAP
+    top_actives = count - (rows - 1) * columns
+    width = 2 * MARGIN + columns * pitch - GAP
+    height = 2 * MARGIN + rows * pitch - GAP
+    rects = [Rect(0, (rows - 1) * pitch, 2 * MARGIN + top_actives * pitch - GAP, height)]
+    if rows > 1:
+        rects.insert(0, Rect(0, 0, width, MARGIN + (rows - 1) * pitch))
+    return rects, width, height
+
+
 def draw(params):
     count, rows, columns, carea, cperi, each = validate(params)
     side = R.nm(params.unit)
-    pitch = side + GAP
     pad = side - 2 * VMIM_SURROUND
     half = min(STRAP, pad) // (2 * R.GRID) * R.GRID
     sites = layout_sites(count, rows, columns, side)
     grid = {(row, column): (kind, rect) for row, column, kind, rect in sites}
-    last_row, last_column = rows + 1, columns + 1
-    width = 2 * MARGIN + (columns + 2) * pitch - GAP
-    height = 2 * MARGIN + (rows + 2) * pitch - GAP
+    plates, width, height = bottom_plate(count, rows, columns, side)
     cell = Cell(params.name)
 
-    # Paint the bottom plate sheet and every MIM
-    cell.paint("m5", Rect(0, 0, width, height), role={"kind": "bottom", "net": "MINUS"})
+    # Paint the bottom plate under the units and every MIM
+    for rect in plates:
+        cell.paint("m5", rect, role={"kind": "bottom", "net": "MINUS"})
     for row, column, kind, rect in sites:
         cell.paint("mimcap", rect, role={"kind": kind, "row": row, "column": column})
         cell.paint("m6", shrink(rect, VMIM_SURROUND))
 
-    # Join neighbouring active top plates on TopMetal1
+    # Join neighbouring top plates on TopMetal1
     for (row, column), (kind, rect) in grid.items():
-        if kind != "active":
-            continue
         x, y = centre(rect)
         for step in ((0, 1), (1, 0)):
             neighbour = grid.get((row + step[0], column + step[1]))
-            if neighbour and neighbour[0] == "active":
+            if neighbour:
                 nx, ny = centre(neighbour[1])
                 cell.paint("m6", Rect(x - half, y - half, nx + half, ny + half),
                            role={"kind": "strap", "net": "PLUS"})
 
-    # Tie each dummy's top plate to the sheet: ring dummies outwards, the rest up into the ring
-    vias = []
-    for (row, column), (kind, rect) in grid.items():
-        if kind != "dummy":
-            continue
-        x, y = centre(rect)
-        reach = TIE_GAP + VIA5_DEPTH + VIA5_IN_TM1
-        if row == 0:
-            tab = Rect(x - half, rect.y1 - reach, x + half, y)
-            via = Rect(x - half + VIA5_IN_TM1, rect.y1 - TIE_GAP - VIA5_DEPTH,
-                       x + half - VIA5_IN_TM1, rect.y1 - TIE_GAP)
-        elif row == last_row:
-            tab = Rect(x - half, y, x + half, rect.y2 + reach)
-            via = Rect(x - half + VIA5_IN_TM1, rect.y2 + TIE_GAP,
-                       x + half - VIA5_IN_TM1, rect.y2 + TIE_GAP + VIA5_DEPTH)
-        elif column == 0:
-            tab = Rect(rect.x1 - reach, y - half, x, y + half)
-            via = Rect(rect.x1 - TIE_GAP - VIA5_DEPTH, y - half + VIA5_IN_TM1,
-                       rect.x1 - TIE_GAP, y + half - VIA5_IN_TM1)
-        elif column == last_column:
-            tab = Rect(x, y - half, rect.x2 + reach, y + half)
-            via = Rect(rect.x2 + TIE_GAP, y - half + VIA5_IN_TM1,
-                       rect.x2 + TIE_GAP + VIA5_DEPTH, y + half - VIA5_IN_TM1)
-        else:
-            _, above = grid[(row + 1, column)]
-            tab = Rect(x - half, y, x + half, centre(above)[1])
-            via = None
-        cell.paint("m6", tab, role={"kind": "tie", "net": "MINUS"})
-        if via:
-            vias.append(via)
-
-    # Contact every top plate through Vmim, then drop the ties onto the sheet
+    # Contact every top plate through Vmim
     for _, _, _, rect in sites:
         cell.paint("mimcc", shrink(rect, VMIM_SURROUND))
-    for via in vias:
-        cell.paint("via5", via)
 
-    # Bring PLUS out to the left edge on TopMetal2
-    exit_row = 1 + (rows - 1) // 2
-    _, exit_rect = grid[(exit_row, 1)]
+    # Bring PLUS out to the left edge on TopMetal2, from a unit of a full row
+    exit_row = (rows - 1) // 2
+    _, exit_rect = grid[(exit_row, 0)]
     x, y = centre(exit_rect)
     cell.paint("m7", Rect(0, y - EXIT_WIDTH // 2, x + EXIT_WIDTH // 2, y + EXIT_WIDTH // 2),
                role={"kind": "exit", "net": "PLUS"})
@@ -257,25 +227,23 @@ def draw(params):
     cell.label("MINUS", "m5", Rect(width - MARGIN, y - EXIT_WIDTH // 2, width,
                                    y + EXIT_WIDTH // 2))
 
-    actives = sum(1 for site in sites if site[2] == "active")
     record = {
         "kind": "capacitor",
         "device": DEVICE,
         "corner": CORNER,
         "target": params.capacitance,
         "unit_side": side,
-        "pitch": pitch,
-        "active": actives,
-        "dummies": len(sites) - actives,
+        "pitch": side + GAP,
+        "active": len(sites),
+        "dummies": 0,
         "rows": rows,
         "columns": columns,
-        "array_rows": rows + 2,
-        "array_columns": columns + 2,
+        "array_rows": rows,
+        "array_columns": columns,
         "carea": carea,
         "cperi": cperi,
         "unit_capacitance": each,
-        "capacitance": actives * each,
-        "dummy_nets": {"top": "MINUS", "bottom": "MINUS"},
+        "capacitance": len(sites) * each,
         "sites": [{"row": row, "column": column, "kind": kind, "rect": rect.as_list()}
                   for row, column, kind, rect in sites],
         "ports": ["PLUS", "MINUS"],
@@ -347,41 +315,39 @@ def check_count(record):
     return problems
 
 
-def check_ring(record):
-    """Sites on a full, evenly spaced grid whose every edge site is a dummy."""
+def check_grid(record):
+    """Active units only, on an evenly spaced grid filled row by row from the lower left."""
     side = record["unit_side"]
     sites = record["sites"]
     problems = []
     for site in sites:
         x1, y1, x2, y2 = site["rect"]
         if x2 - x1 != side or y2 - y1 != side:
-            problems.append(f"ring: site at ({x1}, {y1}) is not a {side} nm square")
+            problems.append(f"grid: site at ({x1}, {y1}) is not a {side} nm square")
+        if site["kind"] != "active":
+            problems.append(f"grid: site at ({x1}, {y1}) is a {site['kind']}; the capacitor "
+                            "is one device and draws no dummy")
     xs = sorted({site["rect"][0] for site in sites})
     ys = sorted({site["rect"][1] for site in sites})
-    if len(xs) < 3 or len(ys) < 3:
-        return problems + [f"ring: {len(ys)} rows by {len(xs)} columns can't hold a ring"]
     for name, values in (("columns", xs), ("rows", ys)):
         steps = {b - a for a, b in zip(values, values[1:])}
-        if len(steps) != 1:
-            problems.append(f"ring: {name} are not evenly spaced ({sorted(steps)} nm)")
+        if len(steps) > 1:
+            problems.append(f"grid: {name} are not evenly spaced ({sorted(steps)} nm)")
 
-    # Place each site on the grid
-    placed = {}
+    # Place each site on the grid; every row under the top one is full, the top one is
+    # filled from the left
+    placed = set()
     for site in sites:
         key = (ys.index(site["rect"][1]), xs.index(site["rect"][0]))
         if key in placed:
-            problems.append(f"ring: two sites at row {key[0]}, column {key[1]}")
-        placed[key] = site["kind"]
-    last_row, last_column = len(ys) - 1, len(xs) - 1
+            problems.append(f"grid: two sites at row {key[0]}, column {key[1]}")
+        placed.add(key)
+    top = len(ys) - 1
     for row in range(len(ys)):
-        for column in range(len(xs)):
-            edge = row in (0, last_row) or column in (0, last_column)
-            kind = placed.get((row, column))
-            if kind is None:
-                where = "ring" if edge else "inner"
-                problems.append(f"ring: {where} site at row {row}, column {column} is missing")
-            elif edge and kind != "dummy":
-                problems.append(f"ring: edge site at row {row}, column {column} is {kind}")
+        reach = len(xs) if row < top else len([key for key in placed if key[0] == top])
+        for column in range(reach):
+            if (row, column) not in placed:
+                problems.append(f"grid: site at row {row}, column {column} is missing")
     return problems
 
 
@@ -407,7 +373,7 @@ def check_record(record):
     problems = check_form(record)
     if problems:
         return problems
-    return check_count(record) + check_ring(record) + check_capacitance(record)
+    return check_count(record) + check_grid(record) + check_capacitance(record)
 
 
 def check_file(path):

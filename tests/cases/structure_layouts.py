@@ -85,14 +85,16 @@ def mim_missing(source, target, row=0, column=2):
     return save(layout, source, target)
 
 
-def mim_untied(source, target, row=0, column=2):
-    """Remove the TopVia1 cuts that tie one ring dummy's top plate to the sheet."""
+def mim_shorted(source, target, row=0, column=2):
+    """Drop a TopVia1 cut from one unit's top plate pad to the Metal5 bottom plate beside it,
+    which puts both plates of every unit on one net."""
     layout, top = load(source)
     mim = region(layout, top, "MIM")
     site = mim_site(mim, row, column)
-    tab = region(layout, top, "TopMetal1").interacting(db.Region(site))
-    vias = region(layout, top, "TopVia1")
-    replace(layout, top, "TopVia1", vias - vias.interacting(tab))
+    # A cut in the gap to the right of the unit, under its TopMetal1 strap to the next one
+    centre = site.center()
+    cut = db.Box(site.right + 400, centre.y - 210, site.right + 820, centre.y + 210)
+    replace(layout, top, "TopVia1", region(layout, top, "TopVia1") + db.Region(cut))
     return save(layout, source, target)
 
 

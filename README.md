@@ -49,7 +49,7 @@ The kit is ihp-sg13g2 under $PDK_ROOT (default /opt/pdk). The Makefile sets PDK=
 |---|---|---|
 | `pair` | ABBA common-centroid differential pair, one dummy finger at each row end, shared source, inside a guard ring pair; the n-well of a PMOS pair is tied to S or, with `well = "VDD"`, to a VDD port | `pair_input`: sg13_lv_pmos, 16 fingers of 5/0.5 um per device (M1/M2), n-well on S; `pair_error`: sg13_lv_pmos, 12 fingers of 5/0.13 um per device (MA1/MA2), n-well on VDD; `pair_nerror`: sg13_lv_nmos, 8 fingers of 5/0.13 um per device (MA5/MA6) |
 | `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, branches spread symmetrically, one dummy at each row end, diode branch tied to G on Metal3, inside a guard ring pair; a single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 32, M7 48, MAT 18; `mirror_aux`: the same fingers without a diode, MTB 2, MRB 2; `mirror_load`: sg13_lv_nmos 1.75/0.9 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 2/0.35 um, M6 28; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 148; `mirror_copy`: the same fingers, MA4 (diode) 4, MN 4; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 148; `mirror_ntail`: sg13_lv_nmos 1/0.5 um, MTD (diode) 8, MNT 64; `tail_switch`: sg13_lv_nmos 1/0.5 um, MSW 16; `switch_ref`: sg13_lv_nmos 1/2 um, MR 2; `mirror_fold`: sg13_lv_pmos 2/0.5 um, MA7 (diode) 4, MA8 4; `mirror_steer`: the same fingers, MS1 (diode) 4, MS2 4 |
-| `capacitor` | cap_cmim array of square units in parallel, inside a ring of dummy units whose plates are both tied to the bottom plate, top plate (PLUS) named first | `cap_cc`: 23 units of 7.07 x 7.07 um, 1.750 pF at cap_typ for the sizing's Cc of 1.75 pF; `cap_lag`: 48 units, 3.653 pF for the sizing's 3.652 pF |
+| `capacitor` | cap_cmim array of square units in parallel, filled row by row from the lower left, with no dummy unit, since the capacitor is one device; the Metal5 bottom plate (MINUS) lies only under the units, 0.6 um beyond them; top plate (PLUS) named first | `cap_cc`: 23 units of 7.07 x 7.07 um, 1.750 pF at cap_typ for the sizing's Cc of 1.75 pF; `cap_lag`: 48 units, 3.653 pF for the sizing's 3.652 pF |
 | `resistor` | rppd segments in series with 'bar 0' contacts, one dummy segment at each end, inside a P+ substrate ring, EXTBlock added to the GDS with klayout.db | `res_rz`: one segment of 2 x 4.85 um, 662 Ohm at res_typ for the sizing's Rz of 663 Ohm; `res_lag`: one segment of 2 x 3.25 um, 455 Ohm for the sizing's 455 Ohm |
 | `guard_ring` | a closed N+ n-well ring and a closed P+ substrate ring around a box | run through `signoff` inside `pair_input` |
 
@@ -85,7 +85,7 @@ An NMOS pair puts a P+ ring (VSS) inside and an N+ ring (VDD) outside, so it has
 | Cell | Port | Net |
 |---|---|---|
 | `cap_cc` | PLUS | top plates of the active units, on TopMetal2 |
-| `cap_cc` | MINUS | bottom plate sheet on Metal5, and both plates of every dummy |
+| `cap_cc` | MINUS | bottom plate on Metal5, under the units only |
 | `res_rz` | P, N | ends of the series chain, on Metal1 |
 | `res_rz` | VSS | P+ substrate ring and the dummy segments |
 
@@ -127,12 +127,12 @@ mirror_load: 40.99 um x 10.44 um, 427.9 um2
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-cap_cc: 61.89 um x 61.89 um, 3830.4 um2
+cap_cc: 42.15 um x 42.15 um, 1776.6 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
 | PLUS | TopMetal2 | left | 2.00 um |
-| MINUS | Metal5 | right | 1.00 um |
+| MINUS | Metal5 | right | 0.30 um |
 
 res_rz: 10.26 um x 8.17 um, 83.8 um2
 
@@ -240,12 +240,12 @@ res_lag: 10.26 um x 6.57 um, 67.4 um2
 | N | Metal1 | top | 1.38 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-cap_lag: 78.83 um x 78.83 um, 6214.2 um2
+cap_lag: 59.09 um x 59.09 um, 3491.6 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
 | PLUS | TopMetal2 | left | 2.00 um |
-| MINUS | Metal5 | right | 1.00 um |
+| MINUS | Metal5 | right | 0.30 um |
 
 mirror_aux: 11.32 um x 11.27 um, 127.6 um2
 
@@ -399,8 +399,8 @@ RC extraction sees neither a guard ring nor a dummy, and two of the kit's rules 
 
 | Check | Reads | Fails when |
 |---|---|---|
-| `geometry` | the generator's record, build/layout/CELL.json | the gate centroids of A and B are more than 1 nm apart or their gate areas differ, a branch has the wrong unit count, a row end lacks its dummy, a ring is open or missing, a MIM array misses a unit or a ring dummy, or the record lacks its kind (pair, mirror, capacitor, resistor, guard_ring) or a key that its kind needs |
-| `structure` | the GDS, with the record beside it | a MOS device lacks a closed P+ substrate ring or a closed N+ well ring around it, an rppd body lacks a closed P+ ring, fewer rings are closed than the generator drew, a row of gates does not start and end in a dummy, a MIM array has an edge unit that is not a dummy, the record lacks its kind or a key that its kind needs, or the devices in the GDS are not those that the record's kind draws |
+| `geometry` | the generator's record, build/layout/CELL.json | the gate centroids of A and B are more than 1 nm apart or their gate areas differ, a branch has the wrong unit count, a row end lacks its dummy, a ring is open or missing, a MIM array misses a unit or holds a dummy, or the record lacks its kind (pair, mirror, capacitor, resistor, guard_ring) or a key that its kind needs |
+| `structure` | the GDS, with the record beside it | a MOS device lacks a closed P+ substrate ring or a closed N+ well ring around it, an rppd body lacks a closed P+ ring, fewer rings are closed than the generator drew, a row of gates does not start and end in a dummy, a MIM array misses a unit, has a unit with both plates on one net or holds fewer units than the generator drew, the record lacks its kind or a key that its kind needs, or the devices in the GDS are not those that the record's kind draws |
 | `latchup` | the GDS | some part of an N+ area outside a well lies more than 20 um from a substrate tie (LU.b), or the cell holds no Activ, so nothing was measured |
 | `wide_metal` | the GDS | a space beside a wide line is under the wide-metal spacing rule of its layer |
 
