@@ -15,7 +15,7 @@ DESIGN_MIRRORS = {
     "mirror_nbias": ({"MB1": 8, "MB2": 8, "MBL3": 12, "MBL4": 12}, "MB1"),
     "cascode_ref": ({"MC1": 4}, ""),
     "cascode_copy": ({"MC2": 4}, ""),
-    "stage_second": ({"M6": 24}, ""),
+    "stage_second": ({"M6": 28}, ""),
     "mirror_sink": ({"MA3": 8, "M9": 148}, "MA3"),
     "mirror_copy": ({"MA4": 4, "MN": 4}, "MA4"),
     "mirror_source": ({"MP": 8, "M8": 148}, "MP"),
