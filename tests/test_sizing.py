@@ -361,7 +361,7 @@ def test_input_noise_of_a_made_up_table(monkeypatch):
     # (gm3/gm1)^2 = 0.25, on both sides: 8.3333e-18. Together 7.0833e-17, 8.4163 nV/rtHz
     table = {"tt": {"M1": {"white": 4e-16, "flicker": 1e-10, "exponent": 1.0},
                     "M3": {"white": 2e-16, "flicker": 1e-30, "exponent": 1.0}}}
-    monkeypatch.setattr(sizing.noise_fit, "read_table", lambda: table)
+    monkeypatch.setattr(sizing.noise_table, "read_table", lambda: table)
     design = SimpleNamespace(devices={"M1": SimpleNamespace(fingers=16),
                                       "M3": SimpleNamespace(fingers=12)})
     points = {"M1": SimpleNamespace(gm=2e-3), "M3": SimpleNamespace(gm=1e-3)}

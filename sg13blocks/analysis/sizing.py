@@ -10,7 +10,7 @@ import numpy as np
 from .. import kit
 from ..benches import BenchError, loop_figures
 from ..design import DesignError
-from . import noise_fit, process
+from . import noise_table, process
 from .inputs import GROUPS, PAIRS, load, parse
 from .process_fit import CORNERS
 
@@ -654,12 +654,12 @@ def input_noise(sizing, points, corner, frequency=NOISE_FREQUENCY):
     .noise run at the quiescent bias; N instances in parallel divide it by N, and the load's
     reaches the input through gm3/gm1. Both sides of the pair and of the load count.
     """
-    table = noise_fit.read_table()
+    table = noise_table.read_table()
     total = 0.0
-    for name in noise_fit.DEVICES:
+    for name in noise_table.DEVICES:
         entry = table[corner][name]
         weight = points[name].gm / points["M1"].gm
-        total += 2 * weight ** 2 * noise_fit.density(entry, frequency) / \
+        total += 2 * weight ** 2 * noise_table.density(entry, frequency) / \
             sizing.devices[name].fingers
     return math.sqrt(total)
 
