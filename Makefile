@@ -16,8 +16,14 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 # The capacitors hold no Activ, so LU.b has nothing to measure in them and the check would fail them
 LATCHUP_LAYOUTS := $(filter-out build/layout/cap_cc.gds build/layout/cap_lag.gds,$(LAYOUTS))
 
-.PHONY: all test pytest checks signoff buffer tail-switch schematic-crossings analysis process mc noise \
-	matched ports clean
+.PHONY: all test pytest checks signoff schematic-benches after-signoff buffer tail-switch \
+	schematic-crossings analysis process mc noise matched ports clean
+
+# Print how long a stage took and pass its status on
+define timed
+	@echo '$(1)'; start=$$(date +%s); $(1); status=$$?; \
+		echo "=== $@ took $$(($$(date +%s) - start)) s, exit $$status"; exit $$status
+endef
 
 all: $(LAYOUTS) $(NETLISTS) build/netlist/opamp.spice
 
@@ -29,19 +35,32 @@ build/layout/%.gds build/netlist/%.spice: $(DESIGN) $(SOURCES)
 build/netlist/opamp.spice: $(NETLISTS) $(DESIGN) $(SOURCES)
 	$(PYTHON) -m sg13blocks.build --design $(DESIGN) --out build opamp
 
-test: pytest checks signoff
+test: pytest checks signoff schematic-benches after-signoff
 
+# Tests that read what signoff wrote are held back until it has run
 pytest: all
-	$(PYTHON) -m pytest -v tests
+	$(call timed,$(PYTHON) -m pytest -v --durations=15 -m "not after_signoff" tests)
 
 # Run the project's own GDS checks on every built cell
 checks: all
-	$(PYTHON) -m sg13blocks.checks.structure $(LAYOUTS)
-	$(PYTHON) -m sg13blocks.checks.latchup $(LATCHUP_LAYOUTS)
-	$(PYTHON) -m sg13blocks.checks.wide_metal $(LAYOUTS)
+	$(call timed,$(PYTHON) -m sg13blocks.checks.structure $(LAYOUTS) && \
+		$(PYTHON) -m sg13blocks.checks.latchup $(LATCHUP_LAYOUTS) && \
+		$(PYTHON) -m sg13blocks.checks.wide_metal $(LAYOUTS))
 
 signoff: all
-	signoff run signoff/opamp.toml
+	$(call timed,signoff run signoff/opamp.toml)
+
+# The hand model is compared with the schematic alone, through one run of the AC and
+# operating-point benches at the three corners; it keeps working once the op amp has a layout.
+# The corners go through a variable, since a comma would end the argument of timed.
+SCHEMATIC_BENCHES := build/schematic_benches
+THREE_CORNERS := tt,ss_hot,ff_cold
+schematic-benches: all
+	$(call timed,signoff sim signoff/opamp.toml loop rout supply buffer noise psrr --schematic \
+		--corner $(THREE_CORNERS) --out $(SCHEMATIC_BENCHES))
+
+after-signoff:
+	$(call timed,$(PYTHON) -m pytest -v --durations=15 -m after_signoff tests)
 
 # Check every cell's origin and ports against the assembly rules and write the README's port
 # table; outside make test until the cells are redrawn for assembly (signoff/pending)
@@ -83,18 +102,12 @@ schematic-crossings: all
 
 # Print the hand analysis and its comparison with ngspice: each device and the buffer alone,
 # then the whole op amp against the schematic benches, whose table goes into the document
-ANALYSIS := build/analysis
-ANALYSIS_BENCHES := loop rout supply buffer noise psrr
-analysis: all
+analysis: schematic-benches
 	$(PYTHON) -m sg13blocks.analysis.examples
 	$(PYTHON) -m sg13blocks.analysis.sizing --design $(DESIGN)
 	$(PYTHON) -m sg13blocks.analysis.versus --design $(DESIGN) --work build/versus
-	for bench in $(ANALYSIS_BENCHES); do \
-		signoff sim signoff/opamp.toml $$bench --schematic --corner tt,ss_hot,ff_cold \
-			--out $(ANALYSIS)/$$bench || exit 1; \
-	done
 	$(PYTHON) -m sg13blocks.analysis.versus --design $(DESIGN) \
-		--values $(ANALYSIS_BENCHES:%=$(ANALYSIS)/%/spec/values.csv) --document doc/hand_analysis.rst
+		--values $(SCHEMATIC_BENCHES)/spec/values.csv --document doc/hand_analysis.rst
 
 # Noise at 1 MHz at the three corners with the shares of the input pair and the first-stage
 # load, which only the schematic's device names give

@@ -26,7 +26,7 @@ Findings of the first review
      - UGF at ss_hot. gm1 falls to 0.79 mS at ss and 85 C, Cc is 10 percent high at wcs and the buffer's loaded gain is 0.92, so the UGF is about 66 MHz. A pair of 20 um2 would give 53 MHz.
      - Blocks the ugf row at ss_hot
      - The first-stage tail is 120 uA (the plan had 125 uA, and the mirror array needs even counts) and the input pair 120/0.5 um per device. The UGF is budgeted at ss_hot with Cc at wcs and the buffer's gain.
-     - ``pair_input`` takes its size from the sizing (24 fingers of 5/0.5 um per device for a gm/Id of 18 at tt), and pytest checks that A totals the sized width. The sizing predicts 78.5 MHz at ss_hot, and ``tests/test_sizing.py`` fails below 60 MHz. The whole op amp is compared with its benches in ``tests/test_versus.py`` (UGF within 10 percent at every corner), and the ugf row judges the schematic; its extracted item waits for the layout (``opamp:spec:ugf``).
+     - ``pair_input`` takes its size from the sizing (24 fingers of 5/0.5 um per device for a gm/Id of 18 at tt), and pytest checks that A totals the sized width. The sizing predicts 78.5 MHz at ss_hot, and ``tests/test_sizing.py`` fails below 60 MHz. The whole op amp is compared with its benches in ``tests/test_signoff_output.py`` (UGF within 10 percent at every corner), and the ugf row judges the schematic; its extracted item waits for the layout (``opamp:spec:ugf``).
    * - 3
      - Buffer gate poles. The error pair's drain junction (about 80 fF) loads each diode node, so the poles sit at 1.4 GHz to 1.8 GHz rather than fT/(k+1). Unshaped, the local loop crosses near 1.4 GHz with 43 to 49 degrees. Deep shaping (a lag of 3 from 5 MHz to 10 MHz) drops the op amp UGF at ss_hot to 58 MHz.
      - Blocks the pm row, or the ugf row if over-shaped
@@ -241,7 +241,7 @@ Design review of the plan holds four more tables of findings, in its sections on
      - Hand model optimistic. A comparison within a factor of 2 lets the bleed and the Cc trade be sized 20 to 50 percent wrong.
      - Blocks rout and ugf at ss_hot after extraction
      - The whole op amp compared per corner within 10 percent for idd, Rout and UGF, 2 dB for the gain and 5 deg for the margins, with a fitted per-corner factor.
-     - ``test_whole_op_amp_against_its_benches`` in ``tests/test_versus.py`` and ``make analysis``: supply current, gain, UGF, both margins and Rout at tt, ss_hot and ff_cold within 10 percent, 2 dB and 5 deg of the schematic benches (doc/hand_analysis.rst, Whole op amp against its benches). The model had read 13 dB high on the gain and 17 to 19 percent high on the UGF.
+     - ``test_whole_op_amp_against_its_benches`` in ``tests/test_signoff_output.py`` and ``make analysis``: supply current, gain, UGF, both margins and Rout at tt, ss_hot and ff_cold within 10 percent, 2 dB and 5 deg of the schematic benches (doc/hand_analysis.rst, Whole op amp against its benches). The model had read 13 dB high on the gain and 17 to 19 percent high on the UGF.
    * - 34
      - OUT wiring. The metal and vias between the output drains and the pin add about 4 Ohm (7 Ohm at the high end) to Rout unless the error pair senses OUT at the pin on its own line.
      - Blocks rout after extraction

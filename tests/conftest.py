@@ -10,6 +10,12 @@ from sg13blocks import build
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+BUILD = ROOT / "build"
+
+# What make test leaves for the tests marked after_signoff: the signoff run and the schematic
+# run of the AC and operating-point benches
+SIGNOFF_RUN = BUILD / "signoff" / "opamp"
+SCHEMATIC_BENCHES = BUILD / "schematic_benches"
 
 # Cells built once per session: design file, cell name
 CELLS = [
@@ -68,3 +74,21 @@ def negative_axis_crossings(loop, per_decade=2000, top=30e9):
         if loop(10 ** high).real < 0:
             found.append(10 ** high)
     return found
+
+
+def built_at(build=BUILD):
+    """Time of the newest netlist or layout in the build folder."""
+    made = [path.stat().st_mtime for pattern in ("netlist/*.spice", "layout/*.gds")
+            for path in Path(build).glob(pattern)]
+    assert made, f"{build} holds no netlist or layout: run make first"
+    return max(made)
+
+
+def signoff_output(path, build=BUILD):
+    """A file that signoff wrote, which must exist and be newer than the build it judged."""
+    path = Path(path)
+    print(f"reading {path}")
+    assert path.is_file(), f"{path} is missing: make test runs signoff before this test"
+    age = built_at(build) - path.stat().st_mtime
+    assert age <= 0, f"{path} is {age:.0f} s older than the build: run signoff again"
+    return path

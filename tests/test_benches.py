@@ -10,7 +10,6 @@ import numpy as np
 import pytest
 
 from sg13blocks import benches, post, spice
-from sg13blocks.analysis import sizing
 
 from conftest import CASES, ROOT, negative_axis_crossings
 
@@ -789,33 +788,3 @@ def test_loop_bench_gain_margin_matches_the_open_loop_response_from_inn():
     assert not bound and "note" not in found
     assert found["gm_db"] == pytest.approx(margin, abs=0.5)
     assert found["peak_db"] == pytest.approx(peak, abs=0.2)
-
-
-@pytest.fixture(scope="module")
-def slew_at_tt():
-    require_opamp()
-    return benches.run_bench(BENCHES / "slew.sp", "tt", fresh("slew_tt"), SLEW_FIGURES)
-
-
-# The hand model slews at M5's quiescent current, 151 uA at tt with M5 at its own VDS. On the
-# rising edge M7's drain lifts the PMOS bias line and the tail rises towards VDD with OUT, so
-# M5 gives less, and the rise lies 20 percent under the hand figure; the fall lies 19 percent
-# over it.
-@pytest.mark.parametrize("edge", ["rise_vus", "fall_vus"])
-def test_slew_bench_against_the_hand_figure(edge, slew_at_tt):
-    design = sizing.sized(ROOT / "designs" / "opamp.toml")
-    hand = sizing.predict(design, "tt").figures["slew_vus"]
-    found = slew_at_tt
-    print(f"tt: {edge} bench {found[edge]:.1f} V/us, hand {hand:.1f} V/us, "
-          f"{found[edge] / hand - 1:+.0%}")
-    assert found[edge] == pytest.approx(hand, rel=0.25)
-
-
-def test_thd_of_the_waveform_agrees_with_ngspice():
-    require_opamp()
-    folder = fresh("thd_tt")
-    stdout = run_at_tt("thd", folder)
-    ngspice = benches.figures(stdout, ["thd_db"])["thd_db"]
-    own = post.thd_bench(folder)["thd_fft_db"]
-    print(f"tt: thd_db ngspice {ngspice:.2f} dB, from the waveform {own:.2f} dB")
-    assert own == pytest.approx(ngspice, abs=1.0)

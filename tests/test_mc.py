@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from sg13blocks.analysis import mc
+from sg13blocks.analysis import mc, sizing
 from sg13blocks.analysis.schematic_table import TableError
 
 
@@ -64,3 +64,29 @@ def test_table_names_the_run():
     assert text.startswith(mc.BEGIN) and text.rstrip().endswith(mc.END)
     assert "300 mismatch samples" in text and "commit abc1234" in text
     assert "     - 3.500" in text
+
+
+def samples_of(mean, sigma, count=300):
+    """Samples with exactly this mean and sample sigma."""
+    step = sigma / math.sqrt(count / (count - 1))
+    return [mean + step, mean - step] * (count // 2)
+
+
+# Mean and sigma of the samples and the hand sigma (mV), and the exit status of make mc: just
+# inside and just past the 4 mV target on each side, and the hand sigma just inside and just
+# past 25 percent of the samples' either way
+@pytest.mark.parametrize("mean, sigma, hand, status", [
+    (0.0, 1.33, 1.2, 0), (0.0, 1.34, 1.2, 1), (0.02, 1.32, 1.2, 0), (0.03, 1.33, 1.2, 1),
+    (-0.03, 1.33, 1.2, 1), (0.0, 0.961, 1.2, 0), (0.0, 0.959, 1.2, 1), (0.0, 1.199, 0.9, 0),
+    (0.0, 1.201, 0.9, 1)])
+def test_make_mc_holds_the_target_and_the_hand_sigma(tmp_path, monkeypatch, capsys, mean, sigma,
+                                                     hand, status):
+    monkeypatch.setattr(mc, "run", lambda samples, out, schematic=True: samples_of(mean, sigma))
+    monkeypatch.setattr(sizing, "sized", lambda path: None)
+    monkeypatch.setattr(sizing, "operate", lambda design, corner: None)
+    monkeypatch.setattr(sizing, "offset_sigma", lambda design, points: hand * 1e-3)
+    found = mc.main(["--out", str(tmp_path)])
+    out = capsys.readouterr().out
+    print(out)
+    assert found == status
+    assert ("MISSED" in out) is (abs(mean) + 3 * sigma > mc.TARGET_MV)

@@ -1,11 +1,10 @@
 """Hand figures against ngspice"""
 
 import math
-import subprocess
 
 import pytest
 
-from sg13blocks.analysis import mc, sizing, versus
+from sg13blocks.analysis import sizing, versus
 from sg13blocks.analysis.process_fit import CORNERS
 from sg13blocks.analysis.schematic_table import TableError
 
@@ -93,35 +92,7 @@ def test_widest_picks_in_both_orders():
     assert versus.widest([("M7", 1.0, 1.9), ("M5", 2.0, 1.0)]) == ("M5", 2.0, 1.0)
 
 
-# The whole op amp against its schematic benches
-
-BENCHES = ("loop", "rout", "supply", "buffer", "noise", "psrr")
-
-
-@pytest.fixture(scope="module")
-def bench_values(tmp_path_factory):
-    """values.csv of signoff sim runs of the four benches on the schematic, at every corner."""
-    folder = tmp_path_factory.mktemp("benches")
-    paths = []
-    for bench in BENCHES:
-        command = ["signoff", "sim", "signoff/opamp.toml", bench, "--schematic", "--corner",
-                   ",".join(CORNERS), "--out", str(folder / bench)]
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        print(result.stdout[-2000:], result.stderr[-2000:])
-        assert result.returncode == 0, f"signoff sim {bench} failed"
-        paths.append(folder / bench / "spec" / "values.csv")
-    return paths
-
-
-def test_whole_op_amp_against_its_benches(bench_values):
-    predictions = {corner: sizing.predict(versus.built(DESIGN), corner).figures
-                   for corner in CORNERS}
-    rows = versus.whole_rows(predictions, versus.read_benches(bench_values))
-    print(versus.whole_table(rows))
-    assert len(rows) == len(versus.WHOLE) * len(CORNERS)
-    off = [f"{row[1]} at {row[0]}" for row in rows if not row[-1]]
-    assert not off, f"past their bounds: {off}"
-
+# The whole op amp against its benches, whose runs tests/test_signoff_output.py reads
 
 def test_bounds_are_those_of_the_issue():
     bounds = {row: (kind, bound) for row, _, _, kind, bound in versus.WHOLE}
@@ -279,44 +250,3 @@ def test_document_without_markers_fails(tmp_path, capsys):
     print(error)
     assert status == 2 and "exactly one" in error
     assert document.read_text() == "Title\n"
-
-
-# Offset under mismatch: 300 fixed-seed samples at tt
-
-# Design targets of the schematic: the offset's mean plus and minus three sigma inside 4 mV at
-# tt, the noise at most 12 nV/rtHz and the PSRR at least 40 dB at every corner
-OFFSET_TARGET_MV = 4.0
-NOISE_TARGET_NV = 12.0
-PSRR_TARGET_DB = 40.0
-
-
-@pytest.fixture(scope="module")
-def offset_samples(tmp_path_factory):
-    return mc.run(mc.SAMPLES, tmp_path_factory.mktemp("mc"))
-
-
-def test_offset_sigma_against_300_samples(offset_samples):
-    stats = mc.statistics(offset_samples)
-    design = sizing.sized(DESIGN)
-    hand = sizing.offset_sigma(design, sizing.operate(design, "tt")) * 1e3
-    _, _, _, kind, bound = versus.OFFSET
-    print(f"{len(offset_samples)} samples: mean {stats['mean']:.3f} mV, sigma "
-          f"{stats['sigma']:.3f} mV; hand sigma {hand:.3f} mV")
-    assert len(offset_samples) == 300
-    assert versus.agrees(kind, bound, hand, stats["sigma"])
-
-
-def test_offset_meets_its_design_target(offset_samples):
-    stats = mc.statistics(offset_samples)
-    print(f"mean - 3 sigma {stats['low']:.3f} mV, mean + 3 sigma {stats['high']:.3f} mV, "
-          f"target within {OFFSET_TARGET_MV:g} mV")
-    assert -OFFSET_TARGET_MV <= stats["low"] and stats["high"] <= OFFSET_TARGET_MV
-
-
-def test_noise_and_psrr_meet_their_design_targets(bench_values):
-    found = versus.read_benches(bench_values)
-    for corner in CORNERS:
-        print(f"{corner}: noise {found['noise', corner]:.2f} nV/rtHz, psrr "
-              f"{found['psrr', corner]:.1f} dB")
-        assert found["noise", corner] <= NOISE_TARGET_NV
-        assert found["psrr", corner] >= PSRR_TARGET_DB

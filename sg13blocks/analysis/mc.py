@@ -19,6 +19,9 @@ BENCH = "offset"
 FIGURE = "vos_mv"
 SAMPLES = 300
 PROGRESS = 50
+
+# Design target of the schematic at tt: the mean plus and minus three sigma inside 4 mV
+TARGET_MV = 4.0
 DOCUMENT = ROOT / "doc" / "hand_analysis.rst"
 COMMAND = "python3 -m sg13blocks.analysis.mc"
 BEGIN = ".. offset monte carlo begin"
@@ -149,7 +152,8 @@ def main(argv=None):
     try:
         values = run(args.samples, out, schematic=not args.extracted)
         stats = statistics(values)
-        hand = offset_sigma(sized(args.design), operate(sized(args.design), "tt")) * 1e3
+        design = sized(args.design)
+        hand = offset_sigma(design, operate(design, "tt")) * 1e3
         _, _, _, kind, bound = versus.OFFSET
         good = versus.agrees(kind, bound, hand, stats["sigma"])
         print(f"offset at tt over {len(values)} samples: mean {stats['mean']:.3f} mV, sigma "
@@ -157,6 +161,9 @@ def main(argv=None):
               f"{stats['high']:.3f} mV")
         print(f"hand sigma {hand:.3f} mV, ratio {hand / stats['sigma']:.3f} to the samples', "
               f"{'within' if good else 'OFF, past'} {bound * 100:g} percent")
+        inside = -TARGET_MV <= stats["low"] and stats["high"] <= TARGET_MV
+        print(f"design target: mean minus and plus three sigma inside {TARGET_MV:g} mV, "
+              f"{'met' if inside else 'MISSED'}")
         picture = out / "offset_histogram.png"
         histogram(values, picture, stats)
         print(f"wrote {picture}")
@@ -173,7 +180,7 @@ def main(argv=None):
     except (TableError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    return 0 if good else 1
+    return 0 if good and inside else 1
 
 
 if __name__ == "__main__":

@@ -11,14 +11,15 @@ You need only the first two commands on a fresh machine:
 | Command | Does |
 |---|---|
 | `make` | builds every netlist and layout from source into build/ |
-| `make test` | builds, runs pytest and the layout checks, then runs `signoff run signoff/opamp.toml` whole, and fails when any of them fails |
+| `make test` | builds, runs pytest and the layout checks, runs `signoff run signoff/opamp.toml` whole and `make schematic-benches`, then runs the tests that read their output (marked `after_signoff`), and fails when any of them fails; each stage prints its time, and pytest its 15 slowest tests |
+| `make schematic-benches` | runs the loop, rout, supply, buffer, noise and PSRR benches on the schematic at tt, ss_hot and ff_cold in one `signoff sim` into build/schematic_benches, for the comparison with the hand model |
 | `make buffer` | runs the buffer bench at tt, ss_hot and ff_cold and prints its figures |
 | `make tail-switch` | prints the output devices' currents at 0.2 V, 0.5 V and 0.8 V and the steered tail, and fails when an edge moves their sum by more than 30 percent |
 | `make schematic-crossings` | runs the loop and supply benches on the schematic at the crossings that the design targets name, outside CI |
 | `make noise` | runs the noise bench on the schematic at tt, ss_hot and ff_cold and prints the density with the shares of the input pair, the first-stage load and the rest |
 | `make ports` | checks every built cell's origin and ports against the assembly rules, fails while one breaks them, and writes the port table of each cell into this README |
 | `make matched` | compares the total extracted wiring capacitance of each matched net pair (DA and DB of the pairs, the bleeds' drains of mirror_nbias) in the netlists of the last signoff run, and fails past 2 percent; outside `make test` until the cells are redrawn for assembly |
-| `make mc` | runs the offset bench on 300 fixed-seed mismatch samples at tt on the schematic with a progress line every 50, prints the mean, sigma and mean plus and minus three sigma against the hand model, writes a histogram to build/mc/offset_histogram.png and the table into doc/hand_analysis.rst |
+| `make mc` | runs the offset bench on 300 fixed-seed mismatch samples at tt on the schematic with a progress line every 50, prints the mean, sigma and mean plus and minus three sigma against the hand model, writes a histogram to build/mc/offset_histogram.png and the table into doc/hand_analysis.rst, and fails when the hand sigma lies more than 25 percent from the samples' or the mean plus or minus three sigma leaves 4 mV |
 
 Each step prints the command that it runs. CI runs `.ci/run`, which installs the Python packages, calls `make test`, prints the time of each stage and ends by printing signoff/pending.
 
@@ -424,5 +425,5 @@ Every size comes from the sizing inputs in designs/opamp.toml, through `sg13bloc
 
 | Command | Prints or writes |
 |---|---|
-| `make analysis` | the lecture examples, the sizing report, each device and the buffer against ngspice, then the loop, rout, supply and buffer benches on the schematic at the three corners and the whole op amp's hand figures against them, whose table it writes into doc/hand_analysis.rst |
+| `make analysis` | the lecture examples, the sizing report, each device and the buffer against ngspice, then the whole op amp's hand figures against the run of `make schematic-benches`, whose table it writes into doc/hand_analysis.rst |
 | `make process` | regenerates the process fit tables and the noise fit of the first stage under sg13blocks/analysis/data (runs ngspice) |
