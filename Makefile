@@ -80,6 +80,10 @@ schematic-crossings: all
 		--at level=0.2 --out $(SCHEMATIC_CROSSINGS)/loop_high_supply
 	-signoff sim signoff/crossings.toml thd --schematic --corner ss_cold_low \
 		--out $(SCHEMATIC_CROSSINGS)/thd
+	-signoff sim signoff/crossings.toml rout --schematic --corner tt,ss_hot --at vdd=1.14 \
+		--out $(SCHEMATIC_CROSSINGS)/rout_low_supply
+	-signoff sim signoff/crossings.toml rout --schematic --corner ss_cold_low \
+		--out $(SCHEMATIC_CROSSINGS)/rout_cold_low
 
 # Print the hand analysis and its comparison with ngspice: each device and the buffer alone,
 # then the whole op amp against the schematic benches, whose table goes into the document

@@ -1720,3 +1720,68 @@ The noise is 10.13 / 11.64 / 8.39 nV/rtHz in that spec run, against 9.50 / 10.79
      - 1.143
 
 .. offset monte carlo end
+
+Output resistance at low supply
+-------------------------------
+
+Rout rises as the supply falls, so ``make schematic-crossings`` also runs the rout bench at 1.14 V at three crossings: ss, 85 C with wcs passives (the corner ss_hot with ``--at vdd=1.14``), tt at 27 C (tt with ``--at vdd=1.14``) and ss, -40 C with wcs passives (ss_cold_low). The two rout lines of that target, run alone with ``-j 2`` in the checkout at commit 042e0f3, give the schematic figures below. The buffer bench was run at the same crossings with the same options (``signoff sim signoff/crossings.toml buffer --schematic``), and T is its loop gain at 1 MHz, read from buffer_loop.txt with the 2 kOhm || 2 pF load in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Rout, schematic (Ohm)
+     - Rout, extracted cells (Ohm)
+     - Magnitude of T at 1 MHz
+     - Buffer margin (deg)
+   * - ss, 85 C, 1.14 V, wcs passives
+     - 47.5
+     - 48.3
+     - 14.2
+     - 74.6
+   * - ss, -40 C, 1.14 V, wcs passives
+     - 47.4
+     - 48.2
+     - 18.9
+     - 71.3
+   * - tt, 27 C, 1.14 V
+     - 39.7
+     - not run
+     - 15.8
+     - 70.5
+
+Every crossing meets the specification's limit of 50 Ohm. The column of extracted cells comes from a run of the same bench outside the make targets, at commit 042e0f3, with every cell replaced by the netlist that signoff extracted from its layout and the top level still ideal. It was not repeated for this section. The cells take 0.8 Ohm at both ss crossings. They were not run at tt, where the same 0.8 Ohm is assumed.
+
+The sizing, evaluated at ss_hot and at tt with its supply input set to 1.14 V (``operate`` and ``output_resistance`` of ``sg13blocks.analysis.sizing`` on the committed design), predicts 47.4 Ohm and 39.1 Ohm at 1 MHz against the bench's 47.5 and 39.7 Ohm. Its output conductance gds8 + gds9 is 897 uS and 1033 uS there, so Ro is 1115 Ohm and 968 Ohm. The buffer bench's loop gain carries the load, which lowers it by 1 + Ro/2 kOhm, and with LG as the magnitude of T (1 + Ro/2 kOhm), which is 22.2 and 23.4, Ro/(1 + LG) gives 48.2 Ohm and 39.7 Ohm. The simpler 1/(A G + gds8 + gds9) reads 37.7 Ohm at ss, 85 C, 21 percent under the bench, because A G Ro is 28.5 where the buffer bench gives an LG of 22.2. The nodal model, which holds the whole path from the sense gates to the output devices, agrees with the bench.
+
+Room for the layout
+~~~~~~~~~~~~~~~~~~~
+
+The layout may add the difference between 50 Ohm and the figure with extracted cells. It can take that room in two ways, and each of them alone uses all of it:
+
+- Series resistance outside the buffer's local loop adds one to one. SENSE is the input of the error pairs and is tied to OUT at the pin, so the path from the pin to the load lies outside the loop, and so does any part of the sense line that does not sit at the pin. T lags by only 4 to 6 deg at 1 MHz, so the output impedance is nearly real and a series resistor adds to its magnitude in full.
+- A loss of the buffer's loop gain at 1 MHz raises Rout by about the same fraction, because Rout is near Ro/(1 + LG). The magnitude of the buffer bench's loaded T falls by the same fraction as LG. The allowed loss is 1 minus the figure with extracted cells over 50 Ohm. With LG near 22 the exact figure lies about 5 percent of itself above that, and the table gives the lower one.
+
+Wiring from the output drains to the pin lies inside the local loop and is divided by 1 + LG. Its allowance is the room times 1 + LG, which is Ro over the figure with extracted cells. The process fit holds no ss corner at -40 C, so the sizing gives no Ro there, and the room times 1 plus the magnitude of the loaded T (18.9, which lies under LG) is a lower bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Room, series outside the loop (Ohm)
+     - Wiring inside the loop (Ohm)
+     - Loss of loop gain at 1 MHz (percent)
+   * - ss, 85 C, 1.14 V, wcs passives
+     - 1.7
+     - 39
+     - 3.4
+   * - ss, -40 C, 1.14 V, wcs passives
+     - 1.8
+     - at least 36
+     - 3.6
+   * - tt, 27 C, 1.14 V
+     - 9.5
+     - 226
+     - 18.9
+
+The room outside the loop is at least 1 Ohm at every crossing. The least is 1.7 Ohm at ss, 85 C, 1.14 V with wcs passives, which must hold the output path from the pin to the load and any sense wiring away from the pin, or a loss of 3.4 percent of the buffer's loop gain at 1 MHz, or a share of both.

@@ -14,7 +14,7 @@ You need only the first two commands on a fresh machine:
 | `make test` | builds, runs pytest and the layout checks, then runs `signoff run signoff/opamp.toml` whole, and fails when any of them fails |
 | `make buffer` | runs the buffer bench at tt, ss_hot and ff_cold and prints its figures |
 | `make tail-switch` | prints the output devices' currents at 0.2 V, 0.5 V and 0.8 V and the steered tail, and fails when an edge moves their sum by more than 30 percent |
-| `make schematic-crossings` | runs the loop and supply benches on the schematic at the crossings that the design targets name, outside CI |
+| `make schematic-crossings` | runs the loop, supply, THD and rout benches on the schematic at the crossings that the design targets name, outside CI |
 | `make noise` | runs the noise bench on the schematic at tt, ss_hot and ff_cold and prints the density with the shares of the input pair, the first-stage load and the rest |
 | `make ports` | checks every built cell's origin and ports against the assembly rules, fails while one breaks them, and writes the port table of each cell into this README |
 | `make matched` | compares the total extracted wiring capacitance of each matched net pair (DA and DB of the pairs, the bleeds' drains of mirror_nbias) in the netlists of the last signoff run, and fails past 2 percent; outside `make test` until the cells are redrawn for assembly |
