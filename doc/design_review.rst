@@ -332,3 +332,43 @@ Design review of the plan holds four more tables of findings, in its sections on
      - Dangling instruction
      - The offset note goes into the README's bench table.
      - Not built yet (``opamp:spec:offset``).
+
+Findings of the CI budget review
+--------------------------------
+
+Design review of the plan, section Review of the CI budget, timed a fresh clone of commit 042e0f3 at 42 minutes on two cores and found five faults in the budget for the extracted op amp. Each row gives what covers it now, or the issue that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 52
+     - Tests read the signoff run's values, which hold the extracted netlist alone once the op amp has a layout, while the hand model is held to the schematic. On a fresh clone pytest ran before signoff, so no values existed yet.
+     - Hand comparisons wrong or failing after layout
+     - ``make schematic-benches`` runs the loop, rout, supply, buffer, noise and PSRR benches on the schematic at the three corners in one ``signoff sim``, after ``signoff run``. The tests that read either run are marked ``after_signoff``, and ``make test`` runs them last.
+     - ``tests/test_signoff_output.py``, whose tests fail when the output is missing or older than the newest netlist or layout in build/, and whose slew test reads schematic figures alone, so it fails once the slew row's run is extracted.
+   * - 53
+     - The extracted spec line counted schematic items that signoff will not run, and held only up to k = 2.2, where k is the extracted run's cost over the schematic's.
+     - CI over its hour after extraction
+     - Spec after extraction is budgeted on the extracted runs alone at k = 3.
+     - Open until the op amp has a layout. The issue of the binding rows on the extracted op amp measures k and puts the stage times of one run in the README.
+   * - 54
+     - The ring-down ran 10200 points at 5 ps to 51 ns, the slew 21000 and THD 10000, the largest items of the hour.
+     - Ring-down alone takes a quarter of the hour
+     - Every transient keeps at most 5000 time points, each change checked once against the old figures at the three corners.
+     - doc/hand_analysis.rst, section Transient run lengths, and the test of the decks' tran lines in ``tests/test_benches.py``.
+   * - 55
+     - A crossing mended and kept as a row becomes a corner, and signoff then runs every row that names no corners there.
+     - CI over its hour when a crossing is kept
+     - A kept crossing runs only the rows that failed there, and the other rows name their corners with a reason.
+     - No crossing is kept as a corner of signoff/opamp.toml today, since the crossings run outside CI through signoff/crossings.toml. The issue of the crossings of the extracted op amp keeps to the rule.
+   * - 56
+     - The hand sigma held within 25 percent on 30 samples fails a correct model in 5.6 percent of fixed-seed draws, and the 4 mV target reads over 4 mV in 4.9 percent of draws for a true three sigma of 3.3 mV.
+     - CI red by sampling alone after a design change
+     - CI's Monte Carlo is the offset row's 30 samples in ``signoff run``, on which the hand sigma is held within a factor of 2. The 25 percent bound and the 4 mV target stay on ``make mc``'s 300 samples.
+     - ``test_offset_sigma_against_the_offset_rows_samples`` in ``tests/test_signoff_output.py``, and ``make mc`` with ``tests/test_mc.py``.
