@@ -73,13 +73,10 @@ def low_tables():
                   for vds, points in by_vds.items()} for key, by_vds in found.items()}
 
 
-def curves_at(corner, device, length, width, vds):
-    """log Id, gm and gds of one finger against VGS at a VDS under the sweep's.
-
-    Each runs in VDS, gate step by gate step, through the lower sweeps and the main sweep,
-    carried on below the lowest.
-    """
-    key = (corner, device, float(length), float(width))
+@cache
+def vds_curves(corner, device, length, width):
+    """Gate steps of one finger's sweeps, with log Id and gm as monotone cubics in VDS."""
+    key = (corner, device, length, width)
     lows = low_tables().get(key)
     if lows is None:
         raise ProcessError(f"no low-VDS sweep for {device}, L = {length} um, finger {width} um "
@@ -93,8 +90,18 @@ def curves_at(corner, device, length, width, vds):
     # gate step; gds is the slope of the one that gives log Id
     log_ids = PchipInterpolator(levels, np.log([steps[level]["ids"] for level in levels]))
     gm = PchipInterpolator(levels, [steps[level]["gm"] for level in levels])
+    return gates, log_ids, gm
+
+
+def curves_at(corner, device, length, width, vds):
+    """log Id, gm and gds of one finger against VGS at a VDS under the sweep's.
+
+    Each runs in VDS, gate step by gate step, through the lower sweeps and the main sweep,
+    carried on below the lowest.
+    """
+    gates, log_ids, gm = vds_curves(corner, device, float(length), float(width))
     at = np.exp(log_ids(vds))
-    return gates, np.log(at), gm(vds), at * log_ids(vds, 1)
+    return gates.copy(), np.log(at), gm(vds), at * log_ids(vds, 1)
 
 
 def square_law(corner, device, length, width):
