@@ -48,9 +48,11 @@ signoff: all
 ports: all
 	$(PYTHON) -m sg13blocks.checks.ports $(LAYOUTS) --readme README.md
 
-# Compare the total extracted capacitance of each matched net pair in the netlists of the last
-# signoff run; outside make test until the cells are redrawn for assembly (signoff/pending)
+# Compare each matched net's extracted capacitance with its hand figure, then the total
+# extracted capacitance of each matched net pair, in the netlists of the last signoff run;
+# outside make test until the cells are redrawn for assembly (signoff/pending)
 matched:
+	$(PYTHON) -m sg13blocks.checks.wiring --netlists build/signoff/opamp/netlists
 	$(PYTHON) -m sg13blocks.checks.matched --netlists build/signoff/opamp/netlists
 
 # Run the buffer bench at the three corners and print its figures, one line each

@@ -17,7 +17,7 @@ You need only the first two commands on a fresh machine:
 | `make schematic-crossings` | runs the loop and supply benches on the schematic at the crossings that the design targets name, outside CI |
 | `make noise` | runs the noise bench on the schematic at tt, ss_hot and ff_cold and prints the density with the shares of the input pair, the first-stage load and the rest |
 | `make ports` | checks every built cell's origin and ports against the assembly rules, fails while one breaks them, and writes the port table of each cell into this README |
-| `make matched` | compares the total extracted wiring capacitance of each matched net pair (DA and DB of the pairs, the bleeds' drains of mirror_nbias) in the netlists of the last signoff run, and fails past 2 percent; outside `make test` until the cells are redrawn for assembly |
+| `make matched` | compares each matched net's extracted capacitance with a hand figure of its drawn Metal1 and Metal2, then compares the total extracted wiring capacitance of each matched net pair (DA and DB of the pairs, the bleeds' drains of mirror_nbias), all in the netlists of the last signoff run, and fails when a hand figure lies more than 20 percent off or a pair lies more than 2 percent apart; outside `make test` until the cells are redrawn for assembly |
 | `make mc` | runs the offset bench on 300 fixed-seed mismatch samples at tt on the schematic with a progress line every 50, prints the mean, sigma and mean plus and minus three sigma against the hand model, writes a histogram to build/mc/offset_histogram.png and the table into doc/hand_analysis.rst |
 
 Each step prints the command that it runs. CI runs `.ci/run`, which installs the Python packages, calls `make test`, prints the time of each stage and ends by printing signoff/pending.
