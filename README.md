@@ -418,6 +418,48 @@ A cell with Activ but without any N+ outside a well (every PMOS cell, both resis
 
 Two planted faults in signoff/opamp.toml guard the structure check. Each is a patch under tests/faults that removes a part from a copy of the project (the outer guard ring, or the pair's dummy fingers), and `signoff run` requires the structure check to report it. Two more act on the design input of the op amp, so that they still act once the op amp has a layout. `halve_output_w` halves both output transistors in designs/opamp.toml and must fail the rout row, and `delete_cc` leaves Cc out of the netlist template and must fail the pm row. The fault that makes the buffer's local loop unstable is not built yet (see signoff/pending).
 
+### Capacitance of the matched nets
+
+`make matched` reads the extracted netlists of the last `signoff run` in build/signoff/opamp/netlists. The matched-net check (`sg13blocks.checks.matched`) adds up the C lines of every piece of a net and fails a pair whose totals lie more than 2 percent apart. Before it, the wiring check (`sg13blocks.checks.wiring`) compares each of those totals with a hand figure of the net's drawn Metal1 and Metal2, so that a netlist read at the wrong scale or on the wrong net is caught. It finds the net with klayout.db by connectivity from its label in build/layout/CELL.gds, and it reads its coefficients at run time from the extract section of the kit's Magic tech file ($PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech and the file that it includes). It takes the default style and variant, `ngspice()`, which the sign-off extraction uses, in the units that the section states (`units microns`, aF/um^2 and aF/um).
+
+| Term of each layer | Coefficient | Taken over |
+|---|---|---|
+| area | `defaultoverlap` to the conductor below, else `defaultareacap` | the area over another net's Metal1, poly or diffusion, else over the substrate or well |
+| fringe | `defaultsideoverlap` to the conductor below, else `defaultperimeter` | the edge length over another net's Metal1, poly or diffusion, else over the substrate or well |
+| sidewall | `defaultsidewall` c and offset, as c L / (s + offset) | the run L facing the nearest shape of another net on the same layer at s, within `sidehalo` (8 um) |
+
+Area and edges over the net's own conductor (a drain strap over its own diffusion, or Metal2 over its own Metal1) carry nothing. The check fails when a hand figure lies more than 20 percent above or below the extracted total, and when the tech file, one of its rules for Metal1 or Metal2, the GDS, the label or the netlist is missing or unreadable. It also fails when the net reaches Metal3 or above or has a non-Manhattan edge, which the hand figure does not cover, and when the netlist is older than the GDS, so you must rerun `signoff run` after `make`.
+
+The 20 percent bound alone can't tell DA from DB in `pair_input`, because they lie only 13 percent apart. With the two nets swapped, the hand figures still lie within it (ratios 1.14 and 0.83). The check therefore also fails a pair whose hand figures order the two nets otherwise than their extracted totals do, once those totals lie more than 10 percent apart. The hand figure errs by nearly the same fraction on both nets of a pair, so only the part of its error that differs between them can reverse the order, and that part is at most 9.2 percent over the four pairs below. tests/test_wiring.py swaps DA and DB of `pair_input` and requires the check to fail. A pair that lies within 10 percent, such as `pair_error`, passes swapped as well, and once `pair_input` matches that closely, a swap of its nets can no longer be detected and the swap test fails with a message that says so.
+
+The figures below come from `signoff run signoff/opamp.toml --only drc,lvs,pex -j 2` followed by `make matched`, at commit bf68bcc.
+
+| Cell | Net | Hand (fF) | Extracted (fF) | Ratio |
+|---|---|---|---|---|
+| `pair_input` | DA | 15.27 | 15.19 | 1.005 |
+| `pair_input` | DB | 12.52 | 13.41 | 0.934 |
+| `pair_error` | DA | 14.93 | 14.14 | 1.056 |
+| `pair_error` | DB | 13.87 | 13.39 | 1.036 |
+| `pair_nerror` | DA | 9.80 | 9.32 | 1.051 |
+| `pair_nerror` | DB | 9.07 | 8.77 | 1.034 |
+| `mirror_nbias` | DMBL3 | 13.99 | 12.14 | 1.153 |
+| `mirror_nbias` | DMBL4 | 11.11 | 10.53 | 1.056 |
+
+The hand figure leaves out three parts of the extraction and overstates a fourth. For DA of `pair_input`, their sizes come from the extracted coupling to each net, set against a one-off split of the hand figure by neighbouring net that the check does not print:
+
+| Part | Hand figure | Size for DA |
+|---|---|---|
+| fringe of the drain straps to the gate poly beside them, 0.08 um beyond the strap over DA's own diffusion | left out | 1.64 fF to GA in the extraction, 0.02 fF by hand (11 percent of the total) |
+| coupling from other nets' layers above (the Metal2 bus of S crosses DA's straps) | left out | 0.29 fF by the kit's Metal2-over-Metal1 rules (2 percent) |
+| via and contact areas | left out | none, because the cuts lie inside the metal and Magic gives them no capacitance of their own |
+| fringe of an edge that faces a neighbour, which Magic partly shields | counted in full beside the sidewall term | 11.98 fF by hand to S and the well, against 10.17 fF extracted to S and VSS (12 percent over) |
+
+For DA these nearly cancel. DB comes out 7 percent low, because its Metal2 bus faces one neighbour instead of two and two buses cross its straps. The test reads a netlist that `signoff extract signoff/opamp.toml pair_input` writes into a temporary folder from build/layout, so it fails when the GDS or `signoff` is missing. That netlist was identical to the one of the sign-off run at bf68bcc. To check one net, give the cell and the net:
+
+```
+python3 -m sg13blocks.checks.wiring pair_input DA
+```
+
 ## Hand analysis
 
 Every size comes from the sizing inputs in designs/opamp.toml, through `sg13blocks.analysis.sizing`. The cell `pair_input` names its device (`size = "M1"`) instead of giving fingers, so you can retune the pair only by changing those inputs. doc/hand_analysis.rst shows the reports and explains the numbers.
