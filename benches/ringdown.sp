@@ -16,7 +16,7 @@ Vstep step out 0
 .control
 set noaskquit
 set num_threads=1
-tran 5p 51n 0 5p
+tran 11p 51n 0 11p
 wrdata ringdown.txt v(out) i(vstep)
 .endc
 .end

@@ -14,7 +14,7 @@ Rfb inn out 20k
 .control
 set noaskquit
 set num_threads=1
-tran 1n 10u 0 1n
+tran 2n 5u 0 2n
 wrdata thd.txt v(out)
 
 * fourier takes the last period of the run, ten harmonics

@@ -1425,10 +1425,10 @@ Two benches measure the stretch rows of the large signal, both with the full loa
      - Circuit
      - Prints
    * - slew.sp
-     - unity-gain follower, input stepped from 0.2 V to 0.6 V at 10 ns and back at 110 ns with 10 ps edges, 10 ps steps to 210 ns
+     - unity-gain follower, input stepped from 0.2 V to 0.6 V at 10 ns and back at 110 ns with 10 ps edges, 42 ps steps to 200 ns
      - rise_vus and fall_vus, 10 to 90 percent of each edge between OUT's own settled levels (its mean over the 5 ns before each edge and before the end)
    * - thd.sp
-     - inverting amplifier of gain -1 (20 kOhm in, 20 kOhm back, INP at 0.5 V), 0.6 Vpp at OUT at 1 MHz, ten periods in 1 ns steps
+     - inverting amplifier of gain -1 (20 kOhm in, 20 kOhm back, INP at 0.5 V), 0.6 Vpp at OUT at 1 MHz, five periods in 2 ns steps
      - thd_db from ngspice's fourier over the last period (ten harmonics), and from its post thd_fft_db
 
 The slew bench stops with an error when OUT moves by less than 0.1 V on either edge. Because the levels are OUT's own, a clipped output is timed over its own swing and can't read faster than it slews. ``python3 -m sg13blocks.post thd`` resamples the last period of OUT on 4096 points and takes the harmonics 2 to 10 over the fundamental in amplitude with numpy. It fails when its figure lies more than 1 dB from ngspice's, which catches a slip between amplitude and power (6 dB) in either computation.

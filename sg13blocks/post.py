@@ -32,7 +32,7 @@ SWEEP_SLACK = 1e-6
 # Distortion: the fundamental, the cycles that the run must hold, the harmonics counted, the
 # points of the last period and the largest gap from the ngspice figure
 THD_HZ = 1e6
-THD_CYCLES = 10
+THD_CYCLES = 5
 THD_HARMONICS = 10
 THD_POINTS = 4096
 THD_AGREEMENT_DB = 1.0

@@ -1,6 +1,7 @@
 """Benches of the op amp outside signoff"""
 
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -730,6 +731,60 @@ def test_slew_bench_stops_when_out_does_not_move():
     with pytest.raises(spice.SpiceError, match="rises by only"):
         benches.run_bench(BENCHES / "slew.sp", "tt", folder / "slew", SLEW_FIGURES,
                           netlists=folder)
+
+
+# Transient run lengths
+
+# CI runs each transient deck at several corners on two cores, so that each must take at most
+# 5000 of its largest time steps. ngspice adds a few points at the edges, which this count of
+# steps leaves out.
+MOST_STEPS = 5000
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                          re.IGNORECASE)
+
+
+def spice_number(word):
+    match = SPICE_NUMBER.fullmatch(word)
+    if not match:
+        raise ValueError(f"unparsed number {word!r}")
+    return float(match[1]) * SCALES.get((match[2] or "").lower(), 1.0)
+
+
+def tran_steps(text):
+    """Span from 0 over the largest time step of a deck's one tran line, whose largest step is
+    ngspice's default, the least of tstep and a fiftieth of the span, unless the line sets it."""
+    lines = [line.split()[1:] for line in text.splitlines()
+             if line.split() and line.split()[0].lower() in ("tran", ".tran")]
+    if len(lines) != 1:
+        raise ValueError(f"{len(lines)} tran lines, not one")
+    words = [word for word in lines[0] if word.lower() != "uic"]
+    if not 2 <= len(words) <= 4:
+        raise ValueError(f"tran line with {len(words)} values: {' '.join(lines[0])}")
+    step, stop, *rest = (spice_number(word) for word in words)
+    start = rest[0] if rest else 0.0
+    largest = rest[1] if len(rest) == 2 else min(step, (stop - start) / 50)
+    if step <= 0 or largest <= 0 or not 0 <= start < stop:
+        raise ValueError(f"tran line out of order: {' '.join(lines[0])}")
+    return stop / largest
+
+
+@pytest.mark.parametrize("deck, fits", [("ringdown.sp", True), ("slew.sp", True),
+                                        ("thd.sp", True), ("tran 10p 50n 0 10p", True),
+                                        ("tran 10p 50.01n 0 10p", False),
+                                        ("tran 10p 50n 0 ten", False)])
+def test_transient_decks_take_at_most_5000_steps(deck, fits):
+    if deck.endswith(".sp"):
+        text = (BENCHES / deck).read_text()
+    else:
+        text = f"* made-up deck\n.control\n{deck}\n.endc\n.end\n"
+    try:
+        steps, why = tran_steps(text), ""
+    except ValueError as error:
+        steps, why = math.inf, str(error)
+    print(f"{deck}: {steps:.1f} steps {why}")
+    assert (steps <= MOST_STEPS * (1 + 1e-9)) == fits
 
 
 # The op amp's schematic

@@ -570,8 +570,9 @@ def test_same_scale(columns, message):
 
 # Distortion
 
-# The bench's run: ten periods of 1 MHz in 1 ns steps, OUT about 0.5 V
-THD_TIME = np.arange(0, 10e-6 + 0.5e-9, 1e-9)
+# The bench's run: five periods of 1 MHz in 2 ns steps, OUT about 0.5 V
+THD_STEP_SECONDS = 2e-9
+THD_TIME = np.arange(0, post.THD_CYCLES / post.THD_HZ + THD_STEP_SECONDS / 2, THD_STEP_SECONDS)
 
 
 def sine(time, third=0.0, amplitude=0.3):
@@ -617,10 +618,10 @@ def test_thd_of_a_clipped_sine_matches_its_fourier_series():
     assert found == pytest.approx(known, abs=0.05)
 
 
-def test_thd_needs_ten_periods():
-    time = THD_TIME[THD_TIME <= 9.9e-6]
-    print("9.9 periods: expecting 'less than 10 periods'")
-    with pytest.raises(benches.BenchError, match="less than 10 periods"):
+def test_thd_needs_five_periods():
+    time = THD_TIME[THD_TIME <= 4.9e-6]
+    print("4.9 periods: expecting 'less than 5 periods'")
+    with pytest.raises(benches.BenchError, match="less than 5 periods"):
         post.harmonic_distortion(time, sine(time))
 
 

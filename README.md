@@ -348,16 +348,16 @@ The benches under benches/ are plain ngspice decks that signoff runs at every co
 | loop.sp | unity-gain follower, Tian probe between OUT and INN, 1 Hz to 30 GHz | gain_db, ugf_mhz, pm_deg (negative for an unstable loop), gm_db, peak_db |
 | rout.sp | outer loop closed at DC only, 1 A of AC into OUT, load removed | rout_ohm at 1 MHz |
 | supply.sp | operating point of the follower | idd_ma, IBIAS included |
-| ringdown.sp | follower, 50 uA step into OUT rising at 1 ns and falling at 26 ns, 5 ps steps to 51 ns | ratio, residual_uv |
+| ringdown.sp | follower, 50 uA step into OUT rising at 1 ns and falling at 26 ns, 11 ps steps to 51 ns | ratio, residual_uv |
 | buffer.sp | outer loop closed at DC only, Tian probe between OUT and SENSE, then a DC sweep of the follower from 0.1 V to 0.9 V | pm_deg, bw_mhz, window_low_v, window_high_v |
-| slew.sp | follower, input stepped from 0.2 V to 0.6 V and back with 10 ps edges | rise_vus, fall_vus, 10 to 90 percent of OUT's own settled levels |
-| thd.sp | inverting amplifier of gain -1 (20 kOhm and 20 kOhm), 0.6 Vpp at OUT at 1 MHz, ten periods | thd_db from ngspice's fourier over the last period, thd_fft_db from its post |
+| slew.sp | follower, input stepped from 0.2 V to 0.6 V at 10 ns and back at 110 ns with 10 ps edges, 42 ps steps to 200 ns | rise_vus, fall_vus, 10 to 90 percent of OUT's own settled levels |
+| thd.sp | inverting amplifier of gain -1 (20 kOhm and 20 kOhm), 0.6 Vpp at OUT at 1 MHz, five periods in 2 ns steps | thd_db from ngspice's fourier over the last period, thd_fft_db from its post |
 | offset.sp | operating point of the follower at 0.5 V, one mismatch sample a run; the offset row runs it on 30 fixed seeds | vos_mv, OUT minus INP |
 | psrr.sp | follower, 1 V of AC on VDD at 1 MHz; the bias reference IBIAS is an ideal current source, so the figure holds no coupling through the user's bias generator | psrr_db, minus 20 log of OUT over VDD |
 | noise.sp | follower, .noise from the input source to OUT at 1 MHz | vn_nv, input-referred |
 | noise_shares.sp | the same noise run, with every device's contribution written for its post; `make noise` alone runs it, on the schematic | vn_nv, share_pair_pct, share_load_pct, share_rest_pct |
 
-Each bench loads OUT with 2 kOhm || 2 pF returned to VCM = 0.5 V and draws IBIAS from VDD. Every bench but buffer.sp ties SENSE to OUT, and thd.sp holds INP at 0.5 V. The follower's input is the parameter `level`, 0.5 V unless a row sets it, and the rows pm_low, pm_high, ring_low and ring_high run loop.sp and ringdown.sp again with it at 0.2 V and 0.8 V.
+Each bench loads OUT with 2 kOhm || 2 pF returned to VCM = 0.5 V and draws IBIAS from VDD. Every bench but buffer.sp ties SENSE to OUT, and thd.sp holds INP at 0.5 V. The follower's input is the parameter `level`, 0.5 V unless a row sets it, and the rows pm_low, pm_high, ring_low and ring_high run loop.sp and ringdown.sp again with it at 0.2 V and 0.8 V. Each transient deck takes at most 5000 of its largest time steps, so that CI keeps to its time, and a test of tests/test_benches.py reads their tran lines; doc/hand_analysis.rst holds their figures against the longer runs they replaced.
 
 The ring-down and buffer decks write their waveforms to files in the run folder, and `python3 -m sg13blocks.post ringdown` or `buffer`, which signoff runs after each deck, prints the figures. The THD deck also writes OUT, and `python3 -m sg13blocks.post thd` computes its THD with numpy and fails when that lies more than 1 dB from ngspice's. The loop deck writes its loop gain T, and `python3 -m sg13blocks.post loop` prints the gain margin gm_db, the least -|T| in dB where T crosses the negative real axis (or -|T| at 30 GHz with a `note:` line when it never does), and the peaking peak_db, the largest |T/(1 + T)| from 1 MHz to 10 GHz. The ring-down ratio is the second extremum over the first, both taken about the value at the end of the edge's window, and the residual is the peak-to-peak of OUT over the last 10 ns of that window. An output that still swings over those 10 ns by half its whole swing has not rung down, and its ratio is the larger of that and the second swing between turning points over the first, so that an oscillation that does not decay reads 1 or more. Both are the worse of the two edges. The buffer's window is the span around 0.5 V over which OUT stays within 10 mV of the input, and bw_mhz is the 3 dB bandwidth of loop/(1 + loop). Besides the specification's rows, signoff/opamp.toml holds the project's own rows on these benches.
 
