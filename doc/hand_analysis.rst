@@ -1720,3 +1720,130 @@ The noise is 10.13 / 11.64 / 8.39 nV/rtHz in that spec run, against 9.50 / 10.79
      - 1.143
 
 .. offset monte carlo end
+
+Transient run lengths
+---------------------
+
+CI must fit in 60 minutes on two cores, and the three transient benches were its heaviest simulations. Each now takes at most 5000 time points a run, by a coarser step or a shorter span, with both edges of the slew and ring-down benches and the figures' definitions kept. ``test_transient_decks_take_at_most_5000_steps`` in tests/test_benches.py reads each deck's tran line and fails when the span over the largest step exceeds 5000; ngspice adds 7 to 25 points at the start and at the edges, so the plan's 10 ps over 50 ns for the ring-down passes that count but runs 5020 points. The point counts below are ngspice's ``No. of Data Rows`` in each run.log, the same at every corner and level, and equal to the lengths of the wrdata files of the THD and ring-down runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (commit 042e0f3)
+     - Points
+     - After (commit 70e486f)
+     - Points
+   * - slew.sp
+     - ``tran 10p 210n 0 10p``, edges at 10 ns and 110 ns, final level over 205 ns to 210 ns
+     - 21020
+     - ``tran 42p 200n 0 42p``, the same edges, final level over 195 ns to 200 ns
+     - 4788
+   * - thd.sp
+     - ``tran 1n 10u 0 1n``, ten periods of 1 MHz, 1000 points a period
+     - 10008
+     - ``tran 2n 5u 0 2n``, five periods, 500 points a period; THD_CYCLES in sg13blocks/post.py from 10 to 5
+     - 2508
+   * - ringdown.sp
+     - ``tran 5p 51n 0 5p``, step rising at 1 ns and falling at 26 ns
+     - 10220
+     - ``tran 11p 51n 0 11p``, the same edges, so that each edge keeps its 25 ns window and SETTLE_SECONDS its 10 ns
+     - 4657
+
+Both sets of figures come from ``signoff sim signoff/opamp.toml slew thd ringdown --schematic --corner tt,ss_hot,ff_cold -j 2 --out build/old_tran`` at commit 042e0f3 and the same command with ``--out build/new_tran`` at commit 70e486f, on the schematic built by ``make build/netlist/opamp.spice`` (designs/ and the netlist templates are the same at both commits). That call also runs the rows ring_low and ring_high at their own levels, 0.2 V and 0.8 V. ``signoff sim signoff/opamp.toml ringdown --schematic --corner tt,ss_hot,ff_cold --at level=0.2,0.5,0.8 -j 2``, run in a checkout of 042e0f3 (``--out build/old_levels``) and at 70e486f (``--out build/new_levels``), gave the same ring-down figures to every printed digit. The first call took 14 min 43 s before and 4 min 51 s after on this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rise before / after (V/us)
+     - Fall before / after (V/us)
+     - thd_db before / after (dB)
+     - thd_fft_db before / after (dB)
+   * - tt
+     - 54.187 / 54.208 (+0.04 %)
+     - 81.515 / 81.378 (-0.17 %)
+     - -58.749 / -58.750
+     - -58.727 / -58.728
+   * - ss_hot
+     - 47.633 / 47.636 (+0.01 %)
+     - 63.870 / 63.753 (-0.18 %)
+     - -53.958 / -53.958
+     - -53.958 / -53.958
+   * - ff_cold
+     - 62.372 / 62.420 (+0.08 %)
+     - 104.417 / 104.290 (-0.12 %)
+     - -64.049 / -64.050
+     - -64.049 / -64.050
+
+The slew stays within 0.2 percent on each edge against its bound of 1 percent, and both THD figures within 0.001 dB against 0.5 dB, each on the first try. In the ten-period runs before, the THD of every period from the second on lay within 0.001 dB of the last one's at the three corners (the first period's lay 0.34 dB to 0.47 dB off), so five periods leave three settled periods before the one that both figures take.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, level
+     - Ratio before / after
+     - Residual before / after (uV)
+     - Against the bounds (ratio 0.02, residual 10 %)
+   * - tt, 0.5 V
+     - 0.19426 / 0.19427
+     - 12.121 / 9.696 (-20.0 %)
+     - residual missed
+   * - ss_hot, 0.5 V
+     - 0.14318 / 0.14319
+     - 41.569 / 41.610 (+0.1 %)
+     - met
+   * - ff_cold, 0.5 V
+     - 0.29793 / 0.29795
+     - 12.112 / 9.688 (-20.0 %)
+     - residual missed
+   * - tt, 0.2 V
+     - 0.19660 / 0.19704
+     - 21.846 / 21.864 (+0.1 %)
+     - met
+   * - ss_hot, 0.2 V
+     - 0.15613 / 0.15651
+     - 84.751 / 84.830 (+0.1 %)
+     - met
+   * - ff_cold, 0.2 V
+     - 0.26584 / 0.26639
+     - 12.130 / 9.703 (-20.0 %)
+     - residual missed
+   * - tt, 0.8 V
+     - 0.17927 / 0.17929
+     - 140.121 / 140.060 (-0.0 %)
+     - met
+   * - ss_hot, 0.8 V
+     - 0.14831 / 0.14833
+     - 474.272 / 474.212 (-0.0 %)
+     - met
+   * - ff_cold, 0.8 V
+     - 0.22962 / 0.22965
+     - 12.511 / 10.078 (-19.4 %)
+     - residual missed
+
+The ratio moves by at most 0.00055. The residual misses its bound of 10 percent at four of the nine points, and no choice of step and span within 5000 points met it. Three choices were run, each with ``signoff sim signoff/opamp.toml ringdown --schematic --corner tt,ss_hot,ff_cold -j 2`` (the first with slew and thd as well) in the worktree at 042e0f3 with the decks changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Try
+     - Points
+     - Largest change of the ratio
+     - Residual against before
+   * - ``tran 10p 50n 0 10p``, the plan's 10 ps over 50 ns, the fall still at 26 ns
+     - 5020, over the limit
+     - 0.0017
+     - missed at all nine points: +15 % to +46 % where the second window, now 24 ns, ends earlier in the tail, -20 % at ff_cold at 0.2 V and 0.5 V; the residual row reads 60.8 uV at ss_hot, over its 50 uV
+   * - ``tran 10.3p 51n 0 10.3p``
+     - 4974
+     - 0.0010
+     - within 0.1 % at five points, -27.2 % at tt, -35.9 % at ff_cold at 0.2 V and 0.5 V, -22.3 % at ff_cold at 0.8 V
+   * - ``tran 11p 51n 0 11p`` (committed)
+     - 4657
+     - 0.00055
+     - within 0.1 % at five points, -20.0 % at tt and at ff_cold at 0.2 V and 0.5 V, -19.4 % at ff_cold at 0.8 V
+
+The four missed points are those whose residual is not OUT's settling at all. The first edge's window ends on the last sample before the half crossing of the falling step, which starts at 26.01 ns and crosses half at 26.015 ns, so it ends inside the fall, where the ramping current has already pulled OUT down. That drop, 12.1 uV before and 9.7 uV after at every corner and level, is as large as the whole settling tail at those four points or larger (1.5 uV to 9.8 uV), and it is set only by where ngspice puts that sample: after the breakpoint at 26.01 ns it steps 0.5, 1 and 2 ps with a 5 ps step, so the sample lay 3.5 ps into the fall; with any largest step from 10 ps up the first step is 1 ps, a tenth of the 10 ps fall, and the sample lies 3 ps in (2.8 ps at 10.3 ps, after a short step onto the breakpoint). Over the same 10 ns windows without the samples past 26.01 ns, OUT's peak-to-peak agrees before and after within 0.2 percent at every corner and level, and the ring-down's settling is unchanged. Placing the sample where it was takes the 5 ps step again, with twice the points, or a chance alignment of the steps just before 26.01 ns, which no deck can hold to. Ending each window before the next edge starts, a change of the figure in sg13blocks/post.py, would leave the residual the settling alone; this change keeps the figure as it is, and the residual row still holds with room at 0.5 V (41.6 uV at ss_hot against 50 uV).
+
+The fault buffer_unstable, applied to a copy of commit 70e486f and run with the same ring-down call, still reads ring-down ratios of 1.36, 1.17 and 1.62 at tt, ss_hot and ff_cold, so the fault buffer_unstable_ringdown still fails spec:ringdown_ratio.
