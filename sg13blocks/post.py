@@ -19,6 +19,10 @@ SETTLE_SECONDS = 10e-9
 # swing after the step has not rung down
 UNSETTLED = 0.5
 
+# A sample of the step current within this share of the step from the level of its edge's
+# window has not started the next edge
+LEVEL_SHARE = 0.01
+
 TRACK_VOLTS = 10e-3
 QUIESCENT_VOLTS = 0.5
 
@@ -138,14 +142,31 @@ def ring_down(time, value):
             "residual_uv": float(settled.max() - settled.min()) * 1e6}
 
 
-def ring_down_edges(time, value, current):
-    """Worst ring-down ratio and residual over every edge of the step."""
+def edge_windows(current):
+    """First and past-the-last index of each edge's window of samples.
+
+    A window starts at the first sample past the step's half-swing and ends before the next
+    edge's ramp has moved the current off the level that this edge settles to, so that the
+    next edge's first samples do not count as this one's residual.
+    """
     edges = step_edges(current)
     if not edges:
         raise BenchError("the step current has no edge")
-    bounds = edges + [len(time)]
+    step = current.max() - current.min()
+    windows = []
+    for start, following in zip(edges, edges[1:] + [len(current)]):
+        span = current[start:following]
+        held = np.flatnonzero(np.abs(span - np.median(span)) <= LEVEL_SHARE * step)
+        if not len(held):
+            raise BenchError("the step current does not settle between its edges")
+        windows.append((start, start + int(held[-1]) + 1))
+    return windows
+
+
+def ring_down_edges(time, value, current):
+    """Worst ring-down ratio and residual over every edge of the step."""
     worst = {"ratio": 0.0, "residual_uv": 0.0}
-    for start, end in zip(bounds[:-1], bounds[1:]):
+    for start, end in edge_windows(current):
         found = ring_down(time[start:end], value[start:end])
         worst = {name: max(worst[name], found[name]) for name in worst}
     return worst

@@ -243,6 +243,48 @@ def test_step_edges_are_the_first_samples_past_half_swing():
     assert found == list(EDGE_INDICES)
 
 
+# The falling step's ramp starts three samples before its half crossing, as ngspice samples a
+# 10 ps edge, and pulls OUT down by 12 uV there
+RAMP = (45e-6, 35e-6, 26e-6)
+
+
+def ramped_edges(rings):
+    time, value, current, bounds = two_edges(rings)
+    fall = EDGE_INDICES[1]
+    current[fall - len(RAMP):fall] = RAMP
+    value[fall - len(RAMP):fall] -= 12e-6 * np.arange(1, len(RAMP) + 1) / len(RAMP)
+    return time, value, current, fall
+
+
+def test_edge_windows_end_before_the_next_edge_moves():
+    time, value, current, fall = ramped_edges([(0.3, MILLIVOLT), (0.3, MILLIVOLT)])
+    found = post.edge_windows(current)
+    print(f"windows {found}, the fall's ramp starting at {fall - len(RAMP)}")
+    assert found == [(EDGE_INDICES[0], fall - len(RAMP)), (fall, len(time))]
+
+
+# The first edge settles to a few uV, so the ramp's 12 uV would be most of its residual
+@pytest.mark.parametrize("rings", [[(0.3, 0.02 * MILLIVOLT), (0.3, 5 * MILLIVOLT)],
+                                   [(0.3, 5 * MILLIVOLT), (0.3, 0.02 * MILLIVOLT)]])
+def test_residual_leaves_out_the_next_edges_ramp(rings):
+    time, value, current, fall = ramped_edges(rings)
+    found = post.ring_down_edges(time, value, current)
+    first = known_residual(time, value, EDGE_INDICES[0], fall - len(RAMP))
+    spoilt = known_residual(time, value, EDGE_INDICES[0], fall)
+    second = known_residual(time, value, fall, len(time))
+    print(f"rings {rings}: residual_uv {found['residual_uv']:.4f}, first edge {first:.4f} "
+          f"({spoilt:.4f} with the ramp), second edge {second:.4f}")
+    assert spoilt > 2 * max(first, second)
+    assert found["residual_uv"] == pytest.approx(max(first, second), rel=1e-9)
+
+
+def test_a_step_current_that_does_not_settle_between_edges_fails():
+    current = np.array([0, 0, 0, 50e-6, 30e-6, 0, 0, 0])
+    print(f"edges at {post.step_edges(current)}: expecting 'does not settle'")
+    with pytest.raises(benches.BenchError, match="does not settle"):
+        post.edge_windows(current)
+
+
 def test_a_step_current_that_never_changes_fails():
     time = window()
     print("constant step current: expecting 'never changes'")
