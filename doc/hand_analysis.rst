@@ -1848,67 +1848,47 @@ The slew stays within 0.2 percent on each edge against its bound of 1 percent, a
 
    * - Corner, level
      - Ratio before / after
+     - Residual before, as first read (uV)
      - Residual before / after (uV)
-     - Against the bounds (ratio 0.02, residual 10 %)
    * - tt, 0.5 V
-     - 0.19426 / 0.19427
-     - 12.121 / 9.696 (-20.0 %)
-     - residual missed
+     - 0.19425 / 0.19427
+     - 12.121
+     - 8.854 / 8.844
    * - ss_hot, 0.5 V
      - 0.14318 / 0.14319
-     - 41.569 / 41.610 (+0.1 %)
-     - met
+     - 41.569
+     - 41.651 / 41.610
    * - ff_cold, 0.5 V
-     - 0.29793 / 0.29795
-     - 12.112 / 9.688 (-20.0 %)
-     - residual missed
+     - 0.29862 / 0.29865
+     - 12.112
+     - 1.522 / 1.521
    * - tt, 0.2 V
-     - 0.19660 / 0.19704
-     - 21.846 / 21.864 (+0.1 %)
-     - met
+     - 0.19880 / 0.19880
+     - 21.846
+     - 21.882 / 21.864
    * - ss_hot, 0.2 V
-     - 0.15613 / 0.15651
-     - 84.751 / 84.830 (+0.1 %)
-     - met
+     - 0.15805 / 0.15805
+     - 84.751
+     - 84.910 / 84.830
    * - ff_cold, 0.2 V
-     - 0.26584 / 0.26639
-     - 12.130 / 9.703 (-20.0 %)
-     - residual missed
+     - 0.26850 / 0.26852
+     - 12.130
+     - 7.512 / 7.508
    * - tt, 0.8 V
      - 0.17927 / 0.17929
-     - 140.121 / 140.060 (-0.0 %)
-     - met
+     - 140.121
+     - 140.121 / 140.060
    * - ss_hot, 0.8 V
-     - 0.14831 / 0.14833
-     - 474.272 / 474.212 (-0.0 %)
-     - met
+     - 0.14831 / 0.14832
+     - 474.272
+     - 474.272 / 474.212
    * - ff_cold, 0.8 V
      - 0.22962 / 0.22965
-     - 12.511 / 10.078 (-19.4 %)
-     - residual missed
+     - 12.511
+     - 9.749 / 9.742
 
-The ratio moves by at most 0.00055. The residual misses its bound of 10 percent at four of the nine points, and no choice of step and span within 5000 points met it. Three choices were run, each with ``signoff sim signoff/opamp.toml ringdown --schematic --corner tt,ss_hot,ff_cold -j 2`` (the first with slew and thd as well) in the worktree at 042e0f3 with the decks changed:
+The first reading of these runs missed the residual's bound of 10 percent at four of the nine points (tt at 0.5 V, and ff_cold at every level), by about -20 percent, and three choices of step were tried against it: ``tran 10p 50n 0 10p``, the plan's 10 ps over 50 ns (5020 points, over the limit, and the second window shortened to 24 ns moved every residual by +15 to +46 percent), ``tran 10.3p 51n 0 10.3p`` (4974 points, the same four points missed by -22 to -36 percent) and the committed ``tran 11p 51n 0 11p``. None of the four was OUT's settling. The first edge's window ended on the last sample before the half crossing of the falling step, which starts at 26.01 ns, so it ended 3 ps to 3.5 ps into the fall, where the ramping current had already pulled OUT down by 9.7 uV to 12.1 uV, and where that sample lies depends only on ngspice's step control after the breakpoint. That drop was as large as the whole settling tail at those points (1.5 uV to 9.8 uV).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Try
-     - Points
-     - Largest change of the ratio
-     - Residual against before
-   * - ``tran 10p 50n 0 10p``, the plan's 10 ps over 50 ns, the fall still at 26 ns
-     - 5020, over the limit
-     - 0.0017
-     - missed at all nine points: +15 % to +46 % where the second window, now 24 ns, ends earlier in the tail, -20 % at ff_cold at 0.2 V and 0.5 V; the residual row reads 60.8 uV at ss_hot, over its 50 uV
-   * - ``tran 10.3p 51n 0 10.3p``
-     - 4974
-     - 0.0010
-     - within 0.1 % at five points, -27.2 % at tt, -35.9 % at ff_cold at 0.2 V and 0.5 V, -22.3 % at ff_cold at 0.8 V
-   * - ``tran 11p 51n 0 11p`` (committed)
-     - 4657
-     - 0.00055
-     - within 0.1 % at five points, -20.0 % at tt and at ff_cold at 0.2 V and 0.5 V, -19.4 % at ff_cold at 0.8 V
-
-The four missed points are those whose residual is not OUT's settling at all. The first edge's window ends on the last sample before the half crossing of the falling step, which starts at 26.01 ns and crosses half at 26.015 ns, so it ends inside the fall, where the ramping current has already pulled OUT down. That drop, 12.1 uV before and 9.7 uV after at every corner and level, is as large as the whole settling tail at those four points or larger (1.5 uV to 9.8 uV), and it is set only by where ngspice puts that sample: after the breakpoint at 26.01 ns it steps 0.5, 1 and 2 ps with a 5 ps step, so the sample lay 3.5 ps into the fall; with any largest step from 10 ps up the first step is 1 ps, a tenth of the 10 ps fall, and the sample lies 3 ps in (2.8 ps at 10.3 ps, after a short step onto the breakpoint). Over the same 10 ns windows without the samples past 26.01 ns, OUT's peak-to-peak agrees before and after within 0.2 percent at every corner and level, and the ring-down's settling is unchanged. Placing the sample where it was takes the 5 ps step again, with twice the points, or a chance alignment of the steps just before 26.01 ns, which no deck can hold to. Ending each window before the next edge starts, a change of the figure in sg13blocks/post.py, would leave the residual the settling alone; this change keeps the figure as it is, and the residual row still holds with room at 0.5 V (41.6 uV at ss_hot against 50 uV).
+The post therefore ends each edge's window at the last sample before the next edge's ramp moves the step current by 1 percent of the step (``edge_windows`` in sg13blocks/post.py, commit 489c8f7), and the ratio takes its final value there too. The table gives the figures of both runs read again with that post (``ringdown_bench`` of that post on each ring-down run folder of build/old_tran and build/new_tran), beside the residual as the old post first read the runs before. The ratio now moves by at most 0.00002 and the residual by at most 0.1 percent between the decks, inside the bounds of 0.02 and 10 percent. Against the old post's figures, the mended window moves the ratio by at most 0.0027 (ff_cold at 0.2 V) and lowers the residual only where the ramp's drop had set it. The ring-down rows keep their limits.
 
 The fault buffer_unstable, applied to a copy of commit 70e486f and run with the same ring-down call, still reads ring-down ratios of 1.36, 1.17 and 1.62 at tt, ss_hot and ff_cold, so the fault buffer_unstable_ringdown still fails spec:ringdown_ratio.
