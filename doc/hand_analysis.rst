@@ -164,39 +164,39 @@ A run of that command on the committed design gives:
    device type                 W     L fingers finger   Id uA    VGS    VDS    gm uS  gm/Id
    MB1    sg13_lv_nmos      8.00  0.50       8   1.00    20.0  0.357  0.357    327.3   16.4
    MB2    sg13_lv_nmos      8.00  0.50       8   1.00    20.0  0.357  0.357    327.3   16.4
-   MBL3   sg13_lv_nmos     12.00  0.50      12   1.00    33.4  0.357  0.511    527.6   15.8
-   MBL4   sg13_lv_nmos     12.00  0.50      12   1.00    33.2  0.357  0.504    526.1   15.8
+   MBL3   sg13_lv_nmos     12.00  0.50      12   1.00    33.4  0.357  0.512    528.0   15.8
+   MBL4   sg13_lv_nmos     12.00  0.50      12   1.00    33.3  0.357  0.509    527.2   15.8
    MC1    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.445  0.445    257.0   12.9
    MC2    sg13_lv_nmos      4.00  0.50       4   1.00    20.0  0.449  0.351    256.6   12.8
    MB3    sg13_lv_pmos     12.00  0.50       4   3.00    20.0  0.492  0.492    242.2   12.1
    M5     sg13_lv_pmos     96.00  0.50      32   3.00   151.6  0.492  0.249   1830.3   12.1
    M7     sg13_lv_pmos    144.00  0.50      48   3.00   247.7  0.492  0.700   2959.6   11.9
-   MAT    sg13_lv_pmos     54.00  0.50      18   3.00    85.1  0.492  0.242   1026.5   12.1
+   MAT    sg13_lv_pmos     54.00  0.50      18   3.00    85.0  0.492  0.241   1025.7   12.1
    MTB    sg13_lv_pmos      6.00  0.50       2   3.00    10.5  0.492  0.877    126.0   11.9
    MRB    sg13_lv_pmos      6.00  0.50       2   3.00    10.3  0.492  0.718    123.6   11.9
    M3     sg13_lv_nmos     21.00  0.90      12   1.75    75.8  0.388  0.388    911.5   12.0
    M4     sg13_lv_nmos     21.00  0.90      12   1.75    75.8  0.388  0.388    911.5   12.0
    M6     sg13_lv_nmos     56.00  0.35      28   2.00   247.7  0.387  0.500   3650.1   14.7
-   MA3    sg13_lv_nmos      8.00  0.13       8   1.00    45.4  0.511  0.511    679.7   15.0
-   MA4    sg13_lv_nmos      4.00  0.13       4   1.00    20.5  0.504  0.504    313.1   15.3
-   MN     sg13_lv_nmos      4.00  0.13       4   1.00    25.3  0.506  0.711    368.4   14.6
-   M9     sg13_lv_nmos    148.00  0.13     148   1.00   831.1  0.511  0.500  12491.7   15.0
-   MP     sg13_lv_pmos     16.00  0.20       8   2.00    41.8  0.489  0.489    580.8   13.9
-   M8     sg13_lv_pmos    296.00  0.20     148   2.00   831.1  0.489  0.700  11298.7   13.6
+   MA3    sg13_lv_nmos      8.00  0.13       8   1.00    46.5  0.512  0.512    693.1   14.9
+   MA4    sg13_lv_nmos      4.00  0.13       4   1.00    22.1  0.509  0.509    332.5   15.1
+   MN     sg13_lv_nmos      4.00  0.13       4   1.00    27.1  0.511  0.709    386.0   14.3
+   M9     sg13_lv_nmos    148.00  0.13     148   1.00   851.3  0.513  0.500  12725.6   14.9
+   MP     sg13_lv_pmos     16.00  0.20       8   2.00    42.8  0.491  0.491    589.4   13.8
+   M8     sg13_lv_pmos    296.00  0.20     148   2.00   851.3  0.491  0.700  11473.1   13.5
    MTD    sg13_lv_nmos      8.00  0.50       8   1.00    10.5  0.323  0.323    211.0   20.0
-   MNT    sg13_lv_nmos     64.00  0.50      64   1.00    67.2  0.322  0.128   1402.5   20.9
-   MSW    sg13_lv_nmos     16.00  0.50      16   1.00    32.3  0.354  0.496    558.5   17.3
+   MNT    sg13_lv_nmos     64.00  0.50      64   1.00    67.3  0.322  0.129   1405.7   20.9
+   MSW    sg13_lv_nmos     16.00  0.50      16   1.00    34.0  0.352  0.615    574.3   16.9
    MR     sg13_lv_nmos      2.00  2.00       2   1.00    10.3  0.482  0.482     79.0    7.6
-   MA7    sg13_lv_pmos      8.00  0.50       4   2.00    18.4  0.518  0.518    197.8   10.8
-   MA8    sg13_lv_pmos      8.00  0.50       4   2.00    18.8  0.518  0.689    200.4   10.6
-   MS1    sg13_lv_pmos      8.00  0.50       4   2.00    32.3  0.576  0.576    272.7    8.4
-   MS2    sg13_lv_pmos      8.00  0.50       4   2.00    28.5  0.571  0.242    241.7    8.5
+   MA7    sg13_lv_pmos      8.00  0.50       4   2.00    17.6  0.514  0.514    192.7   10.9
+   MA8    sg13_lv_pmos      8.00  0.50       4   2.00    18.0  0.514  0.688    195.0   10.8
+   MS1    sg13_lv_pmos     32.00  0.50      16   2.00    34.0  0.456  0.456    491.1   14.4
+   MS2    sg13_lv_pmos     32.00  0.50      16   2.00    32.3  0.456  0.241    465.2   14.4
    M1     sg13_lv_pmos     80.00  0.50      16   5.00    75.8  0.451  0.564   1137.2   15.0
    M2     sg13_lv_pmos     80.00  0.50      16   5.00    75.8  0.451  0.564   1137.2   15.0
-   MA1    sg13_lv_pmos     60.00  0.13      12   5.00    59.9  0.458  0.447   1253.2   20.9
-   MA2    sg13_lv_pmos     60.00  0.13      12   5.00    53.7  0.452  0.454   1151.6   21.4
-   MA5    sg13_lv_nmos     40.00  0.13       8   5.00    16.5  0.364  0.583    465.4   28.2
-   MA6    sg13_lv_nmos     40.00  0.13       8   5.00    18.4  0.370  0.554    519.2   28.2
+   MA1    sg13_lv_pmos     60.00  0.13      12   5.00    61.9  0.459  0.447   1293.0   20.9
+   MA2    sg13_lv_pmos     60.00  0.13      12   5.00    55.4  0.454  0.450   1172.0   21.2
+   MA5    sg13_lv_nmos     40.00  0.13       8   5.00    15.7  0.363  0.580    443.2   28.1
+   MA6    sg13_lv_nmos     40.00  0.13       8   5.00    17.6  0.368  0.557    498.4   28.3
 
    Passives at tt
    Cc 1.75 pF, Rz 663 Ohm, lag 455 Ohm in series with 3.65 pF on each buffer diode node
@@ -204,36 +204,36 @@ A run of that command on the committed design gives:
    Predicted figures
    figure                                  tt    ss_hot   ff_cold
    gain (dB)                             52.4      51.4      53.5
-   UGF (MHz)                             90.9      69.4     126.6
-   phase margin (deg)                    79.8      80.6      78.6
-   Rout at 1 MHz (Ohm)                   36.9      43.4      30.0
+   UGF (MHz)                             91.0      69.4     126.4
+   phase margin (deg)                    79.8      80.9      78.5
+   Rout at 1 MHz (Ohm)                   36.8      43.2      29.9
    nulling zero (MHz)                     234       201       273
    second pole (MHz)                     1126       975      1336
-   buffer loop crossing (MHz)             257       213       317
-   buffer local margin (deg)             69.1      73.6      64.0
-   buffer A G (mS)                      31.48     26.51     38.27
-   1/(A G + gds8 + gds9) (Ohm)           30.7      36.4      25.4
-   buffer loaded gain                   0.952     0.947     0.959
-   supply current (mA)                  1.516     1.431     1.564
+   buffer loop crossing (MHz)             260       218       319
+   buffer local margin (deg)             69.7      74.6      64.2
+   buffer A G (mS)                      31.75     26.70     38.34
+   1/(A G + gds8 + gds9) (Ohm)           30.4      36.1      25.3
+   buffer loaded gain                   0.951     0.946     0.959
+   supply current (mA)                  1.541     1.484     1.573
    slew, 10 to 90 % (V/us)               67.8      56.0      82.9
    offset, 3 sigma (mV)                  3.43      3.32      3.57
    input noise at 1 MHz (nV/rtHz)         9.5      10.8       8.0
    supply rejection at 1 MHz (dB)        57.8      54.4      60.3
-   least saturation margin (V)          0.011    -0.074     0.073
-     at device                            MS2       MS2       MNT
-   buffer margin at 0.2 V (deg)          85.9      90.2      79.6
+   least saturation margin (V)          0.073     0.046     0.073
+     at device                            MNT       MAT       MNT
+   buffer margin at 0.2 V (deg)          86.0      90.2      79.7
    buffer margin at 0.8 V (deg)          80.0      83.4      75.3
-   Rout at 0.2 V (Ohm)                   46.8      53.5      39.0
+   Rout at 0.2 V (Ohm)                   46.5      53.0      38.7
    Rout at 0.8 V (Ohm)                   63.2      71.9      53.4
-   output current at 0.2 V (of 0.5 V)     0.872     0.916     0.875
-   output current at 0.8 V (of 0.5 V)     0.677     0.698     0.671
-   steered tail at 0.2 V (uA)            61.5      60.3      62.3
+   output current at 0.2 V (of 0.5 V)     0.867     0.885     0.883
+   output current at 0.8 V (of 0.5 V)     0.661     0.659     0.666
+   steered tail at 0.2 V (uA)            63.3      62.5      64.0
 
 The model now predicts the whole op amp within the bounds of the comparison below at every corner (see Whole op amp against its benches). The sizing used to read the unit devices from the square law fitted at gm/Id 3 to 8, with lambda at 0.6 V, and to hold the switch idle at the quiescent point. That model put the gain 13 dB, the UGF 17 to 19 percent and the phase margin 17 to 20 deg above the schematic benches, the supply current 9 to 13 percent above and Rout 12 to 21 percent below them, and the buffer's margin 13 to 18 deg below the buffer bench's. The square law gave M9 a gm 1.55 times and MA3's diode a gm 1.56 times too high and their gds 2.3 times too low, in moderate inversion at L = 0.13 um; the gds at 0.6 V read M3, M4 and M6 2.4 times too low, where they sit at 0.38 V and 0.5 V; and the switch, idle in that model, takes 31 uA of the 67 uA NMOS tail at tt in ngspice (42 uA at ss_hot), because its source sits on the NMOS pair's tail node only 0.13 V above VSS. In the small-signal model, cgd between gate and drain (it was to ground), the tails as nodes and the input's drive through M2's gate capacitance moved the margins by 5 to 15 deg.
 
 The design inputs that depend on the model were restated so that every cell stays as drawn. Rz is nulling / gm6 at tt, and gm6 from the sweep at M6's own VDS was 3.49 mS with 24 units, where the square law gave 4.11 mS, so the nulling factor became 2.31 where it was 2.70, for the same 662 Ohm segment; with the 28 units of M6 that the offset work chose later (see Offset, noise and supply rejection) gm6 is 3.65 mS and the factor 2.42. The lag networks follow MA3's gm (0.68 mS from the sweep, 1.05 mS from the square law), so lag = 4.23 and the lag pole 22.62 MHz give the same 455 Ohm segment and 48 capacitor units as lag = 2.925 and 30.23 MHz did. The rendered netlists of the passives are the same as before but for the target named in cap_lag's comment line. The model suggested no other bleed, Cc or tail, so those were left alone.
 
-The least saturation margin belongs to MS2, which carries the switch's share of the NMOS tail into the PMOS tail's node. That node sits at VDD minus 0.24 V (tt) and 0.22 V (ss_hot), and MS2 has a VSG of 0.57 V and 0.64 V, so it is at the edge of saturation at tt (11 mV) and 74 mV into the triode region at ss_hot, where ngspice puts its VSD at 0.217 V with a gds/Id of 1.2 /V. Its current then follows the tail node's voltage. The loop, Rout and supply benches meet their rows with it, and ``test_every_device_is_saturated`` lists ss_hot as a strict expected failure with this reason.
+The least saturation margin belongs to MNT at tt and ff_cold and to MAT at ss_hot. MS2, which carries the switch's share of the NMOS tail into the PMOS tail's node at VDD minus 0.24 V (tt) and 0.21 V (ss_hot), held the least margin with 4 units: 11 mV at tt, and 74 mV into the triode region at ss_hot. With 16 units it keeps 124 mV, 64 mV and 174 mV at tt, ss_hot and ff_cold (see Complementary error amplifier, Saturation of the steering mirror), and ``test_every_device_is_saturated`` passes at the three corners.
 
 Comparison with ngspice
 -----------------------
@@ -815,22 +815,22 @@ Tail switch
      - Steered at 0.2 V, ngspice (uA)
      - Steered at 0.2 V, hand (uA)
    * - tt
-     - 0.827
-     - 0.868
-     - 60.4
-     - 76.5
+     - 0.840
+     - 0.863
+     - 62.4
+     - 63.3
    * - ss_hot
-     - 0.862
-     - 0.850
-     - 60.1
-     - 75.3
+     - 0.861
+     - 0.830
+     - 62.3
+     - 62.5
    * - ff_cold
-     - 0.831
-     - 0.886
-     - 60.4
-     - 77.9
+     - 0.846
+     - 0.884
+     - 62.4
+     - 64.0
 
-The hand figure takes the NMOS tail in saturation. At 0.2 V the switch holds the tail's drain near 50 mV, where MNT is in triode and carries about a fifth less, which is the gap between the two columns. At 0.5 V the switch already carries 18 uA (ff_cold) to 37 uA (ss_hot) of the NMOS tail, which moves that share of gm from the NMOS pair to the PMOS pair and leaves the diode currents as they are.
+At 0.2 V the switch holds the tail's drain near 50 mV, where MNT is in triode and carries about a fifth less than its saturated copy of 80 uA. The hand model copies MNT at that VDS, so the two columns agree within 3 percent. At 0.5 V the switch already carries 19 uA (ff_cold) to 42 uA (ss_hot) of the NMOS tail, which moves that share of gm from the NMOS pair to the PMOS pair and leaves the diode currents as they are.
 
 Figures at commit 077545c
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1020,6 +1020,163 @@ The attempts below were run in two ways. The first five used a flat netlist of t
      - residual at 0.2 V at ss_hot 83 uV
 
 A larger lag capacitor damps the ring-down at ff_cold but lengthens the lag's time constant, which raises the residual at ss_hot. No attempt met the ring-down ratio of 0.3 at ff_cold together with the residual of 50 uV at ss_hot, so the ratio at ff_cold stays in signoff/pending with these figures. The ring-down at ff_cold follows the loop's gain margin there (7.6 dB in the fourth attempt), which the gain-margin work takes up next.
+
+Saturation of the steering mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+MS2's drain sits on the PMOS tail's node, one VSG of MA1 above OUT, so at the quiescent point its VSD is only VDD minus VCM minus that VSG. At 0.5 V the switch already takes part of the NMOS tail, and MS2 passes that share into the node. With 4 units of 2/0.5 um in each of MS1 and MS2 (commit 042e0f3), an operating point of the follower at ss_hot gave MS2 a VSD of 0.218 V against a VDSAT of 0.261 V, 43 mV into the triode region, with the node at 0.982 V and MS2 passing 37.5 uA against MS1's 42.1 uA. The hand model put it 74 mV into the triode region.
+
+The switch sets the mirror's current, so more units at the same current lower VDSAT. The pfold group's finger width and length also size the fold MA7/MA8, so only the unit counts of MS1 and MS2 were changed, and they must stay equal. The operating points below come from a deck of the supply bench's circuit, written outside the project, that prints @n.xop.xsteer.*.nsg13_lv_pmos[vds], [vdss] and [ids] for one finger of each branch (the current scaled by the finger count), with the mirror_steer netlist built for each count and every other cell of commit 042e0f3. The margin is VSD minus VDSAT with the follower at 0.5 V at ss_hot, and the hand model's margin is in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Units of MS1 and MS2
+     - 4
+     - 6
+     - 8
+     - 12
+     - 16
+     - 24
+   * - Margin of MS2 at ss_hot (mV)
+     - -43 (-74)
+     - -13 (-29)
+     - +5 (0)
+     - +26 (+39)
+     - +38 (+64)
+     - +52 (+95)
+
+Beyond 16 units MS2 nears weak inversion and its VDSAT falls slowly, so the one recorded attempt has 16 units (commit ea3291c). MS1's VSG falls with the count (0.645 V to 0.495 V at ss_hot), which lifts the switch's drain from 0.555 V to 0.705 V, so MSW takes a little more of the NMOS tail at the quiescent point (44.3 uA in MS1 against 42.1 uA). The PMOS pair gains that share, and in the hand model MA3 carries 46.5 uA in place of 45.4 uA at tt and its gm rises by 2 percent. The lag networks are sized from that gm, so lag and lag_pole were restated (4.1674 and 22.96 MHz, from 4.23 and 22.62 MHz) to keep res_lag at 455 Ohm and cap_lag at 48 units. Commit ea3291c holds lag = 4.167, and the commit after it sets 4.1674 so that the sizing's own target reads 455 Ohm; the netlists of the two commits are the same byte for byte. Every cell netlist but mirror_steer is the same as at commit 042e0f3, and mirror_steer grows from 158.7 um2 to 385.4 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, follower at 0.5 V
+     - 4 units: VSD, VDSAT (V), margin (mV), MS2 and MS1 (uA)
+     - 16 units
+   * - tt
+     - 0.246, 0.209, +37, 28.8 and 30.9
+     - 0.245, 0.146, +99, 31.0 and 32.5
+   * - ss_hot
+     - 0.218, 0.261, -43, 37.5 and 42.1
+     - 0.216, 0.178, +38, 41.6 and 44.3
+   * - ff_cold
+     - 0.265, 0.152, +113, 18.0 and 19.1
+     - 0.265, 0.110, +155, 19.2 and 19.9
+   * - tt, 1.14 V
+     - 0.194, 0.208, -14, 27.3 and 30.3
+     - 0.193, 0.145, +48, 29.9 and 32.0
+   * - ss, 85 C, 1.14 V, wcs passives
+     - 0.167, 0.259, -92, 33.7 and 41.3
+     - 0.165, 0.177, -13, 39.6 and 43.5
+   * - ss, -40 C, 1.14 V, wcs passives
+     - 0.095, 0.202, -108, 28.1 and 43.3
+     - 0.092, 0.130, -38, 35.5 and 44.7
+   * - ff, 85 C, 1.26 V, bcs passives
+     - 0.403, 0.202, +201, 19.0 and 19.2
+     - 0.402, 0.154, +248, 20.5 and 20.3
+
+The hand model gives MS2 124 mV, 64 mV and 174 mV at tt, ss_hot and ff_cold (11 mV, -74 mV and 90 mV with 4 units). With the follower at 0.2 V MS2 keeps at least 203 mV at every corner above (113 mV with 4 units), and at 0.8 V it is idle (under 0.5 uA). At ss with 1.14 V the node leaves MS2 0.09 V to 0.17 V, and no mirror size covers that. MS2 still runs in the triode region there, though closer to saturation than before, and Rout at those corners falls (table below).
+
+The attempt was run with ``signoff run signoff/opamp.toml --only spec -j 2``, with the commands of ``make schematic-crossings`` each given ``-j 2``, and with ``signoff sim signoff/crossings.toml rout --schematic --corner ss_cold_low -j 2`` and ``signoff sim signoff/opamp.toml rout --schematic --corner ss_hot,tt --at vdd=1.14 -j 2``. The same commands were run on commit 042e0f3 for the first column. Each cell gives tt / ss_hot / ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - Commit 042e0f3, 4 units
+     - Commit ea3291c, 16 units
+   * - Gain (dB)
+     - at least 50
+     - 52.5 / 51.5 / 53.9
+     - 52.5 / 51.5 / 53.9
+   * - UGF (MHz)
+     - at least 66
+     - 90.4 / 69.1 / 126.6
+     - 90.4 / 69.1 / 126.3
+   * - Phase margin (deg)
+     - at least 60
+     - 78.4 / 79.7 / 76.4
+     - 78.4 / 79.9 / 76.3
+   * - Rout at 1 MHz (Ohm)
+     - at most 45
+     - 37.9 / 44.7 / 31.4
+     - 37.9 / 44.4 / 31.4
+   * - Supply current (mA)
+     - at most 1.85
+     - 1.520 / 1.450 / 1.561
+     - 1.529 / 1.475 / 1.565
+   * - Buffer margin (deg)
+     - at least 50
+     - 69.9 / 74.3 / 64.6
+     - 70.1 / 74.8 / 64.6
+   * - Ring-down ratio at 0.2, 0.5 and 0.8 V
+     - at most 0.3
+     - 0.197, 0.194, 0.179 / 0.156, 0.143, 0.148 / 0.266, 0.298, 0.230
+     - 0.189, 0.191, 0.179 / 0.150, 0.138, 0.148 / 0.256, 0.293, 0.229
+   * - Ring-down residual at 0.2, 0.5 and 0.8 V (uV)
+     - at most 50
+     - 21.8, 12.1, 140.1 / 84.8, 41.6, 474.3 / 12.1, 12.1, 12.5
+     - 21.7, 12.1, 140.2 / 83.9, 40.6, 472.8 / 12.1, 12.1, 12.5
+   * - Phase margin at 0.2 and 0.8 V (deg)
+     - at least 60
+     - 73.7, 72.3 / 76.0, 73.3 / 70.5, 69.9
+     - 74.1, 72.3 / 76.4, 73.3 / 71.1, 69.9
+   * - Gain margin at 0.2, 0.5 and 0.8 V (dB)
+     - at least 10
+     - 16.1, 12.7, 19.9 / 18.0, 14.7, 21.9 / 13.7, 10.4, 16.7
+     - 16.2, 12.9, 19.9 / 18.1, 14.8, 21.9 / 13.8, 10.5, 16.7
+   * - Slew, rising and falling (V/us)
+     - at least 45
+     - 54.2, 81.5 / 47.6, 63.9 / 62.4, 104.4
+     - 54.2, 81.8 / 47.7, 63.6 / 62.3, 104.5
+   * - THD at 0.6 Vpp, 1 MHz (dB)
+     - at most -53
+     - -58.7 / -54.0 / -64.0
+     - -58.7 / -53.9 / -64.0
+   * - Noise at 1 MHz (nV/rtHz)
+     - at most 12
+     - 10.13 / 11.64 / 8.39
+     - 10.13 / 11.64 / 8.39
+   * - PSRR at 1 MHz (dB)
+     - at least 40
+     - 60.7 / 57.4 / 63.6
+     - 60.7 / 57.3 / 63.6
+   * - Follower window (V)
+     - 0.15 to 0.85
+     - 0.1 to 0.9 at every corner
+     - 0.1 to 0.9 at every corner
+   * - Phase margin at ss, 85 C, bcs passives, 0.2, 0.5 and 0.8 V (deg)
+     - at least 62
+     - 65.3, 67.9, 67.2
+     - 65.8, 68.1, 67.3
+   * - Gain margin at ff, -40 C, wcs passives, 0.2, 0.5 and 0.8 V (dB)
+     - at least 8
+     - 12.9, 9.2, 17.3
+     - 12.9, 9.3, 17.3
+   * - Supply current at ff, 85 C, 1.26 V, bcs passives (mA)
+     - at most 1.90
+     - 1.882
+     - 1.888
+   * - Phase margin at ff, 85 C, 1.26 V, bcs passives, 0.2 V (deg)
+     - at least 55
+     - 68.5
+     - 68.9
+   * - Phase margin at ss, -40 C, 1.14 V, wcs passives, 0.2 V (deg)
+     - at least 55
+     - 80.2
+     - 80.7
+   * - THD at ss, -40 C, 1.14 V, wcs passives (dB)
+     - at most -50
+     - -52.1
+     - -51.9
+   * - Rout at 1.14 V: ss, 85 C / ss, -40 C / tt, wcs passives at ss (Ohm)
+     - no rise
+     - 47.55 / 47.40 / 39.74
+     - 46.85 / 45.50 / 39.66
+
+Every target holds, and the residuals that stand in signoff/pending moved by at most 1.5 uV. The larger steered share costs 9 uA of supply current at tt, 25 uA at ss_hot and 6 uA at ff, 85 C, 1.26 V, where 12 uA of room is left, because the diodes and, through them, M8 and M9 carry 2.5 percent more at ss_hot (787.6 uA against 768.4 uA, from ``make tail-switch``). The THD at ss_hot lost 0.06 dB (-53.90 dB against -53.96 dB) and at ss, -40 C, 1.14 V 0.22 dB (-51.92 dB against -52.14 dB). The gain margin, the buffer margin and the ring-down ratio gained a little at every corner. The 30-sample offset row gave the same -3.64 mV and +3.45 mV at both commits. ``make mc`` was not run, because MS1 and MS2 lie outside the first and second stages, whose devices and hand-model currents are unchanged.
 
 Gain margin
 -----------

@@ -23,7 +23,7 @@ DESIGN_MIRRORS = {
     "tail_switch": ({"MSW": 16}, ""),
     "switch_ref": ({"MR": 2}, ""),
     "mirror_fold": ({"MA7": 4, "MA8": 4}, "MA7"),
-    "mirror_steer": ({"MS1": 4, "MS2": 4}, "MS1"),
+    "mirror_steer": ({"MS1": 16, "MS2": 16}, "MS1"),
 }
 
 # The copies that bias the NMOS tail's diode and the switch's reference hold one two-finger

@@ -52,12 +52,6 @@ def test_every_device_is_sized(predictions):
         assert design.devices[name].current == pytest.approx(current, rel=1e-9)
 
 
-# MS2 carries the part of the NMOS tail that the switch already takes at the quiescent point,
-# into the PMOS tail's node, which sits high; at ss_hot the hand model puts it 74 mV into the
-# triode region (ngspice: VSD 0.217 V at VSG 0.644 V). A listed miss of the design.
-MARGIN_MISSES = {"ss_hot": "MS2 leaves saturation at the quiescent point at ss_hot"}
-
-
 @pytest.mark.parametrize("corner", CORNERS)
 def test_predicted_figures_meet_the_binding_rows(predictions, corner):
     figures = predictions[1][corner].figures
@@ -67,9 +61,7 @@ def test_predicted_figures_meet_the_binding_rows(predictions, corner):
         assert high is None or figures[key] <= high, key
 
 
-@pytest.mark.parametrize("corner", [pytest.param(corner, marks=pytest.mark.xfail(
-    strict=True, reason=MARGIN_MISSES[corner])) if corner in MARGIN_MISSES else corner
-    for corner in CORNERS])
+@pytest.mark.parametrize("corner", CORNERS)
 def test_every_device_is_saturated(predictions, corner):
     figures = predictions[1][corner].figures
     print(f"{corner}: least margin {figures['least_margin_v'] * 1e3:.0f} mV at "
