@@ -48,4 +48,4 @@ def test_minimum_sizes_draw(width, length):
     params = pair.PairParams(name="pair_min", device="sg13_lv_nmos", finger_width=width,
                              length=length, fingers=4)
     cell, record = pair.draw(params)
-    assert record["pattern"] == "ABBA"
+    assert record["pattern"] == "AB/BA"

@@ -11,7 +11,7 @@ from sg13blocks.layout import pair
 # Kit GDS layers
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
-PIN_TEXT = {(8, 25): "Metal1", (10, 25): "Metal2"}
+PIN_TEXT = {(8, 25): "Metal1", (10, 25): "Metal2", (30, 25): "Metal3"}
 
 # M1 of the sizing: 80 uA at gm/Id 14 needs 72 um of 5 um fingers on the tt sweep,
 # rounded up to 16 fingers (80 um)
@@ -55,7 +55,7 @@ def test_pair_netlist(built, name):
     dummies = [d for d in devices if d.startswith("XD")]
     print(f"{name}: {len(a)} A, {len(b)} B, {len(dummies)} dummies")
     assert len(a) == len(b) == fingers
-    assert len(dummies) == 2
+    assert len(dummies) == 8
     for row in devices.values():
         assert row[5] == device
         assert f"w={width:g}u" in row and f"l={length:g}u" in row
@@ -100,7 +100,7 @@ def test_pair_gates_in_gds(built, name):
     gates = (region(layout, top, ACTIV) & region(layout, top, GATPOLY)).merged()
     boxes = sorted((p.bbox() for p in gates.each()), key=lambda box: box.left)
     print(f"{name}: {len(boxes)} gates in the GDS")
-    assert len(boxes) == 2 * fingers + 2
+    assert len(boxes) == 2 * fingers + 8
     dbu = layout.dbu
     for box in boxes:
         assert box.width() * dbu == pytest.approx(length)

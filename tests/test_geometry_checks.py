@@ -13,8 +13,12 @@ FAILING = {
     "pair_b_one_finger_right": "centroids",
     "pair_a_one_grid_right": "centroids",
     "pair_b_one_grid_right": "centroids",
-    "pair_no_left_dummy": "dummies",
-    "pair_no_right_dummy": "dummies",
+    "pair_a_one_grid_up": "centroids",
+    "pair_no_left_outer_dummy": "1 at the left end",
+    "pair_no_left_inner_dummy": "1 at the left end",
+    "pair_no_right_outer_dummy": "1 at the right end",
+    "pair_no_right_inner_dummy": "1 at the right end",
+    "pair_ends_one_device": "at the left end all belong to A",
     "mirror_ref_one_short": "REF has 1 of 2",
     "mirror_out_one_short": "OUT has 5 of 6",
     "mirror_no_left_dummy": "dummies",
@@ -80,7 +84,7 @@ def test_built_cell_passes(built, name):
     path = built / "layout" / f"{name}.json"
     results = geometry.run(path)
     print("\n".join(results))
-    expected = 3 if geometry.load(path)["kind"] in ("pair", "mirror") else 1
+    expected = {"pair": 4, "mirror": 3}.get(geometry.load(path)["kind"], 1)
     assert len(results) == expected
 
 

@@ -34,7 +34,7 @@ def test_built_cell_passes(built, name):
 def test_pair_rings_and_dummies_are_counted(built):
     found = run(layout(built, "pair_input"))
     assert found.rings == {"ptap": 1, "ntap": 1}
-    assert [(dummies, ends) for dummies, _, ends in found.rows] == [(2, (True, True))]
+    assert [(dummies, ends) for dummies, _, ends in found.rows] == [(4, (True, True))] * 2
 
 
 # Rings
@@ -66,13 +66,32 @@ def test_missing_ring_fails(built, tmp_path):
 
 # Dummies
 
+def drawn_dummies(built, name):
+    record = json.loads(layout(built, name).with_suffix(".json").read_text())
+    rows = len(record["pattern"].split("/")) if record["kind"] == "pair" else 1
+    return record["dummies_per_end"], 2 * record["dummies_per_end"] * rows
+
+
 @pytest.mark.parametrize("name", ["pair_input", "mirror_load"])
 @pytest.mark.parametrize("end", ["first", "last"])
 def test_floating_end_gate_is_not_a_dummy(built, tmp_path, name, end):
     broken = cases.floating_dummy(layout(built, name), tmp_path / f"{name}.gds", end=end)
     found = run(broken)
+    _, drawn = drawn_dummies(built, name)
     assert any(f"the {end} gate is not a dummy" in problem for problem in found.problems)
-    assert any("1 dummies, the generator drew 2" in problem for problem in found.problems)
+    assert f"{drawn - 1} dummies, the generator drew {drawn}" in found.problems
+    assert len(found.problems) == 2
+
+
+@pytest.mark.parametrize("end", ["first", "last"])
+def test_floating_inner_dummy_fails(built, tmp_path, end):
+    broken = cases.floating_dummy(layout(built, "pair_input"), tmp_path / "pair_input.gds",
+                                  end=end, depth=1)
+    found = run(broken)
+    per_end, drawn = drawn_dummies(built, "pair_input")
+    assert any(problem.endswith(f"1 dummies at the {end} end, the generator drew {per_end}")
+               for problem in found.problems)
+    assert f"{drawn - 1} dummies, the generator drew {drawn}" in found.problems
     assert len(found.problems) == 2
 
 
@@ -80,7 +99,17 @@ def test_fewer_dummies_than_the_record_fails(built, tmp_path):
     broken = cases.record_changed(layout(built, "mirror_bias"), tmp_path / "mirror_bias.gds",
                                   dummies_per_end=2)
     found = run(broken)
-    assert found.problems == ["2 dummies, the generator drew 4"]
+    assert found.problems[-1] == "2 dummies, the generator drew 4"
+    assert sum("1 dummies at the" in problem for problem in found.problems) == 2
+
+
+def test_pair_of_one_row_fails(built, tmp_path):
+    # One row of ABBA ends in A at both ends
+    broken = cases.lower_row_removed(layout(built, "pair_input"), tmp_path / "pair_input.gds")
+    found = run(broken)
+    for end in ("first", "last"):
+        assert (f"the outermost active units at the {end} end of every row drain into one net"
+                in found.problems)
 
 
 @pytest.mark.parametrize("change, message", [

@@ -124,21 +124,51 @@ def check_centroid(record):
     return distance
 
 
+def rows_of(record):
+    """Gates grouped into rows by their vertical extent, bottom up, each sorted left to right."""
+    rows = {}
+    for gate in gates(record):
+        rows.setdefault((gate["rect"][1], gate["rect"][3]), []).append(gate)
+    return [rows[key] for key in sorted(rows)]
+
+
 def check_dummies(record):
     """Return the dummy count; raise unless each row end has the drawn number of dummies."""
     if not isinstance(record.get("dummies_per_end"), int):
         raise CheckError("the record does not give dummies_per_end")
     per_end = record["dummies_per_end"]
-    row = gates(record)
-    kinds = [g["role"]["device"] for g in row]
-    dummies = kinds.count("dummy")
-    left = len(kinds) - len("".join("x" if k == "dummy" else "." for k in kinds).lstrip("x"))
-    right = len(kinds) - len("".join("x" if k == "dummy" else "." for k in kinds).rstrip("x"))
-    if dummies != 2 * per_end or left != per_end or right != per_end:
-        raise AssertionError(
-            f"{dummies} dummies, {left} at the left end and {right} at the right end; "
-            f"expected {per_end} at each end and none inside")
-    return dummies
+    total = 0
+    for number, row in enumerate(rows_of(record), 1):
+        marks = "".join("x" if g["role"]["device"] == "dummy" else "." for g in row)
+        dummies = marks.count("x")
+        left = len(marks) - len(marks.lstrip("x"))
+        right = len(marks) - len(marks.rstrip("x"))
+        if dummies != 2 * per_end or left != per_end or right != per_end:
+            raise AssertionError(
+                f"row {number}: {dummies} dummies, {left} at the left end and {right} at the "
+                f"right end; expected {per_end} at each end and none inside")
+        total += dummies
+    return total
+
+
+def check_ends(record):
+    """Return the devices of the outermost active units at the left and the right end; raise
+    when the record draws more than one device and every row ends in the same one at an end."""
+    ends = {"left": [], "right": []}
+    devices = set()
+    for row in rows_of(record):
+        active = [g["role"]["device"] for g in row if g["role"]["device"] != "dummy"]
+        if not active:
+            raise AssertionError("a row holds no active gate")
+        ends["left"].append(active[0])
+        ends["right"].append(active[-1])
+        devices.update(active)
+    if len(devices) > 1:
+        for side, found in ends.items():
+            if len(set(found)) < 2:
+                raise AssertionError(f"the outermost active units at the {side} end all "
+                                     f"belong to {found[0]}")
+    return {side: sorted(set(found)) for side, found in ends.items()}
 
 
 def check_branches(record):
@@ -205,12 +235,15 @@ def run(path):
         distance = check_centroid(record)
         results.append(f"centroid: A and B {distance:.1f} nm apart")
         dummies = check_dummies(record)
-        results.append(f"dummies: {dummies}, one set at each row end")
+        results.append(f"dummies: {dummies}, {record['dummies_per_end']} at each row end")
+        ends = check_ends(record)
+        results.append("ends: " + ", ".join(f"{'/'.join(found)} at the {side}"
+                                            for side, found in ends.items()))
     if kind == "mirror":
         found = check_branches(record)
         results.append("branches: " + ", ".join(f"{b} {n}" for b, n in found.items()))
         dummies = check_dummies(record)
-        results.append(f"dummies: {dummies}, one set at each row end")
+        results.append(f"dummies: {dummies}, {record['dummies_per_end']} at each row end")
     if "rings" in NEEDS[kind]:
         names = check_rings(record)
         results.append(f"rings: {', '.join(names)} closed")

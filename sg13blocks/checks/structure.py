@@ -111,11 +111,14 @@ def net_at(l2n, layer, point):
     return None if net is None else net.cluster_id
 
 
-def check_rows(cell, gates, found):
-    """Every row of gates starts and ends with a dummy, a gate tied to both sides."""
+def check_rows(cell, gates, found, per_end=1, devices=1):
+    """Every row of gates starts and ends with per_end dummies, gates tied to both sides, and
+    where the cell holds several devices, the outermost active gates at each end of the rows
+    drain into more than one net."""
     l2n, layers = connectivity(cell)
     poly, diffusion = layers["GatPoly"], layers["diffusion"]
     activ = cell.region("Activ")
+    ends = {"first": set(), "last": set()}
     for row in activ.each():
         inside = gates.interacting(db.Region(row))
         if inside.is_empty():
@@ -123,7 +126,9 @@ def check_rows(cell, gates, found):
         stripes = sorted(inside.each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
         box = row.bbox()
         along_x = box.width() >= box.height()
-        tied = []
+        if not along_x:
+            stripes.sort(key=lambda p: p.bbox().bottom)
+        tied, drains = [], []
         for stripe in stripes:
             b = stripe.bbox()
             centre = b.center()
@@ -134,16 +139,28 @@ def check_rows(cell, gates, found):
             gate = net_at(l2n, poly, centre)
             nets = [net_at(l2n, diffusion, point) for point in sides]
             tied.append(gate is not None and all(net == gate for net in nets))
-        if not along_x:
-            order = sorted(range(len(stripes)), key=lambda k: stripes[k].bbox().bottom)
-            tied = [tied[k] for k in order]
+            drains.append(nets)
         dummies = sum(tied)
-        ends = (tied[0], tied[-1])
-        found.rows.append((dummies, len(stripes), ends))
+        found.rows.append((dummies, len(stripes), (tied[0], tied[-1])))
         where = f"row at ({cell.um(box.left):.2f}, {cell.um(box.bottom):.2f}) um"
-        for side, ok in zip(("first", "last"), ends):
-            if not ok:
+        for side, order in (("first", tied), ("last", tied[::-1])):
+            leading = next((k for k, ok in enumerate(order) if not ok), len(order))
+            if leading == 0:
                 found.problems.append(f"{where}: the {side} gate is not a dummy")
+            elif leading < per_end:
+                found.problems.append(f"{where}: {leading} dummies at the {side} end, the "
+                                      f"generator drew {per_end}")
+
+        # The drain of an outermost active gate lies on its side away from the row end
+        active = [k for k, ok in enumerate(tied) if not ok]
+        if active:
+            ends["first"].add(drains[active[0]][1])
+            ends["last"].add(drains[active[-1]][0])
+    if devices > 1 and found.rows:
+        for side, nets in ends.items():
+            if len(nets) < 2:
+                found.problems.append(f"the outermost active units at the {side} end of every "
+                                      "row drain into one net")
 
 
 def check_array(cell, record, found):
@@ -233,14 +250,21 @@ def check(path, name=None):
 
     # Check the dummies at every row end
     if not gates.is_empty():
-        check_rows(cell, gates, found)
         per_end = record.get("dummies_per_end")
+        check_rows(cell, gates, found, per_end or 1, device_count(record))
         if per_end is not None:
             expected = 2 * per_end * len(found.rows)
             dummies = sum(row[0] for row in found.rows)
             if dummies < expected:
                 found.problems.append(f"{dummies} dummies, the generator drew {expected}")
     return found
+
+
+def device_count(record):
+    """Devices that the generator drew: the two of a pair, the branches of a mirror."""
+    if record["kind"] == "pair":
+        return 2
+    return 1
 
 
 def describe(found):

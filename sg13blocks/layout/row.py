@@ -67,15 +67,22 @@ class Row:
     def gate_centres(self, wanted):
         return [sum(self.gate_x(j)) // 2 for j, gate in enumerate(self.gates) if gate == wanted]
 
+    @property
+    def dummies_per_end(self):
+        return next(j for j, gate in enumerate(self.gates) if gate != "dummy")
+
     def nets(self, drain_net):
-        """Net of each column: odd columns and both row ends are source."""
-        nets = []
-        for i in range(self.count + 1):
-            if i in (0, self.count) or i % 2:
-                nets.append("S")
-            else:
-                nets.append(drain_net(self.gates[i - 1]))
+        """Net of each column: the middle of each two-finger unit is its drain, the rest source."""
+        nets = ["S"] * (self.count + 1)
+        first = self.dummies_per_end
+        for j in range(first, self.count - first, 2):
+            nets[j + 1] = drain_net(self.gates[j])
         return nets
+
+    def outer_units(self):
+        """Device of the outermost active unit at the left and at the right end."""
+        first = self.dummies_per_end
+        return self.gates[first], self.gates[self.count - 1 - first]
 
 
 def via1(cell, xc, yc):
@@ -114,7 +121,7 @@ def draw_row(cell, row, device, contact_y, nets, bus_y):
                             "rect": [x1, 0, x2, wf]})
 
     # Dummy gates tied to the source columns beside them
-    for j in (0, row.count - 1):
+    for j in (j for j, gate in enumerate(row.gates) if gate == "dummy"):
         cell.paint("m1", Rect(row.column(j) - COLUMN_M1 // 2, dummy_y - 50,
                               row.column(j + 1) + COLUMN_M1 // 2, dummy_y + R.CONT + 50))
 

@@ -35,24 +35,60 @@ class Cell:
 
     def __init__(self, name):
         self.name = name
-        self.lines = []
+        self.operations = []
         self.shapes = []
 
     def paint(self, layer, rect, role=None):
-        self.lines.append(f"box {um(rect.x1)} {um(rect.y1)} {um(rect.x2)} {um(rect.y2)}")
-        self.lines.append(f"paint {layer}")
+        self.operations.append(("paint", layer, rect))
         if role is not None:
             self.shapes.append({"layer": layer, "role": role, "rect": rect.as_list()})
 
     def command(self, line):
         """A raw Tcl line, such as a call of one of the kit's device generators."""
-        self.lines.append(line)
+        self.operations.append(("command", line))
 
     def label(self, text, layer, rect):
-        # Pin the label to a layer so that it lands on metal, not on a contact
-        self.lines.append(f"box {um(rect.x1)} {um(rect.y1)} {um(rect.x2)} {um(rect.y2)}")
-        self.lines.append(f"label {text} c {layer}")
-        self.lines.append(f"port make")
+        self.operations.append(("label", text, layer, rect))
+
+    def place(self, other, transform, rename=None):
+        """Copy another cell's paint, labels and shapes through a rectangle transform.
+
+        rename maps the nets and devices named in the shapes' roles.
+        """
+        rename = rename or {}
+        for operation in other.operations:
+            if operation[0] == "command":
+                raise ValueError("a cell with raw Tcl commands can't be placed")
+            *head, rect = operation
+            self.operations.append((*head, transform(rect)))
+        for shape in other.shapes:
+            role = {key: rename.get(value, value) if isinstance(value, str) else value
+                    for key, value in shape["role"].items()}
+            rect = transform(Rect(*shape["rect"]))
+            self.shapes.append({"layer": shape["layer"], "role": role, "rect": rect.as_list()})
+
+    def shift(self, dx, dy):
+        """Move everything drawn so far by (dx, dy) nm."""
+        moved = Cell(self.name)
+        moved.place(self, lambda r: Rect(r.x1 + dx, r.y1 + dy, r.x2 + dx, r.y2 + dy))
+        self.operations, self.shapes = moved.operations, moved.shapes
+
+    @property
+    def lines(self):
+        lines = []
+        for operation in self.operations:
+            if operation[0] == "command":
+                lines.append(operation[1])
+                continue
+            rect = operation[-1]
+            lines.append(f"box {um(rect.x1)} {um(rect.y1)} {um(rect.x2)} {um(rect.y2)}")
+            if operation[0] == "paint":
+                lines.append(f"paint {operation[1]}")
+            else:
+                # Pin the label to a layer so that it lands on metal, not on a contact
+                lines.append(f"label {operation[1]} c {operation[2]}")
+                lines.append("port make")
+        return lines
 
     def script(self):
         head = [

@@ -22,7 +22,9 @@ def render(template, **values):
 
 def pair(params, record):
     polarity = "p" if params.device.endswith("pmos") else "n"
-    gates = ["dummy"] + [dev for dev in record["pattern"] for _ in (0, 1)] + ["dummy"]
+    dummies = ["dummy"] * record["dummies_per_end"]
+    gates = [gate for units in record["pattern"].split("/")
+             for gate in dummies + [dev for dev in units for _ in (0, 1)] + dummies]
     return render(
         "pair.spice.j2",
         name=params.name,

@@ -62,12 +62,33 @@ def cases():
         shift_gates(case, device, PITCH_GRID)
         yield f"pair_{device.lower()}_one_grid_right", case
 
+    # Move A up by one grid step, which parts the centroids across the rows
+    case = copy.deepcopy(good)
+    for shape in case["shapes"]:
+        if shape["layer"] == "gate" and shape["role"]["device"] == "A":
+            shape["rect"][1] += PITCH_GRID
+            shape["rect"][3] += PITCH_GRID
+    yield "pair_a_one_grid_up", case
+
+    # Drop the outermost dummy, or the one inside it, at one end of the upper row
     for end in ("left", "right"):
-        case = copy.deepcopy(good)
-        row = sorted((s for s in case["shapes"] if s["layer"] == "gate"), key=lambda s: s["rect"][0])
-        lost = row[0] if end == "left" else row[-1]
-        drop(case, lambda s, lost=lost: s is not lost)
-        yield f"pair_no_{end}_dummy", case
+        for depth, name in ((0, "outer"), (1, "inner")):
+            case = copy.deepcopy(good)
+            top = max(s["rect"][1] for s in case["shapes"] if s["layer"] == "gate")
+            row = sorted((s for s in case["shapes"]
+                          if s["layer"] == "gate" and s["rect"][1] == top),
+                         key=lambda s: s["rect"][0])
+            lost = row[depth] if end == "left" else row[-1 - depth]
+            drop(case, lambda s, lost=lost: s is not lost)
+            yield f"pair_no_{end}_{name}_dummy", case
+
+    # Give the lower row the upper row's devices, so that every row ends in A
+    case = copy.deepcopy(good)
+    top = max(s["rect"][1] for s in case["shapes"] if s["layer"] == "gate")
+    for shape in case["shapes"]:
+        if shape["layer"] == "gate" and shape["rect"][1] != top:
+            shape["role"]["device"] = pair.SWAP.get(shape["role"]["device"], "dummy")
+    yield "pair_ends_one_device", case
 
     # Drop a key that the record of a pair must give
     for key in ("pattern", "kind"):

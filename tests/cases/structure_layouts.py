@@ -66,13 +66,30 @@ def no_ring(source, target, tap="ptap"):
     return save(layout, source, target)
 
 
-def floating_dummy(source, target, end="first"):
-    """Remove the gate contact of the dummy at one row end, so its gate floats."""
+def floating_dummy(source, target, end="first", depth=0):
+    """Remove the gate contact of a dummy at one end of the top row, so its gate floats;
+    depth counts the gates in from that end."""
     layout, top = load(source)
-    stripe = gates(layout, top)[0 if end == "first" else -1]
+    found = gates(layout, top)
+    upper = max(box.bottom for box in found)
+    row = [box for box in found if box.bottom == upper]
+    stripe = row[depth if end == "first" else -1 - depth]
     poly = region(layout, top, "GatPoly").interacting(db.Region(stripe))
     contacts = region(layout, top, "Cont") & poly
     replace(layout, top, "Cont", region(layout, top, "Cont") - contacts)
+    return save(layout, source, target)
+
+
+def lower_row_removed(source, target):
+    """Remove the diffusion and the gates of the lowest row of a two-row cell."""
+    layout, top = load(source)
+    found = gates(layout, top)
+    lowest = min(box.bottom for box in found)
+    stripes = db.Region([box for box in found if box.bottom == lowest])
+    activ, poly = region(layout, top, "Activ"), region(layout, top, "GatPoly")
+    strip = activ.interacting(stripes)
+    replace(layout, top, "GatPoly", poly - poly.interacting(strip))
+    replace(layout, top, "Activ", activ - strip)
     return save(layout, source, target)
 
 

@@ -48,7 +48,7 @@ The kit is ihp-sg13g2 under $PDK_ROOT (default /opt/pdk). The Makefile sets PDK=
 
 | Cell | Generator | Instance in the sign-off configuration |
 |---|---|---|
-| `pair` | ABBA common-centroid differential pair, one dummy finger at each row end, shared source, inside a guard ring pair; the n-well of a PMOS pair is tied to S or, with `well = "VDD"`, to a VDD port | `pair_input`: sg13_lv_pmos, 16 fingers of 5/0.5 um per device (M1/M2), n-well on S; `pair_error`: sg13_lv_pmos, 12 fingers of 5/0.13 um per device (MA1/MA2), n-well on VDD; `pair_nerror`: sg13_lv_nmos, 8 fingers of 5/0.13 um per device (MA5/MA6) |
+| `pair` | differential pair in two rows, ABBA over BAAB, the lower row the upper one mirrored with A and B swapped, so the pair is common-centroid in both directions and each row end holds one outermost unit of A and one of B; two dummy fingers at each row end, shared source, inside a guard ring pair, A strapped and pinned on the left and B on the right; the n-well of a PMOS pair is tied to S or, with `well = "VDD"`, to a VDD port | `pair_input`: sg13_lv_pmos, 16 fingers of 5/0.5 um per device (M1/M2), n-well on S; `pair_error`: sg13_lv_pmos, 12 fingers of 5/0.13 um per device (MA1/MA2), n-well on VDD; `pair_nerror`: sg13_lv_nmos, 8 fingers of 5/0.13 um per device (MA5/MA6) |
 | `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, branches spread symmetrically, one dummy at each row end, diode branch tied to G on Metal3, inside a guard ring pair; a single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 32, M7 48, MAT 18; `mirror_aux`: the same fingers without a diode, MTB 2, MRB 2; `mirror_load`: sg13_lv_nmos 1.75/0.9 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 2/0.35 um, M6 28; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 148; `mirror_copy`: the same fingers, MA4 (diode) 4, MN 4; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 148; `mirror_ntail`: sg13_lv_nmos 1/0.5 um, MTD (diode) 8, MNT 64; `tail_switch`: sg13_lv_nmos 1/0.5 um, MSW 16; `switch_ref`: sg13_lv_nmos 1/2 um, MR 2; `mirror_fold`: sg13_lv_pmos 2/0.5 um, MA7 (diode) 4, MA8 4; `mirror_steer`: the same fingers, MS1 (diode) 4, MS2 4 |
 | `capacitor` | cap_cmim array of square units in parallel, filled row by row from the lower left, with no dummy unit, since the capacitor is one device; the Metal5 bottom plate (MINUS) lies only under the units, 0.6 um beyond them; top plate (PLUS) named first | `cap_cc`: 23 units of 7.07 x 7.07 um, 1.750 pF at cap_typ for the sizing's Cc of 1.75 pF; `cap_lag`: 48 units, 3.653 pF for the sizing's 3.652 pF |
 | `resistor` | rppd segments in series with 'bar 0' contacts, one dummy segment at each end, inside a P+ substrate ring, EXTBlock added to the GDS with klayout.db | `res_rz`: one segment of 2 x 4.85 um, 662 Ohm at res_typ for the sizing's Rz of 663 Ohm; `res_lag`: one segment of 2 x 3.25 um, 455 Ohm for the sizing's 455 Ohm |
@@ -64,9 +64,9 @@ The standalone `guard_ring` cell is built and tested by pytest, but it is not li
 
 | Port | Net |
 |---|---|
-| GA, GB | gates of A and B |
-| DA, DB | drains of A and B |
-| S | shared source, n-well and inner N+ ring |
+| GA, GB | gates of A and B, on Metal2 at the left and the right side |
+| DA, DB | drains of A and B, on Metal3 at the left and the right side, on the cell's horizontal centre line |
+| S | shared source, n-well and inner N+ ring, on Metal2 at the left side |
 | VSS | outer P+ substrate ring |
 
 An NMOS pair puts a P+ ring (VSS) inside and an N+ ring (VDD) outside, so it has the port VDD in addition.
@@ -92,19 +92,19 @@ An NMOS pair puts a P+ ring (VSS) inside and an N+ ring (VDD) outside, so it has
 
 ### Ports at the cell boundary
 
-The assembly of the op amp needs every cell with its origin at the lower left and every signal port on Metal2 or Metal3 within 1 um of its boundary, matched ports (DA and DB, GA and GB) mirror-symmetric about its centre line; supply ports are the rings, which abut. `make ports` checks every built cell against these rules, fails while one breaks them, and writes the table below from the GDS and each cell's record: each port's label layer, the nearest side of the cell and its distance from that side, and the cell's width, height and area. No cell keeps the rules yet, and `release1:cell:assembly` in signoff/pending keeps them open.
+The assembly of the op amp needs every cell with its origin at the lower left and every signal port on Metal2 or Metal3 within 1 um of its boundary, matched ports (DA and DB, GA and GB) mirror-symmetric about its centre line; supply ports are the rings, which abut. `make ports` checks every built cell against these rules, fails while one breaks them, and writes the table below from the GDS and each cell's record: each port's label layer, the nearest side of the cell and its distance from that side, and the cell's width, height and area. The three pairs keep the rules, and their width and height are whole multiples of the 0.48 um routing pitch. The mirrors, resistors, capacitors and the standalone guard ring do not yet, and `release1:cell:assembly` in signoff/pending keeps them open.
 
 <!-- ports begin generated by python3 -m sg13blocks.checks.ports --readme, do not edit -->
 
-pair_input: 37.08 um x 13.83 um, 512.8 um2
+pair_input: 27.36 um x 24.00 um, 656.6 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| GA | Metal1 | bottom | 2.20 um |
-| GB | Metal1 | bottom | 2.76 um |
-| DA | Metal2 | top | 3.37 um |
-| DB | Metal2 | top | 2.37 um |
-| S | Metal2 | left | 1.27 um |
+| GA | Metal2 | left | 0.20 um |
+| GB | Metal2 | right | 0.20 um |
+| DA | Metal3 | left | 0.20 um |
+| DB | Metal3 | right | 0.20 um |
+| S | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
 mirror_bias: 101.93 um x 13.27 um, 1352.6 um2
@@ -192,15 +192,15 @@ stage_second: 29.32 um x 9.69 um, 284.1 um2
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-pair_error: 20.10 um x 13.83 um, 278.0 um2
+pair_error: 17.76 um x 24.00 um, 426.2 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| GA | Metal1 | bottom | 2.20 um |
-| GB | Metal1 | bottom | 2.76 um |
-| DA | Metal2 | top | 3.37 um |
-| DB | Metal2 | top | 2.37 um |
-| S | Metal2 | left | 3.07 um |
+| GA | Metal2 | left | 0.20 um |
+| GB | Metal2 | right | 0.20 um |
+| DA | Metal3 | left | 0.20 um |
+| DB | Metal3 | right | 0.20 um |
+| S | Metal2 | left | 0.20 um |
 | VDD | Metal1 | bottom | 1.17 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
@@ -258,15 +258,15 @@ mirror_aux: 11.32 um x 11.27 um, 127.6 um2
 | DMRB | Metal2 | top | 2.37 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-pair_nerror: 16.12 um x 14.25 um, 229.7 um2
+pair_nerror: 15.84 um x 24.48 um, 387.8 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| GA | Metal1 | bottom | 2.41 um |
-| GB | Metal1 | bottom | 2.97 um |
-| DA | Metal2 | top | 3.58 um |
-| DB | Metal2 | top | 2.58 um |
-| S | Metal2 | left | 3.28 um |
+| GA | Metal2 | left | 0.20 um |
+| GB | Metal2 | right | 0.20 um |
+| DA | Metal3 | left | 0.20 um |
+| DB | Metal3 | right | 0.20 um |
+| S | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
@@ -400,8 +400,8 @@ RC extraction sees neither a guard ring nor a dummy, and two of the kit's rules 
 
 | Check | Reads | Fails when |
 |---|---|---|
-| `geometry` | the generator's record, build/layout/CELL.json | the gate centroids of A and B are more than 1 nm apart or their gate areas differ, a branch has the wrong unit count, a row end lacks its dummy, a ring is open or missing, a MIM array misses a unit or holds a dummy, or the record lacks its kind (pair, mirror, capacitor, resistor, guard_ring) or a key that its kind needs |
-| `structure` | the GDS, with the record beside it | a MOS device lacks a closed P+ substrate ring or a closed N+ well ring around it, an rppd body lacks a closed P+ ring, fewer rings are closed than the generator drew, a row of gates does not start and end in a dummy, a MIM array misses a unit, has a unit with both plates on one net or holds fewer units than the generator drew, the record lacks its kind or a key that its kind needs, or the devices in the GDS are not those that the record's kind draws |
+| `geometry` | the generator's record, build/layout/CELL.json | the gate centroids of A and B, over both rows, are more than 1 nm apart or their gate areas differ, a branch has the wrong unit count, a row end holds other than the drawn number of dummies (two in a pair), the outermost active units at one end of a pair's rows all belong to one device, a ring is open or missing, a MIM array misses a unit or holds a dummy, or the record lacks its kind (pair, mirror, capacitor, resistor, guard_ring) or a key that its kind needs |
+| `structure` | the GDS, with the record beside it | a MOS device lacks a closed P+ substrate ring or a closed N+ well ring around it, an rppd body lacks a closed P+ ring, fewer rings are closed than the generator drew, a row of gates does not start and end in the drawn number of dummies, the outermost active gates at one end of a pair's rows all drain into one net, a MIM array misses a unit, has a unit with both plates on one net or holds fewer units than the generator drew, the record lacks its kind or a key that its kind needs, or the devices in the GDS are not those that the record's kind draws |
 | `latchup` | the GDS | some part of an N+ area outside a well lies more than 20 um from a substrate tie (LU.b), or the cell holds no Activ, so nothing was measured |
 | `wide_metal` | the GDS | a space beside a wide line is under the wide-metal spacing rule of its layer |
 
