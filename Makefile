@@ -7,7 +7,8 @@ export PDK_ROOT ?= /opt/pdk
 DESIGN := designs/opamp.toml
 CELLS := pair_input mirror_bias mirror_load cap_cc res_rz guard_ring mirror_nbias cascode_ref \
 	cascode_copy stage_second pair_error mirror_sink mirror_copy mirror_source res_lag cap_lag \
-	mirror_aux pair_nerror mirror_ntail tail_switch switch_ref mirror_steer mirror_fold
+	mirror_aux pair_nerror mirror_ntail tail_switch switch_ref mirror_steer mirror_fold \
+	bias_second bias_error
 SOURCES := $(shell find sg13blocks -name '*.py' -o -name '*.j2')
 
 LAYOUTS := $(CELLS:%=build/layout/%.gds)

@@ -42,6 +42,8 @@ CELLS = [
     (ROOT / "designs" / "opamp.toml", "switch_ref"),
     (ROOT / "designs" / "opamp.toml", "mirror_steer"),
     (ROOT / "designs" / "opamp.toml", "mirror_fold"),
+    (ROOT / "designs" / "opamp.toml", "bias_second"),
+    (ROOT / "designs" / "opamp.toml", "bias_error"),
     (CASES / "designs" / "nmos_small.toml", "pair_nmos"),
     (CASES / "designs" / "nmos_small.toml", "ring_ptap"),
 ]

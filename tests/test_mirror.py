@@ -10,7 +10,9 @@ from sg13blocks.layout import mirror
 
 # Unit fingers per branch in designs/opamp.toml, and the diode branch
 DESIGN_MIRRORS = {
-    "mirror_bias": ({"MB3": 4, "M5": 32, "M7": 48, "MAT": 18}, "MB3"),
+    "mirror_bias": ({"MB3": 4, "M5": 32}, "MB3"),
+    "bias_second": ({"M7": 48}, ""),
+    "bias_error": ({"MAT": 18}, ""),
     "mirror_load": ({"M3": 12, "M4": 12}, "M3"),
     "mirror_nbias": ({"MB1": 8, "MB2": 8, "MBL3": 12, "MBL4": 12}, "MB1"),
     "cascode_ref": ({"MC1": 4}, ""),

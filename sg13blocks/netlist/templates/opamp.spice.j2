@@ -6,7 +6,9 @@
 Xcascode_ref IBIAS nb IBIAS VSS VDD cascode_ref
 Xnbias nb VSS cb d3 d4 VSS VDD mirror_nbias
 Xcascode_copy IBIAS cb pb VSS VDD cascode_copy
-Xbias pb VDD tail v2 taila VSS mirror_bias
+Xbias pb VDD tail VSS mirror_bias
+Xbias_second pb VDD v2 VSS bias_second
+Xbias_error pb VDD taila VSS bias_error
 Xaux pb VDD nt vr VSS mirror_aux
 
 * First stage: PMOS pair into an NMOS mirror

@@ -49,7 +49,7 @@ The kit is ihp-sg13g2 under $PDK_ROOT (default /opt/pdk). The Makefile sets PDK=
 | Cell | Generator | Instance in the sign-off configuration |
 |---|---|---|
 | `pair` | differential pair in two rows, ABBA over BAAB, the lower row the upper one mirrored with A and B swapped, so the pair is common-centroid in both directions and each row end holds one outermost unit of A and one of B; two dummy fingers at each row end, shared source, inside a guard ring pair, A strapped and pinned on the left and B on the right; the n-well of a PMOS pair is tied to S or, with `well = "VDD"`, to a VDD port | `pair_input`: sg13_lv_pmos, 16 fingers of 5/0.5 um per device (M1/M2), n-well on S; `pair_error`: sg13_lv_pmos, 12 fingers of 5/0.13 um per device (MA1/MA2), n-well on VDD; `pair_nerror`: sg13_lv_nmos, 8 fingers of 5/0.13 um per device (MA5/MA6) |
-| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, branches spread symmetrically, one dummy at each row end, diode branch tied to G on Metal3, inside a guard ring pair; a single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 32, M7 48, MAT 18; `mirror_aux`: the same fingers without a diode, MTB 2, MRB 2; `mirror_load`: sg13_lv_nmos 1.75/0.9 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 2/0.35 um, M6 28; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 148; `mirror_copy`: the same fingers, MA4 (diode) 4, MN 4; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 148; `mirror_ntail`: sg13_lv_nmos 1/0.5 um, MTD (diode) 8, MNT 64; `tail_switch`: sg13_lv_nmos 1/0.5 um, MSW 16; `switch_ref`: sg13_lv_nmos 1/2 um, MR 2; `mirror_fold`: sg13_lv_pmos 2/0.5 um, MA7 (diode) 4, MA8 4; `mirror_steer`: the same fingers, MS1 (diode) 4, MS2 4 |
+| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, branches spread symmetrically, one dummy at each row end, diode branch tied to G on Metal3, inside a guard ring pair; a single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 32, beside the input pair; `bias_second`: the same fingers, M7 48, beside the second stage; `bias_error`: the same fingers, MAT 18, beside the error pair; `mirror_aux`: the same fingers without a diode, MTB 2, MRB 2; `mirror_load`: sg13_lv_nmos 1.75/0.9 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 2/0.35 um, M6 28; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 148; `mirror_copy`: the same fingers, MA4 (diode) 4, MN 4; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 148; `mirror_ntail`: sg13_lv_nmos 1/0.5 um, MTD (diode) 8, MNT 64; `tail_switch`: sg13_lv_nmos 1/0.5 um, MSW 16; `switch_ref`: sg13_lv_nmos 1/2 um, MR 2; `mirror_fold`: sg13_lv_pmos 2/0.5 um, MA7 (diode) 4, MA8 4; `mirror_steer`: the same fingers, MS1 (diode) 4, MS2 4 |
 | `capacitor` | cap_cmim array of square units in parallel, filled row by row from the lower left, with no dummy unit, since the capacitor is one device; the Metal5 bottom plate (MINUS) lies only under the units, 0.6 um beyond them; top plate (PLUS) named first | `cap_cc`: 23 units of 7.07 x 7.07 um, 1.750 pF at cap_typ for the sizing's Cc of 1.75 pF; `cap_lag`: 48 units, 3.653 pF for the sizing's 3.652 pF |
 | `resistor` | rppd segments in series with 'bar 0' contacts, one dummy segment at each end, inside a P+ substrate ring, EXTBlock added to the GDS with klayout.db | `res_rz`: one segment of 2 x 4.85 um, 662 Ohm at res_typ for the sizing's Rz of 663 Ohm; `res_lag`: one segment of 2 x 3.25 um, 455 Ohm for the sizing's 455 Ohm |
 | `guard_ring` | a closed N+ n-well ring and a closed P+ substrate ring around a box | run through `signoff` inside `pair_input` |
@@ -57,6 +57,8 @@ The kit is ihp-sg13g2 under $PDK_ROOT (default /opt/pdk). The Makefile sets PDK=
 Every size in the table comes from the sizing of designs/opamp.toml, and the figures are those of the committed inputs.
 
 In the `signoff run signoff/opamp.toml` that `make test` runs, every instance listed above passes DRC, LVS and extraction. That run ends `SIGNOFF OPEN`, because the op amp has no layout yet and its binding rows are met only on the schematic, so no cell is signed off.
+
+The PMOS sources copied from MB3 are split by destination, so that no row carries the drains of two blocks. `mirror_bias`, `bias_second` and `bias_error` share only the gate line pb, and each lies beside the block that it feeds.
 
 The standalone `guard_ring` cell is built and tested by pytest, but it is not listed for `signoff`. Its schematic holds no device, and `signoff` LVS stops it with "the schematic holds no device". The rings are therefore run through DRC, LVS and extraction inside `pair_input`, whose layout contains both, and the structure check of `make checks` runs on the standalone ring. The row `release1:cell:guard_ring` in signoff/pending keeps this open.
 
@@ -77,7 +79,7 @@ An NMOS pair puts a P+ ring (VSS) inside and an N+ ring (VDD) outside, so it has
 |---|---|
 | G | common gate, and the drain of the diode branch |
 | S | common source; for PMOS also the n-well and the inner N+ ring |
-| D*branch* | drain of each other branch (DM5, DM7, DMAT in `mirror_bias`, DM4 in `mirror_load`), or of the only branch of a single-device cell (DMC1, DMC2, DM6) |
+| D*branch* | drain of each other branch (DM5 in `mirror_bias`, DM4 in `mirror_load`), or of the only branch of a single-device cell (DMC1, DMC2, DM6, DM7, DMAT) |
 | VSS | P+ substrate ring (outer for PMOS, inner for NMOS) |
 | VDD | outer N+ ring of an NMOS mirror |
 
@@ -107,15 +109,13 @@ pair_input: 27.36 um x 24.00 um, 656.6 um2
 | S | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-mirror_bias: 101.93 um x 13.27 um, 1352.6 um2
+mirror_bias: 41.21 um x 11.27 um, 464.4 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
 | G | Metal1 | bottom | 2.20 um |
 | S | Metal2 | left | 1.27 um |
-| DM5 | Metal2 | top | 4.37 um |
-| DM7 | Metal2 | top | 3.37 um |
-| DMAT | Metal2 | top | 2.37 um |
+| DM5 | Metal2 | top | 2.37 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
 mirror_load: 40.99 um x 10.44 um, 427.9 um2
@@ -316,6 +316,24 @@ mirror_fold: 15.45 um x 10.27 um, 158.7 um2
 | G | Metal1 | bottom | 2.20 um |
 | S | Metal2 | left | 1.27 um |
 | DMA8 | Metal2 | top | 2.37 um |
+| VSS | Metal1 | bottom | 0.23 um |
+
+bias_second: 51.80 um x 10.27 um, 532.0 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal1 | bottom | 2.20 um |
+| S | Metal2 | left | 1.27 um |
+| DM7 | Metal2 | top | 2.37 um |
+| VSS | Metal1 | bottom | 0.23 um |
+
+bias_error: 24.20 um x 10.27 um, 248.5 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal1 | bottom | 2.20 um |
+| S | Metal2 | left | 1.27 um |
+| DMAT | Metal2 | top | 2.37 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
 <!-- ports end -->
