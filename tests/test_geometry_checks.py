@@ -18,9 +18,10 @@ FAILING = {
     "pair_no_left_inner_dummy": "1 at the left end",
     "pair_no_right_outer_dummy": "1 at the right end",
     "pair_no_right_inner_dummy": "1 at the right end",
-    "pair_ends_one_device": "at the left end all belong to A",
-    "mirror_ref_one_short": "REF has 1 of 2",
-    "mirror_out_one_short": "OUT has 5 of 6",
+    "pair_ends_one_device": "every row belong to A",
+    "mirror_ref_one_short": "REF has 3 of 4",
+    "mirror_out_one_short": "OUT has 7 of 8",
+    "mirror_ends_one_branch": "every row belong to OUT",
     "mirror_no_left_dummy": "dummies",
     "mirror_no_right_dummy": "dummies",
     "ring_inner_gap": "ring inner is open",
@@ -84,7 +85,7 @@ def test_built_cell_passes(built, name):
     path = built / "layout" / f"{name}.json"
     results = geometry.run(path)
     print("\n".join(results))
-    expected = {"pair": 4, "mirror": 3}.get(geometry.load(path)["kind"], 1)
+    expected = {"pair": 4, "mirror": 4}.get(geometry.load(path)["kind"], 1)
     assert len(results) == expected
 
 

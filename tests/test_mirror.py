@@ -53,7 +53,7 @@ def test_design_mirror_follows_the_sizing(built, name):
     print(f"{name}: layout {found}, netlist {netlist}, design {branches}")
     assert found == branches
     assert {member: netlist[member] for member in branches} == branches
-    assert geometry.check_dummies(record) == 2
+    assert geometry.check_dummies(record) == 4 * len(record["rows"])
     assert record["diode"] == diode
 
 
@@ -75,16 +75,41 @@ def test_design_mirror_is_common_centroid(built, name):
         print(f"{name} {branch}: centroid {x - centre:+.1f} nm from the row centre")
         assert abs(x - centre) <= 1.0
 
-    # Mirror the row about the midpoint of its outer gate edges: every gate must land on a
-    # gate of the same branch, which puts each branch's centroid on that midpoint
+    # Turn the array by 180 degrees about the centre of its outer gate edges: every gate must
+    # land on a gate of the same branch, which puts each branch's centroid on that centre
     left = min(g["rect"][0] for g in row)
     right = max(g["rect"][2] for g in row)
-    places = {(g["rect"][0], g["rect"][2]): g["role"]["device"] for g in row}
-    mirrored = {(left + right - x2, left + right - x1): device
-                for (x1, x2), device in places.items()}
+    bottom = min(g["rect"][1] for g in row)
+    top = max(g["rect"][3] for g in row)
+    places = {tuple(g["rect"]): g["role"]["device"] for g in row}
+    turned = {(left + right - x2, bottom + top - y2, left + right - x1, bottom + top - y1): device
+              for (x1, y1, x2, y2), device in places.items()}
     print(f"{name}: {len(places)} gates from {left} to {right} nm")
     assert len(places) == len(row)
-    assert mirrored == places
+    assert turned == places
+
+
+@pytest.mark.parametrize("name", sorted(DESIGN_MIRRORS))
+def test_design_mirror_rows_end_in_two_branches(built, name):
+    record = geometry.load(built / "layout" / f"{name}.json")
+    ends = geometry.check_ends(record)
+    print(f"{name}: rows {['/'.join(units) for units in record['rows']]}, ends {ends}")
+    assert len(ends) == min(2, len(record["branches"]))
+
+
+def test_arrange_splits_the_row_ends():
+    rows = mirror.arrange({"A": 4, "B": 12})
+    print(rows)
+    assert rows[1] == rows[0][::-1]
+    assert rows[0][0] != rows[0][-1]
+    assert [units.count("A") for units in rows] == [1, 1]
+    assert mirror.arrange({"A": 2, "B": 2}) == [["A", "B"]]
+
+
+def test_row_whose_ends_cannot_split_stops():
+    # One mirror-symmetric row, B A B B reversed, ends in B at both ends
+    with pytest.raises(kit.KitError, match="row ends split"):
+        mirror.draw(mirror.Params(name="mirror_bad", branches={"A": 2, "B": 6}))
 
 
 def test_interleave_spreads_each_branch():
@@ -126,7 +151,7 @@ def test_single_branch_draws_one_device_with_dummies(device, ports):
     assert record["ports"] == ports
     assert geometry.lacking(record) is None
     assert geometry.check_branches(record) == {"A": 4}
-    assert geometry.check_dummies(record) == 2
+    assert geometry.check_dummies(record) == 4
     assert geometry.check_rings(record) == ["inner", "outer"]
 
     lines = mirror.netlist(params, record).splitlines()
@@ -135,7 +160,7 @@ def test_single_branch_draws_one_device_with_dummies(device, ports):
     print(f"{subckt}; {len(fingers)} fingers")
     assert subckt.split()[2:] == ports
     assert len([f for f in fingers if f.startswith("XA_")]) == 4
-    assert len([f for f in fingers if f.startswith("XD")]) == 2
+    assert len([f for f in fingers if f.startswith("XD")]) == 4
 
 
 def label_boxes(cell):
@@ -148,11 +173,11 @@ def label_boxes(cell):
     return boxes
 
 
-@pytest.mark.parametrize("branches, diode", [({"A": 2}, ""), ({"R": 2, "A": 2}, "R")])
-def test_label_of_a_one_column_drain_lies_on_its_bus(branches, diode):
+@pytest.mark.parametrize("branches, diode", [({"A": 2}, ""), ({"R": 4, "A": 4}, "R")])
+def test_label_of_a_one_column_drain_lies_on_its_pin(branches, diode):
     cell, _ = mirror.draw(mirror.Params(name="mirror_short", branches=branches, diode=diode))
     bus = next(s["rect"] for s in cell.shapes
-               if s["layer"] == "m2" and s["role"] == {"kind": "bus", "net": "DA"})
+               if s["layer"] == "m2" and s["role"] == {"kind": "pin", "net": "DA"})
     label = label_boxes(cell)["DA"]
     print(f"DA bus {bus}, label {label}")
     assert bus[0] <= label[0] and label[2] <= bus[2]
@@ -161,11 +186,11 @@ def test_label_of_a_one_column_drain_lies_on_its_bus(branches, diode):
 
 def test_unknown_diode_and_kit_stop():
     with pytest.raises(kit.KitError, match="diode branch 'C'"):
-        mirror.draw(mirror.Params(branches={"A": 2, "B": 4}, diode="C"))
+        mirror.draw(mirror.Params(branches={"A": 4, "B": 8}, diode="C"))
     with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
-        mirror.draw(mirror.Params(branches={"A": 2, "B": 4}, kit="nokit"))
+        mirror.draw(mirror.Params(branches={"A": 4, "B": 8}, kit="nokit"))
     with pytest.raises(kit.KitError, match="under the kit's minimum"):
-        mirror.draw(mirror.Params(branches={"A": 2, "B": 4}, finger_width=0.1))
+        mirror.draw(mirror.Params(branches={"A": 4, "B": 8}, finger_width=0.1))
     with pytest.raises(kit.KitError, match="can't hold a diffusion contact"):
-        mirror.draw(mirror.Params(branches={"A": 2, "B": 4}, finger_width=0.295))
-    mirror.draw(mirror.Params(branches={"A": 2, "B": 4}, finger_width=0.3))
+        mirror.draw(mirror.Params(branches={"A": 4, "B": 8}, finger_width=0.295))
+    mirror.draw(mirror.Params(branches={"A": 4, "B": 8}, finger_width=0.3))

@@ -68,7 +68,7 @@ def test_missing_ring_fails(built, tmp_path):
 
 def drawn_dummies(built, name):
     record = json.loads(layout(built, name).with_suffix(".json").read_text())
-    rows = len(record["pattern"].split("/")) if record["kind"] == "pair" else 1
+    rows = len(record["pattern"].split("/") if record["kind"] == "pair" else record["rows"])
     return record["dummies_per_end"], 2 * record["dummies_per_end"] * rows
 
 
@@ -97,19 +97,17 @@ def test_floating_inner_dummy_fails(built, tmp_path, end):
 
 def test_fewer_dummies_than_the_record_fails(built, tmp_path):
     broken = cases.record_changed(layout(built, "mirror_bias"), tmp_path / "mirror_bias.gds",
-                                  dummies_per_end=2)
+                                  dummies_per_end=3)
     found = run(broken)
-    assert found.problems[-1] == "2 dummies, the generator drew 4"
-    assert sum("1 dummies at the" in problem for problem in found.problems) == 2
+    assert found.problems[-1] == "8 dummies, the generator drew 12"
+    assert sum("2 dummies at the" in problem for problem in found.problems) == 4
 
 
 def test_pair_of_one_row_fails(built, tmp_path):
     # One row of ABBA ends in A at both ends
     broken = cases.lower_row_removed(layout(built, "pair_input"), tmp_path / "pair_input.gds")
     found = run(broken)
-    for end in ("first", "last"):
-        assert (f"the outermost active units at the {end} end of every row drain into one net"
-                in found.problems)
+    assert "the outermost active gates of every row drain into one net" in found.problems
 
 
 @pytest.mark.parametrize("change, message", [

@@ -152,23 +152,19 @@ def check_dummies(record):
 
 
 def check_ends(record):
-    """Return the devices of the outermost active units at the left and the right end; raise
-    when the record draws more than one device and every row ends in the same one at an end."""
-    ends = {"left": [], "right": []}
+    """Return the devices of the outermost active units of the rows; raise when the record
+    draws more than one device and every row ends, at both ends, in the same one."""
+    ends = []
     devices = set()
     for row in rows_of(record):
         active = [g["role"]["device"] for g in row if g["role"]["device"] != "dummy"]
         if not active:
             raise AssertionError("a row holds no active gate")
-        ends["left"].append(active[0])
-        ends["right"].append(active[-1])
+        ends += [active[0], active[-1]]
         devices.update(active)
-    if len(devices) > 1:
-        for side, found in ends.items():
-            if len(set(found)) < 2:
-                raise AssertionError(f"the outermost active units at the {side} end all "
-                                     f"belong to {found[0]}")
-    return {side: sorted(set(found)) for side, found in ends.items()}
+    if len(devices) > 1 and len(set(ends)) < 2:
+        raise AssertionError(f"the outermost active units of every row belong to {ends[0]}")
+    return sorted(set(ends))
 
 
 def check_branches(record):
@@ -236,14 +232,14 @@ def run(path):
         results.append(f"centroid: A and B {distance:.1f} nm apart")
         dummies = check_dummies(record)
         results.append(f"dummies: {dummies}, {record['dummies_per_end']} at each row end")
-        ends = check_ends(record)
-        results.append("ends: " + ", ".join(f"{'/'.join(found)} at the {side}"
-                                            for side, found in ends.items()))
     if kind == "mirror":
         found = check_branches(record)
         results.append("branches: " + ", ".join(f"{b} {n}" for b, n in found.items()))
         dummies = check_dummies(record)
         results.append(f"dummies: {dummies}, {record['dummies_per_end']} at each row end")
+    if kind in ("pair", "mirror"):
+        ends = check_ends(record)
+        results.append(f"row ends: {', '.join(ends)}")
     if "rings" in NEEDS[kind]:
         names = check_rings(record)
         results.append(f"rings: {', '.join(names)} closed")

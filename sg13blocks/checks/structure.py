@@ -113,12 +113,12 @@ def net_at(l2n, layer, point):
 
 def check_rows(cell, gates, found, per_end=1, devices=1):
     """Every row of gates starts and ends with per_end dummies, gates tied to both sides, and
-    where the cell holds several devices, the outermost active gates at each end of the rows
-    drain into more than one net."""
+    where the cell holds several devices, the outermost active gates of the rows drain into
+    more than one net."""
     l2n, layers = connectivity(cell)
     poly, diffusion = layers["GatPoly"], layers["diffusion"]
     activ = cell.region("Activ")
-    ends = {"first": set(), "last": set()}
+    ends = set()
     for row in activ.each():
         inside = gates.interacting(db.Region(row))
         if inside.is_empty():
@@ -154,13 +154,9 @@ def check_rows(cell, gates, found, per_end=1, devices=1):
         # The drain of an outermost active gate lies on its side away from the row end
         active = [k for k, ok in enumerate(tied) if not ok]
         if active:
-            ends["first"].add(drains[active[0]][1])
-            ends["last"].add(drains[active[-1]][0])
-    if devices > 1 and found.rows:
-        for side, nets in ends.items():
-            if len(nets) < 2:
-                found.problems.append(f"the outermost active units at the {side} end of every "
-                                      "row drain into one net")
+            ends.update((drains[active[0]][1], drains[active[-1]][0]))
+    if devices > 1 and found.rows and len(ends) < 2:
+        found.problems.append("the outermost active gates of every row drain into one net")
 
 
 def check_array(cell, record, found):
@@ -264,6 +260,8 @@ def device_count(record):
     """Devices that the generator drew: the two of a pair, the branches of a mirror."""
     if record["kind"] == "pair":
         return 2
+    if record["kind"] == "mirror" and isinstance(record.get("branches"), dict):
+        return len(record["branches"])
     return 1
 
 

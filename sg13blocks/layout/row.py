@@ -142,12 +142,3 @@ def bus_ends(row, nets, bus_nets):
         xs = [row.column(i) for i, n in enumerate(nets) if n == net]
         ends[net] = [min(xs) - COLUMN_M1 // 2, max(xs) + COLUMN_M1 // 2]
     return ends
-
-
-def source_to_well(cell, inner, ends, bus_y):
-    """Stretch the source bus over the n-well ring and drop a via on each side."""
-    ring_mid = inner.width // 2
-    ends["S"] = [inner.outer.x1, inner.outer.x2]
-    yc = sum(bus_y["S"]) // 2
-    for xc in (inner.outer.x1 + ring_mid, inner.outer.x2 - ring_mid):
-        via1(cell, xc, yc)

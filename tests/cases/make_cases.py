@@ -97,7 +97,7 @@ def cases():
         yield f"pair_no_{key}", case
 
     small = mirror.Params(name="mirror_case", device="sg13_lv_nmos", finger_width=1.0,
-                          length=0.5, branches={"REF": 2, "OUT": 6}, diode="REF")
+                          length=0.5, branches={"REF": 4, "OUT": 8}, diode="REF")
     cell, record = mirror.draw(small)
     good = record_of(cell, record)
     yield "mirror_good", good
@@ -116,6 +116,25 @@ def cases():
     case = copy.deepcopy(good)
     del case["branches"]
     yield "mirror_no_branches", case
+
+    # Trade each outermost REF unit for an inner OUT unit of its row, so that every row ends in OUT
+    case = copy.deepcopy(good)
+    rows = {}
+    for shape in case["shapes"]:
+        if shape["layer"] == "gate":
+            rows.setdefault(shape["rect"][1], []).append(shape)
+    for row in rows.values():
+        row.sort(key=lambda s: s["rect"][0])
+        active = [s for s in row if s["role"]["device"] != "dummy"]
+        inner = [s for s in active[2:-2] if s["role"]["device"] == "OUT"]
+        for unit in (active[:2], active[-2:]):
+            if unit[0]["role"]["device"] == "REF":
+                for finger in unit:
+                    finger["role"]["device"] = "OUT"
+                for finger in inner[:2]:
+                    finger["role"]["device"] = "REF"
+                inner = inner[2:]
+    yield "mirror_ends_one_branch", case
 
     ring_cell, ring_record = guard_ring.draw(guard_ring.GuardRingParams(name="ring_case"))
     ring = record_of(ring_cell, ring_record)

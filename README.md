@@ -49,7 +49,7 @@ The kit is ihp-sg13g2 under $PDK_ROOT (default /opt/pdk). The Makefile sets PDK=
 | Cell | Generator | Instance in the sign-off configuration |
 |---|---|---|
 | `pair` | differential pair in two rows, ABBA over BAAB, the lower row the upper one mirrored with A and B swapped, so the pair is common-centroid in both directions and each row end holds one outermost unit of A and one of B; two dummy fingers at each row end, shared source, inside a guard ring pair, A strapped and pinned on the left and B on the right; the n-well of a PMOS pair is tied to S or, with `well = "VDD"`, to a VDD port | `pair_input`: sg13_lv_pmos, 16 fingers of 5/0.5 um per device (M1/M2), n-well on S; `pair_error`: sg13_lv_pmos, 12 fingers of 5/0.13 um per device (MA1/MA2), n-well on VDD; `pair_nerror`: sg13_lv_nmos, 8 fingers of 5/0.13 um per device (MA5/MA6) |
-| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, branches spread symmetrically, one dummy at each row end, diode branch tied to G on Metal3, inside a guard ring pair; a single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 32, beside the input pair; `bias_second`: the same fingers, M7 48, beside the second stage; `bias_error`: the same fingers, MAT 18, beside the error pair; `mirror_aux`: the same fingers without a diode, MTB 2, MRB 2; `mirror_load`: sg13_lv_nmos 1.75/0.9 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 2/0.35 um, M6 28; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 148; `mirror_copy`: the same fingers, MA4 (diode) 4, MN 4; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 148; `mirror_ntail`: sg13_lv_nmos 1/0.5 um, MTD (diode) 8, MNT 64; `tail_switch`: sg13_lv_nmos 1/0.5 um, MSW 16; `switch_ref`: sg13_lv_nmos 1/2 um, MR 2; `mirror_fold`: sg13_lv_pmos 2/0.5 um, MA7 (diode) 4, MA8 4; `mirror_steer`: the same fingers, MS1 (diode) 4, MS2 4 |
+| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, two dummies at each row end, diode branch tied to G on Metal3, inside a guard ring pair. When every branch has a multiple of 4 fingers, the array has two rows, the lower one the upper turned by 180 degrees, so each branch has its centroid at the array's centre, and the upper row ends in two different branches. Otherwise it is one mirror-symmetric row, which must still end in two branches when it holds more than one. A single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 32, beside the input pair; `bias_second`: the same fingers, M7 48, beside the second stage; `bias_error`: the same fingers, MAT 18, beside the error pair; `mirror_aux`: the same fingers without a diode, MTB 2, MRB 2; `mirror_load`: sg13_lv_nmos 1.75/0.9 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 2/0.35 um, M6 28; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 148; `mirror_copy`: the same fingers, MA4 (diode) 4, MN 4; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 148; `mirror_ntail`: sg13_lv_nmos 1/0.5 um, MTD (diode) 8, MNT 64; `tail_switch`: sg13_lv_nmos 1/0.5 um, MSW 16; `switch_ref`: sg13_lv_nmos 1/2 um, MR 2; `mirror_fold`: sg13_lv_pmos 2/0.5 um, MA7 (diode) 4, MA8 4; `mirror_steer`: the same fingers, MS1 (diode) 4, MS2 4 |
 | `capacitor` | cap_cmim array of square units in parallel, filled row by row from the lower left, with no dummy unit, since the capacitor is one device; the Metal5 bottom plate (MINUS) lies only under the units, 0.6 um beyond them; top plate (PLUS) named first | `cap_cc`: 23 units of 7.07 x 7.07 um, 1.750 pF at cap_typ for the sizing's Cc of 1.75 pF; `cap_lag`: 48 units, 3.653 pF for the sizing's 3.652 pF |
 | `resistor` | rppd segments in series with 'bar 0' contacts, one dummy segment at each end, inside a P+ substrate ring, EXTBlock added to the GDS with klayout.db | `res_rz`: one segment of 2 x 4.85 um, 662 Ohm at res_typ for the sizing's Rz of 663 Ohm; `res_lag`: one segment of 2 x 3.25 um, 455 Ohm for the sizing's 455 Ohm |
 | `guard_ring` | a closed N+ n-well ring and a closed P+ substrate ring around a box | run through `signoff` inside `pair_input` |
@@ -77,9 +77,9 @@ An NMOS pair puts a P+ ring (VSS) inside and an N+ ring (VDD) outside, so it has
 
 | Port | Net |
 |---|---|
-| G | common gate, and the drain of the diode branch |
-| S | common source; for PMOS also the n-well and the inner N+ ring |
-| D*branch* | drain of each other branch (DM5 in `mirror_bias`, DM4 in `mirror_load`), or of the only branch of a single-device cell (DMC1, DMC2, DM6, DM7, DMAT) |
+| G | common gate, and the drain of the diode branch, on Metal2 at the left side |
+| S | common source, on Metal2 at the left side; for PMOS also the n-well and the inner N+ ring |
+| D*branch* | drain of each other branch (DM5 in `mirror_bias`, DM4 in `mirror_load`), or of the only branch of a single-device cell (DMC1, DMC2, DM6, DM7, DMAT), on Metal2 at the left side |
 | VSS | P+ substrate ring (outer for PMOS, inner for NMOS) |
 | VDD | outer N+ ring of an NMOS mirror |
 
@@ -94,7 +94,7 @@ An NMOS pair puts a P+ ring (VSS) inside and an N+ ring (VDD) outside, so it has
 
 ### Ports at the cell boundary
 
-The assembly of the op amp needs every cell with its origin at the lower left and every signal port on Metal2 or Metal3 within 1 um of its boundary, matched ports (DA and DB, GA and GB) mirror-symmetric about its centre line; supply ports are the rings, which abut. `make ports` checks every built cell against these rules, fails while one breaks them, and writes the table below from the GDS and each cell's record: each port's label layer, the nearest side of the cell and its distance from that side, and the cell's width, height and area. The three pairs keep the rules, and their width and height are whole multiples of the 0.48 um routing pitch. The mirrors, resistors, capacitors and the standalone guard ring do not yet, and `release1:cell:assembly` in signoff/pending keeps them open.
+The assembly of the op amp needs every cell with its origin at the lower left and every signal port on Metal2 or Metal3 within 1 um of its boundary, matched ports (DA and DB, GA and GB) mirror-symmetric about its centre line; supply ports are the rings, which abut. `make ports` checks every built cell against these rules, fails while one breaks them, and writes the table below from the GDS and each cell's record: each port's label layer, the nearest side of the cell and its distance from that side, and the cell's width, height and area. The pairs and the mirrors keep the rules, and their width and height are whole multiples of the 0.48 um routing pitch. The resistors, the capacitors and the standalone guard ring do not yet, and `release1:cell:assembly` in signoff/pending keeps them open.
 
 <!-- ports begin generated by python3 -m sg13blocks.checks.ports --readme, do not edit -->
 
@@ -109,22 +109,22 @@ pair_input: 27.36 um x 24.00 um, 656.6 um2
 | S | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-mirror_bias: 41.21 um x 11.27 um, 464.4 um2
+mirror_bias: 31.68 um x 19.20 um, 608.3 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.20 um |
-| S | Metal2 | left | 1.27 um |
-| DM5 | Metal2 | top | 2.37 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DM5 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-mirror_load: 40.99 um x 10.44 um, 427.9 um2
+mirror_load: 33.12 um x 17.28 um, 572.3 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.73 um |
-| DM4 | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DM4 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
@@ -150,45 +150,45 @@ guard_ring: 48.74 um x 14.74 um, 718.4 um2
 | WELL | Metal1 | bottom | 1.17 um |
 | SUB | Metal1 | bottom | 0.23 um |
 
-mirror_nbias: 45.31 um x 11.69 um, 529.7 um2
+mirror_nbias: 36.48 um x 19.68 um, 717.9 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.73 um |
-| DMB2 | Metal2 | top | 4.58 um |
-| DMBL3 | Metal2 | top | 3.58 um |
-| DMBL4 | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMB2 | Metal2 | left | 0.20 um |
+| DMBL3 | Metal2 | left | 0.20 um |
+| DMBL4 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-cascode_ref: 11.74 um x 8.69 um, 102.0 um2
+cascode_ref: 13.92 um x 9.12 um, 127.0 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.28 um |
-| DMC1 | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMC1 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-cascode_copy: 11.74 um x 8.69 um, 102.0 um2
+cascode_copy: 13.92 um x 9.12 um, 127.0 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.28 um |
-| DMC2 | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMC2 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-stage_second: 29.32 um x 9.69 um, 284.1 um2
+stage_second: 31.20 um x 10.08 um, 314.5 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.28 um |
-| DM6 | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DM6 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
@@ -204,33 +204,33 @@ pair_error: 17.76 um x 24.00 um, 426.2 um2
 | VDD | Metal1 | bottom | 1.17 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-mirror_sink: 93.57 um x 9.69 um, 906.7 um2
+mirror_sink: 57.12 um x 15.84 um, 904.8 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.73 um |
-| DM9 | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DM9 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-mirror_copy: 12.17 um x 9.69 um, 117.9 um2
+mirror_copy: 16.32 um x 15.84 um, 258.5 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.73 um |
-| DMN | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMN | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-mirror_source: 104.21 um x 10.27 um, 1070.2 um2
+mirror_source: 62.40 um x 17.28 um, 1078.3 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.20 um |
-| S | Metal2 | left | 1.27 um |
-| DM8 | Metal2 | top | 2.37 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DM8 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
 res_lag: 10.26 um x 6.57 um, 67.4 um2
@@ -248,14 +248,14 @@ cap_lag: 59.09 um x 59.09 um, 3491.6 um2
 | PLUS | TopMetal2 | left | 2.00 um |
 | MINUS | Metal5 | right | 0.30 um |
 
-mirror_aux: 11.32 um x 11.27 um, 127.6 um2
+mirror_aux: 13.44 um x 11.52 um, 154.8 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.20 um |
-| S | Metal2 | left | 1.27 um |
-| DMTB | Metal2 | top | 3.37 um |
-| DMRB | Metal2 | top | 2.37 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMTB | Metal2 | left | 0.20 um |
+| DMRB | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
 pair_nerror: 15.84 um x 24.48 um, 387.8 um2
@@ -270,70 +270,70 @@ pair_nerror: 15.84 um x 24.48 um, 387.8 um2
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-mirror_ntail: 74.75 um x 9.69 um, 724.3 um2
+mirror_ntail: 48.48 um x 15.84 um, 767.9 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.73 um |
-| DMNT | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMNT | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-tail_switch: 22.78 um x 8.69 um, 198.0 um2
+tail_switch: 24.96 um x 9.12 um, 227.6 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.28 um |
-| DMSW | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMSW | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-switch_ref: 15.90 um x 8.69 um, 138.2 um2
+switch_ref: 21.12 um x 9.12 um, 192.6 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.28 um |
-| DMR | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMR | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-mirror_steer: 15.45 um x 10.27 um, 158.7 um2
+mirror_steer: 18.72 um x 17.28 um, 323.5 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.20 um |
-| S | Metal2 | left | 1.27 um |
-| DMS2 | Metal2 | top | 2.37 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMS2 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-mirror_fold: 15.45 um x 10.27 um, 158.7 um2
+mirror_fold: 18.72 um x 17.28 um, 323.5 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.20 um |
-| S | Metal2 | left | 1.27 um |
-| DMA8 | Metal2 | top | 2.37 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMA8 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-bias_second: 51.80 um x 10.27 um, 532.0 um2
+bias_second: 53.76 um x 10.56 um, 567.7 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.20 um |
-| S | Metal2 | left | 1.27 um |
-| DM7 | Metal2 | top | 2.37 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DM7 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-bias_error: 24.20 um x 10.27 um, 248.5 um2
+bias_error: 26.40 um x 10.56 um, 278.8 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.20 um |
-| S | Metal2 | left | 1.27 um |
-| DMAT | Metal2 | top | 2.37 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMAT | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
 <!-- ports end -->
@@ -418,8 +418,8 @@ RC extraction sees neither a guard ring nor a dummy, and two of the kit's rules 
 
 | Check | Reads | Fails when |
 |---|---|---|
-| `geometry` | the generator's record, build/layout/CELL.json | the gate centroids of A and B, over both rows, are more than 1 nm apart or their gate areas differ, a branch has the wrong unit count, a row end holds other than the drawn number of dummies (two in a pair), the outermost active units at one end of a pair's rows all belong to one device, a ring is open or missing, a MIM array misses a unit or holds a dummy, or the record lacks its kind (pair, mirror, capacitor, resistor, guard_ring) or a key that its kind needs |
-| `structure` | the GDS, with the record beside it | a MOS device lacks a closed P+ substrate ring or a closed N+ well ring around it, an rppd body lacks a closed P+ ring, fewer rings are closed than the generator drew, a row of gates does not start and end in the drawn number of dummies, the outermost active gates at one end of a pair's rows all drain into one net, a MIM array misses a unit, has a unit with both plates on one net or holds fewer units than the generator drew, the record lacks its kind or a key that its kind needs, or the devices in the GDS are not those that the record's kind draws |
+| `geometry` | the generator's record, build/layout/CELL.json | the gate centroids of A and B, over both rows, are more than 1 nm apart or their gate areas differ, a branch has the wrong unit count, a row end holds other than the drawn number of dummies (two in a pair or a mirror), the outermost active units of every row of a pair, or of a mirror with more than one branch, belong to one device, a ring is open or missing, a MIM array misses a unit or holds a dummy, or the record lacks its kind (pair, mirror, capacitor, resistor, guard_ring) or a key that its kind needs |
+| `structure` | the GDS, with the record beside it | a MOS device lacks a closed P+ substrate ring or a closed N+ well ring around it, an rppd body lacks a closed P+ ring, fewer rings are closed than the generator drew, a row of gates does not start and end in the drawn number of dummies, the outermost active gates of every row of a pair, or of a mirror with more than one branch, drain into one net, a MIM array misses a unit, has a unit with both plates on one net or holds fewer units than the generator drew, the record lacks its kind or a key that its kind needs, or the devices in the GDS are not those that the record's kind draws |
 | `latchup` | the GDS | some part of an N+ area outside a well lies more than 20 um from a substrate tie (LU.b), or the cell holds no Activ, so nothing was measured |
 | `wide_metal` | the GDS | a space beside a wide line is under the wide-metal spacing rule of its layer |
 
