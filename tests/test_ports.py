@@ -8,13 +8,13 @@ import pytest
 from sg13blocks.checks import ports
 from sg13blocks.checks.ports import PortError
 
-# A 10 um x 6 um cell whose ports sit 0.5 um inside its sides, DA and DB mirrored about
-# x = 5 um, on Metal2 (layer 10, pin datatype 25)
-GOOD = {"DA": (10, 3000, 500), "DB": (10, 7000, 500), "S": (10, 500, 3000),
-        "VSS": (8, 5000, 5500)}
+# A 9.6 um x 5.76 um cell, 20 by 12 routing pitches, whose ports sit 0.5 um inside its
+# sides, DA and DB mirrored about x = 4.8 um, on Metal2 (layer 10, pin datatype 25)
+GOOD = {"DA": (10, 3000, 500), "DB": (10, 6600, 500), "S": (10, 500, 3000),
+        "VSS": (8, 5000, 5260)}
 
 
-def write_cell(folder, labels, origin=(0, 0), size=(10000, 6000), name="cell"):
+def write_cell(folder, labels, origin=(0, 0), size=(9600, 5760), name="cell"):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
@@ -50,8 +50,8 @@ def test_a_port_just_past_one_um_fails(tmp_path, inset, good):
 
 @pytest.mark.parametrize("side, labels", [
     ("left", dict(GOOD, S=(10, 900, 3000))),
-    ("right", dict(GOOD, S=(10, 9100, 3000))),
-    ("top", dict(GOOD, S=(10, 5000, 5100))),
+    ("right", dict(GOOD, S=(10, 8700, 3000))),
+    ("top", dict(GOOD, S=(10, 5000, 4860))),
 ])
 def test_the_nearest_side_is_named(tmp_path, side, labels):
     rows, problems = problems_of(write_cell(tmp_path, labels))
@@ -61,8 +61,8 @@ def test_the_nearest_side_is_named(tmp_path, side, labels):
 
 @pytest.mark.parametrize("labels, message", [
     (dict(GOOD, S=(8, 500, 3000)), "port S is on Metal1"),
-    (dict(GOOD, DB=(10, 7020, 500)), "DA and DB are not mirror-symmetric"),
-    (dict(GOOD, DB=(10, 7000, 520)), "DA and DB are not mirror-symmetric"),
+    (dict(GOOD, DB=(10, 6620, 500)), "DA and DB are not mirror-symmetric"),
+    (dict(GOOD, DB=(10, 6600, 520)), "DA and DB are not mirror-symmetric"),
 ])
 def test_broken_rules_fail(tmp_path, labels, message):
     _, problems = problems_of(write_cell(tmp_path, labels))
@@ -71,7 +71,7 @@ def test_broken_rules_fail(tmp_path, labels, message):
 
 
 def test_a_supply_label_inside_the_rings_passes(tmp_path):
-    # VSS sits 0.5 um from the top on Metal1; the rings abut, so no rule holds it
+    # VSS sits 2.76 um from the top on Metal1; the rings abut, so no rule holds it
     _, problems = problems_of(write_cell(tmp_path, dict(GOOD, VSS=(8, 5000, 3000))))
     assert problems == []
 
@@ -80,6 +80,18 @@ def test_an_origin_off_the_lower_left_fails(tmp_path):
     _, problems = problems_of(write_cell(tmp_path, GOOD, origin=(-200, 0)))
     print(problems)
     assert any("origin is not at the lower left" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("size, good", [
+    ((9600, 5760), True), ((9605, 5760), False), ((9600, 5755), False), ((9120, 6240), True),
+])
+def test_a_size_off_the_routing_pitch_fails(tmp_path, size, good):
+    labels = dict(GOOD, DB=(10, size[0] - 3000, 500))
+    _, problems = problems_of(write_cell(tmp_path, labels, size=size))
+    print(size, problems)
+    assert (problems == []) is good
+    if not good:
+        assert any("not a whole number of 0.48 um routing pitches" in p for p in problems)
 
 
 def test_a_missing_label_fails(tmp_path):
@@ -121,7 +133,7 @@ def test_the_readme_table_is_rewritten_between_its_markers(tmp_path):
     print(text)
     assert status == 0
     assert "\nold\n" not in text and text.endswith("\nEnd\n")
-    assert "cell: 10.00 um x 6.00 um, 60.0 um2" in text
+    assert "cell: 9.60 um x 5.76 um, 55.3 um2" in text
     assert "| DA | Metal2 | bottom | 0.50 um |" in text
     readme.write_text("# Title\n")
     assert ports.main([str(path), "--readme", str(readme)]) == 1

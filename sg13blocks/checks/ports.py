@@ -17,6 +17,9 @@ ROUTING = ("Metal2", "Metal3")
 # A signal port lies within this distance of the cell's boundary (nm)
 EDGE_NM = 1000
 
+# Width and height are whole multiples of the routing pitch (nm)
+PITCH_NM = 480
+
 # Supply ports are the rings' taps, which the assembly joins by abutment, not by routing
 SUPPLIES = ("VDD", "VSS")
 
@@ -85,6 +88,10 @@ def judge(name, bounds, labels, ports):
     if (left, bottom) != (0, 0):
         problems.append(f"{name}: origin is not at the lower left (the boundary starts at "
                         f"{left}, {bottom} nm)")
+    for side, size in (("width", right - left), ("height", top - bottom)):
+        if size % PITCH_NM:
+            problems.append(f"{name}: {side} {size / 1000:g} um is not a whole number of "
+                            f"{PITCH_NM / 1000:g} um routing pitches")
     where = {}
     for port in ports:
         found = labels.get(port)
