@@ -22,6 +22,7 @@ SALBLOCK = (28, 0)
 POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
 METAL1_TEXT = (8, 25)
+METAL2_TEXT = (10, 25)
 
 
 @pytest.fixture(scope="module")
@@ -219,12 +220,13 @@ def test_built_cell_has_extblock_over_every_body(tmp_path):
         resistor_poly = poly.interacting(db.Region(body))
         assert (resistor_poly.sized(margin) - extblock).is_empty(), f"{body} is not covered"
 
-    texts = set()
-    for shape in top.shapes(layout.find_layer(*METAL1_TEXT)).each():
-        if shape.is_text():
-            texts.add(shape.text.string)
-    print(f"Metal1 labels {sorted(texts)}")
-    assert texts == {"P", "N", "VSS"}
+    texts = {}
+    for layer, metal in ((METAL1_TEXT, "Metal1"), (METAL2_TEXT, "Metal2")):
+        for shape in top.shapes(layout.find_layer(*layer)).each():
+            if shape.is_text():
+                texts[shape.text.string] = metal
+    print(f"labels {texts}")
+    assert texts == {"P": "Metal2", "N": "Metal2", "VSS": "Metal1"}
 
 
 def test_finish_fails_without_a_body(drawn, tmp_path):

@@ -1,20 +1,11 @@
 """Cell boundary and edge pins"""
 
-from .guard_ring import NWELL_MARGIN, PTAP_GAP, RING_WIDTH, grow
 from .tcl import Rect
 
 # Width and height of every ringed cell are whole multiples of this pitch (nm)
 PITCH = 480
 PIN = 300                   # width of a pin stub
 LABEL = 400                 # label length at the boundary
-PSD_OVER_TAP = 30           # Magic's pSD around a P+ tap
-
-
-def margin(inner_tap):
-    """Distance from the inner ring's box to the cell boundary (nm)."""
-    outer = 2 * RING_WIDTH + NWELL_MARGIN + PTAP_GAP
-    # The n-well under an outer N+ ring reaches past it, the implant of a P+ ring less far
-    return outer + (NWELL_MARGIN if inner_tap == "ptap" else PSD_OVER_TAP)
 
 
 def split(extra):
@@ -22,15 +13,15 @@ def split(extra):
     return low, extra - low
 
 
-def fit(box, inner_tap):
-    """Grow the ring box so that the boundary lands on the pitch; return (box, boundary)."""
-    edge = margin(inner_tap)
+def fit(box, edge):
+    """Grow a ring's box, which lies edge nm inside the boundary, so that the boundary lands
+    on the pitch; return (box, boundary)."""
     width = box.x2 - box.x1 + 2 * edge
     height = box.y2 - box.y1 + 2 * edge
     left, right = split(-width % PITCH)
     bottom, top = split(-height % PITCH)
     box = Rect(box.x1 - left, box.y1 - bottom, box.x2 + right, box.y2 + top)
-    return box, grow(box, edge)
+    return box, Rect(box.x1 - edge, box.y1 - edge, box.x2 + edge, box.y2 + edge)
 
 
 def pin(cell, net, layer, boundary, side, centre, start):

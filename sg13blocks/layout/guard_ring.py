@@ -5,12 +5,14 @@ from dataclasses import dataclass
 from .. import kit
 from . import rules as R
 from ..netlist import render
+from . import edge
 from .tcl import Cell, Rect
 
 RING_WIDTH = 400
 NWELL_MARGIN = R.NWELL_OVER_NTAP
 PTAP_GAP = 300                      # P+ ring to the n-well edge
 CONT_MARGIN = R.CONT_SPACE          # cut gap where two sides of a ring meet
+PSD_OVER_TAP = 30                   # Magic's pSD around a P+ tap
 
 
 @dataclass
@@ -89,6 +91,18 @@ def draw_rings(cell, inner_box, inner_tap, inner_net, outer_net):
     return inner, outer
 
 
+def via(cell, xc, yc):
+    half = R.VIA1_REGION // 2
+    cell.paint("via1", Rect(xc - half, yc - half, xc + half, yc + half))
+
+
+def boundary_margin(inner_tap):
+    """Distance from the inner ring's box of a ring pair to the cell boundary (nm)."""
+    outer = 2 * RING_WIDTH + NWELL_MARGIN + PTAP_GAP
+    # The n-well under an outer N+ ring reaches past it, the implant of a P+ ring less far
+    return outer + (NWELL_MARGIN if inner_tap == "ptap" else PSD_OVER_TAP)
+
+
 def label_ring(cell, ring):
     side = ring.sides()["bottom"]
     cell.label(ring.net, "m1", side)
@@ -115,10 +129,23 @@ def draw(params):
     validate(params)
     cell = Cell(params.name)
     box = Rect(0, 0, R.nm(params.width), R.nm(params.height))
+    box, boundary = edge.fit(box, boundary_margin(params.inner_tap))
     nets = ("WELL", "SUB") if params.inner_tap == "ntap" else ("SUB", "WELL")
     inner, outer = draw_rings(cell, box, params.inner_tap, *nets)
-    label_ring(cell, inner)
-    label_ring(cell, outer)
+
+    # Pins on Metal2: the inner ring's at the left, the outer ring's at the bottom
+    middle = RING_WIDTH // 2
+    y = (box.y1 + box.y2) // 2
+    x = (box.x1 + box.x2) // 2
+    via(cell, inner.outer.x1 + middle, y)
+    edge.pin(cell, inner.net, "m2", boundary, "left", y, inner.outer.x1 + middle + 200)
+    via(cell, x, outer.outer.y1 + middle)
+    edge.pin(cell, outer.net, "m2", boundary, "bottom", x, outer.outer.y1 + middle + 200)
+
+    # Origin at the lower left
+    cell.shift(-boundary.x1, -boundary.y1)
+    box = Rect(box.x1 - boundary.x1, box.y1 - boundary.y1, box.x2 - boundary.x1,
+               box.y2 - boundary.y1)
     record = {"kind": "guard_ring", "box": box.as_list(), "ports": ["WELL", "SUB"],
               "rings": ["inner", "outer"]}
     return cell, record

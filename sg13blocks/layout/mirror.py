@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from .. import kit
 from ..netlist import render
 from . import rules as R
-from .guard_ring import draw_rings, grow, label_ring
+from .guard_ring import boundary_margin, draw_rings, grow, label_ring
 from .row import BUS, BUS_GAP, COLUMN_M1, GATE_BUS, RING_CLEARANCE, SD, Row
 from .row import bus_ends, check_fingers, draw_row, layers, via1
 from . import edge
@@ -203,7 +203,7 @@ def draw(params):
 
     # Rings around the rows and the straps, grown onto the routing pitch
     box = Rect(-reach, low - 100, right + reach, high + 100)
-    box, boundary = edge.fit(grow(box, RING_CLEARANCE), ring_tap)
+    box, boundary = edge.fit(grow(box, RING_CLEARANCE), boundary_margin(ring_tap))
     if polarity == "p":
         inner, outer = draw_rings(cell, box, ring_tap, "S", "VSS")
     else:

@@ -6,7 +6,7 @@ from .. import kit
 from . import edge
 from . import rules as R
 from ..netlist import render
-from .guard_ring import draw_rings, grow, label_ring
+from .guard_ring import boundary_margin, draw_rings, grow, label_ring
 from .row import BUS, BUS_GAP, COLUMN_M1, GATE_BUS, RING_CLEARANCE, SD, Row
 from .row import bus_ends, check_fingers, draw_row, layers, via1
 from .tcl import Cell, Rect
@@ -133,7 +133,7 @@ def draw(params):
     # Rings around the rows and the straps beside them, grown onto the routing pitch
     box = Rect(-STRAP_REACH, min(y1 for y1, _ in buses.values()) - 100,
                right + STRAP_REACH, max(y2 for _, y2 in buses.values()) + 100)
-    box, boundary = edge.fit(grow(box, RING_CLEARANCE), ring_tap)
+    box, boundary = edge.fit(grow(box, RING_CLEARANCE), boundary_margin(ring_tap))
     if polarity == "p":
         inner, outer = draw_rings(cell, box, ring_tap, params.well, "VSS")
     else:

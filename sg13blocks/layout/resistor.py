@@ -8,7 +8,9 @@ import klayout.db as db
 from .. import kit
 from ..netlist import render
 from ..spice import NUMBER
-from .guard_ring import Ring, draw_ring, label_ring
+from . import edge
+from . import rules as R
+from .guard_ring import PSD_OVER_TAP, RING_WIDTH, Ring, draw_ring, label_ring
 from .tcl import Cell, Rect, um
 
 # Kit limits for rppd (um)
@@ -195,22 +197,34 @@ def draw(params):
     poly_top = half_length + POLY_END
     box = Rect(centre(0) - half_width - RING_CLEARANCE, -poly_top - RING_CLEARANCE,
                centre(places - 1) + half_width + RING_CLEARANCE, poly_top + RING_CLEARANCE)
+    box, boundary = edge.fit(box, RING_WIDTH + PSD_OVER_TAP)
     ring = draw_ring(cell, Ring("VSS", "ptap", box), "substrate")
 
     # Tie the dummies to the ring
     middle = ring.width // 2
-    for k, edge in ((0, box.x1 - middle), (places - 1, box.x2 + middle)):
+    for k, ring_x in ((0, box.x1 - middle), (places - 1, box.x2 + middle)):
         for side in ("bottom", "top"):
             head = pad(k, side)
-            cell.paint("m1", Rect(edge, head.y1, centre(k), head.y2),
+            cell.paint("m1", Rect(ring_x, head.y1, centre(k), head.y2),
                        role={"kind": "tie", "net": "VSS"})
 
-    # Port labels
+    # Pins on Metal2 from the end pads of the chain across the ring
     first = DUMMIES_PER_END
     last = count + DUMMIES_PER_END - 1
-    cell.label("P", "m1", pad(first, "bottom"))
-    cell.label("N", "m1", pad(last, "top" if count % 2 else "bottom"))
+    for net, k, side in (("P", first, "bottom"), ("N", last, "top" if count % 2 else "bottom")):
+        head = pad(k, side)
+        yc = (head.y1 + head.y2) // 2
+        half = R.VIA1_REGION // 2
+        cell.paint("via1", Rect(centre(k) - half, yc - half, centre(k) + half, yc + half))
+        inward = edge.PIN // 2 + 50
+        edge.pin(cell, net, "m2", boundary, side, centre(k),
+                 yc + inward if side == "bottom" else yc - inward)
     label_ring(cell, ring)
+
+    # Origin at the lower left
+    cell.shift(-boundary.x1, -boundary.y1)
+    box = Rect(box.x1 - boundary.x1, box.y1 - boundary.y1, box.x2 - boundary.x1,
+               box.y2 - boundary.y1)
 
     record = {
         "kind": "resistor",

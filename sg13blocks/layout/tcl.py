@@ -69,9 +69,24 @@ class Cell:
 
     def shift(self, dx, dy):
         """Move everything drawn so far by (dx, dy) nm."""
-        moved = Cell(self.name)
-        moved.place(self, lambda r: Rect(r.x1 + dx, r.y1 + dy, r.x2 + dx, r.y2 + dy))
-        self.operations, self.shapes = moved.operations, moved.shapes
+        def move(rect):
+            return Rect(rect.x1 + dx, rect.y1 + dy, rect.x2 + dx, rect.y2 + dy)
+
+        self.shapes = [dict(shape, rect=move(Rect(*shape["rect"])).as_list())
+                       for shape in self.shapes]
+        if not any(operation[0] == "command" for operation in self.operations):
+            self.operations = [(*head, move(rect)) for *head, rect in self.operations]
+            return
+
+        # Raw commands hold coordinates of their own, so let Magic move the whole cell
+        reach = 10 ** 9
+        self.operations += [
+            ("command", f"box {um(-reach)} {um(-reach)} {um(reach)} {um(reach)}"),
+            ("command", "select area"),
+            ("command", f"move {'e' if dx >= 0 else 'w'} {um(abs(dx))}"),
+            ("command", f"move {'n' if dy >= 0 else 's'} {um(abs(dy))}"),
+            ("command", "select clear"),
+        ]
 
     @property
     def lines(self):

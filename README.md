@@ -52,7 +52,7 @@ The kit is ihp-sg13g2 under $PDK_ROOT (default /opt/pdk). The Makefile sets PDK=
 | `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, two dummies at each row end, diode branch tied to G on Metal3, inside a guard ring pair. When every branch has a multiple of 4 fingers, the array has two rows, the lower one the upper turned by 180 degrees, so each branch has its centroid at the array's centre, and the upper row ends in two different branches. Otherwise it is one mirror-symmetric row, which must still end in two branches when it holds more than one. A single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 32, beside the input pair; `bias_second`: the same fingers, M7 48, beside the second stage; `bias_error`: the same fingers, MAT 18, beside the error pair; `mirror_aux`: the same fingers without a diode, MTB 2, MRB 2; `mirror_load`: sg13_lv_nmos 1.75/0.9 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 2/0.35 um, M6 28; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 148; `mirror_copy`: the same fingers, MA4 (diode) 4, MN 4; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 148; `mirror_ntail`: sg13_lv_nmos 1/0.5 um, MTD (diode) 8, MNT 64; `tail_switch`: sg13_lv_nmos 1/0.5 um, MSW 16; `switch_ref`: sg13_lv_nmos 1/2 um, MR 2; `mirror_fold`: sg13_lv_pmos 2/0.5 um, MA7 (diode) 4, MA8 4; `mirror_steer`: the same fingers, MS1 (diode) 4, MS2 4 |
 | `capacitor` | cap_cmim array of square units in parallel, filled row by row from the lower left, with no dummy unit, since the capacitor is one device; the Metal5 bottom plate (MINUS) lies only under the units, 0.6 um beyond them; top plate (PLUS) named first | `cap_cc`: 23 units of 7.07 x 7.07 um, 1.750 pF at cap_typ for the sizing's Cc of 1.75 pF; `cap_lag`: 48 units, 3.653 pF for the sizing's 3.652 pF |
 | `resistor` | rppd segments in series with 'bar 0' contacts, one dummy segment at each end, inside a P+ substrate ring, EXTBlock added to the GDS with klayout.db | `res_rz`: one segment of 2 x 4.85 um, 662 Ohm at res_typ for the sizing's Rz of 663 Ohm; `res_lag`: one segment of 2 x 3.25 um, 455 Ohm for the sizing's 455 Ohm |
-| `guard_ring` | a closed N+ n-well ring and a closed P+ substrate ring around a box | run through `signoff` inside `pair_input` |
+| `guard_ring` | a closed N+ n-well ring and a closed P+ substrate ring around a box, grown onto the routing pitch, the inner ring pinned on Metal2 at the left and the outer ring at the bottom | run through `signoff` inside `pair_input` |
 
 Every size in the table comes from the sizing of designs/opamp.toml, and the figures are those of the committed inputs.
 
@@ -89,12 +89,12 @@ An NMOS pair puts a P+ ring (VSS) inside and an N+ ring (VDD) outside, so it has
 |---|---|---|
 | `cap_cc` | PLUS | top plates of the active units, on TopMetal2 |
 | `cap_cc` | MINUS | bottom plate on Metal5, under the units only |
-| `res_rz` | P, N | ends of the series chain, on Metal1 |
+| `res_rz` | P, N | ends of the series chain, on Metal2 at the bottom and the top side |
 | `res_rz` | VSS | P+ substrate ring and the dummy segments |
 
 ### Ports at the cell boundary
 
-The assembly of the op amp needs every cell with its origin at the lower left and every signal port on Metal2 or Metal3 within 1 um of its boundary, matched ports (DA and DB, GA and GB) mirror-symmetric about its centre line, and its width and height whole multiples of the 0.48 um routing pitch; supply ports are the rings, which abut. `make ports` checks every built cell against these rules, fails while one breaks them, and writes the table below from the GDS and each cell's record: each port's label layer, the nearest side of the cell and its distance from that side, and the cell's width, height and area. The pairs and the mirrors keep the rules. The resistors, the capacitors and the standalone guard ring do not yet, and `release1:cell:assembly` in signoff/pending keeps them open.
+The assembly of the op amp needs every cell with its origin at the lower left and every signal port on Metal2 or Metal3 within 1 um of its boundary, matched ports (DA and DB, GA and GB) mirror-symmetric about its centre line, and its width and height whole multiples of the 0.48 um routing pitch; supply ports are the rings, which abut. `make ports` checks every built cell against these rules, fails while one breaks them, and writes the table below from the GDS and each cell's record: each port's label layer, the nearest side of the cell and its distance from that side, and the cell's width, height and area. Every cell but the two capacitors keeps the rules. The capacitors' plates are still pinned on TopMetal2 and Metal5, and `release1:cell:assembly` in signoff/pending keeps them open.
 
 <!-- ports begin generated by python3 -m sg13blocks.checks.ports --readme, do not edit -->
 
@@ -135,20 +135,20 @@ cap_cc: 42.15 um x 42.15 um, 1776.6 um2
 | PLUS | TopMetal2 | left | 2.00 um |
 | MINUS | Metal5 | right | 0.30 um |
 
-res_rz: 10.26 um x 8.17 um, 83.8 um2
+res_rz: 10.56 um x 8.64 um, 91.2 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| P | Metal1 | bottom | 1.38 um |
-| N | Metal1 | top | 1.38 um |
+| P | Metal2 | bottom | 0.20 um |
+| N | Metal2 | top | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-guard_ring: 48.74 um x 14.74 um, 718.4 um2
+guard_ring: 48.96 um x 14.88 um, 728.5 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| WELL | Metal1 | bottom | 1.17 um |
-| SUB | Metal1 | bottom | 0.23 um |
+| WELL | Metal2 | left | 0.20 um |
+| SUB | Metal2 | bottom | 0.20 um |
 
 mirror_nbias: 36.48 um x 19.68 um, 717.9 um2
 
@@ -233,12 +233,12 @@ mirror_source: 62.40 um x 17.28 um, 1078.3 um2
 | DM8 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-res_lag: 10.26 um x 6.57 um, 67.4 um2
+res_lag: 10.56 um x 6.72 um, 71.0 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| P | Metal1 | bottom | 1.38 um |
-| N | Metal1 | top | 1.38 um |
+| P | Metal2 | bottom | 0.20 um |
+| N | Metal2 | top | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
 cap_lag: 59.09 um x 59.09 um, 3491.6 um2
