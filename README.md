@@ -58,6 +58,8 @@ Every size in the table comes from the sizing of designs/opamp.toml, and the fig
 
 In the `signoff run signoff/opamp.toml` that `make test` runs, every instance listed above passes DRC, LVS and extraction. That run ends `SIGNOFF OPEN`, because the op amp has no layout yet and its binding rows are met only on the schematic, so no cell is signed off.
 
+The n-well junction of a PMOS pair to the substrate does not appear in the extracted netlist, because the kit's extraction rules give the n-well no capacitance. The row `release1:cell:well_junction` in signoff/pending holds what was seen.
+
 The PMOS sources copied from MB3 are split by destination, so that no row carries the drains of two blocks. `mirror_bias`, `bias_second` and `bias_error` share only the gate line pb, and each lies beside the block that it feeds.
 
 The standalone `guard_ring` cell is built and tested by pytest, but it is not listed for `signoff`. Its schematic holds no device, and `signoff` LVS stops it with "the schematic holds no device". The rings are therefore run through DRC, LVS and extraction inside `pair_input`, whose layout contains both, and the structure check of `make checks` runs on the standalone ring. The row `release1:cell:guard_ring` in signoff/pending keeps this open.
