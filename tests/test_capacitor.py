@@ -18,7 +18,7 @@ FREQUENCY = 1e6
 
 # Kit GDS layers
 MIM = (36, 0)
-TEXTS = {(67, 25): "Metal5", (134, 25): "TopMetal2"}
+TEXTS = {(30, 25): "Metal3", (67, 25): "Metal5", (134, 25): "TopMetal2"}
 
 
 @pytest.fixture(scope="module")
@@ -71,14 +71,16 @@ def test_bottom_plate_lies_under_the_units(drawn):
     params, record = drawn
     cell, _ = capacitor.draw(params)
     # Metal5 covers the four full rows and, from the top row's bottom edge, its one unit,
-    # 0.6 um beyond their MIM: two rects, the second overlapping the first by 0.6 um
+    # 0.6 um beyond their MIM: two rects, the second overlapping the first by 0.6 um. The
+    # array's box starts where the pins' stacks leave room for it.
     pitch, side = record["pitch"], record["unit_side"]
+    x0, y0 = record["box"][:2]
     plates = [shape["rect"] for shape in cell.shapes if shape["role"].get("kind") == "bottom"]
-    full = [0, 0, 2 * 600 + 5 * pitch - 1400, 600 + 4 * pitch]
-    top = [0, 4 * pitch, 2 * 600 + pitch - 1400, 2 * 600 + 5 * pitch - 1400]
+    full = [x0, y0, x0 + 2 * 600 + 5 * pitch - 1400, y0 + 600 + 4 * pitch]
+    top = [x0, y0 + 4 * pitch, x0 + 2 * 600 + pitch - 1400, y0 + 2 * 600 + 5 * pitch - 1400]
     print(f"Metal5 rects {plates}, expected {[full, top]}")
     assert plates == [full, top]
-    assert record["box"] == [0, 0, 2 * 600 + 5 * pitch - 1400, 2 * 600 + 5 * pitch - 1400]
+    assert record["box"][2:] == [x0 + 2 * 600 + 5 * pitch - 1400, y0 + 2 * 600 + 5 * pitch - 1400]
     assert side == 7000
 
 
@@ -286,10 +288,13 @@ def test_magic_build(tmp_path):
     mims = db.Region(top.begin_shapes_rec(layout.find_layer(*MIM))).merged()
     labels = {}
     for layer, metal in TEXTS.items():
-        for shape in top.shapes(layout.find_layer(*layer)).each():
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
             if shape.is_text():
                 labels[shape.text.string] = metal
     print(f"{mims.count()} MIM units in the GDS, labels {labels}")
     assert mims.count() == len(record["sites"])
-    assert labels == {"PLUS": "TopMetal2", "MINUS": "Metal5"}
+    assert labels == {"PLUS": "Metal3", "MINUS": "Metal3"}
     assert math.isclose(mims.area() * layout.dbu ** 2, len(record["sites"]) * 49.0)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from .. import kit
 from ..netlist import render
+from . import edge
 from . import rules as R
 from .tcl import Cell, Rect
 
@@ -28,6 +29,17 @@ STRAP = 3000                # TopMetal1 strap between sites
 MARGIN = 600                # Metal5 beyond the outer MIM edges, MIM.c
 VIA6_SIZES = (3860, 1900)   # 2 x 2 or one TopVia2 cut in Magic's via6 area
 EXIT_WIDTH = 4000           # TopMetal2 strap of PLUS, under the 5 um of TM2.bR
+
+# Via stacks of the pins down to Metal3 (nm): PLUS left of the array, TM1.b clear of the
+# units' TopMetal1, and MINUS on a Metal5 tab at the lower right
+STACK_X = 3000
+TOP_PAD = 4000
+VIA5_AREA = 620             # one TopVia1 cut in Magic's via5 area
+VIA6_AREA = 1900            # one TopVia2 cut
+PAD = 1000
+CUT_AREA = 400
+TAB = 1500
+PIN_DROP = 1000             # least run of the pins below the array
 
 TOLERANCE = 0.05            # drawn capacitance against the target
 MAX_SITES = 1024            # Magic extracts 256 units in 2 to 3 minutes
@@ -213,19 +225,46 @@ def draw(params):
     for _, _, _, rect in sites:
         cell.paint("mimcc", shrink(rect, VMIM_SURROUND))
 
-    # Bring PLUS out to the left edge on TopMetal2, from a unit of a full row
+    # Bring PLUS out left of the array on TopMetal2, from a unit of a full row
     exit_row = (rows - 1) // 2
     _, exit_rect = grid[(exit_row, 0)]
     x, y = centre(exit_rect)
-    cell.paint("m7", Rect(0, y - EXIT_WIDTH // 2, x + EXIT_WIDTH // 2, y + EXIT_WIDTH // 2),
-               role={"kind": "exit", "net": "PLUS"})
+    stack_x = -STACK_X
+    cell.paint("m7", Rect(stack_x, y - EXIT_WIDTH // 2, x + EXIT_WIDTH // 2,
+                          y + EXIT_WIDTH // 2), role={"kind": "exit", "net": "PLUS"})
     via = next(size for size in VIA6_SIZES if size <= pad) // 2
     cell.paint("via6", Rect(x - via, y - via, x + via, y + via))
 
-    # Label the ports at the cell's left and right edges
-    cell.label("PLUS", "m7", Rect(0, y - EXIT_WIDTH // 2, EXIT_WIDTH, y + EXIT_WIDTH // 2))
-    cell.label("MINUS", "m5", Rect(width - MARGIN, y - EXIT_WIDTH // 2, width,
-                                   y + EXIT_WIDTH // 2))
+    # Boundary on the routing pitch, with the pins' run below the array
+    left = stack_x - TOP_PAD // 2
+    right = left + math.ceil((width + TAB - left) / edge.PITCH) * edge.PITCH
+    bottom = height - math.ceil((height + PIN_DROP) / edge.PITCH) * edge.PITCH
+    boundary = Rect(left, bottom, right, height)
+
+    # Stack PLUS down to Metal3 and MINUS from a Metal5 tab
+    def square(xc, yc, size):
+        return Rect(xc - size // 2, yc - size // 2, xc + size // 2, yc + size // 2)
+
+    stacks = [("PLUS", stack_x, y), ("MINUS", R.snap((width + right) / 2), TAB // 2)]
+    cell.paint("m5", Rect(width - MARGIN, 0, right, TAB), role={"kind": "tab", "net": "MINUS"})
+    for net, xc, yc in stacks:
+        if net == "PLUS":
+            cell.paint("m7", square(xc, yc, TOP_PAD))
+            cell.paint("via6", square(xc, yc, VIA6_AREA))
+            cell.paint("m6", square(xc, yc, TOP_PAD))
+            cell.paint("via5", square(xc, yc, VIA5_AREA))
+            cell.paint("m5", square(xc, yc, PAD))
+        cell.paint("via4", square(xc, yc, CUT_AREA))
+        cell.paint("m4", square(xc, yc, PAD))
+        cell.paint("via3", square(xc, yc, CUT_AREA))
+        cell.paint("m3", square(xc, yc, PAD))
+        edge.pin(cell, net, "m3", boundary, "bottom", xc, yc)
+
+    # Origin at the lower left
+    cell.shift(-left, -bottom)
+
+    def moved(rect):
+        return Rect(rect.x1 - left, rect.y1 - bottom, rect.x2 - left, rect.y2 - bottom)
 
     record = {
         "kind": "capacitor",
@@ -244,10 +283,10 @@ def draw(params):
         "cperi": cperi,
         "unit_capacitance": each,
         "capacitance": len(sites) * each,
-        "sites": [{"row": row, "column": column, "kind": kind, "rect": rect.as_list()}
+        "sites": [{"row": row, "column": column, "kind": kind, "rect": moved(rect).as_list()}
                   for row, column, kind, rect in sites],
         "ports": ["PLUS", "MINUS"],
-        "box": [0, 0, width, height],
+        "box": moved(Rect(0, 0, width, height)).as_list(),
     }
     return cell, record
 
