@@ -42,11 +42,12 @@ test: pytest checks signoff schematic-benches after-signoff
 pytest: all
 	$(call timed,$(PYTHON) -m pytest -v --durations=15 -m "not after_signoff" tests)
 
-# Run the project's own GDS checks on every built cell
+# Run the project's own GDS checks and the assembly rules on every built cell
 checks: all
 	$(call timed,$(PYTHON) -m sg13blocks.checks.structure $(LAYOUTS) && \
 		$(PYTHON) -m sg13blocks.checks.latchup $(LATCHUP_LAYOUTS) && \
-		$(PYTHON) -m sg13blocks.checks.wide_metal $(LAYOUTS))
+		$(PYTHON) -m sg13blocks.checks.wide_metal $(LAYOUTS) && \
+		$(PYTHON) -m sg13blocks.checks.ports $(LAYOUTS))
 
 signoff: all
 	$(call timed,signoff run signoff/opamp.toml)
@@ -61,15 +62,16 @@ schematic-benches: all
 		--corner $(THREE_CORNERS) --out $(SCHEMATIC_BENCHES))
 
 after-signoff:
-	$(call timed,$(PYTHON) -m pytest -v --durations=15 -m after_signoff tests)
+	$(call timed,$(PYTHON) -m pytest -v --durations=15 -m after_signoff tests && \
+		$(PYTHON) -m sg13blocks.checks.matched --netlists build/signoff/opamp/netlists)
 
-# Check every cell's origin and ports against the assembly rules and write the README's port
-# table; outside make test until the cells are redrawn for assembly (signoff/pending)
+# Check every cell's origin, size and ports against the assembly rules and write the README's
+# port table
 ports: all
 	$(PYTHON) -m sg13blocks.checks.ports $(LAYOUTS) --readme README.md
 
 # Compare the total extracted capacitance of each matched net pair in the netlists of the last
-# signoff run; outside make test until the cells are redrawn for assembly (signoff/pending)
+# signoff run
 matched:
 	$(PYTHON) -m sg13blocks.checks.matched --netlists build/signoff/opamp/netlists
 

@@ -106,6 +106,31 @@ def test_arrange_splits_the_row_ends():
     assert mirror.arrange({"A": 2, "B": 2}) == [["A", "B"]]
 
 
+def test_matched_branches_swap_between_the_rows():
+    rows = mirror.arrange({"R": 8, "P": 12, "Q": 12}, ["P", "Q"])
+    print(rows)
+    upper, lower = rows
+    assert lower == [{"P": "Q", "Q": "P"}.get(b, b) for b in upper]
+    assert upper[0] == "P" and upper[-1] == "Q"
+    assert [b if b == "R" else "PQ" for b in upper] == [b if b == "R" else "PQ"
+                                                        for b in upper[::-1]]
+    assert upper.count("P") == upper.count("Q") == 3
+
+
+@pytest.mark.parametrize("branches, diode, matched", [
+    ({"R": 4, "P": 8, "Q": 8}, "R", ["P"]),
+    ({"R": 4, "P": 8, "Q": 8}, "R", ["P", "P"]),
+    ({"R": 4, "P": 8, "Q": 8}, "R", ["P", "X"]),
+    ({"R": 4, "P": 8, "Q": 8}, "R", ["R", "P"]),
+    ({"R": 4, "P": 8, "Q": 12}, "R", ["P", "Q"]),
+    ({"R": 2, "P": 8, "Q": 8}, "R", ["P", "Q"]),
+])
+def test_matched_branches_the_array_cannot_match_stop(branches, diode, matched):
+    params = mirror.Params(name="mirror_bad", branches=branches, diode=diode, matched=matched)
+    with pytest.raises(kit.KitError, match="matched branches"):
+        mirror.draw(params)
+
+
 def test_row_whose_ends_cannot_split_stops():
     # One mirror-symmetric row, B A B B reversed, ends in B at both ends
     with pytest.raises(kit.KitError, match="row ends split"):

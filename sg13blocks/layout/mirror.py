@@ -38,7 +38,11 @@ class Params:
     length: float = 0.5
     branches: dict = field(default_factory=dict)     # branch name: unit fingers
     diode: str = ""                                  # branch whose drain is the gate
+    matched: list = field(default_factory=list)      # two branches whose drains must match
     kit: str = kit.KIT
+
+
+OPTIONAL = ("matched",)
 
 
 def validate(params):
@@ -58,7 +62,16 @@ def validate(params):
     if params.diode and len(params.branches) < 2:
         raise kit.KitError(f"diode branch {params.diode!r} has no other branch to mirror into")
     check_fingers(params)
-    rows = arrange(params.branches)
+    if params.matched:
+        pair = params.matched
+        if len(pair) != 2 or not all(isinstance(b, str) for b in pair) or \
+                len(set(pair)) != 2 or set(pair) - set(params.branches) or \
+                params.diode in pair or params.branches[pair[0]] != params.branches[pair[1]] or \
+                any(units % 4 for units in params.branches.values()):
+            raise kit.KitError(
+                f"matched branches {pair!r} must be two branches other than the diode, with "
+                "equal fingers, in an array whose every branch has a multiple of 4 fingers")
+    rows = arrange(params.branches, params.matched)
     if len(params.branches) > 1 and len(rows) == 1 and rows[0][0] == rows[0][-1]:
         raise kit.KitError(
             f"branches {', '.join(params.branches)} can't be drawn with the row ends split "
@@ -86,16 +99,33 @@ def interleave(branches):
     return half + centre + half[::-1]
 
 
-def arrange(branches):
+def arrange(branches, matched=()):
     """Two-finger units of each row, left to right.
 
     With every branch a multiple of 4 fingers there are two rows, the lower one the upper
     turned by 180 degrees, so every branch has its centroid at the array's centre whatever
     the order in a row. The upper row is ordered so that it ends in two different branches.
+    With two matched branches the lower row is instead the upper one mirrored with the two
+    swapped, so that their drains see the same wiring, and the upper row is mirror-symmetric
+    with the matched units taking turns in its outermost and every other shared place.
     Otherwise the array is one mirror-symmetric row.
     """
     if len(branches) < 2 or any(units % 4 for units in branches.values()):
         return [interleave(branches)]
+    if matched:
+        first, second = matched
+        merged = {b: units // 2 for b, units in branches.items() if b not in matched}
+        merged[first] = branches[first]
+        upper = interleave(merged)
+        if upper[0] != first:
+            k = upper.index(first)
+            for a, b in ((0, k), (len(upper) - 1, len(upper) - 1 - k)):
+                upper[a], upper[b] = upper[b], upper[a]
+        places = [k for k, b in enumerate(upper) if b == first]
+        for turn, k in enumerate(places):
+            upper[k] = second if turn % 2 else first
+        swap = {first: second, second: first}
+        return [upper, [swap.get(b, b) for b in upper]]
     upper = spread({b: units // 4 for b, units in branches.items()})
     if upper[0] == upper[-1]:
         k = max(k for k, b in enumerate(upper) if b != upper[0])
@@ -163,7 +193,7 @@ def draw(params):
     ring_tap = layers(params.device)[2]
     cell = Cell(params.name)
     wf = R.nm(params.finger_width)
-    rows = arrange(params.branches)
+    rows = arrange(params.branches, params.matched)
     dummies = ["dummy"] * DUMMIES_PER_END
     upper = Row(wf, R.nm(params.length), dummies + [b for b in rows[0] for _ in (0, 1)]
                 + dummies)
@@ -181,24 +211,49 @@ def draw(params):
         bus_y[net] = (y, y + BUS)
         y += BUS + BUS_GAP
     gate_bus = (-630, -630 + GATE_BUS)
-    half, ends, (gate_left, gate_right) = draw_half(params, upper, bus_nets, bus_y, gate_bus, drain_net)
+    half, ends, (gate_left, gate_right) = draw_half(params, upper, bus_nets, bus_y, gate_bus,
+                                                    drain_net)
     cell.place(half, lambda rect: rect)
 
     # The lower row: the upper one turned about the point between the gate buses
     def turn(rect):
         return Rect(right - rect.x2, 2 * AXIS - rect.y2, right - rect.x1, 2 * AXIS - rect.y1)
 
-    lower = {}
-    if len(rows) == 2:
+    # With matched branches it is the upper one mirrored about AXIS with the two swapped
+    def mirrored(rect):
+        return Rect(rect.x1, 2 * AXIS - rect.y2, rect.x2, 2 * AXIS - rect.y1)
+
+    swap = {}
+    if params.matched:
+        first, second = params.matched
+        swap = {first: second, second: first, "D" + first: "D" + second,
+                "D" + second: "D" + first}
+    lower, lower_ends = {}, {}
+    if len(rows) == 2 and swap:
+        cell.place(half, mirrored, rename=swap)
+        for net in bus_y:
+            y1, y2 = bus_y[swap.get(net, net)]
+            lower[net] = (2 * AXIS - y2, 2 * AXIS - y1)
+            lower_ends[net] = ends[swap.get(net, net)]
+        gate_span = (gate_left, gate_right)
+    elif len(rows) == 2:
         cell.place(half, turn)
         for net, (y1, y2) in bus_y.items():
             lower[net] = (2 * AXIS - y2, 2 * AXIS - y1)
+            lower_ends[net] = (right - ends[net][1], right - ends[net][0])
+        gate_span = (right - gate_right, right - gate_left)
     spans = list(bus_y.values()) + list(lower.values())
     low = min(y1 for y1, _ in spans) if lower else gate_bus[0] - 100
     high = max(y2 for _, y2 in spans)
 
     # Straps that join each net's buses of the two rows, on Metal3 at both ends
     strap = {net: STRAP_START + STRAP_STEP * k for k, net in enumerate(bus_nets)}
+
+    # Matched drains trade places at the right, so that each has one inner and one outer strap
+    strap_right = dict(strap)
+    if swap:
+        first, second = ("D" + b for b in params.matched)
+        strap_right[first], strap_right[second] = strap[second], strap[first]
     reach = max(strap.values()) + STRAP_REACH if lower else -min(gate_left, -SD) + 300
 
     # Rings around the rows and the straps, grown onto the routing pitch
@@ -210,14 +265,13 @@ def draw(params):
         inner, outer = draw_rings(cell, box, ring_tap, "VSS", "VDD")
 
     if lower:
-        for net, distance in strap.items():
+        for net in bus_nets:
             for side in ("left", "right"):
-                xc = -distance if side == "left" else right + distance
+                xc = -strap[net] if side == "left" else right + strap_right[net]
                 centres = []
-                for where, spans_of in (("upper", bus_y), ("lower", lower)):
+                for spans_of, ends_of in ((bus_y, ends), (lower, lower_ends)):
                     y1, y2 = spans_of[net]
-                    x1, x2 = ends[net] if where == "upper" else (right - ends[net][1],
-                                                                  right - ends[net][0])
+                    x1, x2 = ends_of[net]
                     if side == "left":
                         cell.paint("m2", Rect(xc - M3_STRAP // 2, y1, x1, y2))
                     else:
@@ -233,7 +287,7 @@ def draw(params):
         for side in ("left", "right"):
             xc = -GATE_JOIN if side == "left" else right + GATE_JOIN
             for (y1, y2), (x1, x2) in ((gate_bus, (gate_left, gate_right)),
-                                       (gate_lower, (right - gate_right, right - gate_left))):
+                                       (gate_lower, gate_span)):
                 if side == "left":
                     cell.paint("m1", Rect(xc - M3_STRAP // 2, y1, x1, y2))
                 else:
@@ -254,6 +308,11 @@ def draw(params):
         stub = Rect(boundary.x1, y1, ends[net][0], y2)
         cell.paint("m2", stub, role={"kind": "pin", "net": net})
         cell.label(net, "m2", Rect(boundary.x1, y1, boundary.x1 + edge.LABEL, y2))
+
+        # Give the lower row's bus the same run, so that each matched drain sees one of each
+        if swap:
+            y1, y2 = lower[net]
+            cell.paint("m2", Rect(boundary.x1, y1, lower_ends[net][0], y2))
     if not params.diode:
         gate_y = sum(gate_bus) // 2
         start = gate_left + GATE_PIN_ROOM // 2
@@ -281,6 +340,7 @@ def draw(params):
         "length": upper.length,
         "branches": dict(params.branches),
         "diode": params.diode,
+        "matched": list(params.matched),
         "dummies_per_end": DUMMIES_PER_END,
         "rows": rows,
         "units": [b for units in rows for b in units],

@@ -17,8 +17,8 @@ You need only the first two commands on a fresh machine:
 | `make tail-switch` | prints the output devices' currents at 0.2 V, 0.5 V and 0.8 V and the steered tail, and fails when an edge moves their sum by more than 30 percent |
 | `make schematic-crossings` | runs the loop, supply, THD and rout benches on the schematic at the crossings that the design targets name, outside CI |
 | `make noise` | runs the noise bench on the schematic at tt, ss_hot and ff_cold and prints the density with the shares of the input pair, the first-stage load and the rest |
-| `make ports` | checks every built cell's origin and ports against the assembly rules, fails while one breaks them, and writes the port table of each cell into this README |
-| `make matched` | compares the total extracted wiring capacitance of each matched net pair (DA and DB of the pairs, the bleeds' drains of mirror_nbias) in the netlists of the last signoff run, and fails past 2 percent; outside `make test` until the cells are redrawn for assembly |
+| `make ports` | checks every built cell's origin, size and ports against the assembly rules, fails when one breaks them, and writes the port table of each cell into this README; `make checks` runs the same check without writing |
+| `make matched` | compares the total extracted wiring capacitance of each matched net pair (DA and DB of the pairs, the bleeds' drains of mirror_nbias) in the netlists of the last signoff run, and fails past 2 percent; `make test` runs it after signoff |
 | `make mc` | runs the offset bench on 300 fixed-seed mismatch samples at tt on the schematic with a progress line every 50, prints the mean, sigma and mean plus and minus three sigma against the hand model, writes a histogram to build/mc/offset_histogram.png and the table into doc/hand_analysis.rst, and fails when the hand sigma lies more than 25 percent from the samples' or the mean plus or minus three sigma leaves 4 mV |
 
 Each step prints the command that it runs. CI runs `.ci/run`, which installs the Python packages, calls `make test`, prints the time of each stage and ends by printing signoff/pending.
@@ -49,7 +49,7 @@ The kit is ihp-sg13g2 under $PDK_ROOT (default /opt/pdk). The Makefile sets PDK=
 | Cell | Generator | Instance in the sign-off configuration |
 |---|---|---|
 | `pair` | differential pair in two rows, ABBA over BAAB, the lower row the upper one mirrored with A and B swapped, so the pair is common-centroid in both directions and each row end holds one outermost unit of A and one of B; two dummy fingers at each row end, shared source, inside a guard ring pair, A strapped and pinned on the left and B on the right; the n-well of a PMOS pair is tied to S or, with `well = "VDD"`, to a VDD port | `pair_input`: sg13_lv_pmos, 16 fingers of 5/0.5 um per device (M1/M2), n-well on S; `pair_error`: sg13_lv_pmos, 12 fingers of 5/0.13 um per device (MA1/MA2), n-well on VDD; `pair_nerror`: sg13_lv_nmos, 8 fingers of 5/0.13 um per device (MA5/MA6) |
-| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, two dummies at each row end, diode branch tied to G on Metal3, inside a guard ring pair. When every branch has a multiple of 4 fingers, the array has two rows, the lower one the upper turned by 180 degrees, so each branch has its centroid at the array's centre, and the upper row ends in two different branches. Otherwise it is one mirror-symmetric row, which must still end in two branches when it holds more than one. A single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 32, beside the input pair; `bias_second`: the same fingers, M7 48, beside the second stage; `bias_error`: the same fingers, MAT 18, beside the error pair; `mirror_aux`: the same fingers without a diode, MTB 2, MRB 2; `mirror_load`: sg13_lv_nmos 1.75/0.9 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 2/0.35 um, M6 28; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 148; `mirror_copy`: the same fingers, MA4 (diode) 4, MN 4; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 148; `mirror_ntail`: sg13_lv_nmos 1/0.5 um, MTD (diode) 8, MNT 64; `tail_switch`: sg13_lv_nmos 1/0.5 um, MSW 16; `switch_ref`: sg13_lv_nmos 1/2 um, MR 2; `mirror_fold`: sg13_lv_pmos 2/0.5 um, MA7 (diode) 4, MA8 4; `mirror_steer`: the same fingers, MS1 (diode) 4, MS2 4 |
+| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, two dummies at each row end, diode branch tied to G on Metal3, inside a guard ring pair. When every branch has a multiple of 4 fingers, the array has two rows, the lower one the upper turned by 180 degrees, so each branch has its centroid at the array's centre, and the upper row ends in two different branches. Otherwise it is one mirror-symmetric row, which must still end in two branches when it holds more than one. With `matched` naming two branches of equal fingers (the bleeds MBL3 and MBL4 of `mirror_nbias`), the lower row is the upper one mirrored with the two swapped, and their straps trade places between the left and the right end, so that both drains see the same wiring. A single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 32, beside the input pair; `bias_second`: the same fingers, M7 48, beside the second stage; `bias_error`: the same fingers, MAT 18, beside the error pair; `mirror_aux`: the same fingers without a diode, MTB 2, MRB 2; `mirror_load`: sg13_lv_nmos 1.75/0.9 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 2/0.35 um, M6 28; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 148; `mirror_copy`: the same fingers, MA4 (diode) 4, MN 4; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 148; `mirror_ntail`: sg13_lv_nmos 1/0.5 um, MTD (diode) 8, MNT 64; `tail_switch`: sg13_lv_nmos 1/0.5 um, MSW 16; `switch_ref`: sg13_lv_nmos 1/2 um, MR 2; `mirror_fold`: sg13_lv_pmos 2/0.5 um, MA7 (diode) 4, MA8 4; `mirror_steer`: the same fingers, MS1 (diode) 4, MS2 4 |
 | `capacitor` | cap_cmim array of square units in parallel, filled row by row from the lower left, with no dummy unit, since the capacitor is one device; the Metal5 bottom plate (MINUS) lies only under the units, 0.6 um beyond them; top plate (PLUS) named first | `cap_cc`: 23 units of 7.07 x 7.07 um, 1.750 pF at cap_typ for the sizing's Cc of 1.75 pF; `cap_lag`: 48 units, 3.653 pF for the sizing's 3.652 pF |
 | `resistor` | rppd segments in series with 'bar 0' contacts, one dummy segment at each end, inside a P+ substrate ring, EXTBlock added to the GDS with klayout.db | `res_rz`: one segment of 2 x 4.85 um, 662 Ohm at res_typ for the sizing's Rz of 663 Ohm; `res_lag`: one segment of 2 x 3.25 um, 455 Ohm for the sizing's 455 Ohm |
 | `guard_ring` | a closed N+ n-well ring and a closed P+ substrate ring around a box, grown onto the routing pitch, the inner ring pinned on Metal2 at the left and the outer ring at the bottom | run through `signoff` inside `pair_input` |
@@ -96,7 +96,7 @@ An NMOS pair puts a P+ ring (VSS) inside and an N+ ring (VDD) outside, so it has
 
 ### Ports at the cell boundary
 
-The assembly of the op amp needs every cell with its origin at the lower left and every signal port on Metal2 or Metal3 within 1 um of its boundary, matched ports (DA and DB, GA and GB) mirror-symmetric about its centre line, and its width and height whole multiples of the 0.48 um routing pitch; supply ports are the rings, which abut. `make ports` checks every built cell against these rules, fails while one breaks them, and writes the table below from the GDS and each cell's record: each port's label layer, the nearest side of the cell and its distance from that side, and the cell's width, height and area. Every cell keeps the rules in a `make ports` run of this commit. The matched drains of the bleeds in `mirror_nbias` still differ by more than 2 percent (see `make matched`), and `release1:cell:assembly` in signoff/pending keeps that open.
+The assembly of the op amp needs every cell with its origin at the lower left and every signal port on Metal2 or Metal3 within 1 um of its boundary, matched ports (DA and DB, GA and GB) mirror-symmetric about its centre line, and its width and height whole multiples of the 0.48 um routing pitch; supply ports are the rings, which abut. `make ports` checks every built cell against these rules, fails while one breaks them, and writes the table below from the GDS and each cell's record: each port's label layer, the nearest side of the cell and its distance from that side, and the cell's width, height and area. Every cell keeps the rules, and `make matched` finds every matched pair within 2 percent.
 
 <!-- ports begin generated by python3 -m sg13blocks.checks.ports --readme, do not edit -->
 
@@ -416,7 +416,7 @@ signoff sim signoff/opamp.toml supply --corner ff_cold --schematic --at temp=85 
 
 ## Layout checks
 
-RC extraction sees neither a guard ring nor a dummy, and two of the kit's rules are measured by the project itself, so sg13blocks/checks holds four checks of its own. pytest runs each of them on every cell that CI builds, and `make checks` runs the GDS checks on the cells in build/layout.
+RC extraction sees neither a guard ring nor a dummy, and two of the kit's rules are measured by the project itself, so sg13blocks/checks holds four checks of its own, besides the assembly checks `ports` and `matched`. pytest runs each of the four on every cell that CI builds, `make checks` runs the GDS checks and `ports` on the cells in build/layout, and `make test` runs `matched` after signoff.
 
 | Check | Reads | Fails when |
 |---|---|---|
@@ -424,6 +424,8 @@ RC extraction sees neither a guard ring nor a dummy, and two of the kit's rules 
 | `structure` | the GDS, with the record beside it | a MOS device lacks a closed P+ substrate ring or a closed N+ well ring around it, an rppd body lacks a closed P+ ring, fewer rings are closed than the generator drew, a row of gates does not start and end in the drawn number of dummies, the outermost active gates of every row of a pair, or of a mirror with more than one branch, drain into one net, a MIM array misses a unit, has a unit with both plates on one net or holds fewer units than the generator drew, the record lacks its kind or a key that its kind needs, or the devices in the GDS are not those that the record's kind draws |
 | `latchup` | the GDS | some part of an N+ area outside a well lies more than 20 um from a substrate tie (LU.b), or the cell holds no Activ, so nothing was measured |
 | `wide_metal` | the GDS | a space beside a wide line is under the wide-metal spacing rule of its layer |
+| `ports` | the GDS, with the record beside it | the origin is off the lower left, the width or height is not a whole number of 0.48 um pitches, a signal port is off Metal2 and Metal3 or more than 1 um inside the boundary, or DA and DB, or GA and GB, are not mirror-symmetric within 10 nm |
+| `matched` | the extracted netlists of the last signoff run | the total capacitance of one net of a matched pair exceeds the other's by more than 2 percent |
 
 The structure check finds a dummy by its connections, not by its place: a gate whose poly is tied to the diffusion on both of its sides. It extracts the nets of diffusion, poly and every metal with klayout.db, so it needs no label. The rppd dummies of `res_rz` are checked in the record only.
 
