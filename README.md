@@ -437,7 +437,7 @@ python3 -m sg13blocks.checks.structure build/layout/pair_input.gds
 
 A missing or unreadable GDS, a cell that is not in it, and a missing generator record make a check fail, never pass.
 
-A cell with Activ but without any N+ outside a well (every PMOS cell, both resistors and `guard_ring`) prints that LU.b has nothing to tie, and the eleven NMOS cells are measured (at most 5.54 um, in `pair_nerror`, in a `make checks` run of the design of this commit). A cell with no Activ at all fails, because nothing was measured. `cap_cc` and `cap_lag` are such cells, with no N+ of their own to tie, so `make checks` leaves them out of the LU.b run. A layer that holds no shape in a cell prints `no shapes` for its wide-metal rules, but a cell with no shape on any of Metal1 to Metal5 or TopMetal2 fails, because nothing was measured. LU.b is measured by bisecting on the radius of a 256-sided polygon inscribed in the circle, so the reported distance is never short of the true one and is at most 4 nm long at 20 um.
+A cell with Activ but without any N+ outside a well (every PMOS cell, both resistors and `guard_ring`) prints that LU.b has nothing to tie, and the eleven NMOS cells are measured (at most 7.28 um, in `mirror_nbias`, in a `make checks` run of the design of this commit). A cell with no Activ at all fails, because nothing was measured. `cap_cc` and `cap_lag` are such cells, with no N+ of their own to tie, so `make checks` leaves them out of the LU.b run. A layer that holds no shape in a cell prints `no shapes` for its wide-metal rules, but a cell with no shape on any of Metal1 to Metal5 or TopMetal2 fails, because nothing was measured. LU.b is measured by bisecting on the radius of a 256-sided polygon inscribed in the circle, so the reported distance is never short of the true one and is at most 4 nm long at 20 um.
 
 Two planted faults in signoff/opamp.toml guard the structure check. Each is a patch under tests/faults that removes a part from a copy of the project (the outer guard ring, or the pair's dummy fingers), and `signoff run` requires the structure check to report it. Two more act on the design input of the op amp, so that they still act once the op amp has a layout. `halve_output_w` halves both output transistors in designs/opamp.toml and must fail the rout row, and `delete_cc` leaves Cc out of the netlist template and must fail the pm row. The fault that makes the buffer's local loop unstable is not built yet (see signoff/pending).
 
