@@ -131,6 +131,19 @@ def test_matched_branches_the_array_cannot_match_stop(branches, diode, matched):
         mirror.draw(params)
 
 
+def test_one_row_ends_are_split_with_the_centroids_kept():
+    # 37 two-finger units of M9 can't share two rows, so the array is one row
+    rows = mirror.arrange({"MA3": 8, "M9": 74})
+    units = rows[0]
+    print("".join("a" if b == "MA3" else "." for b in units))
+    assert len(rows) == 1 and units[0] != units[-1]
+    centre = (len(units) - 1) / 2
+    for branch, count in (("MA3", 4), ("M9", 37)):
+        places = [k for k, b in enumerate(units) if b == branch]
+        assert len(places) == count
+        assert sum(places) / count == pytest.approx(centre)
+
+
 def test_row_whose_ends_cannot_split_stops():
     # One mirror-symmetric row, B A B B reversed, ends in B at both ends
     with pytest.raises(kit.KitError, match="row ends split"):

@@ -99,6 +99,29 @@ def interleave(branches):
     return half + centre + half[::-1]
 
 
+def split_ends(units):
+    """Give a row that starts and ends in one branch a different last unit, keeping every
+    branch's centroid: the last unit trades places with a unit of another branch i places in,
+    and an inner unit of the end branch trades with one of that other branch i places to its
+    right, so that each branch moves by i one way and by i the other."""
+    units = list(units)
+    last = len(units) - 1
+    if units[0] != units[last]:
+        return units
+    end = units[0]
+    for i in range(1, last):
+        other = units[last - i]
+        if other == end:
+            continue
+        for j in range(1, last - i):
+            taken = {0, last, last - i}
+            if units[j] == end and units[j + i] == other and not {j, j + i} & taken:
+                units[last], units[last - i] = other, end
+                units[j], units[j + i] = other, end
+                return units
+    return units
+
+
 def arrange(branches, matched=()):
     """Two-finger units of each row, left to right.
 
@@ -108,10 +131,13 @@ def arrange(branches, matched=()):
     With two matched branches the lower row is instead the upper one mirrored with the two
     swapped, so that their drains see the same wiring, and the upper row is mirror-symmetric
     with the matched units taking turns in its outermost and every other shared place.
-    Otherwise the array is one mirror-symmetric row.
+    Otherwise the array is one mirror-symmetric row, whose ends are then split by two
+    trades of units that leave every centroid in place.
     """
-    if len(branches) < 2 or any(units % 4 for units in branches.values()):
+    if len(branches) < 2:
         return [interleave(branches)]
+    if any(units % 4 for units in branches.values()):
+        return [split_ends(interleave(branches))]
     if matched:
         first, second = matched
         merged = {b: units // 2 for b, units in branches.items() if b not in matched}
