@@ -49,7 +49,7 @@ The kit is ihp-sg13g2 under $PDK_ROOT (default /opt/pdk). The Makefile sets PDK=
 | Cell | Generator | Instance in the sign-off configuration |
 |---|---|---|
 | `pair` | differential pair in two rows, ABBA over BAAB, the lower row the upper one mirrored with A and B swapped, so the pair is common-centroid in both directions and each row end holds one outermost unit of A and one of B; two dummy fingers at each row end, shared source, inside a guard ring pair, A strapped and pinned on the left and B on the right; the n-well of a PMOS pair is tied to S or, with `well = "VDD"`, to a VDD port | `pair_input`: sg13_lv_pmos, 16 fingers of 5/0.5 um per device (M1/M2), n-well on S; `pair_error`: sg13_lv_pmos, 12 fingers of 5/0.13 um per device (MA1/MA2), n-well on VDD; `pair_nerror`: sg13_lv_nmos, 8 fingers of 5/0.13 um per device (MA5/MA6) |
-| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, two dummies at each row end, diode branch tied to G on Metal3, inside a guard ring pair. When every branch has a multiple of 4 fingers, the array has two rows, the lower one the upper turned by 180 degrees, so each branch has its centroid at the array's centre, and the upper row ends in two different branches. Otherwise it is one mirror-symmetric row, which must still end in two branches when it holds more than one. With `matched` naming two branches of equal fingers (the bleeds MBL3 and MBL4 of `mirror_nbias`), the lower row is the upper one mirrored with the two swapped, and their straps trade places between the left and the right end, so that both drains see the same wiring. A single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 32, beside the input pair; `bias_second`: the same fingers, M7 48, beside the second stage; `bias_error`: the same fingers, MAT 18, beside the error pair; `mirror_aux`: the same fingers without a diode, MTB 2, MRB 2; `mirror_load`: sg13_lv_nmos 1.75/0.9 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 2/0.35 um, M6 28; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 148; `mirror_copy`: the same fingers, MA4 (diode) 4, MN 4; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 148; `mirror_ntail`: sg13_lv_nmos 1/0.5 um, MTD (diode) 8, MNT 64; `tail_switch`: sg13_lv_nmos 1/0.5 um, MSW 16; `switch_ref`: sg13_lv_nmos 1/2 um, MR 2; `mirror_fold`: sg13_lv_pmos 2/0.5 um, MA7 (diode) 4, MA8 4; `mirror_steer`: the same fingers, MS1 (diode) 4, MS2 4 |
+| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, two dummies at each row end, diode branch tied to G on Metal3, inside a guard ring pair. When every branch has a multiple of 4 fingers, the array has two rows, the lower one the upper turned by 180 degrees, so each branch has its centroid at the array's centre, and the upper row ends in two different branches. Otherwise it is one mirror-symmetric row, and where that row starts and ends in one branch, two trades of units that keep every centroid give it ends of two branches; a row that can't be split so stops the build. With `matched` naming two branches of equal fingers (the bleeds MBL3 and MBL4 of `mirror_nbias`), the lower row is the upper one mirrored with the two swapped, and their straps trade places between the left and the right end, so that both drains see the same wiring. A single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 32, beside the input pair; `bias_second`: the same fingers, M7 48, beside the second stage; `bias_error`: the same fingers, MAT 18, beside the error pair; `mirror_aux`: the same fingers without a diode, MTB 2, MRB 2; `mirror_load`: sg13_lv_nmos 1.75/0.9 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 2/0.35 um, M6 28; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 148; `mirror_copy`: the same fingers, MA4 (diode) 4, MN 4; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 148; `mirror_ntail`: sg13_lv_nmos 1/0.5 um, MTD (diode) 8, MNT 64; `tail_switch`: sg13_lv_nmos 1/0.5 um, MSW 16; `switch_ref`: sg13_lv_nmos 1/2 um, MR 2; `mirror_fold`: sg13_lv_pmos 2/0.5 um, MA7 (diode) 4, MA8 4; `mirror_steer`: the same fingers, MS1 (diode) 4, MS2 4 |
 | `capacitor` | cap_cmim array of square units in parallel, filled row by row from the lower left, with no dummy unit, since the capacitor is one device; the Metal5 bottom plate (MINUS) lies only under the units, 0.6 um beyond them; top plate (PLUS) named first | `cap_cc`: 23 units of 7.07 x 7.07 um, 1.750 pF at cap_typ for the sizing's Cc of 1.75 pF; `cap_lag`: 48 units, 3.653 pF for the sizing's 3.652 pF |
 | `resistor` | rppd segments in series with 'bar 0' contacts, one dummy segment at each end, inside a P+ substrate ring, EXTBlock added to the GDS with klayout.db | `res_rz`: one segment of 2 x 4.85 um, 662 Ohm at res_typ for the sizing's Rz of 663 Ohm; `res_lag`: one segment of 2 x 3.25 um, 455 Ohm for the sizing's 455 Ohm |
 | `guard_ring` | a closed N+ n-well ring and a closed P+ substrate ring around a box, grown onto the routing pitch, the inner ring pinned on Metal2 at the left and the outer ring at the bottom | run through `signoff` inside `pair_input` |
