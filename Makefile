@@ -7,7 +7,8 @@ export PDK_ROOT ?= /opt/pdk
 DESIGN := designs/opamp.toml
 CELLS := pair_input mirror_bias mirror_load cap_cc res_rz guard_ring mirror_nbias cascode_ref \
 	cascode_copy stage_second pair_error mirror_sink mirror_copy mirror_source res_lag cap_lag \
-	mirror_aux pair_nerror mirror_ntail tail_switch switch_ref mirror_steer mirror_fold
+	mirror_aux pair_nerror mirror_ntail tail_switch switch_ref mirror_steer mirror_fold \
+	bias_second bias_error
 SOURCES := $(shell find sg13blocks -name '*.py' -o -name '*.j2')
 
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
@@ -41,11 +42,12 @@ test: pytest checks signoff schematic-benches after-signoff
 pytest: all
 	$(call timed,$(PYTHON) -m pytest -v --durations=15 -m "not after_signoff" tests)
 
-# Run the project's own GDS checks on every built cell
+# Run the project's own GDS checks and the assembly rules on every built cell
 checks: all
 	$(call timed,$(PYTHON) -m sg13blocks.checks.structure $(LAYOUTS) && \
 		$(PYTHON) -m sg13blocks.checks.latchup $(LATCHUP_LAYOUTS) && \
-		$(PYTHON) -m sg13blocks.checks.wide_metal $(LAYOUTS))
+		$(PYTHON) -m sg13blocks.checks.wide_metal $(LAYOUTS) && \
+		$(PYTHON) -m sg13blocks.checks.ports $(LAYOUTS))
 
 signoff: all
 	$(call timed,signoff run signoff/opamp.toml)
@@ -60,16 +62,16 @@ schematic-benches: all
 		--corner $(THREE_CORNERS) --out $(SCHEMATIC_BENCHES))
 
 after-signoff:
-	$(call timed,$(PYTHON) -m pytest -v --durations=15 -m after_signoff tests)
+	$(call timed,$(PYTHON) -m pytest -v --durations=15 -m after_signoff tests && \
+		$(PYTHON) -m sg13blocks.checks.matched --netlists build/signoff/opamp/netlists)
 
-# Check every cell's origin and ports against the assembly rules and write the README's port
-# table; outside make test until the cells are redrawn for assembly (signoff/pending)
+# Check every cell's origin, size and ports against the assembly rules and write the README's
+# port table
 ports: all
 	$(PYTHON) -m sg13blocks.checks.ports $(LAYOUTS) --readme README.md
 
 # Compare each matched net's extracted capacitance with its hand figure, then the total
-# extracted capacitance of each matched net pair, in the netlists of the last signoff run;
-# outside make test until the cells are redrawn for assembly (signoff/pending)
+# extracted capacitance of each matched net pair, in the netlists of the last signoff run
 matched:
 	$(PYTHON) -m sg13blocks.checks.wiring --netlists build/signoff/opamp/netlists
 	$(PYTHON) -m sg13blocks.checks.matched --netlists build/signoff/opamp/netlists

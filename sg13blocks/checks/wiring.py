@@ -27,17 +27,19 @@ LIMIT = 0.20
 ORDER_MARGIN = 0.10
 
 # Wiring layers that the hand figure covers, and the conductors below each, nearest first
-WIRING = ("Metal1", "Metal2")
+WIRING = ("Metal1", "Metal2", "Metal3")
 BELOW = {
     "Metal1": ("GatPoly", "diffusion"),
     "Metal2": ("Metal1", "GatPoly", "diffusion"),
+    "Metal3": ("Metal2", "Metal1", "GatPoly", "diffusion"),
 }
-UPPER_METALS = ("Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+UPPER_METALS = ("Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 # Magic's type list and plane for each drawn layer, as the kit's extract section names them
 MAGIC = {
     "Metal1": ("allm1", "metal1"),
     "Metal2": ("allm2", "metal2"),
+    "Metal3": ("allm3", "metal3"),
     "GatPoly": ("allpoly", "active"),
     "diffusion": ("alldifflvnonfet", "active"),
 }

@@ -15,6 +15,8 @@ METAL2 = (10, 0)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
 METAL1_TEXT = (8, 25)
 METAL2_TEXT = (10, 25)
 
@@ -52,7 +54,7 @@ class Drawing:
         return path
 
 
-def lines(folder, name="lines", label_a=True, stray_label=None, second_a=False, metal3=False,
+def lines(folder, name="lines", label_a=True, stray_label=None, second_a=False, metal4=False,
           slanted=False):
     """Net A: a Metal1 line over a floating poly and its own diffusion, with a Metal2 line
     across two other Metal1 lines, B (1 um above A) and C (shielded by B), and beside the
@@ -86,9 +88,11 @@ def lines(folder, name="lines", label_a=True, stray_label=None, second_a=False, 
         drawing.label(METAL1_TEXT, stray_label, 12, 12)
     if second_a:
         drawing.label(METAL1_TEXT, "A", 1, 1.75)
-    if metal3:
+    if metal4:
         drawing.draw(VIA2, 2.3, 4.3, 2.7, 4.7)
         drawing.draw(METAL3, 2, 4, 6, 5)
+        drawing.draw(VIA3, 5.3, 4.3, 5.7, 4.7)
+        drawing.draw(METAL4, 5, 4, 8, 5)
     if slanted:
         drawing.polygon(METAL1, [(0, 0), (-1, 0), (0, 0.5)])
     return drawing.write(folder)

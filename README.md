@@ -17,8 +17,8 @@ You need only the first two commands on a fresh machine:
 | `make tail-switch` | prints the output devices' currents at 0.2 V, 0.5 V and 0.8 V and the steered tail, and fails when an edge moves their sum by more than 30 percent |
 | `make schematic-crossings` | runs the loop, supply, THD and rout benches on the schematic at the crossings that the design targets name, outside CI |
 | `make noise` | runs the noise bench on the schematic at tt, ss_hot and ff_cold and prints the density with the shares of the input pair, the first-stage load and the rest |
-| `make ports` | checks every built cell's origin and ports against the assembly rules, fails while one breaks them, and writes the port table of each cell into this README |
-| `make matched` | compares each matched net's extracted capacitance with a hand figure of its drawn Metal1 and Metal2, then compares the total extracted wiring capacitance of each matched net pair (DA and DB of the pairs, the bleeds' drains of mirror_nbias), all in the netlists of the last signoff run, and fails when a hand figure lies more than 20 percent off or a pair lies more than 2 percent apart; outside `make test` until the cells are redrawn for assembly |
+| `make ports` | checks every built cell's origin, size and ports against the assembly rules, fails when one breaks them, and writes the port table of each cell into this README; `make checks` runs the same check without writing |
+| `make matched` | compares each matched net's extracted capacitance with a hand figure of its drawn Metal1 and Metal2, then compares the total extracted wiring capacitance of each matched net pair (DA and DB of the pairs, the bleeds' drains of mirror_nbias), all in the netlists of the last signoff run, and fails when a hand figure lies more than 20 percent off or a pair lies more than 2 percent apart; `make test` runs the pair comparison after signoff |
 | `make mc` | runs the offset bench on 300 fixed-seed mismatch samples at tt on the schematic with a progress line every 50, prints the mean, sigma and mean plus and minus three sigma against the hand model, writes a histogram to build/mc/offset_histogram.png and the table into doc/hand_analysis.rst, and fails when the hand sigma lies more than 25 percent from the samples' or the mean plus or minus three sigma leaves 4 mV |
 
 Each step prints the command that it runs. CI runs `.ci/run`, which installs the Python packages, calls `make test`, prints the time of each stage and ends by printing signoff/pending.
@@ -64,15 +64,19 @@ The kit is ihp-sg13g2 under $PDK_ROOT (default /opt/pdk). The Makefile sets PDK=
 
 | Cell | Generator | Instance in the sign-off configuration |
 |---|---|---|
-| `pair` | ABBA common-centroid differential pair, one dummy finger at each row end, shared source, inside a guard ring pair; the n-well of a PMOS pair is tied to S or, with `well = "VDD"`, to a VDD port | `pair_input`: sg13_lv_pmos, 16 fingers of 5/0.5 um per device (M1/M2), n-well on S; `pair_error`: sg13_lv_pmos, 12 fingers of 5/0.13 um per device (MA1/MA2), n-well on VDD; `pair_nerror`: sg13_lv_nmos, 8 fingers of 5/0.13 um per device (MA5/MA6) |
-| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, branches spread symmetrically, one dummy at each row end, diode branch tied to G on Metal3, inside a guard ring pair; a single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 32, M7 48, MAT 18; `mirror_aux`: the same fingers without a diode, MTB 2, MRB 2; `mirror_load`: sg13_lv_nmos 1.75/0.9 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 2/0.35 um, M6 28; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 148; `mirror_copy`: the same fingers, MA4 (diode) 4, MN 4; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 148; `mirror_ntail`: sg13_lv_nmos 1/0.5 um, MTD (diode) 8, MNT 64; `tail_switch`: sg13_lv_nmos 1/0.5 um, MSW 16; `switch_ref`: sg13_lv_nmos 1/2 um, MR 2; `mirror_fold`: sg13_lv_pmos 2/0.5 um, MA7 (diode) 4, MA8 4; `mirror_steer`: the same fingers, MS1 (diode) 16, MS2 16 |
+| `pair` | differential pair in two rows, ABBA over BAAB, the lower row the upper one mirrored with A and B swapped, so the pair is common-centroid in both directions and each row end holds one outermost unit of A and one of B; two dummy fingers at each row end, shared source, inside a guard ring pair, A strapped and pinned on the left and B on the right; the n-well of a PMOS pair is tied to S or, with `well = "VDD"`, to a VDD port | `pair_input`: sg13_lv_pmos, 16 fingers of 5/0.5 um per device (M1/M2), n-well on S; `pair_error`: sg13_lv_pmos, 12 fingers of 5/0.13 um per device (MA1/MA2), n-well on VDD; `pair_nerror`: sg13_lv_nmos, 8 fingers of 5/0.13 um per device (MA5/MA6) |
+| `mirror` | ratioed mirror array of unit fingers, two fingers on each shared drain, two dummies at each row end, diode branch tied to G on Metal3, inside a guard ring pair. When every branch has a multiple of 4 fingers, the array has two rows, the lower one the upper turned by 180 degrees, so each branch has its centroid at the array's centre, and the upper row ends in two different branches. Otherwise it is one mirror-symmetric row, and where that row starts and ends in one branch, two trades of units that keep every centroid give it ends of two branches; a row that can't be split so stops the build. With `matched` naming two branches of equal fingers (the bleeds MBL3 and MBL4 of `mirror_nbias`), the lower row is the upper one mirrored with the two swapped, and their straps trade places between the left and the right end, so that both drains see the same wiring. A single branch without a diode draws one device | `mirror_bias`: sg13_lv_pmos 3/0.5 um fingers, MB3 (diode) 4, M5 32, beside the input pair; `bias_second`: the same fingers, M7 48, beside the second stage; `bias_error`: the same fingers, MAT 18, beside the error pair; `mirror_aux`: the same fingers without a diode, MTB 2, MRB 2; `mirror_load`: sg13_lv_nmos 1.75/0.9 um, M3 (diode) 12, M4 12; `mirror_nbias`: sg13_lv_nmos 1/0.5 um, MB1 (diode) 8, MB2 8, MBL3 12, MBL4 12; `cascode_ref` and `cascode_copy`: sg13_lv_nmos 1/0.5 um, MC1 4 and MC2 4; `stage_second`: sg13_lv_nmos 2/0.35 um, M6 28; `mirror_sink`: sg13_lv_nmos 1/0.13 um, MA3 (diode) 8, M9 148; `mirror_copy`: the same fingers, MA4 (diode) 4, MN 4; `mirror_source`: sg13_lv_pmos 2/0.2 um, MP (diode) 8, M8 148; `mirror_ntail`: sg13_lv_nmos 1/0.5 um, MTD (diode) 8, MNT 64; `tail_switch`: sg13_lv_nmos 1/0.5 um, MSW 16; `switch_ref`: sg13_lv_nmos 1/2 um, MR 2; `mirror_fold`: sg13_lv_pmos 2/0.5 um, MA7 (diode) 4, MA8 4; `mirror_steer`: the same fingers, MS1 (diode) 16, MS2 16 |
 | `capacitor` | cap_cmim array of square units in parallel, filled row by row from the lower left, with no dummy unit, since the capacitor is one device; the Metal5 bottom plate (MINUS) lies only under the units, 0.6 um beyond them; top plate (PLUS) named first | `cap_cc`: 23 units of 7.07 x 7.07 um, 1.750 pF at cap_typ for the sizing's Cc of 1.75 pF; `cap_lag`: 48 units, 3.653 pF for the sizing's 3.652 pF |
 | `resistor` | rppd segments in series with 'bar 0' contacts, one dummy segment at each end, inside a P+ substrate ring, EXTBlock added to the GDS with klayout.db | `res_rz`: one segment of 2 x 4.85 um, 662 Ohm at res_typ for the sizing's Rz of 663 Ohm; `res_lag`: one segment of 2 x 3.25 um, 455 Ohm for the sizing's 455 Ohm |
-| `guard_ring` | a closed N+ n-well ring and a closed P+ substrate ring around a box | run through `signoff` inside `pair_input` |
+| `guard_ring` | a closed N+ n-well ring and a closed P+ substrate ring around a box, grown onto the routing pitch, the inner ring pinned on Metal2 at the left and the outer ring at the bottom | run through `signoff` inside `pair_input` |
 
 Every size in the table comes from the sizing of designs/opamp.toml, and the figures are those of the committed inputs.
 
 In the `signoff run signoff/opamp.toml` that `make test` runs, every instance listed above passes DRC, LVS and extraction. That run ends `SIGNOFF OPEN`, because the op amp has no layout yet and its binding rows are met only on the schematic, so no cell is signed off.
+
+The n-well junction of a PMOS pair to the substrate does not appear in the extracted netlist, because the kit's extraction rules give the n-well no capacitance. The row `release1:cell:assembly` in signoff/pending holds what was seen, and stays until the stand-in junction is in the netlist that the benches run.
+
+The PMOS sources copied from MB3 are split by destination, so that no row carries the drains of two blocks. `mirror_bias`, `bias_second` and `bias_error` share only the gate line pb, and each lies beside the block that it feeds.
 
 The standalone `guard_ring` cell is built and tested by pytest, but it is not listed for `signoff`. Its schematic holds no device, and `signoff` LVS stops it with "the schematic holds no device". The rings are therefore run through DRC, LVS and extraction inside `pair_input`, whose layout contains both, and the structure check of `make checks` runs on the standalone ring. The row `release1:cell:guard_ring` in signoff/pending keeps this open.
 
@@ -80,9 +84,9 @@ The standalone `guard_ring` cell is built and tested by pytest, but it is not li
 
 | Port | Net |
 |---|---|
-| GA, GB | gates of A and B |
-| DA, DB | drains of A and B |
-| S | shared source, n-well and inner N+ ring |
+| GA, GB | gates of A and B, on Metal2 at the left and the right side |
+| DA, DB | drains of A and B, on Metal3 at the left and the right side, on the cell's horizontal centre line |
+| S | shared source, n-well and inner N+ ring, on Metal2 at the left side |
 | VSS | outer P+ substrate ring |
 
 An NMOS pair puts a P+ ring (VSS) inside and an N+ ring (VDD) outside, so it has the port VDD in addition.
@@ -91,9 +95,9 @@ An NMOS pair puts a P+ ring (VSS) inside and an N+ ring (VDD) outside, so it has
 
 | Port | Net |
 |---|---|
-| G | common gate, and the drain of the diode branch |
-| S | common source; for PMOS also the n-well and the inner N+ ring |
-| D*branch* | drain of each other branch (DM5, DM7, DMAT in `mirror_bias`, DM4 in `mirror_load`), or of the only branch of a single-device cell (DMC1, DMC2, DM6) |
+| G | common gate, and the drain of the diode branch, on Metal2 at the left side |
+| S | common source, on Metal2 at the left side; for PMOS also the n-well and the inner N+ ring |
+| D*branch* | drain of each other branch (DM5 in `mirror_bias`, DM4 in `mirror_load`), or of the only branch of a single-device cell (DMC1, DMC2, DM6, DM7, DMAT), on Metal2 at the left side |
 | VSS | P+ substrate ring (outer for PMOS, inner for NMOS) |
 | VDD | outer N+ ring of an NMOS mirror |
 
@@ -101,237 +105,253 @@ An NMOS pair puts a P+ ring (VSS) inside and an N+ ring (VDD) outside, so it has
 
 | Cell | Port | Net |
 |---|---|---|
-| `cap_cc` | PLUS | top plates of the active units, on TopMetal2 |
-| `cap_cc` | MINUS | bottom plate on Metal5, under the units only |
-| `res_rz` | P, N | ends of the series chain, on Metal1 |
+| `cap_cc` | PLUS | top plates of the active units, joined on TopMetal1 and brought out on TopMetal2 to a via stack left of the array, pinned on Metal3 at the bottom side |
+| `cap_cc` | MINUS | bottom plate on Metal5, under the units only, with a tab at the lower right down to a Metal3 pin at the bottom side |
+| `res_rz` | P, N | ends of the series chain, on Metal2 at the bottom and the top side |
 | `res_rz` | VSS | P+ substrate ring and the dummy segments |
 
 ### Ports at the cell boundary
 
-The assembly of the op amp needs every cell with its origin at the lower left and every signal port on Metal2 or Metal3 within 1 um of its boundary, matched ports (DA and DB, GA and GB) mirror-symmetric about its centre line; supply ports are the rings, which abut. `make ports` checks every built cell against these rules, fails while one breaks them, and writes the table below from the GDS and each cell's record: each port's label layer, the nearest side of the cell and its distance from that side, and the cell's width, height and area. No cell keeps the rules yet, and `release1:cell:assembly` in signoff/pending keeps them open.
+The assembly of the op amp needs every cell with its origin at the lower left and every signal port on Metal2 or Metal3 within 1 um of its boundary, matched ports (DA and DB, GA and GB) mirror-symmetric about its centre line, and its width and height whole multiples of the 0.48 um routing pitch; supply ports are the rings, which abut. `make ports` checks every built cell against these rules, fails while one breaks them, and writes the table below from the GDS and each cell's record: each port's label layer, the nearest side of the cell and its distance from that side, and the cell's width, height and area. Every cell keeps the rules, and `make matched` finds every matched pair within 2 percent.
 
 <!-- ports begin generated by python3 -m sg13blocks.checks.ports --readme, do not edit -->
 
-pair_input: 37.08 um x 13.83 um, 512.8 um2
+pair_input: 27.36 um x 24.00 um, 656.6 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| GA | Metal1 | bottom | 2.20 um |
-| GB | Metal1 | bottom | 2.76 um |
-| DA | Metal2 | top | 3.37 um |
-| DB | Metal2 | top | 2.37 um |
-| S | Metal2 | left | 1.27 um |
+| GA | Metal2 | left | 0.20 um |
+| GB | Metal2 | right | 0.20 um |
+| DA | Metal3 | left | 0.20 um |
+| DB | Metal3 | right | 0.20 um |
+| S | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-mirror_bias: 101.93 um x 13.27 um, 1352.6 um2
+mirror_bias: 31.68 um x 19.20 um, 608.3 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.20 um |
-| S | Metal2 | left | 1.27 um |
-| DM5 | Metal2 | top | 4.37 um |
-| DM7 | Metal2 | top | 3.37 um |
-| DMAT | Metal2 | top | 2.37 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DM5 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-mirror_load: 40.99 um x 10.44 um, 427.9 um2
+mirror_load: 33.12 um x 17.28 um, 572.3 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.73 um |
-| DM4 | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DM4 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-cap_cc: 42.15 um x 42.15 um, 1776.6 um2
+cap_cc: 48.96 um x 43.20 um, 2115.1 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| PLUS | TopMetal2 | left | 2.00 um |
-| MINUS | Metal5 | right | 0.30 um |
+| PLUS | Metal3 | bottom | 0.20 um |
+| MINUS | Metal3 | bottom | 0.20 um |
 
-res_rz: 10.26 um x 8.17 um, 83.8 um2
+res_rz: 10.56 um x 8.64 um, 91.2 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| P | Metal1 | bottom | 1.38 um |
-| N | Metal1 | top | 1.38 um |
+| P | Metal2 | bottom | 0.20 um |
+| N | Metal2 | top | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-guard_ring: 48.74 um x 14.74 um, 718.4 um2
+guard_ring: 48.96 um x 14.88 um, 728.5 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| WELL | Metal1 | bottom | 1.17 um |
-| SUB | Metal1 | bottom | 0.23 um |
+| WELL | Metal2 | left | 0.20 um |
+| SUB | Metal2 | bottom | 0.20 um |
 
-mirror_nbias: 45.31 um x 11.69 um, 529.7 um2
+mirror_nbias: 36.48 um x 19.68 um, 717.9 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.73 um |
-| DMB2 | Metal2 | top | 4.58 um |
-| DMBL3 | Metal2 | top | 3.58 um |
-| DMBL4 | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMB2 | Metal2 | left | 0.20 um |
+| DMBL3 | Metal2 | left | 0.20 um |
+| DMBL4 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-cascode_ref: 11.74 um x 8.69 um, 102.0 um2
+cascode_ref: 13.92 um x 9.12 um, 127.0 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.28 um |
-| DMC1 | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMC1 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-cascode_copy: 11.74 um x 8.69 um, 102.0 um2
+cascode_copy: 13.92 um x 9.12 um, 127.0 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.28 um |
-| DMC2 | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMC2 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-stage_second: 29.32 um x 9.69 um, 284.1 um2
+stage_second: 31.20 um x 10.08 um, 314.5 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.28 um |
-| DM6 | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DM6 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-pair_error: 20.10 um x 13.83 um, 278.0 um2
+pair_error: 17.76 um x 24.00 um, 426.2 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| GA | Metal1 | bottom | 2.20 um |
-| GB | Metal1 | bottom | 2.76 um |
-| DA | Metal2 | top | 3.37 um |
-| DB | Metal2 | top | 2.37 um |
-| S | Metal2 | left | 3.07 um |
+| GA | Metal2 | left | 0.20 um |
+| GB | Metal2 | right | 0.20 um |
+| DA | Metal3 | left | 0.20 um |
+| DB | Metal3 | right | 0.20 um |
+| S | Metal2 | left | 0.20 um |
 | VDD | Metal1 | bottom | 1.17 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-mirror_sink: 93.57 um x 9.69 um, 906.7 um2
+mirror_sink: 57.12 um x 15.84 um, 904.8 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.73 um |
-| DM9 | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DM9 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-mirror_copy: 12.17 um x 9.69 um, 117.9 um2
+mirror_copy: 16.32 um x 15.84 um, 258.5 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.73 um |
-| DMN | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMN | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-mirror_source: 104.21 um x 10.27 um, 1070.2 um2
+mirror_source: 62.40 um x 17.28 um, 1078.3 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.20 um |
-| S | Metal2 | left | 1.27 um |
-| DM8 | Metal2 | top | 2.37 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DM8 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-res_lag: 10.26 um x 6.57 um, 67.4 um2
+res_lag: 10.56 um x 6.72 um, 71.0 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| P | Metal1 | bottom | 1.38 um |
-| N | Metal1 | top | 1.38 um |
+| P | Metal2 | bottom | 0.20 um |
+| N | Metal2 | top | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-cap_lag: 59.09 um x 59.09 um, 3491.6 um2
+cap_lag: 65.76 um x 60.48 um, 3977.2 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| PLUS | TopMetal2 | left | 2.00 um |
-| MINUS | Metal5 | right | 0.30 um |
+| PLUS | Metal3 | bottom | 0.20 um |
+| MINUS | Metal3 | bottom | 0.20 um |
 
-mirror_aux: 11.32 um x 11.27 um, 127.6 um2
+mirror_aux: 13.44 um x 11.52 um, 154.8 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.20 um |
-| S | Metal2 | left | 1.27 um |
-| DMTB | Metal2 | top | 3.37 um |
-| DMRB | Metal2 | top | 2.37 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMTB | Metal2 | left | 0.20 um |
+| DMRB | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-pair_nerror: 16.12 um x 14.25 um, 229.7 um2
+pair_nerror: 15.84 um x 24.48 um, 387.8 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| GA | Metal1 | bottom | 2.41 um |
-| GB | Metal1 | bottom | 2.97 um |
-| DA | Metal2 | top | 3.58 um |
-| DB | Metal2 | top | 2.58 um |
-| S | Metal2 | left | 3.28 um |
+| GA | Metal2 | left | 0.20 um |
+| GB | Metal2 | right | 0.20 um |
+| DA | Metal3 | left | 0.20 um |
+| DB | Metal3 | right | 0.20 um |
+| S | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-mirror_ntail: 74.75 um x 9.69 um, 724.3 um2
+mirror_ntail: 48.48 um x 15.84 um, 767.9 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.73 um |
-| DMNT | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMNT | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-tail_switch: 22.78 um x 8.69 um, 198.0 um2
+tail_switch: 24.96 um x 9.12 um, 227.6 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.28 um |
-| DMSW | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMSW | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-switch_ref: 15.90 um x 8.69 um, 138.2 um2
+switch_ref: 21.12 um x 9.12 um, 192.6 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.41 um |
-| S | Metal2 | left | 3.28 um |
-| DMR | Metal2 | top | 2.58 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMR | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 1.38 um |
 | VDD | Metal1 | bottom | 0.44 um |
 
-mirror_steer: 37.53 um x 10.27 um, 385.4 um2
+mirror_steer: 29.76 um x 17.28 um, 514.3 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.20 um |
-| S | Metal2 | left | 1.27 um |
-| DMS2 | Metal2 | top | 2.37 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMS2 | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
-mirror_fold: 15.45 um x 10.27 um, 158.7 um2
+mirror_fold: 18.72 um x 17.28 um, 323.5 um2
 
 | Port | Layer | Side | From the side |
 |---|---|---|---|
-| G | Metal1 | bottom | 2.20 um |
-| S | Metal2 | left | 1.27 um |
-| DMA8 | Metal2 | top | 2.37 um |
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMA8 | Metal2 | left | 0.20 um |
+| VSS | Metal1 | bottom | 0.23 um |
+
+bias_second: 53.76 um x 10.56 um, 567.7 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DM7 | Metal2 | left | 0.20 um |
+| VSS | Metal1 | bottom | 0.23 um |
+
+bias_error: 26.40 um x 10.56 um, 278.8 um2
+
+| Port | Layer | Side | From the side |
+|---|---|---|---|
+| G | Metal2 | left | 0.20 um |
+| S | Metal2 | left | 0.20 um |
+| DMAT | Metal2 | left | 0.20 um |
 | VSS | Metal1 | bottom | 0.23 um |
 
 <!-- ports end -->
@@ -412,14 +432,16 @@ signoff sim signoff/opamp.toml supply --corner ff_cold --schematic --at temp=85 
 
 ## Layout checks
 
-RC extraction sees neither a guard ring nor a dummy, and two of the kit's rules are measured by the project itself, so sg13blocks/checks holds four checks of its own. pytest runs each of them on every cell that CI builds, and `make checks` runs the GDS checks on the cells in build/layout.
+RC extraction sees neither a guard ring nor a dummy, and two of the kit's rules are measured by the project itself, so sg13blocks/checks holds four checks of its own, besides the assembly checks `ports` and `matched`. pytest runs each of the four on every cell that CI builds, `make checks` runs the GDS checks and `ports` on the cells in build/layout, and `make test` runs `matched` after signoff.
 
 | Check | Reads | Fails when |
 |---|---|---|
-| `geometry` | the generator's record, build/layout/CELL.json | the gate centroids of A and B are more than 1 nm apart or their gate areas differ, a branch has the wrong unit count, a row end lacks its dummy, a ring is open or missing, a MIM array misses a unit or holds a dummy, or the record lacks its kind (pair, mirror, capacitor, resistor, guard_ring) or a key that its kind needs |
-| `structure` | the GDS, with the record beside it | a MOS device lacks a closed P+ substrate ring or a closed N+ well ring around it, an rppd body lacks a closed P+ ring, fewer rings are closed than the generator drew, a row of gates does not start and end in a dummy, a MIM array misses a unit, has a unit with both plates on one net or holds fewer units than the generator drew, the record lacks its kind or a key that its kind needs, or the devices in the GDS are not those that the record's kind draws |
+| `geometry` | the generator's record, build/layout/CELL.json | the gate centroids of A and B, over both rows, are more than 1 nm apart or their gate areas differ, a branch has the wrong unit count, a row end holds other than the drawn number of dummies (two in a pair or a mirror), the outermost active units of every row of a pair, or of a mirror with more than one branch, belong to one device, a ring is open or missing, a MIM array misses a unit or holds a dummy, or the record lacks its kind (pair, mirror, capacitor, resistor, guard_ring) or a key that its kind needs |
+| `structure` | the GDS, with the record beside it | a MOS device lacks a closed P+ substrate ring or a closed N+ well ring around it, an rppd body lacks a closed P+ ring, fewer rings are closed than the generator drew, a row of gates does not start and end in the drawn number of dummies, the outermost active gates of every row of a pair, or of a mirror with more than one branch, drain into one net, a MIM array misses a unit, has a unit with both plates on one net or holds fewer units than the generator drew, the record lacks its kind or a key that its kind needs, or the devices in the GDS are not those that the record's kind draws |
 | `latchup` | the GDS | some part of an N+ area outside a well lies more than 20 um from a substrate tie (LU.b), or the cell holds no Activ, so nothing was measured |
 | `wide_metal` | the GDS | a space beside a wide line is under the wide-metal spacing rule of its layer |
+| `ports` | the GDS, with the record beside it | the origin is off the lower left, the width or height is not a whole number of 0.48 um pitches, a signal port is off Metal2 and Metal3 or more than 1 um inside the boundary, or DA and DB, or GA and GB, are not mirror-symmetric within 10 nm |
+| `matched` | the extracted netlists of the last signoff run | the total capacitance of one net of a matched pair exceeds the other's by more than 2 percent |
 
 The structure check finds a dummy by its connections, not by its place: a gate whose poly is tied to the diffusion on both of its sides. It extracts the nets of diffusion, poly and every metal with klayout.db, so it needs no label. The rppd dummies of `res_rz` are checked in the record only.
 
@@ -431,7 +453,7 @@ python3 -m sg13blocks.checks.structure build/layout/pair_input.gds
 
 A missing or unreadable GDS, a cell that is not in it, and a missing generator record make a check fail, never pass.
 
-A cell with Activ but without any N+ outside a well (every PMOS cell, both resistors and `guard_ring`) prints that LU.b has nothing to tie, and the eleven NMOS cells are measured (at most 5.54 um, in `pair_nerror`, in a `make checks` run of the design of this commit). A cell with no Activ at all fails, because nothing was measured. `cap_cc` and `cap_lag` are such cells, with no N+ of their own to tie, so `make checks` leaves them out of the LU.b run. A layer that holds no shape in a cell prints `no shapes` for its wide-metal rules, but a cell with no shape on any of Metal1 to Metal5 or TopMetal2 fails, because nothing was measured. LU.b is measured by bisecting on the radius of a 256-sided polygon inscribed in the circle, so the reported distance is never short of the true one and is at most 4 nm long at 20 um.
+A cell with Activ but without any N+ outside a well (every PMOS cell, both resistors and `guard_ring`) prints that LU.b has nothing to tie, and the eleven NMOS cells are measured (at most 7.28 um, in `mirror_nbias`, in a `make checks` run of the design of this commit). A cell with no Activ at all fails, because nothing was measured. `cap_cc` and `cap_lag` are such cells, with no N+ of their own to tie, so `make checks` leaves them out of the LU.b run. A layer that holds no shape in a cell prints `no shapes` for its wide-metal rules, but a cell with no shape on any of Metal1 to Metal5 or TopMetal2 fails, because nothing was measured. LU.b is measured by bisecting on the radius of a 256-sided polygon inscribed in the circle, so the reported distance is never short of the true one and is at most 4 nm long at 20 um.
 
 Two planted faults in signoff/opamp.toml guard the structure check. Each is a patch under tests/faults that removes a part from a copy of the project (the outer guard ring, or the pair's dummy fingers), and `signoff run` requires the structure check to report it. Two more act on the design input of the op amp, so that they still act once the op amp has a layout. `halve_output_w` halves both output transistors in designs/opamp.toml and must fail the rout row, and `delete_cc` leaves Cc out of the netlist template and must fail the pm row. The fault that makes the buffer's local loop unstable is not built yet (see signoff/pending).
 
