@@ -18,7 +18,7 @@ You need only the first two commands on a fresh machine:
 | `make schematic-crossings` | runs the loop, supply, THD and rout benches on the schematic at the crossings that the design targets name, outside CI |
 | `make noise` | runs the noise bench on the schematic at tt, ss_hot and ff_cold and prints the density with the shares of the input pair, the first-stage load and the rest |
 | `make ports` | checks every built cell's origin, size and ports against the assembly rules, fails when one breaks them, and writes the port table of each cell into this README; `make checks` runs the same check without writing |
-| `make matched` | compares each matched net's extracted capacitance with a hand figure of its drawn Metal1 and Metal2, then compares the total extracted wiring capacitance of each matched net pair (DA and DB of the pairs, the bleeds' drains of mirror_nbias), all in the netlists of the last signoff run, and fails when a hand figure lies more than 20 percent off or a pair lies more than 2 percent apart; `make test` runs the pair comparison after signoff |
+| `make matched` | compares each matched net's extracted capacitance with a hand figure of its drawn Metal1, Metal2 and Metal3, then compares the total extracted wiring capacitance of each matched net pair (DA and DB of the pairs, the bleeds' drains of mirror_nbias), all in the netlists of the last signoff run, and fails when a hand figure lies more than 20 percent off or a pair lies more than 2 percent apart; `make test` runs the pair comparison after signoff |
 | `make mc` | runs the offset bench on 300 fixed-seed mismatch samples at tt on the schematic with a progress line every 50, prints the mean, sigma and mean plus and minus three sigma against the hand model, writes a histogram to build/mc/offset_histogram.png and the table into doc/hand_analysis.rst, and fails when the hand sigma lies more than 25 percent from the samples' or the mean plus or minus three sigma leaves 4 mV |
 
 Each step prints the command that it runs. CI runs `.ci/run`, which installs the Python packages, calls `make test`, prints the time of each stage and ends by printing signoff/pending.
@@ -459,7 +459,7 @@ Two planted faults in signoff/opamp.toml guard the structure check. Each is a pa
 
 ### Capacitance of the matched nets
 
-`make matched` reads the extracted netlists of the last `signoff run` in build/signoff/opamp/netlists. The matched-net check (`sg13blocks.checks.matched`) adds up the C lines of every piece of a net and fails a pair whose totals lie more than 2 percent apart. Before it, the wiring check (`sg13blocks.checks.wiring`) compares each of those totals with a hand figure of the net's drawn Metal1 and Metal2, so that a netlist read at the wrong scale or on the wrong net is caught. It finds the net with klayout.db by connectivity from its label in build/layout/CELL.gds, and it reads its coefficients at run time from the extract section of the kit's Magic tech file ($PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech and the file that it includes). It takes the default style and variant, `ngspice()`, which the sign-off extraction uses, in the units that the section states (`units microns`, aF/um^2 and aF/um).
+`make matched` reads the extracted netlists of the last `signoff run` in build/signoff/opamp/netlists. The matched-net check (`sg13blocks.checks.matched`) adds up the C lines of every piece of a net and fails a pair whose totals lie more than 2 percent apart. Before it, the wiring check (`sg13blocks.checks.wiring`) compares each of those totals with a hand figure of the net's drawn Metal1, Metal2 and Metal3, so that a netlist read at the wrong scale or on the wrong net is caught. It finds the net with klayout.db by connectivity from its label in build/layout/CELL.gds, and it reads its coefficients at run time from the extract section of the kit's Magic tech file ($PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech and the file that it includes). It takes the default style and variant, `ngspice()`, which the sign-off extraction uses, in the units that the section states (`units microns`, aF/um^2 and aF/um).
 
 | Term of each layer | Coefficient | Taken over |
 |---|---|---|
@@ -467,24 +467,24 @@ Two planted faults in signoff/opamp.toml guard the structure check. Each is a pa
 | fringe | `defaultsideoverlap` to the conductor below, else `defaultperimeter` | the edge length over another net's Metal1, poly or diffusion, else over the substrate or well |
 | sidewall | `defaultsidewall` c and offset, as c L / (s + offset) | the run L facing the nearest shape of another net on the same layer at s, within `sidehalo` (8 um) |
 
-Area and edges over the net's own conductor (a drain strap over its own diffusion, or Metal2 over its own Metal1) carry nothing. The check fails when a hand figure lies more than 20 percent above or below the extracted total, and when the tech file, one of its rules for Metal1 or Metal2, the GDS, the label or the netlist is missing or unreadable. It also fails when the net reaches Metal3 or above or has a non-Manhattan edge, which the hand figure does not cover, and when the netlist is older than the GDS, so you must rerun `signoff run` after `make`.
+Area and edges over the net's own conductor (a drain strap over its own diffusion, or Metal2 over its own Metal1) carry nothing. The check fails when a hand figure lies more than 20 percent above or below the extracted total, and when the tech file, one of its rules for Metal1 to Metal3, the GDS, the label or the netlist is missing or unreadable. It also fails when the net reaches Metal4 or above or has a non-Manhattan edge, which the hand figure does not cover, and when the netlist is older than the GDS, so you must rerun `signoff run` after `make`.
 
-The 20 percent bound alone can't tell DA from DB in `pair_input`, because they lie only 13 percent apart. With the two nets swapped, the hand figures still lie within it (ratios 1.14 and 0.83). The check therefore also fails a pair whose hand figures order the two nets otherwise than their extracted totals do, once those totals lie more than 10 percent apart. The hand figure errs by nearly the same fraction on both nets of a pair, so only the part of its error that differs between them can reverse the order, and that part is at most 9.2 percent over the four pairs below. tests/test_wiring.py swaps DA and DB of `pair_input` and requires the check to fail. A pair that lies within 10 percent, such as `pair_error`, passes swapped as well, and once `pair_input` matches that closely, a swap of its nets can no longer be detected and the swap test fails with a message that says so.
+The 20 percent bound alone can't tell two nets apart whose totals lie closer than that. The check therefore also fails a pair whose hand figures order the two nets otherwise than their extracted totals do, once those totals lie more than 10 percent apart. The hand figure errs by nearly the same fraction on both nets of a pair, so only the part of its error that differs between them can reverse the order. In the one-row cells of commit bf68bcc that part was at most 9.2 percent over the four pairs, and DA and DB of `pair_input` lay 13 percent apart, so a swap of the two failed. The two-row `pair_input` puts them within 0.01 percent, so a swap of DA and DB can no longer show, and `test_swapped_drains_fail` in tests/test_wiring.py stands as a listed miss (a strict expected failure). `test_da_against_the_tail_net_fails` holds DA's hand figure against the total of S, 2.5 times larger, and requires the check to fail.
 
-The figures below come from `signoff run signoff/opamp.toml --only drc,lvs,pex -j 2` followed by `make matched`, at commit bf68bcc.
+The figures below come from `make test` followed by `make matched`, at commit 8457fee, on the cells drawn for assembly.
 
 | Cell | Net | Hand (fF) | Extracted (fF) | Ratio |
 |---|---|---|---|---|
-| `pair_input` | DA | 15.27 | 15.19 | 1.005 |
-| `pair_input` | DB | 12.52 | 13.41 | 0.934 |
-| `pair_error` | DA | 14.93 | 14.14 | 1.056 |
-| `pair_error` | DB | 13.87 | 13.39 | 1.036 |
-| `pair_nerror` | DA | 9.80 | 9.32 | 1.051 |
-| `pair_nerror` | DB | 9.07 | 8.77 | 1.034 |
-| `mirror_nbias` | DMBL3 | 13.99 | 12.14 | 1.153 |
-| `mirror_nbias` | DMBL4 | 11.11 | 10.53 | 1.056 |
+| `pair_input` | DA | 18.67 | 18.68 | 1.000 |
+| `pair_input` | DB | 18.67 | 18.68 | 1.000 |
+| `pair_error` | DA | 18.89 | 17.97 | 1.051 |
+| `pair_error` | DB | 19.07 | 18.07 | 1.055 |
+| `pair_nerror` | DA | 14.07 | 13.35 | 1.053 |
+| `pair_nerror` | DB | 14.07 | 13.35 | 1.054 |
+| `mirror_nbias` | DMBL3 | 28.81 | 25.55 | 1.128 |
+| `mirror_nbias` | DMBL4 | 28.74 | 25.49 | 1.128 |
 
-The hand figure leaves out three parts of the extraction and overstates a fourth. For DA of `pair_input`, their sizes come from the extracted coupling to each net, set against a one-off split of the hand figure by neighbouring net that the check does not print:
+The hand figure leaves out three parts of the extraction and overstates a fourth. For DA of the one-row `pair_input` of commit bf68bcc, their sizes came from the extracted coupling to each net, set against a one-off split of the hand figure by neighbouring net that the check does not print. They were not split again for the two-row cells:
 
 | Part | Hand figure | Size for DA |
 |---|---|---|
@@ -493,7 +493,7 @@ The hand figure leaves out three parts of the extraction and overstates a fourth
 | via and contact areas | left out | none, because the cuts lie inside the metal and Magic gives them no capacitance of their own |
 | fringe of an edge that faces a neighbour, which Magic partly shields | counted in full beside the sidewall term | 11.98 fF by hand to S and the well, against 10.17 fF extracted to S and VSS (12 percent over) |
 
-For DA these nearly cancel. DB comes out 7 percent low, because its Metal2 bus faces one neighbour instead of two and two buses cross its straps. The test reads a netlist that `signoff extract signoff/opamp.toml pair_input` writes into a temporary folder from build/layout, so it fails when the GDS or `signoff` is missing. That netlist was identical to the one of the sign-off run at bf68bcc. To check one net, give the cell and the net:
+For DA of the one-row pair these nearly cancelled. The test reads a netlist that `signoff extract signoff/opamp.toml pair_input` writes into a temporary folder from build/layout, so it fails when the GDS or `signoff` is missing. That netlist was identical to the one of the sign-off run at bf68bcc, on the one-row cells. To check one net, give the cell and the net:
 
 ```
 python3 -m sg13blocks.checks.wiring pair_input DA
