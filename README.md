@@ -23,19 +23,21 @@ You need only the first two commands on a fresh machine:
 
 Each step prints the command that it runs. CI runs `.ci/run`, which installs the Python packages, calls `make test`, prints the time of each stage and ends by printing signoff/pending.
 
-CI must end within 60 minutes on a machine of two cores. A clean clone of commit bb97555, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, took these times, with the Python packages already installed (their install took 1 s) and other work on the machine's other cores:
+CI must end within 60 minutes on a machine of two cores. A clean clone of commit 4258cfd, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, took these times, with the Python packages already installed (their install took 1 s) and other work on the machine's other cores:
 
 | Stage | Time (s) |
 |---|---|
 | build (`make all`) | 28 |
-| pytest | 135 |
-| layout checks | 3 |
-| `signoff run`: lock, drc, lvs and pex (19, 23 and 24 s), beside spec | 66 |
-| `signoff run`: spec, schematic items only | 441 |
-| `signoff run`: faults, 6 entries | 207 |
-| `make schematic-benches` | 74 |
-| tests after signoff | 5 |
-| whole `.ci/run` | 894 |
+| pytest | 127 |
+| layout checks and the assembly rules | 3 |
+| `signoff run`: lock, drc, lvs and pex (20, 15 and 21 s), beside spec | 56 |
+| `signoff run`: spec, schematic items only | 430 |
+| `signoff run`: faults, 6 entries | 216 |
+| `make schematic-benches` | 70 |
+| tests after signoff and the matched-net check | 4 |
+| whole `.ci/run` | 879 |
+
+The same run at commit bb97555, before the cells were drawn for assembly, took 894 s. Before the work that brought it here, a clean clone of commit 042e0f3 took 2530 s on two cores, 1161 s of it in pytest.
 
 No transient runs twice in one CI run. Each of the slew, THD and ring-down decks keeps at most 5000 time points, pytest runs none of them on the op amp, the Monte Carlo in CI is the offset row's 30 samples, and the hand comparisons read the one schematic run of `make schematic-benches`.
 
