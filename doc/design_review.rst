@@ -361,7 +361,7 @@ Design review of the plan, section Review of the CI budget, timed a fresh clone 
      - The ring-down ran 10200 points at 5 ps to 51 ns, the slew 21000 and THD 10000, the largest items of the hour.
      - Ring-down alone takes a quarter of the hour
      - Every transient keeps at most 5000 time points, each change checked once against the old figures at the three corners.
-     - doc/hand_analysis.rst, section Transient run lengths, and the test of the decks' tran lines in ``tests/test_benches.py``.
+     - doc/hand_analysis.rst, section Transient run lengths, the test of the decks' tran lines in ``tests/test_benches.py``, and ``test_transient_runs_take_at_most_5000_points`` in ``tests/test_signoff_output.py``, which reads the points of every transient run in the signoff run's logs.
    * - 55
      - A crossing mended and kept as a row becomes a corner, and signoff then runs every row that names no corners there.
      - CI over its hour when a crossing is kept

@@ -2,7 +2,9 @@
 
 import csv
 import os
+import re
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -85,6 +87,76 @@ def test_offset_sigma_against_the_offset_rows_samples():
     print(f"signoff's mean minus and plus three sigma: {judged}")
     assert judged == pytest.approx([stats["low"], stats["high"]], abs=1e-6)
     assert versus.within(hand, stats["sigma"], OFFSET_FACTOR)
+
+
+
+# Time points that ngspice took in each transient run of the signoff run, from the line that it
+# writes into every run's log; the decks' own steps leave out the points that it adds at edges
+MOST_POINTS = 5000
+TRANSIENTS = ("slew", "thd", "ringdown")
+DATA_ROWS = re.compile(r"^No\. of Data Rows\s*:\s*(\S+)\s*$", re.MULTILINE)
+
+
+def transient_points(spec):
+    """Points of every run of each transient bench under a spec folder, by bench and run."""
+    found = {}
+    for bench in TRANSIENTS:
+        runs = sorted(path for path in (Path(spec) / bench).glob("*") if path.is_dir())
+        corners = {run.name.split("_level_")[0] for run in runs}
+        assert corners >= set(CORNERS), f"{spec}/{bench} holds runs at {sorted(corners)}"
+        for run in runs:
+            log = run / "run.log"
+            assert log.is_file(), f"{log} is missing"
+            rows = DATA_ROWS.findall(log.read_text())
+            assert len(rows) == 1, f"{log} gives {len(rows)} lines of data rows, not one"
+            assert rows[0].isdigit(), f"{log}: data rows {rows[0]!r} is not a count"
+            found[bench, run.name] = int(rows[0])
+    return found
+
+
+@pytest.mark.after_signoff
+def test_transient_runs_take_at_most_5000_points():
+    signoff_output(SIGNOFF_RUN / "report.json")
+    found = transient_points(SIGNOFF_RUN / "spec")
+    for (bench, run), points in sorted(found.items()):
+        print(f"{bench} {run}: {points} points")
+    assert max(found.values()) <= MOST_POINTS
+
+
+def write_transient_logs(spec, points, text=None):
+    for bench in TRANSIENTS:
+        for corner in CORNERS:
+            folder = spec / bench / corner
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text(text if text is not None else
+                                            f"Circuit: x\nNo. of Data Rows : {points}\n")
+
+
+@pytest.mark.parametrize("points, fits", [(5000, True), (5001, False)])
+def test_transient_points_just_inside_and_past_the_limit(tmp_path, points, fits):
+    write_transient_logs(tmp_path, points)
+    (tmp_path / "thd" / "tt" / "run.log").write_text("No. of Data Rows : 2508\n")
+    found = transient_points(tmp_path)
+    print(f"{points} points in every run but one: largest {max(found.values())}")
+    assert len(found) == len(TRANSIENTS) * len(CORNERS)
+    assert (max(found.values()) <= MOST_POINTS) is fits
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_line", "0 lines of data rows"),
+    ("garbled", "is not a count"),
+    ("twice", "2 lines of data rows"),
+    ("missing_corner", "holds runs at"),
+])
+def test_missing_or_garbled_transient_logs_fail(tmp_path, case, message):
+    text = {"no_line": "Circuit: x\n", "garbled": "No. of Data Rows : many\n",
+            "twice": "No. of Data Rows : 10\nNo. of Data Rows : 10\n"}.get(case)
+    write_transient_logs(tmp_path, 4000, text)
+    if case == "missing_corner":
+        (tmp_path / "slew" / "ss_hot" / "run.log").unlink()
+        (tmp_path / "slew" / "ss_hot").rmdir()
+    with pytest.raises(AssertionError, match=message):
+        transient_points(tmp_path)
 
 
 # What signoff left must be there and newer than the build

@@ -396,7 +396,7 @@ The benches under benches/ are plain ngspice decks that signoff runs at every co
 | noise.sp | follower, .noise from the input source to OUT at 1 MHz | vn_nv, input-referred |
 | noise_shares.sp | the same noise run, with every device's contribution written for its post; `make noise` alone runs it, on the schematic | vn_nv, share_pair_pct, share_load_pct, share_rest_pct |
 
-Each bench loads OUT with 2 kOhm || 2 pF returned to VCM = 0.5 V and draws IBIAS from VDD. Every bench but buffer.sp ties SENSE to OUT, and thd.sp holds INP at 0.5 V. The follower's input is the parameter `level`, 0.5 V unless a row sets it, and the rows pm_low, pm_high, ring_low and ring_high run loop.sp and ringdown.sp again with it at 0.2 V and 0.8 V. Each transient deck takes at most 5000 of its largest time steps, so that CI keeps to its time, and a test of tests/test_benches.py reads their tran lines; doc/hand_analysis.rst holds their figures against the longer runs they replaced.
+Each bench loads OUT with 2 kOhm || 2 pF returned to VCM = 0.5 V and draws IBIAS from VDD. Every bench but buffer.sp ties SENSE to OUT, and thd.sp holds INP at 0.5 V. The follower's input is the parameter `level`, 0.5 V unless a row sets it, and the rows pm_low, pm_high, ring_low and ring_high run loop.sp and ringdown.sp again with it at 0.2 V and 0.8 V. Each transient deck takes at most 5000 of its largest time steps, so that CI keeps to its time. A test of tests/test_benches.py reads their tran lines, and `test_transient_runs_take_at_most_5000_points` reads the points that ngspice took in every transient run of the signoff run, edge points included; doc/hand_analysis.rst holds their figures against the longer runs they replaced.
 
 The ring-down and buffer decks write their waveforms to files in the run folder, and `python3 -m sg13blocks.post ringdown` or `buffer`, which signoff runs after each deck, prints the figures. The THD deck also writes OUT, and `python3 -m sg13blocks.post thd` computes its THD with numpy and fails when that lies more than 1 dB from ngspice's. The loop deck writes its loop gain T, and `python3 -m sg13blocks.post loop` prints the gain margin gm_db, the least -|T| in dB where T crosses the negative real axis (or -|T| at 30 GHz with a `note:` line when it never does), and the peaking peak_db, the largest |T/(1 + T)| from 1 MHz to 10 GHz. An edge's window runs from the step's half-swing to the last sample before the next edge's ramp moves the step current by 1 percent of the step. The ring-down ratio is the second extremum over the first, both taken about the value at the end of the edge's window, and the residual is the peak-to-peak of OUT over the last 10 ns of that window. An output that still swings over those 10 ns by half its whole swing has not rung down, and its ratio is the larger of that and the second swing between turning points over the first, so that an oscillation that does not decay reads 1 or more. Both are the worse of the two edges. The buffer's window is the span around 0.5 V over which OUT stays within 10 mV of the input, and bw_mhz is the 3 dB bandwidth of loop/(1 + loop). Besides the specification's rows, signoff/opamp.toml holds the project's own rows on these benches.
 
