@@ -1,5 +1,7 @@
 """Matched nets of extracted netlists"""
 
+import os
+
 import pytest
 
 from sg13blocks.checks import matched
@@ -64,3 +66,30 @@ def test_a_missing_netlist_fails(tmp_path, capsys):
     out = capsys.readouterr().out
     print(out)
     assert status == 1 and "is missing" in out
+
+
+# The netlist a second after, at, and a second before its GDS
+@pytest.mark.parametrize("offset, passes", [(1, True), (0, True), (-1, False)])
+def test_a_netlist_older_than_its_layout_fails(tmp_path, capsys, offset, passes):
+    netlists, layouts = tmp_path / "netlists", tmp_path / "layout"
+    netlists.mkdir()
+    layouts.mkdir()
+    (netlists / "pair_input.spice").write_text(NETLIST)
+    (layouts / "pair_input.gds").write_bytes(b"gds")
+    os.utime(layouts / "pair_input.gds", (1000, 1000))
+    os.utime(netlists / "pair_input.spice", (1000 + offset, 1000 + offset))
+    status = matched.main(["--netlists", str(netlists), "--layouts", str(layouts),
+                           "pair_input"])
+    out = capsys.readouterr().out
+    print(out)
+    assert ("older than" in out) is not passes
+    assert status == (0 if passes else 1)
+
+
+def test_a_missing_layout_fails(tmp_path, capsys):
+    (tmp_path / "pair_input.spice").write_text(NETLIST)
+    status = matched.main(["--netlists", str(tmp_path), "--layouts", str(tmp_path / "none"),
+                           "pair_input"])
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 1 and "pair_input.gds is missing" in out

@@ -20,6 +20,7 @@ MATCHED = {
 LIMIT = 0.02
 
 NETLISTS = "build/signoff/opamp/netlists"
+LAYOUTS = "build/layout"
 CAPACITOR = re.compile(rf"^C\S*\s+(\S+)\s+(\S+)\s+({NUMBER})\s*$", re.IGNORECASE)
 
 
@@ -83,6 +84,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlists", default=NETLISTS,
                         help="folder of the extracted netlists of a signoff run")
+    parser.add_argument("--layouts", default=LAYOUTS,
+                        help="folder of the GDS files that the netlists were extracted from")
     parser.add_argument("cells", nargs="*", default=sorted(MATCHED))
     args = parser.parse_args(argv)
     failures = 0
@@ -91,6 +94,11 @@ def main(argv=None):
         try:
             if not path.is_file():
                 raise MatchError(f"{path} is missing: run signoff run signoff/opamp.toml")
+            gds = Path(args.layouts) / f"{cell}.gds"
+            if not gds.is_file():
+                raise MatchError(f"{gds} is missing: run make")
+            if path.stat().st_mtime < gds.stat().st_mtime:
+                raise MatchError(f"{path} is older than {gds}: run signoff run again")
             rows = check(cell, path.read_text(), where=str(path))
         except MatchError as error:
             print(f"FAIL {cell}: {error}")
