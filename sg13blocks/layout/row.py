@@ -79,11 +79,6 @@ class Row:
             nets[j + 1] = drain_net(self.gates[j])
         return nets
 
-    def outer_units(self):
-        """Device of the outermost active unit at the left and at the right end."""
-        first = self.dummies_per_end
-        return self.gates[first], self.gates[self.count - 1 - first]
-
 
 def via1(cell, xc, yc):
     half = R.VIA1_REGION // 2
