@@ -376,18 +376,15 @@ The buffer's error amplifier is complementary. The PMOS pair MA1/MA2 (its n-well
 | VDD | supply, 1.2 V |
 | VSS | ground |
 
-The specification's rows name the load and the supply but no output level, and the benches hold OUT at the 0.5 V quiescent point, where every row is met. Toward either end of the 0.2 V to 0.8 V range the UGF and the buffer's loop gain fall, toward 0.2 V the open-loop gain falls as well, and some rows fail there. With OUT at 0.8 V the first stage's PMOS input pair runs out of headroom, so the UGF falls below 60 MHz at tt and ss_hot. With OUT at 0.2 V the gain falls below 45 dB and the UGF below 60 MHz at ss_hot, and the gain at tt keeps only 0.1 dB of room. No bench measures Rout away from 0.5 V. The hand model puts it above 50 Ohm at 0.8 V at every corner and at 0.2 V at ss_hot, but it takes the PMOS error pair as fully off at 0.8 V, so it is pessimistic there. The op amp has no layout yet, so these are schematic figures, and extraction will take margin from them. The gain and UGF come from the schematic items of `signoff run signoff/opamp.toml` in a clean-clone CI run of commit 5d016f8 (the loop bench of the rows gain, ugf, pm_low and pm_high), and the Rout figures from that run's rout bench and the sizing report (doc/hand_analysis.rst, Sizing).
+The specification's rows name the load and the supply but no output level. The benches of the binding rows hold OUT at the 0.5 V quiescent point, where the schematic meets every binding row (doc/hand_analysis.rst, Whole op amp against its benches). Toward either end of the 0.2 V to 0.8 V range the UGF falls, toward 0.2 V the open-loop gain falls as well, and some rows fail there. With OUT at 0.8 V the first stage's PMOS input pair runs out of headroom, so the UGF falls below 60 MHz at tt and ss_hot. With OUT at 0.2 V the gain falls below 45 dB and the UGF below 60 MHz at ss_hot, and the gain at tt keeps only 0.1 dB of room. No bench measures Rout away from 0.5 V. The hand model puts it above 50 Ohm at 0.8 V at every corner and at 0.2 V at ss_hot, but it takes the PMOS error pair as fully off at 0.8 V, so it is pessimistic there. The op amp has no layout yet, so these are schematic figures, and extraction will take margin from them. The gain and UGF below come from the schematic loop runs of the rows pm_low and pm_high in `signoff run signoff/opamp.toml`, in a clean-clone CI run of commit 5d016f8, and the Rout figures from the sizing report (doc/hand_analysis.rst, Sizing).
 
 | Figure | Specification's limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | gain at 0.2 V (dB) | at least 45 | 45.1 | 42.3 | 47.5 |
-| gain at 0.5 V (dB) | at least 45 | 52.5 | 51.5 | 53.9 |
 | gain at 0.8 V (dB) | at least 45 | 55.9 | 54.4 | 57.8 |
 | UGF at 0.2 V (MHz) | at least 60 | 77.0 | 57.8 | 109.0 |
-| UGF at 0.5 V (MHz) | at least 60 | 90.3 | 69.1 | 126.2 |
 | UGF at 0.8 V (MHz) | at least 60 | 39.9 | 28.9 | 63.3 |
 | Rout at 1 MHz at 0.2 V, hand model (Ohm) | at most 50 | 46.5 | 53.0 | 38.7 |
-| Rout at 1 MHz at 0.5 V, rout bench (Ohm) | at most 50 | 37.9 | 44.4 | 31.4 |
 | Rout at 1 MHz at 0.8 V, hand model (Ohm) | at most 50 | 63.2 | 71.9 | 53.4 |
 
 SENSE is a port of its own so that the wiring from the output devices to the pin lies inside the buffer's local loop. Every bench ties it to OUT at the OUT pin. IBIAS sits two gate-source voltages above VSS, because the cascode MC1 is stacked on the diode MB1, so the source that feeds it must keep working a little below VDD.
